@@ -1,0 +1,1 @@
+"""ember-carry standard cells for IHP SG13G2."""
