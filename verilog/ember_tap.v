@@ -1,0 +1,6 @@
+// Written by `python -m ember.views` from ember/cells/tap.py; do not edit.
+`timescale 1ns/1ps
+`celldefine
+module ember_tap ();
+endmodule
+`endcelldefine
