@@ -19,8 +19,8 @@ ROWS = [
     [("ember_inv_1", False), ("ember_tap", False), ("ember_inv_1", False)],
     [("ember_inv_1", True), ("ember_tap", True), ("ember_inv_1", True)],
     [("ember_inv_1", True), ("ember_tap", True), ("ember_inv_1", True)],
-    [("ember_tap", False), ("ember_inv_1", False), ("ember_tap", True)],
-    [("ember_tap", True), ("ember_inv_1", True), ("ember_tap", False)],
+    [("ember_tap", False), ("ember_inv_1", False), ("ember_tap", False)],
+    [("ember_tap", False), ("ember_inv_1", True), ("ember_tap", False)],
 ]
 
 

@@ -1,0 +1,198 @@
+Benches and figures
+===================
+
+The figures of the specification are measured by ngspice testbenches on the
+netlists that ``signoff extract`` writes, at the tt and ss corners. signoff's
+spec check and the project's own runs for the datasheets use the same decks,
+so a figure means the same in both places. The limits are the specification's
+and are held in the locked files ``signoff/central.limits.toml`` and
+``signoff/ember.limits.toml``. They are not repeated here.
+
+None of these benches is built yet. Each one stands in ``signoff/pending`` as
+``library:bench:NAME`` until it runs. When you write one, keep to the
+definitions on this page.
+
+Drivers and loads
+-----------------
+
+The adder benches follow the test circuit of *Performance Analysis of
+Low-Power 1-Bit CMOS Full Adder Cells* (Shams, Darwish and Bayoumi, Section
+IV-A-3). Each input is driven from a piecewise-linear source through two
+cascaded ember_inv_1. A module output inside ember_fadb_1 is loaded with three
+gates and one source/drain, and a cell output with the D input of an
+ember_latp_1 and 2 fF of wiring. One pattern visits each of the 64
+input-to-input transitions once. Each step must be long enough for both
+outputs to settle before the next input edge, and the bench stops with an
+error where one does not.
+
+The latch and clock-cell figures are taken at the nominal point of the
+characterisation (0.0966 ns input slew, 5 fF on the output). The clock and
+data pins of these cells drive only gates, so the pin is a sound time
+reference for them.
+
+Levels are given in percent of the supply, so that one limit serves both
+corners. Delays are taken between 50 % crossings.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 56 20
+
+   * - Figure
+     - Definition
+     - Specification rows
+   * - ``module1.h_low_pct``
+     - Settled level of H with A and B low, probed on the labelled net H
+       inside the extracted ember_fadb_1
+     - xor4t_low_level (stretch)
+   * - ``module1.hb_high_pct``
+     - Settled level of H' with A and B high, probed on the labelled net HB
+       inside the extracted ember_fadb_1
+     - xnor4t_high_level (stretch)
+   * - ``fa64_fadb.sum_max_ps``
+     - Largest delay of S over the transitions in which S counts (see
+       Transitions that count)
+     - none
+   * - ``fa64_fadb.co_max_ps``
+     - Largest delay of CO over the transitions in which CO counts
+     - none
+   * - ``fa64_fadb.gap_ps``
+     - Largest magnitude of the S delay minus the CO delay, over the
+       transitions in which both outputs count
+     - fadb_gap_tt, fadb_gap_ss, fadb_gap_stretch (stretch)
+   * - ``fa64_fadb.jitter_ps``
+     - Larger of the two outputs' spreads. The spread of an output is its
+       largest delay minus its smallest, over the transitions in which it
+       counts.
+     - fadb_jitter_tt, fadb_jitter_ss, fadb_jitter_stretch (stretch)
+   * - ``fa64_fadb.power_uw``
+     - Mean power over the whole pattern, drawn from a supply that feeds the
+       cell and the last inverter of each input driver (the library
+       architecture, section Sizing)
+     - none
+   * - ``fa64_famir.sum_max_ps``, ``co_max_ps``, ``gap_ps``, ``jitter_ps``,
+       ``power_uw``
+     - As for fa64_fadb, on ember_famir_1
+     - famir_gap_tt, famir_gap_ss, famir_jitter_tt, famir_jitter_ss
+   * - ``chain4_fadb.s4_high_pct``
+     - Lowest settled high of the fourth adder's sum in a ripple chain of
+       four ember_fadb_1, over the chain's pattern
+     - chain_sum_high
+   * - ``chain4_fadb.s4_low_pct``
+     - Highest settled low of the fourth adder's sum, over the same pattern
+     - chain_sum_low
+   * - ``chain4_fadb.chain_ps``
+     - Largest delay from the time reference to the last crossing of the
+       fourth adder's sum
+     - none
+   * - ``latch_latp.cq_rise_ps``, ``cq_fall_ps``
+     - GATE rising to Q, with D settled high (rise) or low (fall) while the
+       latch is closed
+     - none
+   * - ``latch_latp.cq_mismatch_ps``
+     - Absolute difference of cq_rise_ps and cq_fall_ps
+     - latp_cq_mismatch
+   * - ``latch_latn.cq_rise_ps``, ``cq_fall_ps``, ``cq_mismatch_ps``
+     - As for latch_latp, on ember_latn_1 with GATE_N falling
+     - latn_cq_mismatch
+   * - ``clock_icg.dcd_ps``
+     - Absolute difference of the CLK to GCLK delays of the rising and the
+       falling edge, with the enable held high
+     - icg_dcd
+   * - ``clock_clkbuf.dcd_ps``
+     - Absolute difference of the A to X delays of the rising and the falling
+       edge
+     - clkbuf_dcd
+   * - ``clock_clkmux.dcd_ps``
+     - Larger of the two absolute rise and fall differences, A0 to X with S
+       low and A1 to X with S high
+     - clkmux_dcd
+   * - ``clock_clkmux.skew_ps``
+     - Larger of the two absolute differences between A0 to X and A1 to X,
+       one for the rising and one for the falling edge
+     - clkmux_skew
+   * - ``clock_switch.runts``
+     - Number of shortened GCLK pulses over the whole select change,
+       re-enable included (see Clock switch)
+     - clkmux_switch_runts
+
+Time reference
+--------------
+
+Inputs A and CI of ember_fadb_1 reach source/drain terminals of its pass
+devices, so the load on their drivers changes with the data, and so does the
+moment at which the pin crosses 50 %. A delay timed from the loaded pin would
+leave out the part that the cell adds to its driver, which the latches of the
+array still see. With a driver resistance of about 3 kohm, 5 fF more load
+moves the pin crossing by about 10 ps.
+
+The adder delays are therefore timed from a reference driver. Each input has
+a second copy of its driver, two ember_inv_1 fed by the same source, which
+drives the A input of one ember_inv_1 and nothing else. The delay of a
+transition runs from the 50 % crossing at the reference driver's output of the
+last input to switch, to the last 50 % crossing of the cell output. fa64_fadb,
+fa64_famir, chain4_fadb and the kit adder measured beside them all use this
+reference, so that their figures can be compared.
+
+Transitions that count
+----------------------
+
+An output counts in a transition when it crosses 50 % at least once after the
+time reference. This includes a pulse that leaves the old value and returns to
+it, and the delay is then timed to the last crossing. A pulse that stays on
+one side of 50 % does not count. The eight steps of the pattern in which no
+input changes have no time reference and are left out.
+
+The rule matters most for ember_fadb_1. Its sum is H xor CI, so in a
+transition in which H and CI both change, the sum ends at its old value but
+can pulse while H lags CI. In the step from A, B, CI = 1, 0, 1 to 0, 0, 0, CI
+falls at once while H falls slowly to its weak low. The sum rises while H is
+still high and returns low only after H has fallen, whereas CO falls early.
+Such steps can set the largest gap that the clock period must cover, so gap_ps
+and jitter_ps must include them.
+
+Differences
+-----------
+
+Mismatch, duty-cycle distortion and skew are magnitudes, so a late falling
+edge fails a row in the same way as a late rising edge. For ember_clkmux2_1,
+each figure is the larger of two magnitudes, taken over the two data inputs
+for dcd_ps and over the two edges for skew_ps, as in the table above.
+
+Clock switch
+------------
+
+ember_clkmux2_1 is built from static gates and is not glitch-free, so its
+select is changed only while ember_icg_1 holds GCLK low. The clock_switch
+bench runs the whole sequence with two unrelated clocks on A0 and A1. The mux
+drives CLK of ember_icg_1, and GCLK drives the gate inputs of an ember_latp_1
+and an ember_latn_1. The sequence is:
+
+1. Lower GATE within the ICG's setup and hold limits to the running clock.
+2. Wait one full cycle of that clock.
+3. Change S.
+4. Wait one full cycle of the new clock.
+5. Raise GATE within the ICG's setup and hold limits to the new clock.
+
+The setup and hold limits are those of ember_icg_1's Liberty at the corner of
+the run. In your design, GATE must be raised by logic clocked by the new
+clock. A GATE timed by the old clock has no fixed phase to the new one, so it
+can change at a rising edge of the new clock and violate the ICG's setup time.
+Raising GATE straight after S is not safe either. The ICG latch is open while
+the mux output is low, so it takes the enable and then passes the runt that
+follows the select change.
+
+The bench changes S in both directions, and places the S edge at three
+phases: while the newly selected clock is high and about to fall, while the
+old clock is high and the new one is low, and while both clocks are high.
+
+``runts`` counts the shortened GCLK pulses, high or low, from one cycle before
+GATE falls to two cycles of the new clock after GATE rises. Any GCLK high
+pulse between the closing of the gate and the first rising edge of the new
+clock after GATE rises counts, whatever its width. Outside that interval, a
+pulse counts when it is narrower than the latches' minimum pulse width (the
+larger of ember_latp_1's and ember_latn_1's at that corner), or when it is
+shorter than the matching phase of the selected clock at the mux input by
+more than the sum of the clkmux_dcd and icg_dcd limits.

@@ -1,0 +1,246 @@
+Design review
+=============
+
+The library plan was reviewed once before any design work, for faults in
+ordinary operation, for behaviour at limits, errors and mode changes, and
+against the budgets. The first table below is the project's copy of the
+findings of the design review of the library plan. For each finding it gives
+the failing case, the fix that the plan adopted, and what covers the finding
+in this project. Where the part that a finding guards is not built yet, the
+table says so and names the rows of ``signoff/pending`` that hold it, so that
+you can follow each finding until its check runs.
+
+Keys of the form ``NAME:spec:ROW`` and ``NAME:goals:FIGURE`` are signoff's own.
+Every specification row of the central cells appears under both names,
+``central`` and ``ember``, because the ember limits include the central ones.
+Stretch rows gate nothing, so they have no pending row.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - high
+     - A pass nMOS brings a high only to about 73 % of the supply and a pass
+       pMOS a low only to about 0.3 V. In some input states the bare DB core
+       leaves S and CO short of the 20 % and 80 % points, so no slew can be
+       measured and ember_fadb_1 cannot be characterised. At ss its sum settled
+       at 0.81 V of 1.08 V. Wider devices do not move a threshold.
+     - ember_fadb_1 keeps the 16-transistor DB core and adds a restoring
+       output stage on S and CO, recorded as its one departure from cell DB.
+       The bare core is studied separately after its own extraction.
+     - signoff's logic and arcs checks of ember_fadb_1 at tt and ss, the spec
+       rows chain_sum_high and chain_sum_low, and the stretch rows
+       xor4t_low_level and xnor4t_high_level. ember_fadb_1 and its benches are
+       not built yet. Pending rows: ``library:cell:ember_fadb_1``,
+       ``library:bench:module1``, ``library:bench:chain4_fadb``, and
+       ``central:spec:chain_sum_high`` and ``central:spec:chain_sum_low`` with
+       their ``ember`` twins.
+   * - DR-2
+     - high
+     - The only block, csa4, needed six core cells, so no block of central
+       cells could route first. In csa4 ember_tiehi drove nothing and
+       ember_inv_1 had no use. The flow could also remove the generator's
+       buffers, swap the two X = A cells, or leave out a filler size, while
+       signoff's routed check needs every row cell.
+     - Block core6 holds the central cells only, with ember_tap in the gaps
+       and no one-site gaps. csa4 computes X + Y − Z, which gives ember_inv_1
+       and ember_tiehi real work. Every generated instance is dont_touch, and
+       ``make blocks`` counts the cell types in 6_final.odb.
+     - The routed checks of ``signoff/central.toml`` (core6) and
+       ``signoff/ember.toml`` (csa4), and the cell-type count in
+       ``make blocks``. Neither block is built yet. Pending rows:
+       ``library:block:core6`` and ``library:block:csa4``.
+   * - DR-3
+     - high
+     - OpenROAD's ``tapcell -distance D`` places taps 2D apart in a
+       checkerboard, and none at a row start without an endcap. With
+       D = 38.4 um a device near the row start lies 37.4 um from a tie, past
+       the kit's LU.b distance of 20 um, and a core narrower than D gets no
+       tap.
+     - D is at most half the in-row tap pitch, and ember_tap is also the
+       endcap master, so every row starts and ends with a tie.
+     - The tap rule is written in the description of the row template. The
+       run that covers it is the kit's DRC (LU.b) in the routed checks of core6
+       and csa4, which are not built yet. Pending rows:
+       ``library:block:core6`` and ``library:block:csa4``.
+   * - DR-4
+     - medium
+     - signoff's drc places each cell between taps and its abutment check
+       pairs cells, so a cell side that faces nothing is not checked before a
+       block exists. A cell drawn to the abutment minimum breaks NW.c and
+       pSD.c at a row end, and beside the tap only one pSD position is legal.
+     - Fixed NWell and pSD edges and side overhangs in the row template, the
+       tap's ties set back from its sides, and an edge array (ember_edge)
+       listed as a cell of its own.
+     - signoff's drc of ember_edge in both configurations, which puts each row
+       cell at a row end in both flips and beside a tap, with drc and
+       abutment of every listed cell. ember_edge holds ember_inv_1 and
+       ember_tap now. Each row cell must be added to it when the cell is
+       built.
+   * - DR-5
+     - medium
+     - With the kit twin, the planned stages came to about 69 minutes of CI on
+       two cores against a 60-minute limit, and 32 minutes on eight cores
+       against 30. A time-out is a failure.
+     - One ngspice process sweeps a whole arc, constraint grids are three by
+       three with at most 12 bisection steps, the twin runs at tt on four
+       cells, each stage has a budget row, and the two-core figure is measured
+       under ``taskset -c 0,1``.
+     - The CI script prints the wall time of every stage. Characterisation and
+       the kit twin are not built yet, so their stage times do not exist
+       (pending rows ``library:characteriser`` and ``library:kitref``). The
+       whole CI run under ``taskset -c 0,1`` is made before each release and
+       has not been made yet.
+   * - DR-6
+     - medium
+     - Without ``set num_threads=1``, one latch run took 0.65 CPU-s in
+       ngspice 45 instead of 0.46, and OMP_NUM_THREADS made no difference. A
+       pool of eight such processes overruns the characterisation budget by
+       about 40 %.
+     - The characteriser's own spiceinit sets ``num_threads=1``.
+     - A test that the generated run set-up holds the setting. The
+       characteriser is not built yet. Pending row:
+       ``library:characteriser``.
+   * - DR-7
+     - medium
+     - Signing off the central cells first and then the whole library runs
+       most checks twice, so sign-off takes 25 to 30 minutes rather than the
+       15 that were planned.
+     - Separate budget rows for ``signoff/central.toml`` and
+       ``signoff/ember.toml``, taken from measured runs. The ``[[fault]]``
+       entries stand only in ``signoff/ember.toml``, so each fault runs once.
+     - The CI stage times, printed for each signoff run. The faults are not
+       built yet. Pending rows: the four ``library:fault:`` rows.
+   * - DR-8
+     - medium
+     - Datasheets were to be written from the sign-off report after the run.
+       A clean clone has an empty build/, and signoff empties its folder at
+       the start of each run, so the rebuilt check could never match them.
+     - Every datasheet figure comes from the project's own bench and
+       characterisation runs, and ``make datasheets`` runs before
+       ``signoff run``.
+     - signoff's rebuilt check on datasheets/. No datasheet is built yet.
+       Pending row: ``library:datasheets``.
+   * - DR-9
+     - medium
+     - The static clock mux is not glitch-free. S rising during A0's high
+       phase gives a high pulse of any width down to zero, and S falling with
+       both inputs high gives a low dip of about one inverter delay, on which
+       the ICG latch opens and GCLK makes an extra edge. A settled-vector check
+       sees neither.
+     - S changes only behind the clock gate, and the mux datasheet states the
+       sequence.
+     - The spec row clkmux_switch_runts on bench clock_switch, in both
+       directions of S. The mux, the ICG and the bench are not built yet.
+       Pending rows: ``library:cell:ember_clkmux2_1``,
+       ``library:cell:ember_icg_1``, ``library:bench:clock_switch`` and
+       ``ember:spec:clkmux_switch_runts``. Case 2 of the second review below
+       tightens the sequence.
+   * - DR-10
+     - medium
+     - With A = B = 0, H at its weak low half opens the carry multiplexer's
+       CI device. With CI = 1 about 1.6 uA flows from the CI driver to the A
+       driver outside the cell's supply. Put into Liberty leakage, it differs
+       from signoff's ideal-source measurement by a factor of 1,000 or more.
+       Left out everywhere, the block's static power is short by about 2 uW
+       per adder in that state.
+     - Liberty leakage is the cell's own supply current. The cross-current is
+       given per input state in the datasheet and counted in power_uw, which
+       includes the drivers' supply.
+     - signoff's arcs leakage of ember_fadb_1, and one input state of the
+       datasheet table checked against a hand calculation. ember_fadb_1, its
+       bench and its datasheet are not built yet. Pending rows:
+       ``library:cell:ember_fadb_1``, ``library:bench:fa64_fadb`` and
+       ``library:datasheets``.
+   * - DR-11
+     - medium
+     - A 0.44 um Metal1 rail, as in the kit, leaves 0.12 um to a wire on track
+       1 or 7, under the 0.18 um Metal1 spacing, so only five signal tracks
+       remain in the row.
+     - The rails are 0.26 um wide, which keeps tracks 1 and 7 at 0.21 um from
+       the rail.
+     - signoff's drc and abutment of every cell in ``signoff/central.toml``
+       and ``signoff/ember.toml``, the edge array included. In place from the
+       first landing for ember_inv_1, ember_tap and ember_edge.
+
+Cases from a second review of the plan
+--------------------------------------
+
+A second review, made by reading the plan and the specification, raised four
+cases. None of the parts they concern is built yet, so none could be
+simulated. Each verdict below is reasoned from the library architecture and
+from *Performance Analysis of Low-Power 1-Bit CMOS Full Adder Cells* (Shams,
+Darwish and Bayoumi, Sections III and IV). The rule for each part is written
+in Benches and figures, and each case stays on the pending list until its
+bench runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 35 20 12
+
+   * - Case
+     - Failing case
+     - Holds for the plan
+     - Rule now written
+     - Pending row
+   * - 1
+     - Gap and jitter take only transitions in which the outputs toggle. When
+       H and CI both change, S of ember_fadb_1 ends at its old value but can
+       pulse while H lags, and it then settles after CO.
+     - Holds. S is H xor CI, and in the step from 1, 0, 1 to 0, 0, 0 CI falls
+       at once while H falls slowly through a pMOS to its weak low, so S
+       rises and returns late while CO falls early. The plan's definitions
+       leave such steps out. Whether the restoring stage passes the pulse, and
+       by how much the gap grows, cannot be told until ember_fadb_1 is
+       extracted.
+     - Benches and figures, sections Figures and Transitions that count. An
+       output counts wherever it crosses 50 %, timed to its last crossing, and
+       the gap is taken wherever both outputs count.
+     - ``library:review7:1``
+   * - 2
+     - The clock-switch sequence lets GATE rise straight after S changes, so
+       the ICG can pass the runt that the mux makes, and a GATE timed by the
+       old clock can break the ICG's setup to the new one. The bench counts
+       runts only while the gate is closed.
+     - Holds. The plan's sequence sets no wait and no timing relation between
+       the re-enable and the new clock, and clock_switch as planned ends
+       before GATE rises, so it can report no runt while the datasheet ships
+       an unsafe sequence.
+     - Benches and figures, section Clock switch. After S changes, one full
+       cycle of the new clock passes, GATE rises within the ICG's setup and
+       hold limits to that clock, and the bench counts every shortened pulse
+       through the re-enable.
+     - ``library:review7:2``
+   * - 3
+     - Mismatch, distortion and skew are called a difference, so a signed
+       result lets a large negative error pass a row with only a maximum.
+     - Holds for the wording of the plan. signoff fails a figure that meets a
+       lone maximum only by being negative, which would catch the kit latch's
+       −9 ps at tt and −17 ps at ss. A signed largest value over the mux's two
+       inputs or two edges can still hide a larger negative one.
+     - Benches and figures, sections Figures and Differences. Each figure is an
+       absolute difference, and for the mux the larger magnitude over both
+       data inputs (distortion) or both edges (skew).
+     - ``library:review7:3``
+   * - 4
+     - Delays timed from the loaded input pin leave out the delay that
+       ember_fadb_1 adds to its drivers through its source/drain inputs, so
+       jitter reads low.
+     - Holds for ember_fadb_1, whose A and CI reach pass devices, so the
+       driver's load depends on the data. The size of the effect (the review
+       estimates 10 ps for 5 fF at 3 kohm) cannot be told before extraction.
+       ember_famir_1 loads its inputs with gates only, so the effect there is
+       small.
+     - Benches and figures, section Time reference. Adder delays run from a
+       matching reference driver with the same input edge and a fixed gate
+       load.
+     - ``library:review7:4``

@@ -1,0 +1,130 @@
+Row template
+============
+
+Every ember-carry cell is drawn on one row template. The numbers below are
+defined once, in ``ember/template.py``, and the cells, the LEF writer and the
+tests read them from there. The page gives each rule with its reason, so that
+you can place the cells in your own rows and check a new cell against them.
+
+Row, site and tracks
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Item
+     - Value
+     - Note
+   * - Row height
+     - 3.36 um
+     - eight Metal1 pitches
+   * - Site
+     - ``EmberSite``, 0.48 um by 3.36 um
+     - symmetry Y, class CORE; every cell is a whole number of sites
+   * - Metal1 tracks
+     - horizontal, y = 0.42 k
+     - tracks 0 and 8 lie under the rails, tracks 1 to 7 carry signals
+   * - Metal2 tracks
+     - vertical, x = 0.24 + 0.48 k
+     - one track at the centre of each site
+   * - Rails
+     - Metal1, 0.26 um wide
+     - VSS centred on y = 0, VDD centred on y = 3.36
+
+Rows are flipped in turn and share their rails. A rail of 0.26 um leaves
+0.21 um between its edge and a minimum-width wire on track 1 or 7, which is
+above the kit's Metal1 spacing of 0.18 um (M1.b). A rail of 0.33 um or more
+would take those two tracks away.
+
+Wells and implants
+------------------
+
+The cells are tapless. NWell and the PMOS pSD start at the same height in
+every cell, so that they merge between neighbours and between the two rows
+that share a VDD rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Edge
+     - Value
+     - Note
+   * - NWell bottom
+     - y = 1.47 um
+     - NWell spans y = 1.47 um to 3.60 um
+   * - NWell overhang
+     - 0.24 um past the left, right and top sides
+     - as the kit's cells do
+   * - pSD (PMOS)
+     - y = 1.47 um to 3.36 um
+     - ends exactly at the left and right sides
+   * - NMOS Activ band
+     - y = 0.28 um to 1.16 um
+     - NW.d keeps N+ Activ 0.31 um below the NWell
+   * - PMOS Activ band
+     - y = 1.78 um to 3.06 um
+     - NW.c keeps P+ Activ 0.31 um inside the NWell, pSD.i keeps a PFET
+       gate 0.30 um below the pSD top
+
+The bottom of the NMOS band leaves room for a 0.18 um gate end cap that stays
+0.09 um inside the row, so that the end caps of two mirrored rows keep the
+kit's GatPoly spacing (Gat.b).
+
+Side margins
+------------
+
+Any two cells must abut in any flip. Each cell therefore keeps half of the
+kit's spacing from its left and right sides.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Layer
+     - From each side
+     - Reason
+   * - Activ
+     - 0.105 um
+     - half of Act.b (0.21 um)
+   * - GatPoly
+     - 0.09 um
+     - half of Gat.b (0.18 um)
+   * - Metal1, other than rails
+     - 0.11 um
+     - half of M1.e (0.22 um), which applies to wires wider than 0.3 um
+   * - Tap ties
+     - 0.24 um
+     - the whole of Act.b, whatever the neighbour draws at its side
+
+A cell drawn only to these margins can still break a rule at a row end, where
+its side faces nothing. The P+ Activ of ember_inv_1 lies 0.315 um from its
+sides, which keeps NW.c and pSD.c there. The edge array ``ember_edge`` puts
+every row cell at both row ends, in both flips, and beside a tap, and
+sign-off's drc judges it as a cell of its own.
+
+Pin access
+----------
+
+Signal pins are Metal1 with a shape on the Metal1 pin layer and a label on that
+layer in the cell itself. Each pin must hold at least two crossings of a
+Metal1 track and a Metal2 track at which a whole Via1 landing fits: a 0.19 um
+via with 0.01 um of Metal1 on two sides and 0.05 um on the ends (V1.c and
+V1.c1). The layout code refuses a pin that offers fewer.
+
+Taps
+----
+
+``ember_tap`` is two sites wide. It ties the NWell to VDD through N+ Activ and
+the substrate to VSS through P+ Activ under pSD. Its pSD stops 0.155 um inside
+its sides, so that two taps can abut without breaking pSD.b.
+
+You place ``ember_tap`` at both ends of every row, as endcap master, and at a
+pitch of at most 30.72 um inside the row. OpenROAD's ``tapcell -distance D``
+places a checkerboard in which the taps of one row are 2 D apart, so you set D
+to 15.36 um or less. Between two taps the farthest N+ Activ is then
+(30.72 - 0.48) / 2 = 15.12 um from a tie, where 0.48 um is the width of the tie
+Activ. This is within the kit's LU.b limit of 20 um, so every row that follows
+the rule keeps LU.b without help from the rows above and below it. A row
+shorter than D still gets its two endcaps, and so a tie at each end.
