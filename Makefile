@@ -25,7 +25,7 @@ all: views
 
 venv: $(STAMP)
 
-$(STAMP): requirements.lock
+$(STAMP): requirements.lock Makefile
 	@echo "== set-up: Python 3.12 environment in $(VENV)"
 	test -x $(PYTHON312) || { echo "no Python 3.12.1 at $(PYTHON312); set PYTHON312"; exit 1; }
 	rm -rf $(VENV)
@@ -40,23 +40,27 @@ views: $(STAMP)
 	@echo "== views"
 	$(PYTHON) -m ember.views --out build
 
-update-views: views
+update-views: $(STAMP)
 	$(PYTHON) -m ember.views --out build --commit
 
 test: $(STAMP)
 	@echo "== tests"
-	$(PYTHON) -m pytest -v tests
+	@start=$$(date +%s); $(PYTHON) -m pytest -v tests; status=$$?; \
+	  echo "== tests: $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
+# run every configuration whole, then fail if any run failed
 signoff: views
-	@for config in $(CONFIGS); do \
+	@failed=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  start=$$(date +%s); \
 	  signoff run $$config; status=$$?; \
 	  echo "== signoff run $$config: $$(( $$(date +%s) - start )) s, exit $$status"; \
-	  [ $$status -eq 0 ] || exit $$status; \
-	done
+	  [ $$status -eq 0 ] || failed=1; \
+	done; exit $$failed
 
-check: test signoff
+# tests first, then sign-off, also under make -j
+check: test
+	$(MAKE) signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,54 @@
+# ember-carry
+
+ember-carry is a small standard-cell library for the IHP SG13G2 process, built on the low-voltage devices (sg13_lv_nmos and sg13_lv_pmos) at 1.2 V. Its cells serve the carry-save adder array of a decimation filter and the pipeline latches around it. In that array the gap between the sum and carry arrivals of a full adder, and the way latch and adder delays move with the data, set the clock period, so the cells are sized for those figures.
+
+Each cell is generated from one Python source, which writes every view of it: the CDL schematic, the GDS layout, the LEF abstract, the Verilog model, Liberty from the project's own ngspice runs, and a one-page datasheet. The `signoff` command judges the result.
+
+## Requirements
+
+The following must already be installed on the machine:
+
+| Tool | Used for |
+|---|---|
+| IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`) | device models, DRC and LVS rules, the kit's own cells for comparison |
+| ngspice | characterisation and benches |
+| Magic | parasitic extraction |
+| Netgen | LVS |
+| KLayout | GDS handling and DRC |
+| OpenROAD | placement and routing of the proof blocks |
+| Yosys | the proof block flow |
+| Icarus Verilog | simulation of the Verilog models |
+| `signoff` | sign-off of the cells and blocks |
+
+Python 3.12.1 must be installed with pyenv under `$PYENV_ROOT`. You can point `PYTHON312` at another 3.12.1 interpreter instead. The first build also needs access to the Python package index.
+
+## Building the library
+
+Run `make` from the repository root. On a fresh checkout it first sets up its own environment. It creates `.venv` with Python 3.12.1 from pyenv, installs uv into it, installs the pinned packages of `requirements.lock` with uv, and then installs ihp-gdsfactory 2.0.1 with `--no-deps`. The set-up is repeated only when `requirements.lock` changes. Tool caches are kept under `build/`, so the build also works with an empty home folder.
+
+`make` then writes every view into `build/` and leaves the committed views alone. After you change a cell, run `make update-views` to copy the built views into their committed folders, and commit them with the change. The rebuilt check of sign-off compares every committed view with the copy just built, so a stale view fails sign-off.
+
+The GDS layer numbers are taken from ihp-gdsfactory 2.0.1. If that package cannot be imported, or lacks a layer that the cells draw, the library uses its own map of the SG13G2 layer table and says so on standard error. A test checks that both maps agree on every drawn layer.
+
+## Testing and sign-off
+
+`make check` runs the pytest tests and then `signoff run` on `signoff/central.toml` and `signoff/ember.toml`, each as a whole, on the views just built. The central configuration holds the central cells, and later the proof block core6, and it runs first. What is not built yet stands on the pending list. A run takes minutes, and its report is written to `build/signoff/NAME/report.json`.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, a row each with its reason, and the library is not signed off yet. Note that `make check` succeeds on an open result, so you must read the last line. `SIGNOFF FAIL` and `SIGNOFF ERROR` make it fail.
+
+CI runs `bash .ci/run` from the repository root. The script installs any missing system packages, checks that the tools above are on the PATH, runs `make` and then `make check`, and prints the pending list and the time of each stage.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `ember/` | Python sources: cell template, layer map, layout primitives, one module per cell, view writers and characteriser |
+| `cdl/` | committed CDL netlists |
+| `lef/` | committed LEF abstracts |
+| `verilog/` | committed Verilog models (specify blocks arrive with Liberty) |
+| `lib/` | Liberty for tt (1.20 V, 25 C) and ss (1.08 V, 125 C), once characterisation is built |
+| `datasheets/` | datasheets, one per cell, once the benches are built |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `tests/` | pytest tests with their inputs, fixtures and planted faults |
+| `doc/` | design documents, such as the cell template and the design review |
+| `build/` | everything built, such as GDS, extracted netlists and sign-off reports, never committed |
