@@ -90,6 +90,8 @@ def test_tap_pitch_keeps_lu_b(rules):
     print(f"tap pitch {t.TAP_PITCH} um, tapcell -distance {t.TAPCELL_DISTANCE} um")
     assert t.TAPCELL_DISTANCE <= t.TAP_PITCH / 2
     assert t.LU_B_LIMIT == rules["LU_b"]
+    # by hand: ties 0.48 um wide at a 30.72 um pitch leave (30.72 - 0.48) / 2
+    assert t.tie_distance_limit() == pytest.approx(15.12)
     assert t.tie_distance_limit() <= rules["LU_b"]
 
 
