@@ -1,9 +1,9 @@
 Design review
 =============
 
-The library plan was reviewed once before any design work, for faults in
-ordinary operation, for behaviour at limits, errors and mode changes, and
-against the budgets. The first table below is the project's copy of the
+The design review of the library plan, made before any design work, looked for
+faults in ordinary operation, for behaviour at limits, errors and mode changes,
+and against the budgets. The first table below is the project's copy of the
 findings of the design review of the library plan. For each finding it gives
 the failing case, the fix that the plan adopted, and what covers the finding
 in this project. Where the part that a finding guards is not built yet, the

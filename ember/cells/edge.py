@@ -1,5 +1,7 @@
 """ember_edge, the row-end array"""
 
+import klayout.db as db
+
 from ember import template as t
 from ember.cells import inv, tap
 from ember.layout import primitives as p
@@ -72,8 +74,6 @@ HEIGHT = len(ROWS) * t.ROW_HEIGHT
 
 
 def draw(canvas, subcells):
-    import klayout.db as db
-
     for cell, x, y, mirror_x, mirror_y, index in _placements(WIDTHS):
         child = subcells[cell]
         trans = canvas.place(child, x, y, mirror_x=mirror_x, mirror_y=mirror_y)

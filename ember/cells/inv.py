@@ -23,7 +23,8 @@ MP0 Y A VDD VDD pmos w={PMOS_WIDTH:.2f} l=0.13
 
 
 def draw(canvas):
-    p.wells(canvas)
+    p.nwell(canvas)
+    p.pmos_implant(canvas)
     p.rails(canvas)
     p.supply_pins(canvas)
 

@@ -22,12 +22,10 @@ NETLIST = parse(NAME, PORTS, "", DIRECTIONS)
 
 
 def draw(canvas):
-    p.wells(canvas)
+    # no pSD over the NWell tie, which must stay N+
+    p.nwell(canvas)
     p.rails(canvas)
     p.supply_pins(canvas)
-
-    # the pSD that wells() drew would short the NWell tie's N+, so cut it away
-    canvas.cell.shapes(canvas.index("pSD")).clear()
 
     x0, x1 = t.TIE_SIDE, WIDTH - t.TIE_SIDE
     centre = WIDTH / 2

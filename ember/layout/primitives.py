@@ -31,10 +31,12 @@ def rails(canvas):
     metal(canvas, "VDD", (0, t.ROW_HEIGHT - half, canvas.width, t.ROW_HEIGHT + half))
 
 
-def wells(canvas):
-    """NWell and the PMOS pSD at the template's fixed edges."""
+def nwell(canvas):
     canvas.box("NWell", -t.NWELL_OVERHANG, t.NWELL_Y,
                canvas.width + t.NWELL_OVERHANG, t.ROW_HEIGHT + t.NWELL_OVERHANG)
+
+
+def pmos_implant(canvas):
     canvas.box("pSD", -t.PSD_SIDE_OVERHANG, t.PSD_Y,
                canvas.width + t.PSD_SIDE_OVERHANG, t.ROW_HEIGHT)
 
@@ -130,7 +132,7 @@ def metal(canvas, net, *boxes):
         canvas.metal.setdefault(net, []).append(tuple(box))
 
 
-def pin(canvas, net, *boxes, label_box=None):
+def pin(canvas, net, *boxes):
     """Metal1 of a signal pin, its pin shapes and the label, in the top cell.
 
     The pin must offer the template's number of Via1 crossings.
@@ -143,7 +145,7 @@ def pin(canvas, net, *boxes, label_box=None):
     if len(crossings) < t.PIN_CROSSINGS:
         raise ValueError(f"{canvas.name}: pin {net} offers {len(crossings)} Via1 "
                          f"crossings, the template asks for {t.PIN_CROSSINGS}")
-    x0, y0, x1, y1 = label_box or boxes[0]
+    x0, y0, x1, y1 = boxes[0]
     canvas.text("Metal1pin", net, snap((x0 + x1) / 2), snap((y0 + y1) / 2))
     canvas.pins[net] = list(boxes)
     return crossings
