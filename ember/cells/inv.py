@@ -38,23 +38,19 @@ def draw(canvas):
 
     # A: gate contact in the N-to-P gap under a pin on the middle Metal2 track
     x_pin = t.m2_tracks_in(WIDTH)[1]
-    a_box = (x_pin - 0.105, p.via1_landing(x_pin, t.m1_track_y(3))[1],
-             x_pin + 0.105, p.via1_landing(x_pin, t.m1_track_y(4))[3])
+    a_box = p.landing_column(x_pin, p.via1_landing(x_pin, t.m1_track_y(3))[1],
+                             p.via1_landing(x_pin, t.m1_track_y(4))[3])
     canvas.box("GatPoly", gate, nmos.top, gate + p.GATE_LENGTH, pmos.bottom)
     p.poly_contact(canvas, gate + p.GATE_LENGTH / 2, p.snap((nmos.top + pmos.bottom) / 2))
     p.pin(canvas, "A", a_box)
 
     # keep the diffusion contacts clear of the A pin
     clear = p.M1_SPACE + p.M1_END_ENCLOSURE
-    n_low, n_high = p.contact_column(canvas, source, nmos.bottom + p.ACTIV_ENCLOSURE,
-                                     min(nmos.top - p.ACTIV_ENCLOSURE, a_box[1] - clear))
-    p.contact_column(canvas, drain, nmos.bottom + p.ACTIV_ENCLOSURE,
-                     min(nmos.top - p.ACTIV_ENCLOSURE, a_box[1] - clear))
-    p_low, p_high = p.contact_column(canvas, source, max(pmos.bottom + p.ACTIV_ENCLOSURE,
-                                                         a_box[3] + clear),
-                                     pmos.top - p.ACTIV_ENCLOSURE)
-    p.contact_column(canvas, drain, max(pmos.bottom + p.ACTIV_ENCLOSURE, a_box[3] + clear),
-                     pmos.top - p.ACTIV_ENCLOSURE)
+    n_range = (nmos.bottom + p.ACTIV_ENCLOSURE, min(nmos.top - p.ACTIV_ENCLOSURE, a_box[1] - clear))
+    p_range = (max(pmos.bottom + p.ACTIV_ENCLOSURE, a_box[3] + clear), pmos.top - p.ACTIV_ENCLOSURE)
+    for x in (source, drain):
+        n_low, n_high = p.contact_column(canvas, x, *n_range)
+        p_low, p_high = p.contact_column(canvas, x, *p_range)
     n_metal = (n_low - p.M1_END_ENCLOSURE, n_high + p.M1_END_ENCLOSURE)
     p_metal = (p_low - p.M1_END_ENCLOSURE, p_high + p.M1_END_ENCLOSURE)
 
@@ -64,10 +60,9 @@ def draw(canvas):
     p.metal(canvas, "VDD", (source - half, p_metal[0], source + half, t.ROW_HEIGHT))
 
     # Y: both drains joined down the last Metal2 track
-    x_out = t.m2_tracks_in(WIDTH)[2]
-    right = x_out + 0.105
-    p.pin(canvas, "Y",
-          (x_out - 0.105, n_metal[0], right, p_metal[1]),
+    column = p.landing_column(t.m2_tracks_in(WIDTH)[2], n_metal[0], p_metal[1])
+    right = column[2]
+    p.pin(canvas, "Y", column,
           (drain - half, n_metal[0], right, n_metal[1]),
           (drain - half, p_metal[0], right, p_metal[1]))
     canvas.boundary()

@@ -112,6 +112,12 @@ def via1_landing(x, y):
             x + half + t.VIA1_ENCLOSURE, y + half + t.VIA1_END_ENCLOSURE)
 
 
+def landing_column(x, y0, y1):
+    """Metal1 box, one Via1 landing wide, on the Metal2 track at x from y0 to y1."""
+    left, _, right, _ = via1_landing(x, y0)
+    return (left, y0, right, y1)
+
+
 def pin_crossings(box, width):
     """Track crossings (x, y) whose whole Via1 landing lies inside a Metal1 box."""
     x0, y0, x1, y1 = box
