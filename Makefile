@@ -17,11 +17,15 @@ export PIP_CACHE_DIR = $(CURDIR)/build/cache/pip
 export XDG_CACHE_HOME = $(CURDIR)/build/cache
 export MPLCONFIGDIR = $(CURDIR)/build/cache/matplotlib
 
-CONFIGS = signoff/central.toml signoff/ember.toml
+CONFIGS = signoff/central.toml signoff/ember.toml signoff/kitref.toml
 
-.PHONY: all venv views update-views test signoff check clean
+# run a stage and print its wall time
+timed = @start=$$(date +%s); $(1); status=$$?; \
+	echo "== $(2): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
-all: views
+.PHONY: all venv views extract lib kitref datasheets update-views test signoff check clean
+
+all: datasheets
 
 venv: $(STAMP)
 
@@ -35,13 +39,51 @@ $(STAMP): requirements.lock Makefile
 	VIRTUAL_ENV=$(CURDIR)/$(VENV) $(VENV)/bin/uv pip install --quiet --no-deps $(IHP_GDSFACTORY)
 	touch $@
 
-# write every view into build/; the committed copies are refreshed by update-views
-views: $(STAMP)
-	@echo "== views"
-	$(PYTHON) -m ember.views --out build
+SOURCES := $(shell find ember -name '*.py') signoff/central.limits.toml
+STAGES = build/stages
 
-update-views: $(STAMP)
-	$(PYTHON) -m ember.views --out build --commit
+# write every view into build/; the committed copies are refreshed by update-views
+views: $(STAGES)/views
+$(STAGES)/views: $(STAMP) $(SOURCES)
+	@echo "== views"
+	$(call timed,$(PYTHON) -m ember.views --out build,views)
+	@mkdir -p $(STAGES) && touch $@
+
+# the netlists that Liberty is characterised on, and that sign-off simulates
+extract: $(STAGES)/extract
+$(STAGES)/extract: $(STAGES)/views signoff/ember.toml signoff/library.toml
+	@echo "== extract"
+	$(call timed,signoff extract signoff/ember.toml,extract)
+	@touch $@
+
+# Liberty at every corner, then the Verilog views with their path delays
+lib: $(STAGES)/lib
+$(STAGES)/lib: $(STAGES)/extract
+	@echo "== lib"
+	$(call timed,$(PYTHON) -m ember.char --out build,lib)
+	@touch $@
+
+# the nearest kit cells, characterised by the same code on their extracted layouts
+kitref: $(STAGES)/kitref
+$(STAGES)/kitref: $(STAMP) $(SOURCES) signoff/kitref.toml
+	@echo "== kitref"
+	$(call timed,signoff extract signoff/kitref.toml && \
+	  $(PYTHON) -m ember.char --kitref signoff/kitref.toml,kitref)
+	@mkdir -p $(STAGES) && touch $@
+
+datasheets: $(STAGES)/datasheets
+$(STAGES)/datasheets: $(STAGES)/lib $(STAGES)/kitref
+	@echo "== datasheets"
+	$(call timed,$(PYTHON) -m ember.views.datasheet --out build,datasheets)
+	@touch $@
+
+update-views: all
+	mkdir -p cdl lef verilog lib datasheets
+	cp build/views/cdl/*.cdl cdl/
+	cp build/views/lef/*.lef lef/
+	cp build/views/verilog/*.v verilog/
+	cp build/lib/*.lib lib/
+	cp build/datasheets/*.md datasheets/
 
 test: $(STAMP)
 	@echo "== tests"
@@ -49,7 +91,7 @@ test: $(STAMP)
 	  echo "== tests: $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
 # run every configuration whole, then fail if any run failed
-signoff: views
+signoff: all
 	@failed=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  start=$$(date +%s); \
@@ -58,8 +100,9 @@ signoff: views
 	  [ $$status -eq 0 ] || failed=1; \
 	done; exit $$failed
 
-# tests first, then sign-off, also under make -j
-check: test
+# build, tests, then sign-off, also under make -j
+check: all
+	$(MAKE) test
 	$(MAKE) signoff
 
 clean:

@@ -1,4 +1,4 @@
-// Written by `python -m ember.views` from ember/cells/tap.py; do not edit.
+// Written by `python -m ember.char` from ember/cells/tap.py; do not edit.
 `timescale 1ns/1ps
 `celldefine
 module ember_tap ();

@@ -1,5 +1,7 @@
 """ember_edge, the row-end array"""
 
+import re
+
 import klayout.db as db
 
 from ember import template as t
@@ -65,10 +67,22 @@ def _netlist():
     return parse(NAME, ports, "\n".join(lines), directions), widths
 
 
+def _functions(widths):
+    """Each inverter's function, written on the array's own nets."""
+    found = {}
+    for cell, _, _, _, _, index in _placements(widths):
+        member = MEMBERS[cell]
+        nets = dict(zip(member.PORTS, _nets(cell, index)))
+        for output, function in member.FUNCTION.items():
+            found[nets[output]] = re.sub(r"[A-Za-z_][A-Za-z0-9_]*",
+                                         lambda name: nets[name.group(0)], function)
+    return found
+
+
 NETLIST, WIDTHS = _netlist()
 PORTS = NETLIST.ports
 DIRECTIONS = NETLIST.directions
-FUNCTION = {}
+FUNCTION = _functions(WIDTHS)
 WIDTH = max(sum(WIDTHS[cell] for cell, _ in row) for row in ROWS)
 HEIGHT = len(ROWS) * t.ROW_HEIGHT
 

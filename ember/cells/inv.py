@@ -12,6 +12,8 @@ KIND = "logic"
 PORTS = ["A", "Y", "VDD", "VSS"]
 DIRECTIONS = {"A": "input", "Y": "output", "VDD": "inout", "VSS": "inout"}
 FUNCTION = {"Y": "!A"}
+TITLE = "Inverter"
+KIT_TWIN = "sg13g2_inv_1"
 
 NMOS_WIDTH = 0.80
 PMOS_WIDTH = 1.20

@@ -3,6 +3,7 @@
 COMMAND = "python -m ember.views"
 
 
-def header(comment, cell):
+def header(comment, cell, command=COMMAND, extra=""):
     """First line of a committed view: the command that wrote it."""
-    return f"{comment} Written by `{COMMAND}` from ember/cells/{cell.__name__.rsplit('.', 1)[-1]}.py; do not edit."
+    source = f"ember/cells/{cell.__name__.rsplit('.', 1)[-1]}.py{extra}"
+    return f"{comment} Written by `{command}` from {source}; do not edit."

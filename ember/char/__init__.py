@@ -1,0 +1,5 @@
+"""Characterisation of the library in ngspice"""
+
+
+class CharError(RuntimeError):
+    pass

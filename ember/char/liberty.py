@@ -1,0 +1,299 @@
+"""Liberty writer and reader"""
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ember.char import CharError
+from ember.char.grid import LOADS, SLEWS
+from ember.char.measure import DELAY_LEVEL, SLEW_HIGH, SLEW_LOW
+
+DELAY_TEMPLATE = "ember_delay_5x5"
+ENERGY_TEMPLATE = "ember_energy_5x5"
+TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+
+
+@dataclass
+class Timing:
+    pin: str
+    output: str
+    sense: str
+    when: str
+    tables: dict            # name -> rows of values, ns
+    power: dict             # name -> rows of values, pJ
+
+
+@dataclass
+class Cell:
+    name: str
+    area: float
+    inputs: dict            # pin -> (rise, fall) capacitance, pF
+    functions: dict         # output -> Liberty function
+    timings: list = field(default_factory=list)
+    leakage: list = field(default_factory=list)     # (when, pW)
+    physical: bool = False
+
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def _index(values):
+    return '"' + ", ".join(_number(value) for value in values) + '"'
+
+
+def _table(name, template, rows, indent):
+    pad = " " * indent
+    lines = [f"{pad}{name} ({template}) {{",
+             f"{pad}  index_1 ({_index(SLEWS)});",
+             f"{pad}  index_2 ({_index(LOADS)});",
+             f"{pad}  values ( \\"]
+    body = [f'{pad}    "{", ".join(_number(value) for value in row)}"' for row in rows]
+    lines += [line + ", \\" for line in body[:-1]] + [body[-1] + " \\"]
+    lines += [f"{pad}  );", f"{pad}}}"]
+    return lines
+
+
+def _cell(cell):
+    lines = [f"  cell ({cell.name}) {{", f"    area : {_number(cell.area)};"]
+    if cell.physical:
+        lines += ["    dont_touch : true;", "    dont_use : true;", "  }"]
+        return lines
+    if cell.leakage:
+        mean = sum(value for _, value in cell.leakage) / len(cell.leakage)
+        lines.append(f"    cell_leakage_power : {_number(mean)};")
+    for when, value in cell.leakage:
+        lines += ["    leakage_power () {", f"      value : {_number(value)};",
+                  f'      when : "{when}";', "    }"]
+    for pin, (rise, fall) in cell.inputs.items():
+        lines += [f"    pin ({pin}) {{", '      direction : "input";',
+                  f"      capacitance : {_number((rise + fall) / 2)};",
+                  f"      rise_capacitance : {_number(rise)};",
+                  f"      fall_capacitance : {_number(fall)};",
+                  f"      max_transition : {_number(SLEWS[-1])};",
+                  "    }"]
+    for output, function in cell.functions.items():
+        lines += [f"    pin ({output}) {{", '      direction : "output";',
+                  f'      function : "{function}";',
+                  f"      max_capacitance : {_number(LOADS[-1])};"]
+        for timing in (timing for timing in cell.timings if timing.output == output):
+            lines += ["      timing () {", f'        related_pin : "{timing.pin}";',
+                      f"        timing_sense : {timing.sense};",
+                      "        timing_type : combinational;"]
+            if timing.when:
+                lines += [f'        when : "{timing.when}";', f'        sdf_cond : "{timing.when}";']
+            for name in TIMING_TABLES:
+                lines += _table(name, DELAY_TEMPLATE, timing.tables[name], 8)
+            lines.append("      }")
+        for timing in (timing for timing in cell.timings if timing.output == output):
+            lines += ["      internal_power () {", f'        related_pin : "{timing.pin}";']
+            if timing.when:
+                lines.append(f'        when : "{timing.when}";')
+            for name in POWER_TABLES:
+                lines += _table(name, ENERGY_TEMPLATE, timing.power[name], 8)
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def text(corner, cells, comment):
+    """A whole Liberty library for one corner."""
+    name = corner.library
+    lines = [f"/* {comment} */", "", f"library ({name}) {{",
+             '  comment : "ember-carry standard cells for IHP SG13G2, characterised in ngspice";',
+             "  delay_model : table_lookup;",
+             "  capacitive_load_unit (1,pf);",
+             '  current_unit : "1uA";',
+             '  leakage_power_unit : "1pW";',
+             '  pulling_resistance_unit : "1kohm";',
+             '  time_unit : "1ns";',
+             '  voltage_unit : "1V";',
+             "  default_cell_leakage_power : 0;",
+             "  default_fanout_load : 1;",
+             "  default_inout_pin_cap : 0.002;",
+             "  default_input_pin_cap : 0.002;",
+             "  default_output_pin_cap : 0;",
+             f"  default_max_transition : {_number(SLEWS[-1])};",
+             "  in_place_swap_mode : match_footprint;"]
+    for edge in ("fall", "rise"):
+        lines.append(f"  input_threshold_pct_{edge} : {_number(DELAY_LEVEL * 100)};")
+    for edge in ("fall", "rise"):
+        lines.append(f"  output_threshold_pct_{edge} : {_number(DELAY_LEVEL * 100)};")
+    for edge in ("fall", "rise"):
+        lines.append(f"  slew_lower_threshold_pct_{edge} : {_number(SLEW_LOW * 100)};")
+    for edge in ("fall", "rise"):
+        lines.append(f"  slew_upper_threshold_pct_{edge} : {_number(SLEW_HIGH * 100)};")
+    lines += ["  slew_derate_from_library : 1;",
+              "  nom_process : 1;",
+              f"  nom_temperature : {_number(corner.temp)};",
+              f"  nom_voltage : {_number(corner.vdd)};",
+              f"  operating_conditions ({name}) {{",
+              "    process : 1;",
+              f"    temperature : {_number(corner.temp)};",
+              f"    voltage : {_number(corner.vdd)};",
+              "  }",
+              f"  default_operating_conditions : {name};",
+              f"  lu_table_template ({DELAY_TEMPLATE}) {{",
+              "    variable_1 : input_net_transition;",
+              "    variable_2 : total_output_net_capacitance;",
+              f"    index_1 ({_index(SLEWS)});",
+              f"    index_2 ({_index(LOADS)});",
+              "  }",
+              f"  power_lut_template ({ENERGY_TEMPLATE}) {{",
+              "    variable_1 : input_transition_time;",
+              "    variable_2 : total_output_net_capacitance;",
+              f"    index_1 ({_index(SLEWS)});",
+              f"    index_2 ({_index(LOADS)});",
+              "  }"]
+    for cell in cells:
+        lines += _cell(cell)
+    lines += ["}"]
+    return "\n".join(lines) + "\n"
+
+
+# reader: the group and attribute structure of any Liberty file
+
+_LEXEME = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|(\\\n)|([{}();:,])|([^\s{}();:,"]+))',
+                     re.S)
+
+
+@dataclass
+class Group:
+    kind: str
+    arguments: list
+    attributes: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+
+    def find(self, kind, argument=None):
+        return [group for group in self.groups
+                if group.kind == kind and (argument is None or group.arguments[:1] == [argument])]
+
+    def one(self, kind, argument=None):
+        found = self.find(kind, argument)
+        if len(found) != 1:
+            what = f"{kind} ({argument})" if argument else kind
+            raise CharError(f"{self.kind} ({', '.join(self.arguments)}) holds {len(found)} "
+                            f"{what} groups, not one")
+        return found[0]
+
+
+def _lex(source, name):
+    tokens = []
+    position = 0
+    while position < len(source):
+        match = _LEXEME.match(source, position)
+        if not match or match.end() == position:
+            if source[position:].strip() == "":
+                break
+            raise CharError(f"{name}: cannot read Liberty at character {position}")
+        position = match.end()
+        comment, string, _, punctuation, word = match.groups()
+        if string is not None:
+            tokens.append(("string", string[1:-1]))
+        elif punctuation is not None:
+            tokens.append((punctuation, punctuation))
+        elif word is not None:
+            tokens.append(("word", word))
+    return tokens
+
+
+def parse(source, name="Liberty"):
+    """The top group of a Liberty text."""
+    tokens = _lex(source, name)
+    position = 0
+
+    def expect(kind):
+        nonlocal position
+        if position >= len(tokens) or tokens[position][0] != kind:
+            found = tokens[position][1] if position < len(tokens) else "the end"
+            raise CharError(f"{name}: expected {kind!r}, found {found!r}")
+        position += 1
+        return tokens[position - 1][1]
+
+    def values():
+        nonlocal position
+        found = []
+        while position < len(tokens) and tokens[position][0] != ")":
+            kind, value = tokens[position]
+            if kind in ("string", "word"):
+                found.append(value)
+            elif kind != ",":
+                raise CharError(f"{name}: unexpected {value!r} in a list")
+            position += 1
+        expect(")")
+        return found
+
+    def group(kind, arguments):
+        nonlocal position
+        result = Group(kind, arguments)
+        while True:
+            if position >= len(tokens):
+                raise CharError(f"{name}: group {kind} is not closed")
+            if tokens[position][0] == "}":
+                position += 1
+                return result
+            key = expect("word")
+            if position < len(tokens) and tokens[position][0] == ":":
+                position += 1
+                kind_, value = tokens[position]
+                if kind_ not in ("string", "word"):
+                    raise CharError(f"{name}: attribute {key} has no value")
+                position += 1
+                expect(";")
+                result.attributes[key] = value
+            else:
+                expect("(")
+                listed = values()
+                if position < len(tokens) and tokens[position][0] == "{":
+                    position += 1
+                    result.groups.append(group(key, listed))
+                else:
+                    if position < len(tokens) and tokens[position][0] == ";":
+                        position += 1
+                    result.attributes[key] = listed
+
+    kind = expect("word")
+    expect("(")
+    arguments = values()
+    expect("{")
+    top = group(kind, arguments)
+    return top
+
+
+def read(path):
+    path = Path(path)
+    try:
+        source = path.read_text()
+    except OSError as error:
+        raise CharError(f"cannot read the Liberty file {path}: {error.strerror}") from error
+    return parse(source, str(path))
+
+
+def numbers(value, where):
+    """Floats of an index or a values attribute."""
+    try:
+        return [[float(word) for word in row.replace(",", " ").split()] for row in value]
+    except (ValueError, AttributeError) as error:
+        raise CharError(f"{where}: cannot read the numbers {value!r}") from error
+
+
+def nominal(library, cell, pin, output, table, slew, load):
+    """A table's value at one grid point of the default arc, in ns or pJ."""
+    where = f"{library.arguments[0]}, {cell} {pin} to {output}, {table}"
+    group = library.one("cell", cell).one("pin", output)
+    kinds = ("timing",) if table in TIMING_TABLES else ("internal_power",)
+    matches = [timing for timing in group.find(kinds[0])
+               if timing.attributes.get("related_pin") == pin and "when" not in timing.attributes]
+    if len(matches) != 1:
+        raise CharError(f"{where}: {len(matches)} default arcs, not one")
+    found = matches[0].one(table)
+    slews = numbers(found.attributes["index_1"], where)[0]
+    loads = numbers(found.attributes["index_2"], where)[0]
+    rows = numbers(found.attributes["values"], where)
+    try:
+        row, column = slews.index(slew), loads.index(load)
+    except ValueError as error:
+        raise CharError(f"{where}: ({slew}, {load}) is not on the grid") from error
+    return rows[row][column]

@@ -1,0 +1,255 @@
+"""Characterisation runs and their Liberty cells"""
+
+import os
+import re
+import resource
+import shutil
+import time
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from dataclasses import dataclass
+from pathlib import Path
+
+from ember.char import CharError, grid, liberty, logic, measure, spice
+
+SUPPLIES = ("VDD", "VSS")
+_STATE = re.compile(r"^state (\d+) = (\S+)$")
+
+
+@dataclass
+class Target:
+    name: str
+    ports: list
+    inputs: list
+    functions: dict
+    area: float
+    netlist: Path
+    physical: bool = False
+
+
+def subckt_ports(netlist, name):
+    """Port order of a cell in a SPICE netlist."""
+    try:
+        source = Path(netlist).read_text()
+    except OSError as error:
+        raise CharError(f"{name}: no extracted netlist at {netlist}; run signoff extract "
+                        f"first ({error.strerror})") from error
+    for line in source.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return [word for word in words[2:] if "=" not in word]
+    raise CharError(f"{name}: {netlist} holds no .subckt {name}")
+
+
+def target(name, inputs, functions, area, netlist, physical=False):
+    ports = subckt_ports(netlist, name) if not physical else list(SUPPLIES)
+    missing = [port for port in [*inputs, *functions, *SUPPLIES] if port not in ports]
+    if missing:
+        raise CharError(f"{name}: the netlist {netlist} lacks ports {', '.join(missing)}")
+    return Target(name, ports, list(inputs), dict(functions), area, Path(netlist), physical)
+
+
+@dataclass
+class Job:
+    corner: object
+    target: Target
+    arc: object          # a logic.Arc, or None for the leakage run
+    folder: Path
+
+    @property
+    def where(self):
+        what = f"arc {self.arc.label}" if self.arc else "leakage"
+        return f"{self.target.name}, {what}, corner {self.corner.name}"
+
+
+def _arc(job, points):
+    deck = spice.arc_deck(job.target, job.arc, job.corner, points)
+    try:
+        log = spice.run(job.folder, deck)
+        spice.check_log(log, [f"point {number} done" for number in range(len(points))])
+    except CharError as error:
+        # name the point at which the run stopped
+        log = (job.folder / "run.log").read_text(errors="replace") \
+            if (job.folder / "run.log").is_file() else ""
+        stopped = len(re.findall(r"^point \d+ done$", log, re.M))
+        point = points[min(stopped, len(points) - 1)]
+        raise CharError(f"{job.where}, {point.label}: {error}") from error
+    edges = measure_points(job, points)
+    for number in range(len(points)):
+        (job.folder / spice.data_name(number)).unlink()
+    return edges
+
+
+def measure_points(job, points):
+    """(point, input rise edge, input fall edge) of every point of an arc
+    from the waveforms in the job's folder."""
+    vectors = spice.arc_vectors(job.arc)
+    names = [vectors[key] for key in ("input", "output", "supply", "source")]
+    output_first = job.arc.sense == "positive_unate"
+    vdd = job.corner.vdd
+    edges = []
+    for number, point in enumerate(points):
+        try:
+            wave = measure.read_wrdata(job.folder / spice.data_name(number), names)
+            if abs(wave["time"][-1] - point.stop * 1e-9) > 1e-12:
+                raise CharError(f"the waveform ends at {wave['time'][-1]:.4g} s, "
+                                f"not at {point.stop:.4g} ns")
+            load = point.load * 1e-12
+            first, second = point.windows
+            rising = measure.edge(wave, vectors, first, True, output_first, vdd, load)
+            falling = measure.edge(wave, vectors, second, False, not output_first, vdd, load)
+        except CharError as error:
+            raise CharError(f"{job.where}, {point.label}: {error}") from error
+        edges.append((point, rising, falling))
+    return edges
+
+
+def _leakage(job, states):
+    deck = spice.leakage_deck(job.target, job.corner, states)
+    try:
+        log = spice.run(job.folder, deck)
+    except CharError as error:
+        raise CharError(f"{job.where}: {error}") from error
+    return parse_leakage(log, states, job.where)
+
+
+def parse_leakage(log, states, where):
+    """Static supply power of every state, in W, from a leakage run's log."""
+    try:
+        spice.check_log(log, [])
+    except CharError as error:
+        raise CharError(f"{where}: {error}") from error
+    values = {}
+    for line in log.splitlines():
+        match = _STATE.match(line.strip())
+        if match:
+            try:
+                values[int(match.group(1))] = float(match.group(2))
+            except ValueError as error:
+                raise CharError(f"{where}: cannot read {line.strip()!r}") from error
+    missing = [number for number in range(len(states)) if number not in values]
+    if missing:
+        state = " ".join(f"{pin}={int(level)}" for pin, level in states[missing[0]])
+        raise CharError(f"{where}, state {state}: no leakage in the log")
+    return [values[number] for number in range(len(states))]
+
+
+def workers():
+    return len(os.sched_getaffinity(0))
+
+
+def characterise(targets, corners, out, slews=grid.SLEWS, loads=grid.LOADS):
+    """Run every arc and leakage state of the targets at the corners; returns
+    {corner name: [liberty.Cell]} and prints the run count and CPU time."""
+    points = grid.points(slews, loads)
+    jobs = []
+    for corner in corners:
+        for cell in targets:
+            if cell.physical:
+                continue
+            base = Path(out) / "char" / corner.library / cell.name
+            if base.exists():
+                shutil.rmtree(base)
+            for number, arc in enumerate(logic.arcs(cell.inputs, cell.functions)):
+                jobs.append(Job(corner, cell, arc, base / f"arc{number}_{arc.pin}_{arc.output}"))
+            jobs.append(Job(corner, cell, None, base / "leakage"))
+
+    states = {cell.name: logic.states(cell.inputs) for cell in targets}
+    started = time.monotonic()
+    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    results = {}
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        futures = {}
+        for job in jobs:
+            if job.arc:
+                futures[pool.submit(_arc, job, points)] = job
+            else:
+                futures[pool.submit(_leakage, job, states[job.target.name])] = job
+        done, pending = wait(futures, return_when=FIRST_EXCEPTION)
+        for future in pending:
+            future.cancel()
+        for future in done:
+            if future.exception():
+                raise future.exception()
+            job = futures[future]
+            results[(job.corner.name, job.target.name, job.arc)] = future.result()
+    cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (cpu_after.ru_utime - cpu_before.ru_utime) + (cpu_after.ru_stime - cpu_before.ru_stime)
+    arcs = sum(1 for job in jobs if job.arc)
+    runs = arcs * len(points) + sum(len(states[job.target.name]) for job in jobs if not job.arc)
+    print(f"char: {len(jobs)} ngspice processes, {runs} runs ({arcs} arcs of {len(points)} "
+          f"points and {runs - arcs * len(points)} leakage states), {workers()} workers, "
+          f"{time.monotonic() - started:.1f} s wall, {cpu:.1f} CPU-s, "
+          f"{cpu / max(runs, 1):.3f} CPU-s a run")
+
+    library = {}
+    for corner in corners:
+        library[corner.name] = [_cell(corner, cell, results, states[cell.name], len(slews),
+                                      len(loads))
+                                for cell in targets]
+    return library
+
+
+def _cell(corner, target, results, states, rows, columns):
+    if target.physical:
+        return liberty.Cell(target.name, target.area, {}, {}, physical=True)
+    vdd = corner.vdd
+    arcs = logic.arcs(target.inputs, target.functions)
+    measured = {arc: results[(corner.name, target.name, arc)] for arc in arcs}
+
+    capacitance = {}
+    timings = []
+    for pin in target.inputs:
+        for output in target.functions:
+            group = [arc for arc in arcs if arc.pin == pin and arc.output == output]
+            if not group:
+                continue
+            tables = [_tables(measured[arc], arc, rows, columns) for arc in group]
+            for arc, (timing, power) in zip(group, tables):
+                if len(group) > 1:
+                    timings.append(liberty.Timing(pin, output, arc.sense, arc.when, timing, power))
+            senses = {arc.sense for arc in group}
+            sense = senses.pop() if len(senses) == 1 else "non_unate"
+            slowest = {name: measure.pick_slowest([timing[name] for timing, _ in tables])
+                       for name in liberty.TIMING_TABLES}
+            heaviest = {name: measure.pick_slowest([power[name] for _, power in tables])
+                        for name in liberty.POWER_TABLES}
+            timings.append(liberty.Timing(pin, output, sense, "", slowest, heaviest))
+        capacitance[pin] = _capacitance(target, pin, arcs, measured, vdd)
+
+    leakage = []
+    for state, value in zip(states, results[(corner.name, target.name, None)]):
+        when = "&".join(pin if level else f"!{pin}" for pin, level in state)
+        leakage.append((when, value * 1e12))
+    return liberty.Cell(target.name, target.area, capacitance, dict(target.functions),
+                        timings, leakage)
+
+
+def _tables(edges, arc, rows, columns):
+    """Liberty tables of one arc from its measured edges."""
+    timing = {name: [[0.0] * columns for _ in range(rows)] for name in liberty.TIMING_TABLES}
+    power = {name: [[0.0] * columns for _ in range(rows)] for name in liberty.POWER_TABLES}
+    positive = arc.sense == "positive_unate"
+    for point, input_rise, input_fall in edges:
+        output_rise, output_fall = (input_rise, input_fall) if positive else (input_fall, input_rise)
+        row, column = point.row, point.column
+        timing["cell_rise"][row][column] = output_rise.delay * 1e9
+        timing["rise_transition"][row][column] = output_rise.transition * 1e9
+        timing["cell_fall"][row][column] = output_fall.delay * 1e9
+        timing["fall_transition"][row][column] = output_fall.transition * 1e9
+        power["rise_power"][row][column] = output_rise.energy * 1e12
+        power["fall_power"][row][column] = output_fall.energy * 1e12
+    return timing, power
+
+
+def _capacitance(target, pin, arcs, measured, vdd):
+    """Rise and fall capacitance of a pin in pF, charge over swing at the
+    nominal point of the pin's first arc."""
+    arc = next(arc for arc in arcs if arc.pin == pin)
+    for point, rising, falling in measured[arc]:
+        if (point.slew, point.load) == grid.NOMINAL:
+            rise, fall = rising.charge / vdd * 1e12, -falling.charge / vdd * 1e12
+            if rise <= 0 or fall <= 0:
+                raise CharError(f"{target.name}, pin {pin}: charge over swing gives "
+                                f"{rise:.4g} and {fall:.4g} pF")
+            return rise, fall
+    raise CharError(f"{target.name}: the grid lacks the nominal point {grid.NOMINAL}")
