@@ -95,11 +95,16 @@ Findings
        three with at most 12 bisection steps, the twin runs at tt on four
        cells, each stage has a budget row, and the two-core figure is measured
        under ``taskset -c 0,1``.
-     - The CI script prints the wall time of every stage. Characterisation and
-       the kit twin are not built yet, so their stage times do not exist
-       (pending rows ``library:characteriser`` and ``library:kitref``). The
-       whole CI run under ``taskset -c 0,1`` is made before each release and
-       has not been made yet.
+     - The CI script prints the wall time of every stage, and ``make`` prints
+       the time of views, extraction, characterisation (``lib``), the kit
+       twin (``kitref``) and datasheets. The characteriser prints its run
+       count and CPU time: 0.055 CPU-s a run for ember_inv_1 and 0.071 for the
+       twin on eight cores, in a clean-clone CI run of commit d07ad2e (see
+       Characterisation, Results). The twin holds two of its four cells
+       (pending row ``library:kitref``) and constraint grids are not built
+       (``library:characteriser``). The whole CI run under
+       ``taskset -c 0,1`` is made before each release and has not been made
+       yet.
    * - DR-6
      - medium
      - Without ``set num_threads=1``, one latch run took 0.65 CPU-s in
@@ -107,9 +112,10 @@ Findings
        pool of eight such processes overruns the characterisation budget by
        about 40 %.
      - The characteriser's own spiceinit sets ``num_threads=1``.
-     - A test that the generated run set-up holds the setting. The
-       characteriser is not built yet. Pending row:
-       ``library:characteriser``.
+     - ``tests/test_char.py``: the spiceinit text holds
+       ``set num_threads=1``, and a real ngspice run in a folder set up by the
+       characteriser reports ``num_threads`` as 1. In place for every run of
+       ``make lib`` and ``make kitref``.
    * - DR-7
      - medium
      - Signing off the central cells first and then the whole library runs
@@ -128,8 +134,11 @@ Findings
      - Every datasheet figure comes from the project's own bench and
        characterisation runs, and ``make datasheets`` runs before
        ``signoff run``.
-     - signoff's rebuilt check on datasheets/. No datasheet is built yet.
-       Pending row: ``library:datasheets``.
+     - signoff's rebuilt check on ``datasheets/*.md`` against
+       ``build/datasheets``, which ``make`` writes from the Liberty of
+       ``make lib`` and ``make kitref`` before any sign-off run. In place for
+       ember_inv_1. The other datasheets need their cells and benches
+       (pending row ``library:datasheets``).
    * - DR-9
      - medium
      - The static clock mux is not glitch-free. S rising during A0's high
@@ -157,10 +166,12 @@ Findings
        given per input state in the datasheet and counted in power_uw, which
        includes the drivers' supply.
      - signoff's arcs leakage of ember_fadb_1, and one input state of the
-       datasheet table checked against a hand calculation. ember_fadb_1, its
-       bench and its datasheet are not built yet. Pending rows:
-       ``library:cell:ember_fadb_1``, ``library:bench:fa64_fadb`` and
-       ``library:datasheets``.
+       datasheet table checked against a hand calculation. The characteriser
+       already writes Liberty leakage as the VDD source's current alone, and
+       ``tests/test_inverter_figures.py`` checks it for ember_inv_1 against
+       the devices alone. ember_fadb_1, its bench and its datasheet are not
+       built yet. Pending rows: ``library:cell:ember_fadb_1``,
+       ``library:bench:fa64_fadb`` and ``library:datasheets``.
    * - DR-11
      - medium
      - A 0.44 um Metal1 rail, as in the kit, leaves 0.12 um to a wire on track

@@ -166,6 +166,18 @@ def test_an_output_that_has_not_settled_fails():
         measure.edge(data, NAMES, (0.0, 4e-9), True, False, VDD, 0.0)
 
 
+@pytest.mark.parametrize("left, settled", [(0.019, True), (0.021, False)])
+def test_the_settling_limit_is_two_percent(left, settled):
+    data = wave(1.1e-9, 0.2e-9, False)
+    data["v(y)"] = data["v(y)"] + left * VDD
+    print(f"output ends {left:.1%} of the supply from its rail")
+    if settled:
+        measure.edge(data, NAMES, (0.0, 4e-9), True, False, VDD, 0.0)
+    else:
+        with pytest.raises(measure.MeasureError, match="window is too short"):
+            measure.edge(data, NAMES, (0.0, 4e-9), True, False, VDD, 0.0)
+
+
 def test_energy_is_the_supply_less_static_power_and_the_load():
     # 100 uA for 1 ns over 1 uA of static current, with 10 fF charged
     time = np.linspace(0, 4e-9, 4001)

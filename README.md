@@ -26,13 +26,15 @@ Python 3.12.1 must be installed with pyenv under `$PYENV_ROOT`. You can point `P
 
 Run `make` from the repository root. On a fresh checkout it first sets up its own environment. It creates `.venv` with Python 3.12.1 from pyenv, installs uv into it, installs the pinned packages of `requirements.lock` with uv, and then installs ihp-gdsfactory 2.0.1 with `--no-deps`. The set-up is repeated only when `requirements.lock` changes. Tool caches are kept under `build/`, so the build also works with an empty home folder.
 
-`make` then writes every view into `build/` and leaves the committed views alone. After you change a cell, run `make update-views` to copy the built views into their committed folders, and commit them with the change. The rebuilt check of sign-off compares every committed view with the copy just built, so a stale view fails sign-off.
+`make` then writes every view into `build/` and leaves the committed views alone. It draws the cells, extracts them with `signoff extract`, characterises them in ngspice at the tt and ss corners (`make lib`), characterises the nearest kit cells with the same code (`make kitref`), and writes the datasheets (`make datasheets`). Each stage prints its wall time, and characterisation also prints its run count and CPU time. A stage runs again only when its inputs change, and `make clean` starts over. The Characterisation page under `doc/` gives the tables and their definitions.
+
+After you change a cell, run `make update-views` to copy the built views, Liberty and datasheets into their committed folders, and commit them with the change. The rebuilt check of sign-off compares every committed view with the copy just built, so a stale view fails sign-off.
 
 The GDS layer numbers are taken from ihp-gdsfactory 2.0.1. If that package cannot be imported, or lacks a layer that the cells draw, the library uses its own map of the SG13G2 layer table and says so on standard error. A test checks that both maps agree on every drawn layer.
 
 ## Testing and sign-off
 
-`make check` runs the pytest tests and then `signoff run` on `signoff/central.toml` and `signoff/ember.toml`, each as a whole, on the views just built. The central configuration holds the central cells, and later the proof block core6, and it runs first. What is not built yet stands on the pending list. A run takes minutes, and its report is written to `build/signoff/NAME/report.json`.
+`make check` builds what is missing, runs the pytest tests and then `signoff run` on `signoff/central.toml`, `signoff/ember.toml` and `signoff/kitref.toml`, each as a whole, on the views just built. The central configuration holds the central cells, and later the proof block core6, and it runs first. The kitref configuration judges the kit twin against the kit's own Liberty, which validates the characteriser. What is not built yet stands on the pending list. A run takes minutes, and its report is written to `build/signoff/NAME/report.json`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, a row each with its reason, and the library is not signed off yet. Note that `make check` succeeds on an open result, so you must read the last line. `SIGNOFF FAIL` and `SIGNOFF ERROR` make it fail.
 
@@ -42,12 +44,12 @@ CI runs `bash .ci/run` from the repository root. The script installs any missing
 
 | Folder | Contents |
 |---|---|
-| `ember/` | Python sources: cell template, layer map, layout primitives, one module per cell, view writers and characteriser |
+| `ember/` | Python sources: cell template, layer map, layout primitives, one module per cell, view writers and the characteriser (`ember/char/`) |
 | `cdl/` | committed CDL netlists |
 | `lef/` | committed LEF abstracts |
-| `verilog/` | committed Verilog models (specify blocks arrive with Liberty) |
-| `lib/` | Liberty for tt (1.20 V, 25 C) and ss (1.08 V, 125 C), once characterisation is built |
-| `datasheets/` | datasheets, one per cell, once the benches are built |
+| `verilog/` | committed Verilog models, with path delays from the typical Liberty |
+| `lib/` | committed Liberty for tt (1.20 V, 25 C) and ss (1.08 V, 125 C) |
+| `datasheets/` | committed datasheets, one per characterised cell |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests with their inputs, fixtures and planted faults |
 | `doc/` | design documents, such as the cell template and the design review |
