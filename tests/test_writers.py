@@ -74,6 +74,18 @@ def test_verilog_of_a_good_netlist():
     assert "assign Y = ~A;" in text
 
 
+@pytest.mark.parametrize("function, written", [
+    ("!A", "~A"),
+    ("!(A*B)", "~(A & B)"),
+    ("A*B^C", "A & (B ^ C)"),
+    ("A+B*C", "A | (B & C)"),
+])
+def test_verilog_keeps_liberty_precedence(function, written):
+    found = verilog.expression(function, ["A", "B", "C"], "case")
+    print(f"{function} -> {found}")
+    assert found == written
+
+
 @pytest.mark.parametrize("function, error", [
     ("!B", "names B, not an input"),
     ("!A#", "cannot read the function"),

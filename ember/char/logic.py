@@ -108,7 +108,7 @@ class Function:
         unknown = _pins(self.tree) - set(inputs)
         if unknown:
             raise CharError(f"the function {text!r} names {', '.join(sorted(unknown))}, "
-                            "which are not inputs")
+                            "not an input")
 
     def __call__(self, values):
         return _evaluate(self.tree, values)

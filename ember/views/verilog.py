@@ -1,35 +1,33 @@
 """Verilog writer"""
 
-import re
-
-from ember.char import liberty
+from ember.char import CharError, liberty, logic
 from ember.char.grid import NOMINAL
 from ember.netlist import SUPPLIES, NetlistError
 from ember.views import header
 
 COMMAND = "python -m ember.char"
+OPERATORS = {"and": " & ", "or": " | ", "xor": " ^ "}
 
-_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[!()*&+|^])")
+
+def _render(tree, inner=False):
+    kind = tree[0]
+    if kind == "pin":
+        return tree[1]
+    if kind == "const":
+        return "1'b1" if tree[1] else "1'b0"
+    if kind == "not":
+        return "~" + _render(tree[1], inner=True)
+    # Verilog binds & before ^, Liberty ^ before *, so every inner operation is bracketed
+    text = _render(tree[1], True) + OPERATORS[kind] + _render(tree[2], True)
+    return f"({text})" if inner else text
 
 
 def expression(function, inputs, where):
     """A Liberty function such as '!(A*B)' as a Verilog expression."""
-    out = []
-    position = 0
-    while position < len(function):
-        match = _TOKEN.match(function, position)
-        if not match:
-            raise NetlistError(f"{where}: cannot read the function {function!r}")
-        token = match.group(1)
-        position = match.end()
-        if token[0].isalpha() or token[0] == "_":
-            if token not in inputs:
-                raise NetlistError(f"{where}: function {function!r} names {token}, not an input")
-            out.append(token)
-        else:
-            out.append({"!": "~", "*": " & ", "&": " & ", "+": " | ", "|": " | ",
-                        "^": " ^ ", "(": "(", ")": ")"}[token])
-    return "".join(out)
+    try:
+        return _render(logic.Function(function, inputs).tree)
+    except CharError as error:
+        raise NetlistError(f"{where}: {error}") from error
 
 
 def delays(cell, timing):
