@@ -1,10 +1,10 @@
 """Corners of the specification"""
 
-import os
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from ember import kit
 from ember.char import CharError
 
 # the locked limits hold the corners; the project never restates them
@@ -55,7 +55,10 @@ def load(limits=LIMITS, names=None):
 
 
 def pdk():
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    try:
+        path = kit.root()
+    except kit.KitError as error:
+        raise CharError(str(error)) from error
     if not (path / MODEL_LIBRARY).is_file():
         raise CharError(f"no ngspice models at {path / MODEL_LIBRARY}; set PDK_ROOT")
     return path

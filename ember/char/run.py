@@ -10,8 +10,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ember.char import CharError, grid, liberty, logic, measure, spice
+from ember.netlist import SUPPLIES
 
-SUPPLIES = ("VDD", "VSS")
 _STATE = re.compile(r"^state (\d+) = (\S+)$")
 
 

@@ -29,7 +29,6 @@ def main(argv=None):
         (folders["cdl"] / f"{cell.NAME}.cdl").write_text(cdl.text(cell))
         if cell.ROW:
             (folders["lef"] / f"{cell.NAME}.lef").write_text(lef.text(cell, canvas))
-
     return 0
 
 
