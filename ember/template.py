@@ -26,10 +26,16 @@ RAIL_WIDTH = 0.26
 NWELL_Y = 1.47
 NWELL_OVERHANG = 0.24
 
-# pSD covers the NWell part of the row from NWELL_Y to the row top and stops
-# exactly at the cell sides
+# pSD covers the NWell part of the row from NWELL_Y, stops exactly at the
+# cell sides and runs PSD_TOP_OVERHANG past the row top, over the shared VDD
+# rail. The pSD of two rows that share that rail then overlaps by twice the
+# overhang, so that cells whose sides meet only at a corner across the rail
+# join in a step at least pSD.a (0.31) tall, never at a point (pSD.a and
+# pSD.b). The overhang stops pSD.d1 (0.03) short of the N+ tie of a tap in
+# the other row, which ends 0.30 below the rail centre (PMOS_TOP).
 PSD_Y = NWELL_Y
 PSD_SIDE_OVERHANG = 0.0
+PSD_TOP_OVERHANG = 0.19
 
 # device bands, from the kit's rules: NW.c and NW.d keep 0.31 from NWELL_Y,
 # pSD.i keeps a PFET gate 0.30 below the pSD top, and Gat.b (0.18 over two

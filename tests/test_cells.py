@@ -85,3 +85,90 @@ def test_edge_puts_every_row_cell_at_both_row_ends_in_both_flips():
                 assert (cell.NAME, side, flipped) in ends
             if cell.NAME != "ember_tap":
                 assert (cell.NAME, side) in beside_tap
+
+
+def two_row_spans():
+    """Sites of every cell in the last two rows of the edge array: (lower, upper),
+    each a list of (first site, end site, cell)."""
+    from ember.cells import edge
+
+    rows = ([], [])
+    lower = (len(edge.ROWS) - 2) * t.ROW_HEIGHT
+    for cell, x, y, flipped, mirrored, _ in edge._placements(edge.WIDTHS):
+        bottom = y - t.ROW_HEIGHT if flipped else y
+        if bottom < lower - t.ROW_HEIGHT / 2:
+            continue
+        width = edge.WIDTHS[cell]
+        left = x - width if mirrored else x
+        first = t.sites(left) if left else 0
+        rows[1 if flipped else 0].append((first, first + t.sites(width), cell))
+    return rows
+
+
+def logic(spans):
+    return [(first, end) for first, end, cell in spans if cell != "ember_tap"]
+
+
+def implant_gaps(spans):
+    """Runs of sites between two logic cells of a row that hold no logic cell,
+    with the number of those sites that no cell fills."""
+    cells = logic(spans)
+    found = []
+    for (_, end), (first, _) in zip(cells, cells[1:]):
+        if first > end:
+            filled = sum(min(e, first) - max(f, end) for f, e, _ in spans if f < first and e > end)
+            found.append((end, first, first - end - filled))
+    return found
+
+
+def overlaps(a, b):
+    return a[0] < b[1] and b[0] < a[1]
+
+
+def test_edge_two_rows_meet_at_corners_in_both_senses():
+    lower, upper = two_row_spans()
+    low, up = logic(lower), logic(upper)
+    print(f"logic cells, lower {low}, upper {up}")
+    assert any(a[1] == b[0] for a in low for b in up), "lower left, upper right"
+    assert any(b[1] == a[0] for a in low for b in up), "upper left, lower right"
+
+
+def test_edge_two_rows_offset_by_one_site_both_ways():
+    lower, upper = two_row_spans()
+    low, up = logic(lower), logic(upper)
+    assert any(b[0] == a[0] + 1 and b[1] == a[1] + 1 for a in low for b in up)
+    assert any(b[0] == a[0] - 1 and b[1] == a[1] - 1 for a in low for b in up)
+
+
+def test_edge_two_rows_hold_gaps_of_one_to_three_sites_under_a_cell():
+    lower, upper = two_row_spans()
+    found = set()
+    for spans, other in ((lower, upper), (upper, lower)):
+        for first, end, _ in implant_gaps(spans):
+            if any(overlaps((first, end), cell) for cell in logic(other)):
+                found.add(end - first)
+    print(f"implant gaps under a cell of the other row: {sorted(found)} sites")
+    assert {1, 2, 3} <= found
+
+
+def test_edge_two_rows_put_a_tap_above_and_below_a_cell():
+    lower, upper = two_row_spans()
+    taps = lambda spans: [(f, e) for f, e, cell in spans if cell == "ember_tap"]
+    assert any(overlaps(tap, cell) for tap in taps(upper) for cell in logic(lower)), "tap above"
+    assert any(overlaps(tap, cell) for tap in taps(lower) for cell in logic(upper)), "tap below"
+
+
+def test_edge_fills_every_gap_of_two_sites_or_more():
+    from ember.cells import edge
+
+    for number, row in enumerate(edge.ROWS):
+        inner = row[1:-1]
+        open_runs = [value for cell, value in inner if cell is None]
+        print(f"row {number}: open gaps {open_runs} sites")
+        assert all(sites < 2 for sites in open_runs)
+
+
+def test_gap_finder_counts_filled_and_open_sites():
+    spans = [(0, 3, "ember_inv_1"), (3, 5, "ember_tap"), (6, 9, "ember_inv_1"),
+             (9, 11, "ember_tap"), (13, 16, "ember_inv_1")]
+    assert implant_gaps(spans) == [(3, 6, 1), (9, 13, 2)]

@@ -123,3 +123,33 @@ def test_garbled_rule_table_is_refused(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kit.KitError, match="cannot read"):
         kit.rules()
+
+
+def psd_overhang_faults(overhang, rules):
+    """Rules that a pSD overhang past the row top would break between rows."""
+    faults = []
+    if 2 * overhang < rules["pSD_a"] - 1e-9:
+        faults.append("pSD.a")
+    if (t.ROW_HEIGHT - t.PMOS_TOP) - overhang < rules["pSD_d1"] - 1e-9:
+        faults.append("pSD.d1")
+    return faults
+
+
+def test_psd_overhang_joins_corner_cells_and_clears_tap_ties(rules):
+    print(f"pSD runs {t.PSD_TOP_OVERHANG} um past the row top")
+    assert psd_overhang_faults(t.PSD_TOP_OVERHANG, rules) == []
+
+
+@pytest.mark.parametrize("overhang, fault", [(0.15, "pSD.a"), (0.0, "pSD.a"), (0.28, "pSD.d1")])
+def test_psd_overhang_just_past_a_limit_fails(rules, overhang, fault):
+    # 0.15: corner cells join in a step 0.30 tall; 0.28: 0.02 from a tap's N+ tie
+    print(f"overhang {overhang} um breaks {fault}")
+    assert psd_overhang_faults(overhang, rules) == [fault]
+
+
+def test_psd_overhang_at_both_limits_passes(rules):
+    low = rules["pSD_a"] / 2
+    high = t.ROW_HEIGHT - t.PMOS_TOP - rules["pSD_d1"]
+    print(f"legal overhangs run from {low} to {high} um")
+    assert psd_overhang_faults(low, rules) == []
+    assert psd_overhang_faults(high, rules) == []

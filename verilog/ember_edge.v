@@ -1,7 +1,7 @@
 // Written by `python -m ember.char` from ember/cells/edge.py; do not edit.
 `timescale 1ns/1ps
 `celldefine
-module ember_edge (A0, Y0, A1, Y1, A2, Y2, A3, Y3, A4, Y4, A5, Y5, A6, Y6, A7, Y7, A8, Y8, A9, Y9);
+module ember_edge (A0, Y0, A1, Y1, A2, Y2, A3, Y3, A4, Y4, A5, Y5, A6, Y6, A7, Y7, A8, Y8, A9, Y9, A10, Y10, A11, Y11, A12, Y12, A13, Y13, A14, Y14, A15, Y15, A16, Y16, A17, Y17, A18, Y18, A19, Y19);
   input A0;
   output Y0;
   input A1;
@@ -22,6 +22,26 @@ module ember_edge (A0, Y0, A1, Y1, A2, Y2, A3, Y3, A4, Y4, A5, Y5, A6, Y6, A7, Y
   output Y8;
   input A9;
   output Y9;
+  input A10;
+  output Y10;
+  input A11;
+  output Y11;
+  input A12;
+  output Y12;
+  input A13;
+  output Y13;
+  input A14;
+  output Y14;
+  input A15;
+  output Y15;
+  input A16;
+  output Y16;
+  input A17;
+  output Y17;
+  input A18;
+  output Y18;
+  input A19;
+  output Y19;
   assign Y0 = ~A0;
   assign Y1 = ~A1;
   assign Y2 = ~A2;
@@ -32,5 +52,15 @@ module ember_edge (A0, Y0, A1, Y1, A2, Y2, A3, Y3, A4, Y4, A5, Y5, A6, Y6, A7, Y
   assign Y7 = ~A7;
   assign Y8 = ~A8;
   assign Y9 = ~A9;
+  assign Y10 = ~A10;
+  assign Y11 = ~A11;
+  assign Y12 = ~A12;
+  assign Y13 = ~A13;
+  assign Y14 = ~A14;
+  assign Y15 = ~A15;
+  assign Y16 = ~A16;
+  assign Y17 = ~A17;
+  assign Y18 = ~A18;
+  assign Y19 = ~A19;
 endmodule
 `endcelldefine

@@ -14,10 +14,24 @@ ROW = False
 KIND = "array"
 MEMBERS = {inv.NAME: inv, tap.NAME: tap}
 
-# Each row is a list of (cell, mirrored about its own y axis). Rows alternate
-# between the north and the flipped south orientation and share rails, so
-# that every row cell meets an open row end on both sides, in both flips,
-# and stands beside a tap on both sides.
+# Each row is a list of (cell, mirrored about its own y axis), and a gap of
+# n empty sites is (None, n). Rows alternate between the north and the
+# flipped south orientation and share rails. The first six rows put every
+# row cell at an open row end on both sides, in both flips, and beside a tap
+# on both sides.
+#
+# The last two rows share a VDD rail and hold the cases between rows, in
+# sites from the left:
+#   lower  inv 0-3, tap 3-5, gap 5, inv 6-9, inv 9-12, tap 12-14, inv 14-17,
+#          tap 17-19, gap 19, inv 20-23
+#   upper  gap 0, tap 1-3, inv 3-6, tap 6-8, tap 8-10, inv 10-13, inv 13-16,
+#          tap 16-18, inv 18-21, gap 21, inv 22-25
+# Cells meet only at a corner across the rail at x = 3 (lower left, upper
+# right) and x = 6 (upper left, lower right), are offset by one site at 9/10
+# and 14/13, and stand over a gap of one site (5, 19 and 21), over a
+# two-site gap filled with a tap (12-14) and over a three-site gap filled
+# with a tap and one open site (17-20). Taps stand above a cell (1-3, 6-8)
+# and below one (3-5, 12-14, 17-19).
 ROWS = [
     [("ember_inv_1", False), ("ember_tap", False), ("ember_inv_1", False)],
     [("ember_inv_1", False), ("ember_tap", False), ("ember_inv_1", False)],
@@ -25,6 +39,12 @@ ROWS = [
     [("ember_inv_1", True), ("ember_tap", True), ("ember_inv_1", True)],
     [("ember_tap", False), ("ember_inv_1", False), ("ember_tap", False)],
     [("ember_tap", False), ("ember_inv_1", True), ("ember_tap", False)],
+    [("ember_inv_1", False), ("ember_tap", False), (None, 1), ("ember_inv_1", True),
+     ("ember_inv_1", False), ("ember_tap", False), ("ember_inv_1", True), ("ember_tap", False),
+     (None, 1), ("ember_inv_1", False)],
+    [(None, 1), ("ember_tap", False), ("ember_inv_1", True), ("ember_tap", False),
+     ("ember_tap", False), ("ember_inv_1", False), ("ember_inv_1", True), ("ember_tap", False),
+     ("ember_inv_1", False), (None, 1), ("ember_inv_1", True)],
 ]
 
 
@@ -37,7 +57,11 @@ def _placements(widths):
         flipped = row % 2 == 1
         y = (row + 1) * t.ROW_HEIGHT if flipped else row * t.ROW_HEIGHT
         x = 0.0
-        for cell, mirrored in cells:
+        for cell, value in cells:
+            if cell is None:
+                x += value * t.SITE_WIDTH
+                continue
+            mirrored = value
             width = widths[cell]
             index = counts.get(cell, 0)
             counts[cell] = index + 1
@@ -83,7 +107,30 @@ NETLIST, WIDTHS = _netlist()
 PORTS = NETLIST.ports
 DIRECTIONS = NETLIST.directions
 FUNCTION = _functions(WIDTHS)
-WIDTH = max(sum(WIDTHS[cell] for cell, _ in row) for row in ROWS)
+
+
+def _rail_pieces(widths):
+    """(net, y, x0, x1) of every piece of rail that the placed cells draw."""
+    spans = {}
+    for cell, x, y, flipped, mirrored, _ in _placements(widths):
+        left = x - widths[cell] if mirrored else x
+        bottom = y - t.ROW_HEIGHT if flipped else y
+        for rail in (bottom, bottom + t.ROW_HEIGHT):
+            spans.setdefault(round(rail / t.ROW_HEIGHT), []).append((left, left + widths[cell]))
+    pieces = []
+    for row in sorted(spans):
+        net = "VSS" if row % 2 == 0 else "VDD"
+        merged = []
+        for x0, x1 in sorted(spans[row]):
+            if merged and x0 <= merged[-1][1] + 1e-9:
+                merged[-1][1] = max(merged[-1][1], x1)
+            else:
+                merged.append([x0, x1])
+        pieces += [(net, row * t.ROW_HEIGHT, x0, x1) for x0, x1 in merged]
+    return pieces
+
+
+WIDTH = max(x1 for _, _, _, x1 in _rail_pieces(WIDTHS))
 HEIGHT = len(ROWS) * t.ROW_HEIGHT
 
 
@@ -102,9 +149,9 @@ def draw(canvas, subcells):
             canvas.text("Metal1pin", net, p.snap((coords[0] + coords[2]) / 2),
                         p.snap((coords[1] + coords[3]) / 2))
 
-    # label every rail piece; the rails of one net are joined above this array
-    for row in range(len(ROWS) + 1):
-        net = "VSS" if row % 2 == 0 else "VDD"
-        canvas.text("Metal1pin", net, p.snap(WIDTH / 2), row * t.ROW_HEIGHT)
+    # label every rail piece, gaps split a rail; the pieces of one net are
+    # joined above this array
+    for net, y, x0, x1 in _rail_pieces(WIDTHS):
+        canvas.text("Metal1pin", net, p.snap((x0 + x1) / 2), y)
     canvas.box("prBoundary", 0, 0, WIDTH, HEIGHT)
 

@@ -38,7 +38,7 @@ def nwell(canvas):
 
 def pmos_implant(canvas):
     canvas.box("pSD", -t.PSD_SIDE_OVERHANG, t.PSD_Y,
-               canvas.width + t.PSD_SIDE_OVERHANG, t.ROW_HEIGHT)
+               canvas.width + t.PSD_SIDE_OVERHANG, t.ROW_HEIGHT + t.PSD_TOP_OVERHANG)
 
 
 def contact_column(canvas, x, y0, y1):
