@@ -35,26 +35,43 @@ OWN_MAP = {
 }
 
 
-def _from_ihp_gdsfactory():
-    from ihp.tech import LAYER
+def _active_pdk():
+    """The ihp-gdsfactory PDK, made the active gdsfactory PDK unless it is already."""
+    import gdsfactory as gf
+    import ihp
 
+    try:
+        active = gf.get_active_pdk()
+    except Exception:  # no PDK is active, or the PDK that the environment names is absent
+        active = None
+    if active is None or active.name != ihp.PDK.name:
+        ihp.PDK.activate()
+    return ihp.PDK
+
+
+def _from_ihp_gdsfactory():
+    """Layer numbers and gdsfactory layers, by the library's names."""
+    layers = _active_pdk().layers
     table = {}
+    specs = {}
     for name, (layer, purpose) in DRAWN.items():
-        entry = getattr(LAYER, layer + purpose)
+        entry = getattr(layers, layer + purpose)
         table[name] = (int(entry.layer), int(entry.datatype))
-    return table
+        specs[name] = entry
+    return table, specs
 
 
 def _load():
     try:
-        return _from_ihp_gdsfactory(), "ihp-gdsfactory"
+        table, specs = _from_ihp_gdsfactory()
+        return table, specs, "ihp-gdsfactory"
     except Exception as error:  # any failure of the package, its import or a layer
         print(f"ember.tech: ihp-gdsfactory layer map unusable ({error!r}), "
-              "using the project's own map", file=sys.stderr)
-        return dict(OWN_MAP), "ember"
+              "drawing through klayout.db on the project's own map", file=sys.stderr)
+        return dict(OWN_MAP), {}, "ember"
 
 
-LAYERS, SOURCE = _load()
+LAYERS, SPECS, SOURCE = _load()
 
 
 def layer(name):
@@ -62,3 +79,10 @@ def layer(name):
     if name not in LAYERS:
         raise KeyError(f"ember.tech: no layer named {name!r}")
     return LAYERS[name]
+
+
+def spec(name):
+    """The active ihp-gdsfactory PDK's layer for a drawn layer."""
+    if name not in SPECS:
+        raise KeyError(f"ember.tech: no gdsfactory layer named {name!r} (layer map from {SOURCE})")
+    return SPECS[name]

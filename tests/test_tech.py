@@ -11,14 +11,15 @@ from ember import tech
 
 
 def stub_kit(missing=None):
-    """An ihp.tech stand-in that serves OWN_MAP, less one layer if asked."""
+    """An ihp package stand-in whose PDK serves OWN_MAP, less one layer if asked."""
     table = {}
     for name, (layer, purpose) in tech.DRAWN.items():
         if name != missing:
             number, datatype = tech.OWN_MAP[name]
             table[layer + purpose] = types.SimpleNamespace(layer=number, datatype=datatype)
-    module = types.ModuleType("ihp.tech")
-    module.LAYER = types.SimpleNamespace(**table)
+    module = types.ModuleType("ihp")
+    module.PDK = types.SimpleNamespace(name="IHP", layers=types.SimpleNamespace(**table),
+                                       activate=lambda: None)
     return module
 
 
@@ -39,20 +40,21 @@ def kit_module():
 
 
 def test_failed_import_falls_back(kit_module, capsys):
-    # block the import of ihp.tech
-    kit_module.setitem(sys.modules, "ihp.tech", None)
+    # block the import of ihp
+    kit_module.setitem(sys.modules, "ihp", None)
     importlib.reload(tech)
 
     assert tech.SOURCE == "ember"
     assert tech.LAYERS == tech.OWN_MAP
+    assert tech.SPECS == {}
     error = capsys.readouterr().err
     assert "ihp-gdsfactory" in error
-    assert "own map" in error
+    assert "klayout.db on the project's own map" in error
 
 
 def test_complete_stub_is_used(kit_module, capsys):
     # serve every layer from a stand-in module
-    kit_module.setitem(sys.modules, "ihp.tech", stub_kit())
+    kit_module.setitem(sys.modules, "ihp", stub_kit())
     importlib.reload(tech)
 
     assert tech.SOURCE == "ihp-gdsfactory"
@@ -63,7 +65,7 @@ def test_complete_stub_is_used(kit_module, capsys):
 @pytest.mark.parametrize("missing", sorted(tech.DRAWN))
 def test_missing_layer_falls_back(kit_module, capsys, missing):
     # drop one layer from the stand-in module
-    kit_module.setitem(sys.modules, "ihp.tech", stub_kit(missing))
+    kit_module.setitem(sys.modules, "ihp", stub_kit(missing))
     importlib.reload(tech)
 
     assert tech.SOURCE == "ember"

@@ -148,10 +148,13 @@ def draw(canvas, subcells):
             canvas.box("Metal1pin", *coords)
             canvas.text("Metal1pin", net, p.snap((coords[0] + coords[2]) / 2),
                         p.snap((coords[1] + coords[3]) / 2))
+            canvas.pins[net] = [tuple(coords)]
 
     # label every rail piece, gaps split a rail; the pieces of one net are
     # joined above this array
+    half = t.RAIL_WIDTH / 2
     for net, y, x0, x1 in _rail_pieces(WIDTHS):
         canvas.text("Metal1pin", net, p.snap((x0 + x1) / 2), y)
+        canvas.pins.setdefault(net, []).append((p.snap(x0), y - half, p.snap(x1), y + half))
     canvas.box("prBoundary", 0, 0, WIDTH, HEIGHT)
 

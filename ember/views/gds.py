@@ -2,29 +2,58 @@
 
 import klayout.db as db
 
+from ember import tech
 from ember.layout.canvas import Canvas
 
 
-def build(cell, layout=None, subcells=None):
-    """Draw a cell, and the cells it places, into one layout."""
-    from ember.cells import by_name
+def members(cell):
+    """Names of the cells that an array places."""
+    return sorted({instance.cell for instance in cell.NETLIST.instances})
 
-    layout = layout or db.Layout()
-    layout.dbu = 0.001
-    subcells = {} if subcells is None else subcells
+
+def draw(cell, canvas, subcell):
+    """Run a cell's recipe on a canvas; subcell(name) gives a placed cell's canvas."""
     if cell.ROW:
-        canvas = Canvas(layout, cell.NAME, cell.WIDTH)
         cell.draw(canvas)
     else:
-        for name in sorted({instance.cell for instance in cell.NETLIST.instances}):
-            if name not in subcells:
-                subcells[name] = build(by_name(name), layout, subcells)
-        canvas = Canvas(layout, cell.NAME, cell.WIDTH)
-        cell.draw(canvas, subcells)
+        cell.draw(canvas, {name: subcell(name) for name in members(cell)})
     return canvas
+
+
+def build(cell, layout=None, subcells=None):
+    """Draw a cell and the cells it places: as its gdsfactory component where
+    ihp-gdsfactory serves the layers, else into one klayout.db layout."""
+    from ember.cells import by_name
+
+    if layout is None and tech.SOURCE == "ihp-gdsfactory":
+        from ember.layout import components
+
+        return components.canvas_of(cell.NAME)
+    if layout is None:
+        layout = db.Layout()
+        layout.dbu = 0.001
+    subcells = {} if subcells is None else subcells
+
+    def subcell(name):
+        if name not in subcells:
+            subcells[name] = build(by_name(name), layout, subcells)
+        return subcells[name]
+
+    return draw(cell, Canvas(layout, cell.NAME, cell.WIDTH), subcell)
+
+
+def options(canvas):
+    """GDS of one cell and the cells it places, with nothing that differs
+    between two builds: no timestamps and no context or meta information."""
+    found = db.SaveLayoutOptions()
+    found.format = "GDS2"
+    found.gds2_write_timestamps = False
+    found.write_context_info = False
+    found.select_cell(canvas.cell.cell_index())
+    return found
 
 
 def write(cell, path):
     canvas = build(cell)
-    canvas.layout.write(str(path))
+    canvas.layout.write(str(path), options(canvas))
     return canvas

@@ -1,0 +1,61 @@
+"""gdsfactory components of the library cells"""
+
+import gdsfactory as gf
+
+from ember import cells, tech
+from ember.layout import primitives as p
+from ember.layout.canvas import ComponentCanvas
+from ember.views import gds
+
+# the canvas of each component that a factory below drew, for its pins
+_canvases = {}
+
+
+def _draw(name):
+    """Draw a cell as a component with a port on each pin."""
+    cell = cells.by_name(name)
+    canvas = gds.draw(cell, ComponentCanvas(cell.NAME, cell.WIDTH), canvas_of)
+    for pin, boxes in canvas.pins.items():
+        x0, y0, x1, y1 = boxes[0]
+        canvas.component.add_port(pin, center=(p.snap((x0 + x1) / 2), p.snap((y0 + y1) / 2)),
+                                  width=round(x1 - x0, 3), orientation=90,
+                                  layer=tech.spec("Metal1pin"), port_type="electrical")
+    _canvases[name] = canvas
+    return canvas.component
+
+
+@gf.cell
+def ember_inv_1() -> gf.Component:
+    """Inverter."""
+    return _draw("ember_inv_1")
+
+
+@gf.cell
+def ember_tap() -> gf.Component:
+    """Well and substrate tap, two sites wide."""
+    return _draw("ember_tap")
+
+
+@gf.cell
+def ember_edge() -> gf.Component:
+    """Row-end and two-row array of the library's row cells."""
+    return _draw("ember_edge")
+
+
+FACTORIES = {factory.__name__: factory for factory in (ember_inv_1, ember_tap, ember_edge)}
+
+
+def component(name):
+    """A library cell as a gdsfactory component, with its pins as ports."""
+    if name not in FACTORIES:
+        raise KeyError(f"no cell named {name!r} in the library")
+    return FACTORIES[name]()
+
+
+def canvas_of(name):
+    """The canvas that drew a cell's component."""
+    drawn = component(name)
+    found = _canvases[name]
+    if found.component.base is not drawn.base:
+        raise RuntimeError(f"{name}: gdsfactory returned a component that ember did not draw")
+    return found
