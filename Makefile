@@ -23,7 +23,7 @@ CONFIGS = signoff/central.toml signoff/ember.toml signoff/kitref.toml
 timed = @start=$$(date +%s); $(1); status=$$?; \
 	echo "== $(2): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
-.PHONY: all venv views extract lib kitref datasheets update-views test signoff check clean
+.PHONY: all venv views extract lib kitref datasheets pictures update-views test signoff check clean
 
 all: datasheets
 
@@ -76,6 +76,11 @@ $(STAGES)/datasheets: $(STAGES)/lib $(STAGES)/kitref
 	@echo "== datasheets"
 	$(call timed,$(PYTHON) -m ember.views.datasheet --out build,datasheets)
 	@touch $@
+
+# a PNG of each cell's layout in build/pictures, for the datasheets; not committed
+pictures: $(STAGES)/views
+	@echo "== pictures"
+	$(call timed,$(PYTHON) -m ember.views.pictures --out build,pictures)
 
 update-views: all
 	mkdir -p cdl lef verilog lib datasheets

@@ -187,7 +187,7 @@ Cases from a second review of the plan
 --------------------------------------
 
 A second review, made by reading the plan and the specification, raised four
-cases. None of the parts they concern is built yet, so none could be
+cases, DR-12 to DR-15. None of the parts they concern is built yet, so none could be
 simulated. Each verdict below is reasoned from the library architecture and
 from *Performance Analysis of Low-Power 1-Bit CMOS Full Adder Cells* (Shams,
 Darwish and Bayoumi, Sections III and IV). The rule for each part is written
@@ -203,7 +203,7 @@ bench runs.
      - Holds for the plan
      - Rule now written
      - Pending row
-   * - 1
+   * - 1 (DR-12)
      - Gap and jitter take only transitions in which the outputs toggle. When
        H and CI both change, S of ember_fadb_1 ends at its old value but can
        pulse while H lags, and it then settles after CO.
@@ -217,7 +217,7 @@ bench runs.
        output counts wherever it crosses 50 %, timed to its last crossing, and
        the gap is taken wherever both outputs count.
      - ``library:review7:1``
-   * - 2
+   * - 2 (DR-13)
      - The clock-switch sequence lets GATE rise straight after S changes, so
        the ICG can pass the runt that the mux makes, and a GATE timed by the
        old clock can break the ICG's setup to the new one. The bench counts
@@ -231,7 +231,7 @@ bench runs.
        hold limits to that clock, and the bench counts every shortened pulse
        through the re-enable.
      - ``library:review7:2``
-   * - 3
+   * - 3 (DR-14)
      - Mismatch, distortion and skew are called a difference, so a signed
        result lets a large negative error pass a row with only a maximum.
      - Holds for the wording of the plan. signoff fails a figure that meets a
@@ -242,7 +242,7 @@ bench runs.
        absolute difference, and for the mux the larger magnitude over both
        data inputs (distortion) or both edges (skew).
      - ``library:review7:3``
-   * - 4
+   * - 4 (DR-15)
      - Delays timed from the loaded input pin leave out the delay that
        ember_fadb_1 adds to its drivers through its source/drain inputs, so
        jitter reads low.
@@ -255,3 +255,92 @@ bench runs.
        matching reference driver with the same input edge and a fixed gate
        load.
      - ``library:review7:4``
+
+Findings of probes before layout
+--------------------------------
+
+A route probe placed and routed packed, flipped rows of ember_inv_1 and
+ember_tap with OpenROAD and ran the kit's DRC and LVS on them, and a schematic
+probe measured the adders. Both were made before this project's layout work;
+their figures are the review's, not this project's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-16
+     - high
+     - In packed, flipped rows, a cell ending at x = 60.96 um in one row and a
+       cell starting there in the row above meet in pSD at one corner across
+       the shared VDD rail, and the kit's DRC reports pSD.a and pSD.b.
+     - pSD runs 0.19 um past the row top, so the pSD of two rows that share
+       a VDD rail overlaps by 0.38 um and corner cells join in a step; the
+       device bands are unchanged (Row template, pSD between rows). The edge
+       array gained two rows sharing a VDD rail with corner-meeting cells in
+       both senses, one-site offsets both ways, gaps of one to three sites
+       under a cell, and taps above and below a cell.
+     - signoff's drc of ember_edge in ``signoff/central.toml`` and
+       ``signoff/ember.toml``. With the two new rows and pSD still ending at
+       the row top, ``signoff run signoff/ember.toml --only drc`` failed
+       ember_edge on pSD.a and pSD.b at (1.44, 23.52) and (2.88, 23.52), the
+       two corner meetings; with the overhang it passes. ``tests/test_template.py``
+       holds the overhang between pSD.a and pSD.d1 with a case just past each;
+       ``tests/test_cells.py`` checks that the array holds every case. The
+       routed checks of core6 and csa4 are not built yet: pending rows
+       ``central:routed`` and ``ember:routed``.
+   * - DR-17
+     - high
+     - A gap of two sites or more leaves 0.48 um or more between NWell edges
+       and cuts the well into islands with no tie (NW.b, LU.a, NW.b1, NBL.d,
+       and opens in LVS).
+     - Every gap of two sites or more is filled, by ember_tap in core6 and by
+       the fill cells later; one-site gaps are closed by the overhangs (Row
+       template, Gaps between cells). The edge array holds a two-site gap
+       filled with ember_tap and a three-site gap filled with ember_tap and
+       one open site.
+     - signoff's drc of ember_edge in both configurations, and
+       ``tests/test_cells.py``, which fails if a row of the array leaves a gap
+       of two sites or more open. A copy of the project with the array's
+       two-site gap left open, not committed, failed signoff's drc on NW.b at
+       (6.24, 22.455). Blocks, which must apply the rule, are not built yet:
+       pending rows ``library:block:core6``, ``central:routed``,
+       ``ember:routed`` and ``library:cell:ember_fill_1`` to ``_fill_4``.
+   * - DR-18
+     - medium
+     - The kit's ORFS platform sets Metal1 tracks at 0.48 um and Metal2 at
+       0.42 um, places on CoreSite and places no taps, so a block built on
+       it routes off the template's grid.
+     - The block overlay takes the site, the tracks and the tap rule from
+       ``ember/template.py``.
+     - The overlay and block core6 are not built yet. ``ember/template.py``
+       holds the site, the tracks and the tap distance (15.36 um, with the
+       first and last rows D apart and inner rows 2 D apart, Row template,
+       Taps). Pending rows: ``library:block:core6`` and ``central:routed``.
+   * - DR-19
+     - medium
+     - Cell DB with a restoring stage, at its best probed sizing, had 164 ps
+       of jitter at tt against a 75 ps row. Delay chains brought it to about
+       104 ps but broke the ss gap row.
+     - The rows stay; misses stand on the pending list with their measured
+       values, and the study reports the three parts of the spread.
+     - ember_fadb_1, fa64_fadb and the study are not built yet. Pending rows:
+       ``library:cell:ember_fadb_1``, ``library:bench:fa64_fadb``, and
+       ``central:spec:fadb_jitter_tt`` and ``central:spec:fadb_jitter_ss``
+       with their ``ember`` twins.
+   * - DR-20
+     - high
+     - The plain 28-transistor mirror adder, resized, had a gap of 84 to
+       100 ps at tt against the 60 ps row, because its sum waits for the
+       inverted carry while CO leaves after one inverter.
+     - ember_famir_1 takes CO through three inverters; the plain cell is
+       measured beside it as the paper's reference.
+     - ember_famir_1 and fa64_famir are not built yet. Pending rows:
+       ``library:cell:ember_famir_1``, ``library:bench:fa64_famir``, and
+       ``central:spec:famir_gap_tt``, ``central:spec:famir_gap_ss``,
+       ``central:spec:famir_jitter_tt`` and ``central:spec:famir_jitter_ss``
+       with their ``ember`` twins.

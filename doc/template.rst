@@ -58,8 +58,9 @@ that share a VDD rail.
      - 0.24 um past the left, right and top sides
      - as the kit's cells do
    * - pSD (PMOS)
-     - y = 1.47 um to 3.36 um
-     - ends exactly at the left and right sides
+     - y = 1.47 um to 3.55 um
+     - ends exactly at the left and right sides, and 0.19 um past the row
+       top, over the VDD rail (see below)
    * - NMOS Activ band
      - y = 0.28 um to 1.16 um
      - NW.d keeps N+ Activ 0.31 um below the NWell
@@ -71,6 +72,42 @@ that share a VDD rail.
 The bottom of the NMOS band leaves room for a 0.18 um gate end cap that stays
 0.09 um inside the row, so that the end caps of two mirrored rows keep the
 kit's GatPoly spacing (Gat.b).
+
+pSD between rows
+----------------
+
+pSD runs 0.19 um past the row top, and ends exactly at the cell sides. This is
+the one rule for pSD between rows:
+
+- The pSD of two rows that share a VDD rail overlaps by 0.38 um. Where a cell
+  of one row ends at the x at which a cell of the other row begins, and
+  nothing beside them carries pSD at the rail, their pSD joins in a step
+  0.38 um tall. Without the overhang it would meet at a single point, which
+  the kit's DRC reports as pSD.a and pSD.b. The step must be at least pSD.a
+  (0.31 um) tall, so the overhang is at least 0.155 um.
+- A tap in the other row has its N+ NWell tie 0.30 um from the rail centre,
+  so the overhang stays 0.11 um from it, more than pSD.d1 (0.03 um). The
+  overhang is at most 0.27 um.
+- The NMOS and PMOS device bands are where they were: the overhang adds pSD
+  only above the PMOS band, over the rail.
+
+A route probe of packed, flipped rows of ember_inv_1 and ember_tap found the
+corner case at x = 60.96 um between rows at y = 13.44 um and 16.80 um, when pSD
+still ended at the row top.
+
+Gaps between cells
+------------------
+
+A gap of one site is closed by the overhangs: the NWell overhang of 0.24 um on
+each side meets across 0.48 um, and the pSD of the cells on either side keeps
+0.48 um apart, more than pSD.b (0.31 um).
+
+Every gap of two sites or more must be filled. An open gap of two sites leaves
+0.48 um between the NWell edges, less than NW.b (0.62 um), and cuts the NWell
+into islands that no tap ties. In block core6 ``ember_tap`` fills such gaps;
+later blocks use the fill cells ``ember_fill_1``, ``ember_fill_2`` and
+``ember_fill_4``, which are not built yet. A gap of three sites takes a tap
+and leaves one open site.
 
 Side margins
 ------------
@@ -100,9 +137,29 @@ kit's spacing from its left and right sides.
 
 A cell drawn only to these margins can still break a rule at a row end, where
 its side faces nothing. The P+ Activ of ember_inv_1 lies 0.315 um from its
-sides, which keeps NW.c and pSD.c there. The edge array ``ember_edge`` puts
-every row cell at both row ends, in both flips, and beside a tap, and
-sign-off's drc judges it as a cell of its own.
+sides, which keeps NW.c and pSD.c there.
+
+Edge array
+----------
+
+Sign-off's drc places each cell between taps and its abutment check pairs
+cells side by side, so neither sees a side that faces nothing or a cell of
+the row above. The edge array ``ember_edge`` holds those cases, and both
+sign-off configurations list it as a cell of its own, so that drc and lvs
+judge it:
+
+- The first six rows put every row cell at both row ends, in both flips, and
+  beside a tap on both sides.
+- The last two rows share a VDD rail. Cells meet only at a corner across the
+  rail in both senses (lower cell left of the upper one, and right of it),
+  cells are offset by one site both ways, and a cell stands over gaps of one,
+  two and three sites in the other row. The two-site gap is filled with
+  ember_tap, the three-site gap with ember_tap and one open site. ember_tap
+  stands above a cell and below one.
+
+When you add a row cell, add it to both parts of the array. Where a gap
+splits a rail, the array labels each piece of the rail; sign-off takes the
+pieces of VDD and of VSS as joined above the array.
 
 Pin access
 ----------
@@ -122,9 +179,33 @@ its sides, so that two taps can abut without breaking pSD.b.
 
 You place ``ember_tap`` at both ends of every row, as endcap master, and at a
 pitch of at most 30.72 um inside the row. OpenROAD's ``tapcell -distance D``
-places a checkerboard in which the taps of one row are 2 D apart, so you set D
-to 15.36 um or less. Between two taps the farthest N+ Activ is then
+places a checkerboard: the taps of the first and the last row are D apart,
+and those of every inner row 2 D apart. The inner rows set the limit, so you
+set D to 15.36 um or less. Between two taps the farthest N+ Activ is then
 (30.72 - 0.48) / 2 = 15.12 um from a tie, where 0.48 um is the width of the tie
 Activ. This is within the kit's LU.b limit of 20 um, so every row that follows
 the rule keeps LU.b without help from the rows above and below it. A row
 shorter than D still gets its two endcaps, and so a tie at each end.
+
+Drawing
+-------
+
+Each cell's recipe in ``ember/cells/`` draws on a canvas in micrometres. Where
+ihp-gdsfactory imports and serves every layer the cells use, the canvas holds a
+gdsfactory component and draws on the layers of the ihp-gdsfactory PDK, which
+it makes the active PDK. Each cell then has a ``@gf.cell`` function in
+``ember/layout/components.py``, with its pins as electrical ports on the
+Metal1 pin layer, and in a gdsfactory session you get a cell with::
+
+    import ember
+    inverter = ember.component("ember_inv_1")
+
+Where ihp-gdsfactory cannot be imported or lacks a layer, the canvas draws
+through klayout.db on the project's own layer map, and ``ember.tech`` says so
+on standard error; ``ember.component`` then refuses. Both ways give the same
+shapes on every layer. The GDS files carry no timestamps and no context
+information, so two builds of the same source give the same bytes.
+
+``make pictures`` writes a PNG of each cell's layout, in the kit's layer
+colours, to ``build/pictures/``, for the datasheets. The pictures are not
+committed.

@@ -61,8 +61,9 @@ VIA1_ENCLOSURE = 0.01
 VIA1_END_ENCLOSURE = 0.05
 PIN_CROSSINGS = 2
 
-# Taps. tapcell places taps 2 D apart in a row, in a checkerboard, with
-# ember_tap as endcap at both row ends.
+# Taps. tapcell -distance D places a checkerboard: taps D apart in the first
+# and last rows and 2 D apart in the inner rows, with ember_tap as endcap at
+# both row ends.
 TAP_CELL = "ember_tap"
 TAP_PITCH = 30.72
 TAPCELL_DISTANCE = TAP_PITCH / 2

@@ -196,3 +196,37 @@ def test_gds_is_the_same_when_written_twice(cell, tmp_path):
     expected = sorted([cell.NAME] + (gds.members(cell) if not cell.ROW else []))
     print(f"{cell.NAME}: cells {names}")
     assert names == expected
+
+
+# pictures
+
+def png_size(path):
+    data = path.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n", f"{path} is not a PNG"
+    return int.from_bytes(data[16:20], "big"), int.from_bytes(data[20:24], "big")
+
+
+def test_picture_of_a_cell_is_scaled_to_it(tmp_path):
+    from ember.views import pictures
+
+    gds.write(cells.by_name("ember_inv_1"), tmp_path / "ember_inv_1.gds")
+    png = tmp_path / "ember_inv_1.png"
+    pictures.draw(tmp_path / "ember_inv_1.gds", png, pictures.properties(), 1.44, 3.36)
+    print(f"picture {png_size(png)} pixels")
+    assert png_size(png) == (288, 672)
+
+
+def test_picture_without_gds_fails(tmp_path):
+    from ember.views import pictures
+
+    with pytest.raises(pictures.PictureError, match="no GDS"):
+        pictures.draw(tmp_path / "nokit.gds", tmp_path / "nokit.png", pictures.properties(), 1, 1)
+    assert not (tmp_path / "nokit.png").exists()
+
+
+def test_picture_without_the_kit_colours_fails(monkeypatch):
+    from ember.views import pictures
+
+    monkeypatch.setattr(pictures, "LAYER_PROPERTIES", "libs.tech/klayout/tech/nokit.lyp")
+    with pytest.raises(pictures.PictureError, match="no layer properties"):
+        pictures.properties()

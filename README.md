@@ -30,7 +30,9 @@ Run `make` from the repository root. On a fresh checkout it first sets up its ow
 
 After you change a cell, run `make update-views` to copy the built views, Liberty and datasheets into their committed folders, and commit them with the change. The rebuilt check of sign-off compares every committed view with the copy just built, so a stale view fails sign-off.
 
-The GDS layer numbers are taken from ihp-gdsfactory 2.0.1. If that package cannot be imported, or lacks a layer that the cells draw, the library uses its own map of the SG13G2 layer table and says so on standard error. A test checks that both maps agree on every drawn layer.
+The cells are drawn through gdsfactory, on the layers of the ihp-gdsfactory 2.0.1 PDK, and each cell is also a gdsfactory component with its pins as ports. In your own gdsfactory session, `ember.component("ember_inv_1")` returns the inverter and makes the ihp-gdsfactory PDK the active one. If ihp-gdsfactory cannot be imported, or lacks a layer that the cells draw, the library draws through klayout.db on its own map of the SG13G2 layer table and says so on standard error. Tests check that both maps agree on every drawn layer and that both ways give the same shapes. Two builds give the same GDS bytes. The Drawing section of the Row template page under `doc/` says more.
+
+`make pictures` writes a PNG of each cell's layout, in the kit's layer colours, to `build/pictures/` for the datasheets. The pictures are not committed.
 
 ## Testing and sign-off
 
