@@ -1,7 +1,6 @@
 """Cells as gdsfactory components, the klayout.db fallback and the GDS they give"""
 
 import importlib
-import re
 import sys
 from pathlib import Path
 

@@ -26,6 +26,9 @@ class Canvas:
     def __init__(self, layout, name, width):
         self.layout = layout
         self.cell = layout.create_cell(name)
+        self._start(name, width)
+
+    def _start(self, name, width):
         self.name = name
         self.width = width
         self.pins = {}
@@ -74,10 +77,7 @@ class ComponentCanvas(Canvas):
         self.component = gf.Component(name)
         self.layout = self.component.kcl.layout
         self.cell = self.component.kdb_cell
-        self.name = name
-        self.width = width
-        self.pins = {}
-        self.metal = {}
+        self._start(name, width)
 
     def index(self, name):
         import gdsfactory as gf
