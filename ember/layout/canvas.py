@@ -96,12 +96,3 @@ class ComponentCanvas(Canvas):
         reference = self.component.add_ref(child.component)
         reference.trans = trans
 
-
-def new(name, width):
-    """A canvas for a cell: a gdsfactory component where ihp-gdsfactory
-    serves the layers, else a cell of its own klayout.db layout."""
-    if tech.SOURCE == "ihp-gdsfactory":
-        return ComponentCanvas(name, width)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return Canvas(layout, name, width)
