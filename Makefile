@@ -23,7 +23,7 @@ CONFIGS = signoff/central.toml signoff/ember.toml signoff/kitref.toml
 timed = @start=$$(date +%s); $(1); status=$$?; \
 	echo "== $(2): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
-.PHONY: all venv views extract lib kitref datasheets pictures update-views test signoff check clean
+.PHONY: all venv views extract lib kitref datasheets pictures update-views test signoff check clean size
 
 all: datasheets
 
@@ -81,6 +81,12 @@ $(STAGES)/datasheets: $(STAGES)/lib $(STAGES)/kitref
 pictures: $(STAGES)/views
 	@echo "== pictures"
 	$(call timed,$(PYTHON) -m ember.views.pictures --out build,pictures)
+
+# the sizing loops of ember_fadb_1 on schematics, into reports/; it takes
+# minutes, so it runs only when asked for, never from all, check or CI
+size: $(STAMP)
+	@echo "== size"
+	$(call timed,$(PYTHON) -m ember.sizing --out build --reports reports,size)
 
 update-views: all
 	mkdir -p cdl lef verilog lib datasheets

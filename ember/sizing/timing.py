@@ -1,0 +1,172 @@
+"""Delays and power of a pattern run"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from ember.char.measure import DELAY_LEVEL, MeasureError, integral
+from ember.sizing import SizingError, pattern
+from ember.sizing.bench import STEP_TIME, vectors as bench_vectors
+
+# the waveform may stop this far short of the bench's stop time, in s
+END_TOLERANCE = 1e-12
+
+
+@dataclass
+class Step:
+    number: int          # 1 for the first transition; step 0 holds the first state
+    before: tuple
+    after: tuple
+    reference: float     # s, 50 % crossing of the last reference driver to switch
+    delays: dict         # output: s to its last 50 % crossing, None when it does not count
+    moved: set           # probed internal nets that cross 50 % within the step
+
+    def label(self, inputs):
+        return (f"step {self.number} ({', '.join(inputs)} from "
+                f"{', '.join(map(str, self.before))} to {', '.join(map(str, self.after))})")
+
+
+@dataclass
+class Table:
+    inputs: list
+    outputs: list
+    steps: list          # one Step per transition in which an input changes
+    power: float         # W, mean over the transitions
+
+    def counted(self, output):
+        return [step.delays[output] for step in self.steps if step.delays[output] is not None]
+
+    def largest(self):
+        found = [delay for step in self.steps for delay in step.delays.values()
+                 if delay is not None]
+        if not found:
+            raise SizingError("no output crosses 50 % in any transition")
+        return max(found)
+
+
+def crossings(time, values, level, start, end):
+    """Every time in (start, end] at which values cross level, either way,
+    interpolated linearly between samples."""
+    above = values >= level
+    flips = np.nonzero(above[1:] != above[:-1])[0]
+    found = []
+    for index in flips:
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = values[index], values[index + 1]
+        moment = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if start < moment <= end:
+            found.append(moment)
+    return found
+
+
+def check_wave(wave, stop):
+    """Refuse a waveform that ends before the bench's stop time."""
+    end = wave["time"][-1]
+    if end < stop - END_TOLERANCE:
+        raise MeasureError(f"the waveform ends at {end:.6g} s, before the pattern's end at "
+                           f"{stop:.6g} s: the run is truncated")
+
+
+def check_settled(wave, bench, vdd, step_time):
+    """Stop on the first step at whose end an output stands on the wrong side of 50 %."""
+    time = wave["time"]
+    vectors = bench_vectors(bench)["output"]
+    names = ", ".join(bench.inputs)
+    for number, state in enumerate(bench.walk):
+        end = (number + 1) * step_time
+        index = np.searchsorted(time, end, side="right") - 1
+        expected = bench.values(state)
+        for output in bench.outputs:
+            level = wave[vectors[output]][index]
+            if (level >= DELAY_LEVEL * vdd) != expected[output]:
+                raise SizingError(
+                    f"step {number} ({names} = {', '.join(map(str, state))}): {output} ends at "
+                    f"{level:.3f} V, which is not {int(expected[output])}; the step is too "
+                    f"short or the logic is wrong")
+
+
+def measure(wave, bench, vdd, step_time=STEP_TIME):
+    """The delay table and power of a pattern run."""
+    walk = bench.walk
+    names = bench_vectors(bench)
+    stop = len(walk) * step_time
+    check_wave(wave, stop)
+    check_settled(wave, bench, vdd, step_time)
+    time = wave["time"]
+    level = DELAY_LEVEL * vdd
+
+    steps = []
+    for number, (before, after) in enumerate(pattern.transitions(walk), start=1):
+        if not pattern.changed(before, after):
+            continue
+        start, end = number * step_time, (number + 1) * step_time
+        old, new = bench.values(before), bench.values(after)
+
+        # time reference: the last reference driver to cross
+        references = []
+        for net in bench.driven:
+            if old[net] == new[net]:
+                continue
+            found = crossings(time, wave[names["reference"][net]], level, start, end)
+            if len(found) != 1:
+                raise MeasureError(f"step {number}: the reference driver of {net} crosses "
+                                   f"50 % {len(found)} times, not once")
+            references.append(float(found[0]))
+        if not references:
+            raise SizingError(f"step {number}: an input changes but no driven net does")
+        reference = max(references)
+
+        delays = {}
+        for output in bench.outputs:
+            found = crossings(time, wave[names["output"][output]], level, reference, end)
+            delays[output] = float(found[-1] - reference) if found else None
+        moved = {net for net, vector in names["probe"].items()
+                 if crossings(time, wave[vector], level, start, end)}
+        steps.append(Step(number, before, after, reference, delays, moved))
+
+    supply = -wave[names["supply"]]
+    power = vdd * integral(time, supply, step_time, stop) / (stop - step_time)
+    return Table(list(bench.inputs), list(bench.outputs), steps, power)
+
+
+def worst(table):
+    """(step, output, delay) of the largest delay; the earlier step, then the
+    earlier output, wins a tie."""
+    found = None
+    for step in table.steps:
+        for output in table.outputs:
+            delay = step.delays[output]
+            if delay is not None and (found is None or delay > found[2]):
+                found = (step, output, delay)
+    if found is None:
+        raise SizingError("no output crosses 50 % in any transition")
+    return found
+
+
+@dataclass
+class Figures:
+    gap: float           # s, largest magnitude of the first output's delay less the second's
+    gap_step: Step       # the transition that sets the gap, the earlier on a tie
+    jitter: float        # s, larger of the two outputs' spreads
+    maxima: dict         # output: s
+
+
+def figures(table, first, second):
+    """Gap, jitter and largest delays of a two-output table (S and CO)."""
+    gap, gap_step = None, None
+    for step in table.steps:
+        if step.delays[first] is None or step.delays[second] is None:
+            continue
+        size = abs(step.delays[first] - step.delays[second])
+        if gap is None or size > gap:
+            gap, gap_step = size, step
+    if gap is None:
+        raise SizingError(f"{first} and {second} never count in the same transition")
+    spreads, maxima = [], {}
+    for output in (first, second):
+        counted = table.counted(output)
+        if not counted:
+            raise SizingError(f"{output} counts in no transition")
+        spreads.append(max(counted) - min(counted))
+        maxima[output] = max(counted)
+    return Figures(gap, gap_step, max(spreads), maxima)

@@ -1,0 +1,301 @@
+"""Sizing loop: pattern, delays, conducting paths and the loop itself"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ember.cells import fadb, fadb_core as core
+from ember.char import corners
+from ember.char.measure import MeasureError, read_wrdata
+from ember.layout.primitives import SMALLEST_WIDTH
+from ember.sizing import SizingError, bench as benches, loop, paths, pattern, timing
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+VDD = 1.2
+STEP = benches.STEP_TIME
+
+# one input A, a buffer Y and a constant Z, which can only pulse
+CASE = benches.Bench("sizing_case", "a buffer and a constant", "tests", "sizing_case",
+                     ["A", "Y", "Z", "VDD", "VSS"], ["A"], {"A": "A"}, {"Y": "A", "Z": "0"}, [])
+# steps of CASE's walk (A 0, 0, 1, 1, 0) in which A moves
+RISE, FALL = 2, 4
+
+
+def case(name, folder):
+    """A case file less its comment lines, copied into folder."""
+    lines = [line for line in (CASES / name).read_text().splitlines() if not line.startswith("* ")]
+    path = folder / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def wave(y_delays=None, z_pulse=None, y_late=0.0):
+    """A waveform of CASE. The reference crosses 50 % 125 ps into each step
+    in which A moves, and Y follows it by y_delays[step]; z_pulse is
+    (step, start, end) of a pulse of Z, in s after the reference."""
+    y_delays = y_delays or {RISE: 80e-12, FALL: 60e-12}
+    time = np.linspace(0, len(CASE.walk) * STEP, 20001)
+    edges = {RISE: (0.0, VDD), FALL: (VDD, 0.0)}
+
+    def ramp(moments):
+        points_t, points_v = [0.0], [0.0]
+        for moment, (low, high) in moments:
+            points_t += [moment - 25e-12, moment + 25e-12]
+            points_v += [low, high]
+        return np.interp(time, points_t, points_v)
+
+    reference = {step: step * STEP + 125e-12 for step in edges}
+    result = {"time": time,
+              "v(ref_a)": ramp([(reference[step], edges[step]) for step in edges]),
+              "v(y)": ramp([(reference[step] + y_delays[step] + y_late, edges[step])
+                            for step in edges]),
+              "v(z)": np.zeros_like(time),
+              "i(vdut)": np.full_like(time, -1e-6)}
+    if z_pulse:
+        step, start, end = z_pulse
+        result["v(z)"] = ramp([(reference[step] + start, (0.0, VDD)),
+                               (reference[step] + end, (VDD, 0.0))])
+    return result
+
+
+def table_of(rows, outputs=("S", "CO")):
+    """A Table from (step number, {output: delay in ps or None})."""
+    steps = [timing.Step(number, (0,), (1,), 0.0,
+                         {name: None if delay is None else delay * 1e-12
+                          for name, delay in delays.items()}, set())
+             for number, delays in rows]
+    return timing.Table(["A"], list(outputs), steps, 1e-6)
+
+
+# pattern
+
+@pytest.mark.parametrize("count", [1, 2, 3])
+def test_pattern_visits_every_transition_once(count):
+    walk = pattern.circuit(count)
+    steps = pattern.transitions(walk)
+    every = {(before, after) for before in pattern.states(count)
+             for after in pattern.states(count)}
+    print(f"{count} inputs: {len(steps)} transitions, starting {walk[:4]}")
+    assert len(steps) == 4 ** count
+    assert sorted(steps) == sorted(every)
+    assert walk[0] == walk[-1] == (0,) * count
+    assert pattern.circuit(count) == walk
+
+
+def test_benches_walk_16_and_64_transitions():
+    found = {name: len(bench.walk) - 1 for name, bench in benches.benches().items()}
+    print(found)
+    assert found == {"fadb_module1": 16, "fadb_module2": 16, "fadb_module3": 64,
+                     "fadb_cell": 64}
+
+
+# picking the worst transition
+
+def test_worst_is_the_largest_delay_in_either_order():
+    for rows in ([(1, {"S": 100.0, "CO": 50.0}), (2, {"S": 120.0, "CO": 90.0})],
+                 [(1, {"S": 120.0, "CO": 90.0}), (2, {"S": 100.0, "CO": 50.0})]):
+        step, output, delay = timing.worst(table_of(rows))
+        print(f"step {step.number}, {output}, {delay * 1e12:.1f} ps")
+        assert (output, round(delay * 1e12, 6)) == ("S", 120.0)
+        assert step.delays["S"] == delay
+    step, output, _ = timing.worst(table_of([(1, {"S": 10.0, "CO": 30.0})]))
+    assert output == "CO"
+
+
+def test_a_tie_goes_to_the_earlier_step_then_the_earlier_output():
+    step, output, _ = timing.worst(table_of([(3, {"S": 50.0, "CO": 80.0}),
+                                             (5, {"S": 80.0, "CO": 80.0})]))
+    print(f"tie across steps: step {step.number} {output}")
+    assert (step.number, output) == (3, "CO")
+    step, output, _ = timing.worst(table_of([(5, {"S": 80.0, "CO": 80.0})]))
+    print(f"tie within a step: {output}")
+    assert output == "S"
+
+
+def test_a_step_without_a_crossing_adds_nothing():
+    table = table_of([(1, {"S": None, "CO": None}), (2, {"S": 40.0, "CO": None})])
+    step, output, delay = timing.worst(table)
+    assert (step.number, output) == (2, "S")
+    assert table.counted("CO") == []
+    with pytest.raises(SizingError, match="no output crosses"):
+        timing.worst(table_of([(1, {"S": None, "CO": None})]))
+
+
+def test_gap_and_jitter_use_only_the_transitions_that_count():
+    table = table_of([(1, {"S": 100.0, "CO": 70.0}), (2, {"S": 150.0, "CO": None}),
+                      (3, {"S": 90.0, "CO": 110.0})])
+    figures = timing.figures(table, "S", "CO")
+    print(f"gap {figures.gap * 1e12:.1f} ps, jitter {figures.jitter * 1e12:.1f} ps")
+    assert figures.gap == pytest.approx(30e-12)
+    assert figures.jitter == pytest.approx(60e-12)
+    assert figures.maxima == pytest.approx({"S": 150e-12, "CO": 110e-12})
+
+
+# delays from waveforms
+
+def test_delays_run_from_the_reference_to_the_output():
+    table = timing.measure(wave(), CASE, VDD)
+    found = {step.number: step.delays for step in table.steps}
+    print(found, f"power {table.power * 1e6:.3f} uW")
+    assert sorted(found) == [RISE, FALL]
+    assert found[RISE]["Y"] == pytest.approx(80e-12, abs=0.1e-12)
+    assert found[FALL]["Y"] == pytest.approx(60e-12, abs=0.1e-12)
+    assert found[RISE]["Z"] is None and found[FALL]["Z"] is None
+    assert table.power == pytest.approx(1.2e-6)
+
+
+def test_a_pulse_counts_to_its_last_crossing():
+    table = timing.measure(wave(z_pulse=(FALL, 30e-12, 140e-12)), CASE, VDD)
+    delays = {step.number: step.delays for step in table.steps}
+    print(delays)
+    assert delays[FALL]["Z"] == pytest.approx(140e-12, abs=0.1e-12)
+    assert delays[RISE]["Z"] is None
+    step, output, delay = timing.worst(table)
+    assert (step.number, output) == (FALL, "Z")
+
+
+def test_a_crossing_before_the_reference_does_not_count():
+    table = timing.measure(wave(z_pulse=(RISE, -100e-12, -50e-12)), CASE, VDD)
+    assert all(step.delays["Z"] is None for step in table.steps)
+
+
+def test_a_step_that_is_too_short_stops_the_run():
+    late = wave(y_late=STEP)
+    with pytest.raises(SizingError, match=r"step 2 \(A = 1\): Y ends at .* too short") as error:
+        timing.measure(late, CASE, VDD)
+    print(error.value)
+
+
+def test_an_output_with_the_wrong_logic_stops_the_run():
+    wrong = wave()
+    wrong["v(y)"] = VDD - wrong["v(y)"]
+    with pytest.raises(SizingError, match="step 0 .* the logic is wrong"):
+        timing.measure(wrong, CASE, VDD)
+
+
+def test_a_garbled_waveform_is_an_error(tmp_path):
+    path = case("sizing_wave_garbled.txt", tmp_path)
+    with pytest.raises(MeasureError, match="line 4") as error:
+        read_wrdata(path, benches.columns(CASE))
+    print(error.value)
+
+
+def test_a_truncated_waveform_is_an_error(tmp_path):
+    path = case("sizing_wave_truncated.txt", tmp_path)
+    data = read_wrdata(path, benches.columns(CASE))
+    with pytest.raises(MeasureError, match="truncated") as error:
+        timing.measure(data, CASE, VDD)
+    print(error.value)
+
+
+def test_a_reference_without_its_crossing_is_an_error():
+    flat = wave()
+    flat["v(ref_a)"] = np.zeros_like(flat["time"])
+    flat["v(y)"] = np.zeros_like(flat["time"])
+    flat["v(y)"][(flat["time"] > 2.5 * STEP) & (flat["time"] < 4.5 * STEP)] = VDD
+    with pytest.raises(MeasureError, match="reference driver of A crosses 50 % 0 times"):
+        timing.measure(flat, CASE, VDD)
+
+
+# conducting paths
+
+def test_multiplexer_passes_ci_while_h_is_high():
+    levels = {"H": 1, "HB": 0, "A": 0, "CI": 1}
+    values = paths.evaluate(core.devices("module3"), levels)
+    found = paths.path(core.devices("module3"), {**levels, "H": 0, "HB": 1}, levels, "COI")
+    print(f"COI = {values['COI']}, path {found}")
+    assert values["COI"] == 1
+    assert found == ["MM1", "MM2"]
+
+
+def test_a_changed_h_brings_in_the_module1_devices_that_drive_it():
+    before, after = {"A": 0, "B": 0, "CI": 1}, {"A": 0, "B": 1, "CI": 1}
+    found = paths.path(core.devices(), before, after, "COI")
+    print(f"A B CI 001 to 011: {found}")
+    assert found == ["MD3", "MD6", "MM1", "MM2"]
+    still = paths.path(core.devices(), {"A": 0, "B": 1, "CI": 0}, after, "COI")
+    print(f"A B CI 010 to 011: {still}")
+    assert still == ["MM1", "MM2"]
+
+
+def test_a_pulse_follows_the_nets_that_moved():
+    devices = core.devices() + fadb.stage_devices()
+    before, after = {"A": 1, "B": 0, "CI": 1}, {"A": 0, "B": 0, "CI": 0}
+    still = paths.path(devices, before, after, "S")
+    moved = paths.path(devices, before, after, "S", moved={"SB", "SI", "H", "HB"})
+    print(f"S pulses from 101 to 000: {still}, then {moved}")
+    assert still == ["MS3"]
+    assert {"MS2", "MS3", "MB1", "MB2", "MD3", "MD4"} <= set(moved)
+
+
+def test_the_cell_evaluates_to_its_function():
+    devices = core.devices() + fadb.stage_devices()
+    for state in pattern.states(3):
+        levels = dict(zip(["A", "B", "CI"], state))
+        values = paths.evaluate(devices, levels)
+        a, b, ci = state
+        assert values["S"] == a ^ b ^ ci
+        assert values["CO"] == int(a + b + ci >= 2)
+
+
+# benches and the loop
+
+def test_committed_benches_match_the_generator():
+    typical = corners.load(names=["tt"])[0]
+    for name, bench in benches.benches().items():
+        path = ROOT / "benches" / f"{name}.sp"
+        print(f"{path.relative_to(ROOT)}")
+        assert path.read_text() == benches.deck(bench, typical, benches.widths()), \
+            f"{path.name} is stale; run {benches.COMMAND}"
+
+
+def test_the_gap_rows_come_from_the_locked_limits():
+    limits = loop.gap_limits()
+    print({name: value * 1e12 for name, value in limits.items()})
+    assert limits == pytest.approx({"tt": 60e-12, "ss": 95e-12})
+
+
+def test_stage_candidates_keep_within_the_caps():
+    sizes = {**core.WIDTHS, **loop.stage_start()}
+    found = dict(loop.stage_candidates(sizes))
+    print(sorted(found))
+    kinds = {entry[0]: entry[4] for entry in fadb.stage_devices()}
+    for label, widths in found.items():
+        moved = [name for name in kinds if widths[name] != sizes[name]]
+        assert moved == [label[:-1]]
+        width = widths[moved[0]]
+        assert width == pytest.approx(sizes[moved[0]] + (core.STEP if label[-1] == "+"
+                                                         else -core.STEP))
+        assert SMALLEST_WIDTH - 1e-9 <= width <= fadb.LARGEST[kinds[moved[0]]] + 1e-9
+    assert "MS5-" not in found and "MS1+" in found
+
+
+def test_two_iterations_of_the_module1_loop(tmp_path):
+    typical = corners.load(names=["tt"])[0]
+    bench = benches.benches()["fadb_module1"]
+    start = {**{name: round(SMALLEST_WIDTH, 2) for name in loop.core_names()},
+             **loop.stage_start()}
+    sized = loop.core_names("module1")
+    _, found = loop.pdp_loop(bench, typical, start, sized, tmp_path, limit=2)
+    for item in found[:2]:
+        step, output, delay = item.worst
+        every = [(value, step_.number, name) for step_ in item.table.steps
+                 for name, value in step_.delays.items() if value is not None]
+        assert delay == max(every)[0] == item.table.largest()
+        assert step.delays[output] == delay
+        assert item.trials, "the iteration measured no candidate"
+        products = {name: loop.pdp(table) for name, table in item.trials.items()}
+        print(f"iteration {item.number}: worst {output} {delay * 1e12:.1f} ps, "
+              f"PDP {loop.pdp(item.table) * 1e15:.4f} fJ, candidates "
+              f"{ {name: round(value * 1e15, 4) for name, value in products.items()} }, "
+              f"kept {item.kept or 'none'}")
+        lowest = min(products, key=products.get)
+        if item.kept:
+            assert item.kept == lowest
+            assert products[lowest] < loop.pdp(item.table)
+        else:
+            assert products[lowest] >= loop.pdp(item.table)
+    assert found[0].kept
+    assert found[1].sizes[found[0].kept] == pytest.approx(start[found[0].kept] + core.STEP)
