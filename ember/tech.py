@@ -15,6 +15,7 @@ DRAWN = {
     "Via1": ("Via1", "drawing"),
     "Metal2": ("Metal2", "drawing"),
     "Metal2pin": ("Metal2", "pin"),
+    "Metal2text": ("Metal2", "text"),
     "prBoundary": ("prBoundary", "boundary"),
 }
 
@@ -31,6 +32,7 @@ OWN_MAP = {
     "Via1": (19, 0),
     "Metal2": (10, 0),
     "Metal2pin": (10, 2),
+    "Metal2text": (10, 25),
     "prBoundary": (189, 4),
 }
 

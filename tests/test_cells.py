@@ -87,16 +87,20 @@ def test_edge_puts_every_row_cell_at_both_row_ends_in_both_flips():
                 assert (cell.NAME, side) in beside_tap
 
 
-def two_row_spans():
-    """Sites of every cell in the last two rows of the edge array: (lower, upper),
-    each a list of (first site, end site, cell)."""
+# the two-row cases: rows 6 and 7 for the inverter, 14 and 15 for the adder
+PAIRS = [6, 14]
+
+
+def two_row_spans(lowest):
+    """Sites of every cell in two rows of the edge array that share a VDD
+    rail: (lower, upper), each a list of (first site, end site, cell)."""
     from ember.cells import edge
 
     rows = ([], [])
-    lower = (len(edge.ROWS) - 2) * t.ROW_HEIGHT
+    lower = lowest * t.ROW_HEIGHT
     for cell, x, y, flipped, mirrored, _ in edge._placements(edge.WIDTHS):
         bottom = y - t.ROW_HEIGHT if flipped else y
-        if bottom < lower - t.ROW_HEIGHT / 2:
+        if not lower - t.ROW_HEIGHT / 2 < bottom < lower + 1.5 * t.ROW_HEIGHT:
             continue
         width = edge.WIDTHS[cell]
         left = x - width if mirrored else x
@@ -125,23 +129,26 @@ def overlaps(a, b):
     return a[0] < b[1] and b[0] < a[1]
 
 
-def test_edge_two_rows_meet_at_corners_in_both_senses():
-    lower, upper = two_row_spans()
+@pytest.mark.parametrize("lowest", PAIRS)
+def test_edge_two_rows_meet_at_corners_in_both_senses(lowest):
+    lower, upper = two_row_spans(lowest)
     low, up = logic(lower), logic(upper)
     print(f"logic cells, lower {low}, upper {up}")
     assert any(a[1] == b[0] for a in low for b in up), "lower left, upper right"
     assert any(b[1] == a[0] for a in low for b in up), "upper left, lower right"
 
 
-def test_edge_two_rows_offset_by_one_site_both_ways():
-    lower, upper = two_row_spans()
+@pytest.mark.parametrize("lowest", PAIRS)
+def test_edge_two_rows_offset_by_one_site_both_ways(lowest):
+    lower, upper = two_row_spans(lowest)
     low, up = logic(lower), logic(upper)
     assert any(b[0] == a[0] + 1 and b[1] == a[1] + 1 for a in low for b in up)
     assert any(b[0] == a[0] - 1 and b[1] == a[1] - 1 for a in low for b in up)
 
 
-def test_edge_two_rows_hold_gaps_of_one_to_three_sites_under_a_cell():
-    lower, upper = two_row_spans()
+@pytest.mark.parametrize("lowest", PAIRS)
+def test_edge_two_rows_hold_gaps_of_one_to_three_sites_under_a_cell(lowest):
+    lower, upper = two_row_spans(lowest)
     found = set()
     for spans, other in ((lower, upper), (upper, lower)):
         for first, end, _ in implant_gaps(spans):
@@ -151,8 +158,9 @@ def test_edge_two_rows_hold_gaps_of_one_to_three_sites_under_a_cell():
     assert {1, 2, 3} <= found
 
 
-def test_edge_two_rows_put_a_tap_above_and_below_a_cell():
-    lower, upper = two_row_spans()
+@pytest.mark.parametrize("lowest", PAIRS)
+def test_edge_two_rows_put_a_tap_above_and_below_a_cell(lowest):
+    lower, upper = two_row_spans(lowest)
     taps = lambda spans: [(f, e) for f, e, cell in spans if cell == "ember_tap"]
     assert any(overlaps(tap, cell) for tap in taps(upper) for cell in logic(lower)), "tap above"
     assert any(overlaps(tap, cell) for tap in taps(lower) for cell in logic(upper)), "tap below"

@@ -81,13 +81,15 @@ def test_lef_reader_finds_a_pin_on_another_layer(tmp_path):
 def test_every_cell_has_a_component_named_as_the_cell():
     from ember.layout import components
 
-    assert sorted(components.FACTORIES) == sorted(cell.NAME for cell in cells.ALL)
-    for cell in cells.ALL:
+    assert sorted(components.FACTORIES) == sorted(cell.NAME for cell in cells.ALL + cells.PARTS)
+    for cell in cells.ALL + cells.PARTS:
         component = ember.component(cell.NAME)
         print(f"{cell.NAME}: {len(component.ports)} ports")
         assert component.name == cell.NAME
         assert ember.component(cell.NAME) is not None
-        assert sorted(port.name for port in component.ports) == sorted(cell.PORTS)
+        # a part such as the adder core carries no pins of its own
+        wanted = sorted(cell.PORTS) if cell in cells.ALL else []
+        assert sorted(port.name for port in component.ports) == wanted
 
 
 def test_unknown_cell_is_refused():
@@ -192,7 +194,7 @@ def test_gds_is_the_same_when_written_twice(cell, tmp_path):
     # only the cell and the cells it places, no context or meta cell
     layout = read(tmp_path / "first.gds")
     names = sorted(each.name for each in layout.each_cell())
-    expected = sorted([cell.NAME] + (gds.members(cell) if not cell.ROW else []))
+    expected = sorted([cell.NAME] + gds.placed(cell))
     print(f"{cell.NAME}: cells {names}")
     assert names == expected
 

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from ember.char import liberty
 from ember.netlist import NetlistError, parse
 from ember.views import cdl, lef, verilog
 
@@ -72,6 +73,23 @@ def test_verilog_of_a_good_netlist():
     print(text)
     assert "module netlist_inverter (A, Y);" in text
     assert "assign Y = ~A;" in text
+
+
+def test_verilog_delays_of_a_full_adder_come_from_the_default_arcs():
+    from ember.cells import fadb
+
+    library = liberty.read(CASES / "verilog_fadb_arcs.lib")
+    text = verilog.text(fadb, library)
+    print(text)
+    assert "module ember_fadb_1 (A, B, CI, S, CO);" in text
+    assert "assign S = (A ^ B) ^ CI;" in text
+    assert "assign CO = (A & B) | (CI & (A ^ B));" in text
+
+    # every side-state arc of the case holds 0.9 ns or more, every default arc less
+    paths = re.findall(r"^    \((\w+) => (\w+)\) = \(([0-9.]+), ([0-9.]+)\);$", text, re.M)
+    assert paths == [("A", "S", "0.121", "0.112"), ("B", "S", "0.123", "0.114"),
+                     ("CI", "S", "0.095", "0.087"), ("A", "CO", "0.104", "0.098"),
+                     ("B", "CO", "0.106", "0.097"), ("CI", "CO", "0.083", "0.079")]
 
 
 @pytest.mark.parametrize("function, written", [

@@ -1,13 +1,15 @@
 """Library cells, in the order the views are written."""
 
-from ember.cells import inv, tap, edge
+from ember.cells import inv, tap, fadb, fadb_core, edge
 
-ALL = [inv, tap, edge]
+ALL = [inv, tap, fadb, edge]
 ROW_CELLS = [cell for cell in ALL if cell.ROW]
+# subcells that only library cells place
+PARTS = [fadb_core]
 
 
 def by_name(name):
-    for cell in ALL:
+    for cell in ALL + PARTS:
         if cell.NAME == name:
             return cell
     raise KeyError(f"no cell named {name!r} in the library")

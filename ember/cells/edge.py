@@ -5,14 +5,14 @@ import re
 import klayout.db as db
 
 from ember import template as t
-from ember.cells import inv, tap
+from ember.cells import fadb, inv, tap
 from ember.layout import primitives as p
 from ember.netlist import parse
 
 NAME = "ember_edge"
 ROW = False
 KIND = "array"
-MEMBERS = {inv.NAME: inv, tap.NAME: tap}
+MEMBERS = {inv.NAME: inv, tap.NAME: tap, fadb.NAME: fadb}
 
 # Each row is a list of (cell, mirrored about its own y axis), and a gap of
 # n empty sites is (None, n). Rows alternate between the north and the
@@ -32,6 +32,17 @@ MEMBERS = {inv.NAME: inv, tap.NAME: tap}
 # two-site gap filled with a tap (12-14) and over a three-site gap filled
 # with a tap and one open site (17-20). Taps stand above a cell (1-3, 6-8)
 # and below one (3-5, 12-14, 17-19).
+#
+# Rows 8 to 13 do the same for ember_fadb_1. Rows 14 and 15 share a VDD
+# rail and hold the same cases between rows for the adder:
+#   lower  fadb 0-28, tap 28-30, gap 30, inv 31-34, gap 34, fadb 35-63,
+#          tap 63-65, gap 65, fadb 66-94, tap 94-96, inv 96-99
+#   upper  gap 0, fadb 1-29, tap 29-31, tap 31-33, gap 33, fadb 34-62,
+#          gap 62, inv 63-66, gap 66, tap 67-69, fadb 69-97
+# Cells meet only at a corner at x = 34 (lower left) and x = 66 (upper
+# left), adders are offset by one site both ways (0/1 and 35/34), and an
+# adder stands over gaps of one site (30, 33, 34, 62), two (94-96, a tap)
+# and three (28-31 and 63-66, a tap and one open site).
 ROWS = [
     [("ember_inv_1", False), ("ember_tap", False), ("ember_inv_1", False)],
     [("ember_inv_1", False), ("ember_tap", False), ("ember_inv_1", False)],
@@ -45,6 +56,18 @@ ROWS = [
     [(None, 1), ("ember_tap", False), ("ember_inv_1", True), ("ember_tap", False),
      ("ember_tap", False), ("ember_inv_1", False), ("ember_inv_1", True), ("ember_tap", False),
      ("ember_inv_1", False), (None, 1), ("ember_inv_1", True)],
+    [("ember_fadb_1", False), ("ember_tap", False), ("ember_fadb_1", False)],
+    [("ember_fadb_1", False), ("ember_tap", False), ("ember_fadb_1", False)],
+    [("ember_fadb_1", True), ("ember_tap", True), ("ember_fadb_1", True)],
+    [("ember_fadb_1", True), ("ember_tap", True), ("ember_fadb_1", True)],
+    [("ember_tap", False), ("ember_fadb_1", False), ("ember_tap", False)],
+    [("ember_tap", False), ("ember_fadb_1", True), ("ember_tap", False)],
+    [("ember_fadb_1", False), ("ember_tap", False), (None, 1), ("ember_inv_1", False),
+     (None, 1), ("ember_fadb_1", True), ("ember_tap", False), (None, 1), ("ember_fadb_1", False),
+     ("ember_tap", False), ("ember_inv_1", False)],
+    [(None, 1), ("ember_fadb_1", True), ("ember_tap", False), ("ember_tap", False), (None, 1),
+     ("ember_fadb_1", False), (None, 1), ("ember_inv_1", True), (None, 1), ("ember_tap", False),
+     ("ember_fadb_1", True)],
 ]
 
 
@@ -71,9 +94,15 @@ def _placements(widths):
 
 
 def _nets(cell, index):
-    """Nets of an instance: inverter k has its own A<k> and Y<k>."""
+    """Nets of an instance: inverter k has its own A<k> and Y<k>; the
+    adders share their inputs FA_A, FA_B and FA_CI, joined above the
+    array, and adder k has its own FA<k>_S and FA<k>_CO."""
     if cell == "ember_inv_1":
         return [f"A{index}", f"Y{index}", "VDD", "VSS"]
+    if cell == "ember_fadb_1":
+        return [port if port in ("VDD", "VSS") else
+                f"FA_{port}" if fadb.DIRECTIONS[port] == "input" else f"FA{index}_{port}"
+                for port in fadb.PORTS]
     return ["VDD", "VSS"]
 
 
@@ -81,13 +110,14 @@ def _netlist():
     widths = {name: cell.WIDTH for name, cell in MEMBERS.items()}
     lines = []
     ports = []
+    directions = {"VDD": "inout", "VSS": "inout"}
     for position, (cell, _, _, _, _, index) in enumerate(_placements(widths)):
         nets = _nets(cell, index)
         lines.append(f"X{position} {' '.join(nets)} {cell}")
         ports += [net for net in nets if net not in ports and net not in ("VDD", "VSS")]
+        for port, net in zip(MEMBERS[cell].PORTS, nets):
+            directions.setdefault(net, MEMBERS[cell].DIRECTIONS[port])
     ports += ["VDD", "VSS"]
-    directions = {net: ("input" if net.startswith("A") else "output") for net in ports}
-    directions.update(VDD="inout", VSS="inout")
     return parse(NAME, ports, "\n".join(lines), directions), widths
 
 
@@ -148,7 +178,7 @@ def draw(canvas, subcells):
             canvas.box("Metal1pin", *coords)
             canvas.text("Metal1pin", net, p.snap((coords[0] + coords[2]) / 2),
                         p.snap((coords[1] + coords[3]) / 2))
-            canvas.pins[net] = [tuple(coords)]
+            canvas.pins.setdefault(net, []).append(tuple(coords))
 
     # label every rail piece, gaps split a rail; the pieces of one net are
     # joined above this array

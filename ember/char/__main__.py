@@ -7,7 +7,7 @@ import tomllib
 from pathlib import Path
 
 from ember import cells, template as t
-from ember.char import CharError, corners, liberty, run
+from ember.char import CharError, corners, grid, liberty, run
 from ember.views import verilog
 
 COMMAND = "python -m ember.char"
@@ -24,7 +24,8 @@ def library_targets():
             found.append(run.target(cell.NAME, [], {}, area, netlist, physical=True))
         else:
             inputs = [port for port in cell.PORTS if cell.DIRECTIONS[port] == "input"]
-            found.append(run.target(cell.NAME, inputs, cell.FUNCTION, area, netlist))
+            found.append(run.target(cell.NAME, inputs, cell.FUNCTION, area, netlist,
+                                    settle=getattr(cell, "SETTLE_NS", grid.SETTLE_BASE)))
     return found
 
 

@@ -23,6 +23,7 @@ class Point:
     load: float         # pF
     row: int
     column: int
+    base: float = SETTLE_BASE
 
     @property
     def label(self):
@@ -35,7 +36,7 @@ class Point:
 
     @property
     def settle(self):
-        return SETTLE_BASE + self.ramp + SETTLE_PER_PF * self.load
+        return self.base + self.ramp + SETTLE_PER_PF * self.load
 
     @property
     def second_edge(self):
@@ -57,6 +58,6 @@ class Point:
                 (self.second_edge * 1e-9, self.stop * 1e-9))
 
 
-def points(slews=SLEWS, loads=LOADS):
-    return [Point(slew, load, row, column)
+def points(slews=SLEWS, loads=LOADS, base=SETTLE_BASE):
+    return [Point(slew, load, row, column, base)
             for row, slew in enumerate(slews) for column, load in enumerate(loads)]

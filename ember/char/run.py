@@ -24,6 +24,7 @@ class Target:
     area: float
     netlist: Path
     physical: bool = False
+    settle: float = grid.SETTLE_BASE
 
 
 def subckt_ports(netlist, name):
@@ -40,12 +41,13 @@ def subckt_ports(netlist, name):
     raise CharError(f"{name}: {netlist} holds no .subckt {name}")
 
 
-def target(name, inputs, functions, area, netlist, physical=False):
+def target(name, inputs, functions, area, netlist, physical=False, settle=grid.SETTLE_BASE):
     ports = subckt_ports(netlist, name) if not physical else list(SUPPLIES)
     missing = [port for port in [*inputs, *functions, *SUPPLIES] if port not in ports]
     if missing:
         raise CharError(f"{name}: the netlist {netlist} lacks ports {', '.join(missing)}")
-    return Target(name, ports, list(inputs), dict(functions), area, Path(netlist), physical)
+    return Target(name, ports, list(inputs), dict(functions), area, Path(netlist), physical,
+                  settle)
 
 
 @dataclass
@@ -140,7 +142,6 @@ def workers():
 def characterise(targets, corners, out, slews=grid.SLEWS, loads=grid.LOADS):
     """Run every arc and leakage state of the targets at the corners; returns
     {corner name: [liberty.Cell]} and prints the run count and CPU time."""
-    points = grid.points(slews, loads)
     jobs = []
     for corner in corners:
         for cell in targets:
@@ -157,11 +158,12 @@ def characterise(targets, corners, out, slews=grid.SLEWS, loads=grid.LOADS):
     started = time.monotonic()
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
     results = {}
+    grids = {cell.name: grid.points(slews, loads, cell.settle) for cell in targets}
     with ThreadPoolExecutor(max_workers=workers()) as pool:
         futures = {}
         for job in jobs:
             if job.arc:
-                futures[pool.submit(_arc, job, points)] = job
+                futures[pool.submit(_arc, job, grids[job.target.name])] = job
             else:
                 futures[pool.submit(_leakage, job, states[job.target.name])] = job
         done, pending = wait(futures, return_when=FIRST_EXCEPTION)
@@ -175,9 +177,10 @@ def characterise(targets, corners, out, slews=grid.SLEWS, loads=grid.LOADS):
     cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (cpu_after.ru_utime - cpu_before.ru_utime) + (cpu_after.ru_stime - cpu_before.ru_stime)
     arcs = sum(1 for job in jobs if job.arc)
-    runs = arcs * len(points) + sum(len(states[job.target.name]) for job in jobs if not job.arc)
-    print(f"char: {len(jobs)} ngspice processes, {runs} runs ({arcs} arcs of {len(points)} "
-          f"points and {runs - arcs * len(points)} leakage states), {workers()} workers, "
+    count = len(slews) * len(loads)
+    runs = arcs * count + sum(len(states[job.target.name]) for job in jobs if not job.arc)
+    print(f"char: {len(jobs)} ngspice processes, {runs} runs ({arcs} arcs of {count} "
+          f"points and {runs - arcs * count} leakage states), {workers()} workers, "
           f"{time.monotonic() - started:.1f} s wall, {cpu:.1f} CPU-s, "
           f"{cpu / max(runs, 1):.3f} CPU-s a run")
 

@@ -33,6 +33,7 @@ class Canvas:
         self.width = width
         self.pins = {}
         self.metal = {}
+        self.metal2 = {}
 
     def index(self, name):
         number, datatype = tech.layer(name)

@@ -14,11 +14,11 @@ _canvases = {}
 def _draw(name):
     """Draw a cell as a component with a port on each pin."""
     cell = cells.by_name(name)
-    canvas = gds.draw(cell, ComponentCanvas(cell.NAME, cell.WIDTH), canvas_of)
+    canvas = gds.draw(cell, ComponentCanvas(cell.NAME, getattr(cell, "WIDTH", None)), canvas_of)
     for pin, boxes in canvas.pins.items():
         x0, y0, x1, y1 = boxes[0]
         canvas.component.add_port(pin, center=(p.snap((x0 + x1) / 2), p.snap((y0 + y1) / 2)),
-                                  width=round(x1 - x0, 3), orientation=90,
+                                  width=round(int((x1 - x0) / 0.002 + 1e-6) * 0.002, 3), orientation=90,
                                   layer=tech.spec("Metal1pin"), port_type="electrical")
     _canvases[name] = canvas
     return canvas.component
@@ -37,12 +37,25 @@ def ember_tap() -> gf.Component:
 
 
 @gf.cell
+def ember_fadb_core() -> gf.Component:
+    """The 16-transistor DB core of ember_fadb_1."""
+    return _draw("ember_fadb_core")
+
+
+@gf.cell
+def ember_fadb_1() -> gf.Component:
+    """Full adder, cell DB with a restoring output stage."""
+    return _draw("ember_fadb_1")
+
+
+@gf.cell
 def ember_edge() -> gf.Component:
     """Row-end and two-row array of the library's row cells."""
     return _draw("ember_edge")
 
 
-FACTORIES = {factory.__name__: factory for factory in (ember_inv_1, ember_tap, ember_edge)}
+FACTORIES = {factory.__name__: factory for factory in (ember_inv_1, ember_tap, ember_fadb_core,
+                                                       ember_fadb_1, ember_edge)}
 
 
 def component(name):

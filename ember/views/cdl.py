@@ -10,11 +10,8 @@ def _um(value):
     return f"{value:.3f}u".replace(".000u", "u")
 
 
-def text(cell):
-    """CDL of a cell, written from its netlist."""
-    netlist = cell.NETLIST
-    check(netlist)
-    lines = [header("*", cell), "", f".SUBCKT {netlist.cell} {' '.join(netlist.ports)}"]
+def subckt(netlist):
+    lines = [f".SUBCKT {netlist.cell} {' '.join(netlist.ports)}"]
     info = " ".join(f"{port}:{PIN_INFO[netlist.directions[port]]}" for port in netlist.ports)
     lines.append(f"*.PININFO {info}")
     for device in netlist.devices:
@@ -23,4 +20,20 @@ def text(cell):
     for instance in netlist.instances:
         lines.append(f"{instance.name} {' '.join(instance.nets)} {instance.cell}")
     lines.append(".ENDS")
+    return lines
+
+
+def text(cell):
+    """CDL of a cell, written from its netlist, after the subcells that
+    only it places."""
+    from ember.cells import PARTS
+
+    check(cell.NETLIST)
+    lines = [header("*", cell), ""]
+    placed = {instance.cell for instance in cell.NETLIST.instances}
+    for part in PARTS:
+        if part.NAME in placed:
+            check(part.NETLIST)
+            lines += subckt(part.NETLIST) + [""]
+    lines += subckt(cell.NETLIST)
     return "\n".join(lines) + "\n"

@@ -7,13 +7,23 @@ from ember.layout.canvas import Canvas
 
 
 def members(cell):
-    """Names of the cells that an array places."""
+    """Names of the cells that a cell places."""
     return sorted({instance.cell for instance in cell.NETLIST.instances})
+
+
+def placed(cell):
+    """Names of every cell below a cell, at any depth."""
+    from ember.cells import by_name
+
+    found = set()
+    for name in members(cell):
+        found |= {name, *placed(by_name(name))}
+    return sorted(found)
 
 
 def draw(cell, canvas, subcell):
     """Run a cell's recipe on a canvas; subcell(name) gives a placed cell's canvas."""
-    if cell.ROW:
+    if not cell.NETLIST.instances:
         cell.draw(canvas)
     else:
         cell.draw(canvas, {name: subcell(name) for name in members(cell)})
@@ -39,7 +49,7 @@ def build(cell, layout=None, subcells=None):
             subcells[name] = build(by_name(name), layout, subcells)
         return subcells[name]
 
-    return draw(cell, Canvas(layout, cell.NAME, cell.WIDTH), subcell)
+    return draw(cell, Canvas(layout, cell.NAME, getattr(cell, "WIDTH", None)), subcell)
 
 
 def options(canvas):

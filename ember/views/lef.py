@@ -40,9 +40,13 @@ def text(cell, canvas):
         lines += [f"        {_rect(box)}" for box in canvas.metal.get(port, [])]
         lines += ["    END", f"  END {port}"]
     loose = [box for net, boxes in canvas.metal.items() if net not in netlist.ports for box in boxes]
-    if loose:
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [f"      {_rect(box)}" for box in loose]
+    upper = [box for boxes in getattr(canvas, "metal2", {}).values() for box in boxes]
+    if loose or upper:
+        lines.append("  OBS")
+        for layer, boxes in (("Metal1", loose), ("Metal2", upper)):
+            if boxes:
+                lines.append(f"    LAYER {layer} ;")
+                lines += [f"      {_rect(box)}" for box in boxes]
         lines.append("  END")
     lines += [f"END {netlist.cell}", "", "END LIBRARY"]
     return "\n".join(lines) + "\n"

@@ -1,0 +1,395 @@
+"""Metal2 tracks across a cell, reached by Metal1 stubs and gate poly"""
+
+import math
+from dataclasses import dataclass
+
+# Every column of a cell is a diffusion node or a gate. A node reaches its
+# net's Metal2 track through a Metal1 stub on its contact column, from
+# below for an NMOS node and from above for a PMOS node; a gate reaches it
+# through a poly contact in the gap between the device rows. Each net takes
+# one horizontal Metal2 track across all its columns. Columns stand at
+# least COLUMN_PITCH apart, so stubs, pads and Via1 landings of two
+# columns never meet.
+
+COLUMN_PITCH = 0.39
+M2_PITCH = 0.41
+# Metal2 of two nets on one track: landings 0.29 long and Mn.b between
+NET_CLEARANCE = 0.29 + 0.21
+# two stubs or two gate pads in one column: Via1 landings and M1.b, and
+# for split gates two poly pads and Gat.b
+STACK_CLEARANCE = 0.29 + 0.18
+PAD_CLEARANCE = 0.30 + 0.18
+
+
+class ChannelError(ValueError):
+    pass
+
+
+@dataclass
+class Column:
+    x: float
+    kind: str                 # "node", "gate" (one poly) or "half" (split poly)
+    bottom: str | None        # net of the NMOS side, None where nothing is contacted
+    top: str | None           # net of the PMOS side
+    low: float                # lowest track that the top side may take
+    high: float               # highest track that the bottom side may take
+
+
+SUPPLIES = ("VSS", "VDD")
+
+
+def routed_nets(columns):
+    """Nets that need a track: those on more than one column, and those
+    whose two sides of one column must be joined."""
+    found = {}
+    for column in columns:
+        for net in (column.bottom, column.top):
+            if net and net not in SUPPLIES:
+                found.setdefault(net, set()).add(column.x)
+    return {net: (min(xs), max(xs)) for net, xs in found.items() if len(xs) > 1}
+
+
+def _fits(column, net, y):
+    """Whether one column can bring a net to a track at y."""
+    if column.bottom == net and column.top == net:
+        return True
+    if column.bottom == net:
+        return y <= column.high
+    return y >= column.low
+
+
+def _breaks(columns, spans, assignment):
+    """True when two nets' Metal2 or two stubs of one column come too close."""
+    nets = list(assignment)
+    for index, first in enumerate(nets):
+        for second in nets[index + 1:]:
+            apart = abs(assignment[first] - assignment[second])
+            (a0, a1), (b0, b1) = spans[first], spans[second]
+            overlap = a0 - NET_CLEARANCE < b1 and b0 - NET_CLEARANCE < a1
+            if overlap and apart < M2_PITCH - 1e-9:
+                return True
+    for column in columns:
+        low, high = column.bottom, column.top
+        if low not in assignment or high not in assignment or low == high:
+            continue
+        if assignment[high] - assignment[low] < STACK_CLEARANCE - 1e-9:
+            return True
+    return False
+
+
+def assign(columns, heights):
+    """A track height for every routed net, from the candidate heights, by
+    a depth-first search that places the widest nets first."""
+    spans = routed_nets(columns)
+    order = sorted(spans, key=lambda net: (-(spans[net][1] - spans[net][0]), net))
+    assignment = {}
+
+    def choices(net):
+        return [y for y in heights
+                if all(_fits(column, net, y) for column in columns
+                       if net in (column.bottom, column.top))]
+
+    def search(position):
+        if position == len(order):
+            return True
+        net = order[position]
+        for y in choices(net):
+            assignment[net] = y
+            if not _breaks(columns, spans, assignment) and search(position + 1):
+                return True
+            del assignment[net]
+        return False
+
+    if not search(0):
+        raise ChannelError(f"no track height for each of {len(order)} nets")
+    return assignment
+
+
+# drawing: rows of devices on columns, stubs, gate pads, Via1 and Metal2
+
+GATE_TO_NODE = COLUMN_PITCH
+BREAK_PITCH = 0.51            # end contacts of two strips across Act.b
+END_NODE = 0.15               # Activ end to the centre of its end contact
+HEIGHT_STEP = 0.05
+LOWEST_VIA = 0.455            # Via1 landing M1.b clear of the VSS rail
+HIGHEST_VIA = 2.905           # and of the VDD rail
+PIN_TOLERANCE = 0.0
+STUB = 0.16
+LANDING = (0.21, 0.29)        # Metal1 under a Via1: V1.c on the sides, V1.c1 on the ends
+M2_LANDING = 0.29
+M2_WIDTH = 0.20
+VIA = 0.19
+POLY_PAD = 0.30
+RAIL_CLEAR = 0.13 + 0.18 + 0.05   # lowest NMOS contact: its Metal1 keeps M1.b from VSS
+PAD_METAL = 0.57                  # Metal1 on a gate pad, long enough for M1.d
+
+
+@dataclass
+class Slot:
+    x: float
+    kind: str                 # "node" or "gate"
+    bottom: str | None        # net, or device name for a gate; None: nothing there
+    top: str | None
+    joins: tuple = (False, False)   # whether each row's diffusion runs on to the next node
+
+
+def parse_rows(nmos, pmos):
+    """Slots of two aligned rows. Tokens are nets for nodes ('-' for a
+    node without contact), device names for gates, and between two nodes
+    '|' where the row's diffusion breaks and '=' where it runs on."""
+    rows = [nmos.split(), pmos.split()]
+    if len(rows[0]) != len(rows[1]):
+        raise ChannelError("the NMOS and PMOS rows have different lengths")
+    found = []
+    position = 0
+    while position < len(rows[0]):
+        low, high = rows[0][position], rows[1][position]
+        if low in "|=" or high in "|=":
+            if low not in "|=" or high not in "|=":
+                raise ChannelError(f"rows misaligned at token {position}")
+            found[-1].joins = (low == "=", high == "=")
+            position += 1
+            continue
+        found.append(Slot(0.0, "", None if low == "-" else low, None if high == "-" else high))
+        position += 1
+    return found
+
+
+def place(slots, devices, pins, left=0.105, pitch=0.48, offset=0.24):
+    """x of every slot; the pin slots land within PIN_TOLERANCE of a Metal2 track."""
+    x = left + END_NODE
+    previous = None
+    for slot in slots:
+        slot.kind = "gate" if slot.bottom in devices or slot.top in devices else "node"
+        if previous is not None:
+            x += BREAK_PITCH if previous.kind == slot.kind == "node" else GATE_TO_NODE
+        if len(found_pins := [index for index in pins if slots[index] is slot]) == 1:
+            steps = math.ceil((x - offset - PIN_TOLERANCE) / pitch - 1e-6)
+            x = max(x, offset + pitch * steps - PIN_TOLERANCE)
+        slot.x = round(x / 0.005) * 0.005
+        previous = slot
+    return x + END_NODE
+
+
+def gate_nets(slot, devices):
+    return tuple(devices[name].gate if name else None for name in (slot.bottom, slot.top))
+
+
+def _anchor(row):
+    from ember import template as t
+
+    return (t.NMOS_BOTTOM, 1) if row == 0 else (t.PMOS_TOP, -1)
+
+
+def _band(row, width):
+    anchor, sense = _anchor(row)
+    ends = (anchor, anchor + sense * width)
+    return min(ends), max(ends)
+
+
+class Plan:
+    """Stands in for a canvas while the rows are measured."""
+
+    name = "plan"
+
+    def __init__(self):
+        self.metal = {}
+        self.metal2 = {}
+
+    def box(self, *args):
+        return None
+
+
+def draw_rows(canvas, slots, devices, only=None):
+    """Activ, contacts and their Metal1 for both rows; returns, for each
+    slot and row, the y range of its contact Metal1 and the device width
+    beside it (the narrower where two differ)."""
+    from ember.layout import primitives as p
+
+    found = {}
+    for row in (0, 1):
+        name_of = (lambda slot: slot.bottom) if row == 0 else (lambda slot: slot.top)
+        strips, strip = [], []
+        for index, slot in enumerate(slots):
+            strip.append(index)
+            last = index == len(slots) - 1
+            if last or (slot.kind == "node" and slots[index + 1].kind == "node"
+                        and not slot.joins[row]):
+                strips.append(strip)
+                strip = []
+        for strip in strips:
+            gates = [index for index in strip if slots[index].kind == "gate"]
+            left = slots[strip[0]].x - END_NODE
+            right = slots[strip[-1]].x + END_NODE
+            for index in gates:
+                x = slots[index].x - p.GATE_LENGTH / 2
+                low, high = _band(row, devices[name_of(slots[index])].width)
+                if only is None or index in only:
+                    canvas.box("Activ", x, low, x + p.GATE_LENGTH, high)
+            draw = only is None or strip[0] in only
+            # node runs between gates
+            edges = [left] + [edge for index in gates
+                              for edge in (slots[index].x - p.GATE_LENGTH / 2,
+                                           slots[index].x + p.GATE_LENGTH / 2)] + [right]
+            neighbours = [None] + gates + [None]
+            for run in range(len(gates) + 1):
+                x0, x1 = edges[2 * run], edges[2 * run + 1]
+                before, after = neighbours[run], neighbours[run + 1]
+                widths = [devices[name_of(slots[index])].width
+                          for index in (before, after) if index is not None]
+                narrow, wide = min(widths), max(widths)
+                low, high = _band(row, narrow)
+                target = canvas if draw else Plan()  # measured, drawn elsewhere
+                target.box("Activ", p.snap(x0), low, p.snap(x1), high)
+                if wide > narrow:
+                    low, high = _band(row, wide)
+                    if before is not None and devices[name_of(slots[before])].width == wide:
+                        target.box("Activ", p.snap(x0), low, p.snap(x1 - p.ACT_C), high)
+                    else:
+                        target.box("Activ", p.snap(x0 + p.ACT_C), low, p.snap(x1), high)
+                low, high = _band(row, narrow)
+                for index in strip:
+                    slot = slots[index]
+                    if slot.kind == "node" and x0 <= slot.x <= x1 and name_of(slot):
+                        floor = low + p.ACTIV_ENCLOSURE
+                        if row == 0 and name_of(slot) != "VSS":
+                            floor = max(floor, RAIL_CLEAR)
+                        bottom, top = p.contact_column(target, slot.x, floor,
+                                                       high - p.ACTIV_ENCLOSURE)
+                        bottom, top = bottom - p.M1_END_ENCLOSURE, top + p.M1_END_ENCLOSURE
+                        if row == 0:
+                            top = max(top, bottom + p.CONTACT_METAL_HEIGHT)
+                        else:
+                            bottom = min(bottom, top - p.CONTACT_METAL_HEIGHT)
+                        found[(index, row)] = (bottom, top, narrow)
+                    elif slot.kind == "node" and x0 <= slot.x <= x1:
+                        found[(index, row)] = (None, None, narrow)
+    return found
+
+
+def columns(slots, devices, rows):
+    """Channel columns, with the reach of each side from the drawn rows."""
+    from ember import template as t
+    from ember.layout import primitives as p
+
+    found = []
+    clearance = p.M1_SPACE + LANDING[1] / 2
+    for index, slot in enumerate(slots):
+        if slot.kind == "node":
+            low_metal = rows.get((index, 0), (None, None, 0))[1]
+            high_metal = rows.get((index, 1), (None, None, 0))[0]
+            high = HIGHEST_VIA if high_metal is None else high_metal - clearance
+            low = LOWEST_VIA if low_metal is None else low_metal + clearance
+            found.append(Column(slot.x, "node", slot.bottom, slot.top, low, high))
+            continue
+        bottom, top = gate_nets(slot, devices)
+        pad_low, pad_high = pad_range(slot, devices, slots)
+        kind = "gate" if bottom == top else "half"
+        found.append(Column(slot.x, kind, bottom, top, pad_low + STACK_CLEARANCE,
+                            pad_high - STACK_CLEARANCE))
+    return found
+
+
+def pad_range(slot, devices, slots=None):
+    """Lowest and highest centre of a poly pad in the gap of a gate slot,
+    clear of its own Activ and of the wider Activ of the gates beside it."""
+    from ember import template as t
+    from ember.layout import primitives as p
+
+    n_width, p_width = devices[slot.bottom].width, devices[slot.top].width
+    if slots is not None:
+        index = slots.index(slot)
+        for other in (index - 2, index + 2):
+            if 0 <= other < len(slots) and slots[other].kind == "gate":
+                n_width = max(n_width, devices[slots[other].bottom].width)
+                p_width = max(p_width, devices[slots[other].top].width)
+    n_top = t.NMOS_BOTTOM + n_width
+    p_bottom = t.PMOS_TOP - p_width
+    margin = p.CONT_TO_POLY_ACTIV + p.CONT / 2
+    return p.snap(n_top + margin), p.snap(p_bottom - margin)
+
+
+def heights():
+    count = int(round((HIGHEST_VIA - LOWEST_VIA) / HEIGHT_STEP))
+    return [round(LOWEST_VIA + HEIGHT_STEP * step, 3) for step in range(count + 1)]
+
+
+def draw_routes(canvas, slots, devices, rows, assignment, only=None):
+    """Gate poly and pads, Metal1 stubs and Via1 of the slots; returns the
+    x of every Via1 by net."""
+    from ember import template as t
+    from ember.layout import primitives as p
+
+    half = STUB / 2
+    spans = {}
+
+    def via(net, x, y):
+        canvas.box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        p.metal(canvas, net, (x - LANDING[0] / 2, y - LANDING[1] / 2,
+                              x + LANDING[0] / 2, y + LANDING[1] / 2))
+        spans.setdefault(net, []).append(x)
+
+    def stub(net, x, y0, y1):
+        if abs(y1 - y0) > 1e-9:
+            p.metal(canvas, net, (x - half, min(y0, y1), x + half, max(y0, y1)))
+
+    for index, slot in enumerate(slots):
+        if only is not None and index not in only:
+            continue
+        if slot.kind == "node":
+            low = rows.get((index, 0), (None, None, 0))
+            high = rows.get((index, 1), (None, None, 0))
+            for row, net, (m0, m1, _) in ((0, slot.bottom, low), (1, slot.top, high)):
+                if net is None:
+                    continue
+                stub(net, slot.x, m0, m1)
+                if net == "VSS":
+                    stub(net, slot.x, 0, m1)
+                elif net == "VDD":
+                    stub(net, slot.x, m0, t.ROW_HEIGHT)
+                elif net in assignment:
+                    y = assignment[net]
+                    end = m1 if row == 0 else m0
+                    stub(net, slot.x, end, y)
+                    if not (row == 1 and slot.bottom == net):
+                        via(net, slot.x, y)
+            if slot.bottom and slot.bottom == slot.top and slot.bottom not in assignment:
+                stub(slot.bottom, slot.x, low[1], high[0])
+            continue
+        # gate poly, one pad per net, a stub to its track
+        bottom, top = gate_nets(slot, devices)
+        pad_low, pad_high = pad_range(slot, devices, slots)
+        n_low, n_high = _band(0, devices[slot.bottom].width)
+        p_low, p_high = _band(1, devices[slot.top].width)
+        x0, x1 = slot.x - p.GATE_LENGTH / 2, slot.x + p.GATE_LENGTH / 2
+        if bottom == top:
+            y = assignment[bottom]
+            pad = min(max(y, pad_low), pad_high)
+            canvas.box("GatPoly", x0, n_low - p.END_CAP, x1, p_high + p.END_CAP)
+            p.poly_contact(canvas, slot.x, pad)
+            reach = p.CONT / 2 + p.M1_END_ENCLOSURE
+            stub(bottom, slot.x, pad + reach - PAD_METAL, pad + reach)
+            stub(bottom, slot.x, pad, y)
+            via(bottom, slot.x, y)
+            continue
+        canvas.box("GatPoly", x0, n_low - p.END_CAP, x1, pad_low)
+        canvas.box("GatPoly", x0, pad_high, x1, p_high + p.END_CAP)
+        reach = p.CONT / 2 + p.M1_END_ENCLOSURE
+        for net, pad, sense in ((bottom, pad_low, -1), (top, pad_high, 1)):
+            y = assignment[net]
+            p.poly_contact(canvas, slot.x, pad)
+            stub(net, slot.x, pad - sense * reach, pad - sense * reach + sense * PAD_METAL)
+            stub(net, slot.x, pad, y)
+            via(net, slot.x, y)
+
+    return spans
+
+
+def draw_tracks(canvas, spans, assignment, nets):
+    """The Metal2 of some nets, across every Via1 that they hold."""
+    for net in nets:
+        xs, y = spans[net], assignment[net]
+        box = (min(xs) - M2_LANDING / 2, y - M2_WIDTH / 2, max(xs) + M2_LANDING / 2,
+               y + M2_WIDTH / 2)
+        canvas.box("Metal2", *box)
+        canvas.metal2.setdefault(net, []).append(box)
