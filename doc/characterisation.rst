@@ -50,7 +50,9 @@ per arc. The input is a straight ramp from rail to rail, which lasts the slew
 divided by 0.6, as in signoff's own runs. The pin rises at 50 ps and falls once
 the output has settled. Each window ends 0.4 ns plus the ramp plus 25 ns per pF
 of load after its edge, and the output must then lie within 2 % of its rail or
-the run stops. The largest time step is a hundredth of the ramp, within 0.5 ps
+the run stops. A cell that settles slowly sets a longer base than 0.4 ns in its
+source (``SETTLE_NS``). ember_fadb_1 takes 1.5 ns, because H and HB settle
+slowly at their weak levels. The largest time step is a hundredth of the ramp, within 0.5 ps
 and 5 ps.
 
 A second process per cell and corner takes the DC operating point of every

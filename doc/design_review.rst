@@ -39,8 +39,12 @@ Findings
        The bare core is studied separately after its own extraction.
      - signoff's logic and arcs checks of ember_fadb_1 at tt and ss, the spec
        rows chain_sum_high and chain_sum_low, and the stretch rows
-       xor4t_low_level and xnor4t_high_level. ember_fadb_1 and its benches are
-       not built yet. Pending rows: ``library:cell:ember_fadb_1``,
+       xor4t_low_level and xnor4t_high_level. ember_fadb_1 now has its
+       restoring stage, and logic (every input vector at tt and ss), liberty
+       and arcs (each table at signoff's sample points, at both corners) pass
+       in both configurations in
+       the CI run at commit ba584dd. The cell is described on the
+       ember_fadb_1 page. The benches are not built yet. Pending rows:
        ``library:bench:module1``, ``library:bench:chain4_fadb``, and
        ``central:spec:chain_sum_high`` and ``central:spec:chain_sum_low`` with
        their ``ember`` twins.
@@ -83,9 +87,9 @@ Findings
        listed as a cell of its own.
      - signoff's drc of ember_edge in both configurations, which puts each row
        cell at a row end in both flips and beside a tap, with drc and
-       abutment of every listed cell. ember_edge holds ember_inv_1 and
-       ember_tap now. Each row cell must be added to it when the cell is
-       built.
+       abutment of every listed cell. ember_edge holds ember_inv_1,
+       ember_fadb_1 and ember_tap now, and drc passes in the CI run at commit
+       ba584dd. Each row cell must be added to it when the cell is built.
    * - DR-5
      - medium
      - With the kit twin, the planned stages came to about 69 minutes of CI on
@@ -169,9 +173,11 @@ Findings
        datasheet table checked against a hand calculation. The characteriser
        already writes Liberty leakage as the VDD source's current alone, and
        ``tests/test_inverter_figures.py`` checks it for ember_inv_1 against
-       the devices alone. ember_fadb_1, its bench and its datasheet are not
-       built yet. Pending rows: ``library:cell:ember_fadb_1``,
-       ``library:bench:fa64_fadb`` and ``library:datasheets``.
+       the devices alone. signoff's arcs check of ember_fadb_1 compares three
+       of its leakage states within a factor of 1.35 and passes at tt and ss
+       in the CI run at commit ba584dd. Its bench and its datasheet are not
+       built yet. Pending rows: ``library:bench:fa64_fadb`` and
+       ``library:datasheets``.
    * - DR-11
      - medium
      - A 0.44 um Metal1 rail, as in the kit, leaves 0.12 um to a wire on track

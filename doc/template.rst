@@ -69,6 +69,13 @@ that share a VDD rail.
      - NW.c keeps P+ Activ 0.31 um inside the NWell, pSD.i keeps a PFET
        gate 0.30 um below the pSD top
 
+Two more margins follow from the rails and the pSD edge. An NMOS contact on a
+net other than VSS must keep its Metal1 0.18 um (M1.b) from the VSS rail, so
+the smallest NMOS that holds a contact is 0.31 um wide. pSD ends at the cell
+sides, and pSD.c asks it to enclose P+ Activ by 0.18 um, so PMOS Activ stays
+at least 0.18 um inside both sides. ember_inv_1 keeps both by its size alone,
+and ember_fadb_1 starts and ends its rows 0.18 um inside the sides.
+
 The bottom of the NMOS band leaves room for a 0.18 um gate end cap that stays
 0.09 um inside the row, so that the end caps of two mirrored rows keep the
 kit's GatPoly spacing (Gat.b).
@@ -169,6 +176,19 @@ layer in the cell itself. Each pin must hold at least two crossings of a
 Metal1 track and a Metal2 track at which a whole Via1 landing fits: a 0.19 um
 via with 0.01 um of Metal1 on two sides and 0.05 um on the ends (V1.c and
 V1.c1). The layout code refuses a pin that offers fewer.
+
+Metal2 inside a cell
+--------------------
+
+Cells use Metal1 only where they can. A cell with more nets than the gap
+between its device rows can carry, such as ember_fadb_1, also routes on
+horizontal Metal2 inside the cell. The Metal2 of an inner net is written to
+the LEF as an obstruction, and the Metal2 of a pin net is written as part of
+its pin. The Metal1 pins still lie on Metal2 tracks of the template, but inner
+Metal2 can pass close to their crossings. In ember_fadb_1, A has no free
+crossing, and the router reaches it on its own Metal2. CI has one free
+crossing and its own Metal2. B, S and CO have two or more free crossings.
+``tests/test_pin_access.py`` counts them.
 
 Taps
 ----

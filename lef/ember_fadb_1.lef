@@ -33,6 +33,8 @@ MACRO ember_fadb_1
         RECT 8.620 0.880 8.780 2.605 ;
         RECT 8.595 2.460 8.805 2.750 ;
         RECT 4.455 0.310 4.665 3.035 ;
+      LAYER Metal2 ;
+        RECT 2.885 2.505 8.845 2.705 ;
     END
   END A
   PIN B
@@ -52,6 +54,8 @@ MACRO ember_fadb_1
         RECT 6.160 0.455 6.320 0.810 ;
         RECT 6.135 0.310 6.345 0.600 ;
         RECT 2.535 0.310 2.745 2.985 ;
+      LAYER Metal2 ;
+        RECT 2.495 0.355 6.385 0.555 ;
     END
   END B
   PIN CI
@@ -71,6 +75,8 @@ MACRO ember_fadb_1
         RECT 10.450 0.455 10.610 0.810 ;
         RECT 10.425 0.310 10.635 0.600 ;
         RECT 9.255 0.310 9.465 3.035 ;
+      LAYER Metal2 ;
+        RECT 6.995 0.355 10.675 0.555 ;
     END
   END CI
   PIN S
@@ -188,11 +194,8 @@ MACRO ember_fadb_1
       RECT 12.520 0.455 12.680 1.000 ;
       RECT 12.495 0.310 12.705 0.600 ;
     LAYER Metal2 ;
-      RECT 2.495 0.355 6.385 0.555 ;
-      RECT 2.885 2.505 8.845 2.705 ;
       RECT 3.275 1.105 11.065 1.305 ;
       RECT 3.275 1.605 11.065 1.805 ;
-      RECT 6.995 0.355 10.675 0.555 ;
       RECT 0.575 0.355 2.035 0.555 ;
       RECT 1.355 2.055 8.065 2.255 ;
       RECT 9.995 2.055 11.965 2.255 ;

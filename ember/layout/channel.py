@@ -3,6 +3,9 @@
 import math
 from dataclasses import dataclass
 
+from ember import template as t
+from ember.layout import primitives as p
+
 # Every column of a cell is a diffusion node or a gate. A node reaches its
 # net's Metal2 track through a Metal1 stub on its contact column, from
 # below for an NMOS node and from above for a PMOS node; a gate reaches it
@@ -119,7 +122,6 @@ LANDING = (0.21, 0.29)        # Metal1 under a Via1: V1.c on the sides, V1.c1 on
 M2_LANDING = 0.29
 M2_WIDTH = 0.20
 VIA = 0.19
-POLY_PAD = 0.30
 RAIL_CLEAR = 0.13 + 0.18 + 0.05   # lowest NMOS contact: its Metal1 keeps M1.b from VSS
 PAD_METAL = 0.57                  # Metal1 on a gate pad, long enough for M1.d
 
@@ -163,7 +165,7 @@ def place(slots, devices, pins, left=0.105, pitch=0.48, offset=0.24):
         slot.kind = "gate" if slot.bottom in devices or slot.top in devices else "node"
         if previous is not None:
             x += BREAK_PITCH if previous.kind == slot.kind == "node" else GATE_TO_NODE
-        if len(found_pins := [index for index in pins if slots[index] is slot]) == 1:
+        if any(slots[index] is slot for index in pins):
             steps = math.ceil((x - offset - PIN_TOLERANCE) / pitch - 1e-6)
             x = max(x, offset + pitch * steps - PIN_TOLERANCE)
         slot.x = round(x / 0.005) * 0.005
@@ -176,8 +178,6 @@ def gate_nets(slot, devices):
 
 
 def _anchor(row):
-    from ember import template as t
-
     return (t.NMOS_BOTTOM, 1) if row == 0 else (t.PMOS_TOP, -1)
 
 
@@ -204,8 +204,6 @@ def draw_rows(canvas, slots, devices, only=None):
     """Activ, contacts and their Metal1 for both rows; returns, for each
     slot and row, the y range of its contact Metal1 and the device width
     beside it (the narrower where two differ)."""
-    from ember.layout import primitives as p
-
     found = {}
     for row in (0, 1):
         name_of = (lambda slot: slot.bottom) if row == 0 else (lambda slot: slot.top)
@@ -269,9 +267,6 @@ def draw_rows(canvas, slots, devices, only=None):
 
 def columns(slots, devices, rows):
     """Channel columns, with the reach of each side from the drawn rows."""
-    from ember import template as t
-    from ember.layout import primitives as p
-
     found = []
     clearance = p.M1_SPACE + LANDING[1] / 2
     for index, slot in enumerate(slots):
@@ -293,9 +288,6 @@ def columns(slots, devices, rows):
 def pad_range(slot, devices, slots=None):
     """Lowest and highest centre of a poly pad in the gap of a gate slot,
     clear of its own Activ and of the wider Activ of the gates beside it."""
-    from ember import template as t
-    from ember.layout import primitives as p
-
     n_width, p_width = devices[slot.bottom].width, devices[slot.top].width
     if slots is not None:
         index = slots.index(slot)
@@ -317,9 +309,6 @@ def heights():
 def draw_routes(canvas, slots, devices, rows, assignment, only=None):
     """Gate poly and pads, Metal1 stubs and Via1 of the slots; returns the
     x of every Via1 by net."""
-    from ember import template as t
-    from ember.layout import primitives as p
-
     half = STUB / 2
     spans = {}
 
@@ -372,6 +361,8 @@ def draw_routes(canvas, slots, devices, rows, assignment, only=None):
             stub(bottom, slot.x, pad, y)
             via(bottom, slot.x, y)
             continue
+        if pad_high - pad_low < PAD_CLEARANCE - 1e-9:
+            raise ChannelError(f"{canvas.name}: the gap at x = {slot.x} holds no two poly pads")
         canvas.box("GatPoly", x0, n_low - p.END_CAP, x1, pad_low)
         canvas.box("GatPoly", x0, pad_high, x1, p_high + p.END_CAP)
         reach = p.CONT / 2 + p.M1_END_ENCLOSURE

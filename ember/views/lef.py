@@ -38,9 +38,15 @@ def text(cell, canvas):
             lines.append("    USE SIGNAL ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [f"        {_rect(box)}" for box in canvas.metal.get(port, [])]
+        # a pin net's own Metal2 inside the cell is part of its pin
+        upper = getattr(canvas, "metal2", {}).get(port, [])
+        if upper:
+            lines.append("      LAYER Metal2 ;")
+            lines += [f"        {_rect(box)}" for box in upper]
         lines += ["    END", f"  END {port}"]
     loose = [box for net, boxes in canvas.metal.items() if net not in netlist.ports for box in boxes]
-    upper = [box for boxes in getattr(canvas, "metal2", {}).values() for box in boxes]
+    upper = [box for net, boxes in getattr(canvas, "metal2", {}).items()
+             if net not in netlist.ports for box in boxes]
     if loose or upper:
         lines.append("  OBS")
         for layer, boxes in (("Metal1", loose), ("Metal2", upper)):

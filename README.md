@@ -28,6 +28,8 @@ Run `make` from the repository root. On a fresh checkout it first sets up its ow
 
 `make` then writes every view into `build/` and leaves the committed views alone. It draws the cells, extracts them with `signoff extract`, characterises them in ngspice at the tt and ss corners (`make lib`), characterises the nearest kit cells with the same code (`make kitref`), and writes the datasheets (`make datasheets`). Each stage prints its wall time, and characterisation also prints its run count and CPU time. A stage runs again only when its inputs change, and `make clean` starts over. The Characterisation page under `doc/` gives the tables and their definitions.
 
+`make size` runs the sizing loop of ember_fadb_1 on schematics and writes its trajectory to `reports/`. It takes about eight minutes, and neither `make`, `make check` nor CI runs it. The Sizing page under `doc/` says how to use its result.
+
 After you change a cell, run `make update-views` to copy the built views, Liberty and datasheets into their committed folders, and commit them with the change. The rebuilt check of sign-off compares every committed view with the copy just built, so a stale view fails sign-off.
 
 The cells are drawn through gdsfactory, on the layers of the ihp-gdsfactory 2.0.1 PDK, and each cell is also a gdsfactory component with its pins as ports. In your own gdsfactory session, `ember.component("ember_inv_1")` returns the inverter and makes the ihp-gdsfactory PDK the active one. If ihp-gdsfactory cannot be imported, or lacks a layer that the cells draw, the library draws through klayout.db on its own map of the SG13G2 layer table and says so on standard error. Tests check that both maps agree on every drawn layer and that both ways give the same shapes. Two builds give the same GDS bytes. The Drawing section of the Row template page under `doc/` says more.
@@ -46,7 +48,9 @@ CI runs `bash .ci/run` from the repository root. The script installs any missing
 
 | Folder | Contents |
 |---|---|
-| `ember/` | Python sources: cell template, layer map, layout primitives, one module per cell, view writers and the characteriser (`ember/char/`) |
+| `ember/` | Python sources: cell template, layer map, layout primitives and the channel router (`ember/layout/`), one module per cell, view writers, the characteriser (`ember/char/`) and the sizing loop (`ember/sizing/`) |
+| `benches/` | ngspice benches: the tap's rail bench and the sizing benches of ember_fadb_1 |
+| `reports/` | trajectories of the sizing loop, written by `make size` |
 | `cdl/` | committed CDL netlists |
 | `lef/` | committed LEF abstracts |
 | `verilog/` | committed Verilog models, with path delays from the typical Liberty |
@@ -54,5 +58,5 @@ CI runs `bash .ci/run` from the repository root. The script installs any missing
 | `datasheets/` | committed datasheets, one per characterised cell |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests with their inputs, fixtures and planted faults |
-| `doc/` | design documents, such as the cell template and the design review |
+| `doc/` | design documents: the cell template, ember_fadb_1, sizing, benches, characterisation and the design review |
 | `build/` | everything built, such as GDS, extracted netlists and sign-off reports, never committed |
