@@ -15,20 +15,21 @@ ROOT = Path(__file__).parent.parent
 
 
 def lef_pins(path):
-    """{pin: (layer, [rect, ...])} of a LEF macro."""
+    """{pin: {layer: [rect, ...]}} of a LEF macro."""
     pins = {}
-    current = None
+    current = layer = None
     for line in path.read_text().splitlines():
         words = line.split()
         if words[:1] == ["PIN"]:
             current = words[1]
-            pins[current] = (None, [])
+            pins[current] = {}
         elif words[:1] == ["END"] and current and words[1:2] == [current]:
             current = None
         elif current and words[:1] == ["LAYER"]:
-            pins[current] = (words[1], pins[current][1])
+            layer = words[1]
+            pins[current].setdefault(layer, [])
         elif current and words[:1] == ["RECT"]:
-            pins[current][1].append(tuple(float(value) for value in words[1:5]))
+            pins[current][layer].append(tuple(float(value) for value in words[1:5]))
     if not pins:
         raise ValueError(f"{path}: no PIN in the LEF")
     return pins
@@ -56,11 +57,11 @@ def test_ports_match_lef_pins_by_name_and_layer(cell):
     print(f"{cell.NAME}: ports {sorted(ports)}, LEF pins {sorted(pins)}")
     assert sorted(ports) == sorted(pins)
     for name, port in ports.items():
-        layer, rects = pins[name]
+        layer = kit_layer(component, port.layer)
         centre = (port.dcplx_trans.disp.x, port.dcplx_trans.disp.y)
-        print(f"  {name}: port on {kit_layer(component, port.layer)} at {centre}, LEF on {layer}")
-        assert kit_layer(component, port.layer) == layer
-        assert any(inside(centre, rect) for rect in rects)
+        print(f"  {name}: port on {layer} at {centre}, LEF on {sorted(pins[name])}")
+        assert layer in pins[name]
+        assert any(inside(centre, rect) for rect in pins[name][layer])
 
 
 def test_lef_reader_refuses_a_file_without_pins(tmp_path):
@@ -75,7 +76,7 @@ def test_lef_reader_finds_a_pin_on_another_layer(tmp_path):
     path = tmp_path / "metal2.lef"
     path.write_text("MACRO x\n  PIN A\n    PORT\n      LAYER Metal2 ;\n"
                     "        RECT 0 0 1 1 ;\n    END\n  END A\nEND x\n")
-    assert lef_pins(path) == {"A": ("Metal2", [(0.0, 0.0, 1.0, 1.0)])}
+    assert lef_pins(path) == {"A": {"Metal2": [(0.0, 0.0, 1.0, 1.0)]}}
 
 
 def test_every_cell_has_a_component_named_as_the_cell():
