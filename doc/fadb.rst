@@ -99,9 +99,8 @@ device rows that the routing needs (see Layout).
 
 The loop stopped early. In the module1 loop, one widening lowered the
 power-delay product. In the loop on the whole cell, four widenings did. On
-the schematic at tt, the stage step ended at a gap of 84.4 ps (tt) and
-134.0 ps (ss), which is above the rows fadb_gap_tt (60 ps) and fadb_gap_ss
-(95 ps). These are schematic figures from ``reports/sizing_stage.csv``. The
+the schematic, the stage step ended at a gap of 84.4 ps at tt and 134.0 ps at
+ss, which is above the rows fadb_gap_tt (60 ps) and fadb_gap_ss (95 ps). These are schematic figures from ``reports/sizing_stage.csv``. The
 rows are judged by the fa64_fadb bench on the extracted cell, which is not
 built yet, so they stand on the pending list.
 
