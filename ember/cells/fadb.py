@@ -1,8 +1,10 @@
 """ember_fadb_1, full adder: cell DB with a restoring output stage"""
 
+import functools
+
 from ember import template as t
 from ember.cells import fadb_core as core
-from ember.layout import primitives as p
+from ember.layout import channel, primitives as p
 from ember.netlist import parse
 
 NAME = "ember_fadb_1"
@@ -76,11 +78,10 @@ def devices():
     return {device.name: device for device in core.NETLIST.devices + NETLIST.devices}
 
 
+@functools.cache
 def layout_plan():
     """Slots with their x, the right Activ edge, the measured rows, the
     track height of each net and the Via1 x of each net."""
-    from ember.layout import channel
-
     every = devices()
     slots = channel.parse_rows(NMOS_ROW, PMOS_ROW)
     right = channel.place(slots, every, [PIN_SLOTS[net] for net in ("A", "B", "CI")],
@@ -91,27 +92,22 @@ def layout_plan():
     return slots, right, rows, assignment, spans
 
 
-def core_nets(spans):
+def core_nets(slots, spans):
     """Nets whose every Via1 lies in the core."""
-    slots = layout_plan()[0]
     inside = [slots[index].x for index in CORE_SLOTS]
     low, high = min(inside), max(inside)
     return [net for net, xs in spans.items() if all(low <= x <= high for x in xs)]
 
 
 def draw_core(canvas):
-    from ember.layout import channel
-
     every = devices()
     slots, _, rows, assignment, spans = layout_plan()
     channel.draw_rows(canvas, slots, every, only=set(CORE_SLOTS))
     channel.draw_routes(canvas, slots, every, rows, assignment, only=set(CORE_SLOTS))
-    channel.draw_tracks(canvas, spans, assignment, core_nets(spans))
+    channel.draw_tracks(canvas, spans, assignment, core_nets(slots, spans))
 
 
 def draw(canvas, subcells):
-    from ember.layout import channel
-
     every = devices()
     slots, right, rows, assignment, spans = layout_plan()
     if right + ROW_END > WIDTH + 1e-9:
@@ -134,13 +130,13 @@ def draw(canvas, subcells):
     stage = set(range(len(slots))) - set(CORE_SLOTS)
     channel.draw_rows(canvas, slots, every, only=stage)
     channel.draw_routes(canvas, slots, every, rows, assignment, only=stage)
-    inner = set(core_nets(spans))
+    inner = set(core_nets(slots, spans))
     channel.draw_tracks(canvas, spans, assignment, [net for net in spans if net not in inner])
 
     # pins on the joined node columns, reaching the nearest Metal2 track
+    tracks = t.m2_tracks_in(WIDTH)
     for net, index in PIN_SLOTS.items():
         x = slots[index].x
-        tracks = t.m2_tracks_in(WIDTH)
         if index == 0:
             track = tracks[0]
         elif index == len(slots) - 1:

@@ -54,7 +54,7 @@ WIDTHS = {
 }
 
 # widest devices that the layout's device rows take, leaving the gap
-# between them for the Metal1 that joins the modules
+# between them for the gate pads and the Metal1 stubs to the Metal2 tracks
 LARGEST = {"nmos": 0.70, "pmos": 0.70}
 STEP = 0.10
 LENGTH = 0.13

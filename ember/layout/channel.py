@@ -42,8 +42,8 @@ SUPPLIES = ("VSS", "VDD")
 
 
 def routed_nets(columns):
-    """Nets that need a track: those on more than one column, and those
-    whose two sides of one column must be joined."""
+    """Nets on more than one column, which need a track, with their x span.
+    A net on one column only is joined there by its own stub."""
     found = {}
     for column in columns:
         for net in (column.bottom, column.top):
@@ -116,12 +116,11 @@ END_NODE = 0.15               # Activ end to the centre of its end contact
 HEIGHT_STEP = 0.05
 LOWEST_VIA = 0.455            # Via1 landing M1.b clear of the VSS rail
 HIGHEST_VIA = 2.905           # and of the VDD rail
-PIN_TOLERANCE = 0.0
 STUB = 0.16
-LANDING = (0.21, 0.29)        # Metal1 under a Via1: V1.c on the sides, V1.c1 on the ends
+# Metal1 under a Via1: V1.c on the sides, V1.c1 on the ends
+LANDING = (t.VIA1_SIZE + 2 * t.VIA1_ENCLOSURE, t.VIA1_SIZE + 2 * t.VIA1_END_ENCLOSURE)
 M2_LANDING = 0.29
 M2_WIDTH = 0.20
-VIA = 0.19
 RAIL_CLEAR = 0.13 + 0.18 + 0.05   # lowest NMOS contact: its Metal1 keeps M1.b from VSS
 PAD_METAL = 0.57                  # Metal1 on a gate pad, long enough for M1.d
 
@@ -158,7 +157,7 @@ def parse_rows(nmos, pmos):
 
 
 def place(slots, devices, pins, left=0.105, pitch=0.48, offset=0.24):
-    """x of every slot; the pin slots land within PIN_TOLERANCE of a Metal2 track."""
+    """x of every slot; the pin slots land on a Metal2 track."""
     x = left + END_NODE
     previous = None
     for slot in slots:
@@ -166,8 +165,7 @@ def place(slots, devices, pins, left=0.105, pitch=0.48, offset=0.24):
         if previous is not None:
             x += BREAK_PITCH if previous.kind == slot.kind == "node" else GATE_TO_NODE
         if any(slots[index] is slot for index in pins):
-            steps = math.ceil((x - offset - PIN_TOLERANCE) / pitch - 1e-6)
-            x = max(x, offset + pitch * steps - PIN_TOLERANCE)
+            x = offset + pitch * math.ceil((x - offset) / pitch - 1e-6)
         slot.x = round(x / 0.005) * 0.005
         previous = slot
     return x + END_NODE
@@ -313,9 +311,9 @@ def draw_routes(canvas, slots, devices, rows, assignment, only=None):
     spans = {}
 
     def via(net, x, y):
-        canvas.box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-        p.metal(canvas, net, (x - LANDING[0] / 2, y - LANDING[1] / 2,
-                              x + LANDING[0] / 2, y + LANDING[1] / 2))
+        half_via = t.VIA1_SIZE / 2
+        canvas.box("Via1", x - half_via, y - half_via, x + half_via, y + half_via)
+        p.metal(canvas, net, p.via1_landing(x, y))
         spans.setdefault(net, []).append(x)
 
     def stub(net, x, y0, y1):

@@ -17,8 +17,10 @@ def _draw(name):
     canvas = gds.draw(cell, ComponentCanvas(cell.NAME, getattr(cell, "WIDTH", None)), canvas_of)
     for pin, boxes in canvas.pins.items():
         x0, y0, x1, y1 = boxes[0]
+        # kfactory takes only port widths of a whole number of 2 nm
+        width = round(int((x1 - x0) / 0.002 + 1e-6) * 0.002, 3)
         canvas.component.add_port(pin, center=(p.snap((x0 + x1) / 2), p.snap((y0 + y1) / 2)),
-                                  width=round(int((x1 - x0) / 0.002 + 1e-6) * 0.002, 3), orientation=90,
+                                  width=width, orientation=90,
                                   layer=tech.spec("Metal1pin"), port_type="electrical")
     _canvases[name] = canvas
     return canvas.component

@@ -16,7 +16,6 @@ END_CAP = 0.18
 M1_WIDTH = 0.16
 M1_SPACE = 0.18
 M1_END_ENCLOSURE = 0.05
-GAT_D = 0.07
 ACT_C = 0.23
 CONT_TO_POLY_ACTIV = 0.14
 
@@ -175,71 +174,3 @@ def supply_pins(canvas):
         canvas.text("Metal1pin", net, snap(canvas.width / 2), y)
         canvas.pins[net] = [box]
 
-
-@dataclass
-class Row:
-    """A strip of diffusion with gates of their own widths: the x of every
-    gate, and for each node its centre x and the y range that contacts
-    may take."""
-    gates: list
-    nodes: list
-    left: float
-    right: float
-
-
-def device_row(canvas, left, anchor, grows_up, items):
-    """Draw Activ and gate poly for a strip such as
-    [('B', None), ('g', 0.5), ('HB', None), ('g', 0.4), ('A', 0.89)].
-
-    Nodes are (net, length) with length None for the contacted default and
-    0 for an uncontacted series node; gates are ('g', width). Widths grow
-    from the anchor, up for NMOS and down for PMOS. Where two gates of a
-    node differ in width, the wider part stops Gat.d short of the narrower
-    gate, and contacts stay within the narrower width.
-    """
-    def span(width):
-        return (anchor, anchor + width) if grows_up else (anchor - width, anchor)
-
-    x = left
-    gates, nodes, boxes = [], [], []
-    for position, (name, value) in enumerate(items):
-        if name == "g":
-            gates.append((snap(x), value))
-            x += GATE_LENGTH
-            continue
-        first, last = position == 0, position == len(items) - 1
-        if value == 0:
-            length = GATE_SPACE
-        elif value is None:
-            length = (ACTIV_ENCLOSURE if first else CONT_TO_GATE) + CONT + \
-                (ACTIV_ENCLOSURE if last else CONT_TO_GATE)
-        else:
-            length = value
-        before = None if first else items[position - 1][1]
-        after = None if last else items[position + 1][1]
-        widths = [width for width in (before, after) if width is not None]
-        narrow, wide = min(widths), max(widths)
-        x0, x1 = snap(x), snap(x + length)
-        boxes.append((x0, x1, narrow))
-        if wide > narrow:
-            # the wider part stays Gat.d clear of the narrower gate's poly
-            if before == wide:
-                boxes.append((x0, snap(x1 - GAT_D), wide))
-            else:
-                boxes.append((snap(x0 + GAT_D), x1, wide))
-        centre = None
-        if value != 0:
-            offset = ACTIV_ENCLOSURE if first else CONT_TO_GATE
-            centre = snap(x + offset + CONT / 2)
-        low, high = span(narrow)
-        nodes.append((name, centre, low + ACTIV_ENCLOSURE, high - ACTIV_ENCLOSURE, x0, x1))
-        x += length
-    for gate, width in gates:
-        boxes.append((gate, snap(gate + GATE_LENGTH), width))
-    for x0, x1, width in boxes:
-        low, high = span(width)
-        canvas.box("Activ", x0, low, x1, high)
-    for gate, width in gates:
-        low, high = span(width)
-        canvas.box("GatPoly", gate, low - END_CAP, gate + GATE_LENGTH, high + END_CAP)
-    return Row(gates, nodes, snap(left), snap(x))
