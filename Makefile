@@ -23,7 +23,7 @@ CONFIGS = signoff/central.toml signoff/ember.toml signoff/kitref.toml
 timed = @start=$$(date +%s); $(1); status=$$?; \
 	echo "== $(2): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
-.PHONY: all venv views extract lib kitref datasheets pictures update-views test signoff check clean size
+.PHONY: all venv views extract lib kitref benches datasheets pictures update-views test agreement signoff check clean size
 
 all: datasheets
 
@@ -49,11 +49,15 @@ $(STAGES)/views: $(STAMP) $(SOURCES)
 	$(call timed,$(PYTHON) -m ember.views --out build,views)
 	@mkdir -p $(STAGES) && touch $@
 
-# the netlists that Liberty is characterised on, and that sign-off simulates
+KIT_ADDER_CELLS = sg13g2_inv_1 sg13g2_nand2_1 sg13g2_xnor2_1 sg13g2_o21ai_1
+
+# the netlists that Liberty is characterised on, and that sign-off simulates,
+# and the kit cells of the kit adder netlist that the benches compare with
 extract: $(STAGES)/extract
 $(STAGES)/extract: $(STAGES)/views signoff/ember.toml signoff/library.toml
 	@echo "== extract"
-	$(call timed,signoff extract signoff/ember.toml,extract)
+	$(call timed,signoff extract signoff/ember.toml && \
+	  signoff extract signoff/ember.toml $(KIT_ADDER_CELLS) --to build/kitadder,extract)
 	@touch $@
 
 # Liberty at every corner, then the Verilog views with their path delays
@@ -71,8 +75,16 @@ $(STAGES)/kitref: $(STAMP) $(SOURCES) signoff/kitref.toml
 	  $(PYTHON) -m ember.char --kitref signoff/kitref.toml,kitref)
 	@mkdir -p $(STAGES) && touch $@
 
+# the adder benches of the specification, run by the project on the
+# extracted netlists for the datasheets
+benches: $(STAGES)/benches
+$(STAGES)/benches: $(STAGES)/extract
+	@echo "== benches"
+	$(call timed,$(PYTHON) -m ember.benches --out build,benches)
+	@touch $@
+
 datasheets: $(STAGES)/datasheets
-$(STAGES)/datasheets: $(STAGES)/lib $(STAGES)/kitref
+$(STAGES)/datasheets: $(STAGES)/lib $(STAGES)/kitref $(STAGES)/benches
 	@echo "== datasheets"
 	$(call timed,$(PYTHON) -m ember.views.datasheet --out build,datasheets)
 	@touch $@
@@ -98,8 +110,14 @@ update-views: all
 
 test: $(STAMP)
 	@echo "== tests"
-	@start=$$(date +%s); $(PYTHON) -m pytest -v tests; status=$$?; \
-	  echo "== tests: $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
+	@start=$$(date +%s); $(PYTHON) -m pytest -v tests --ignore=tests/after_signoff; \
+	  status=$$?; echo "== tests: $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
+
+# tests that read the reports of the sign-off runs
+agreement: $(STAMP)
+	@echo "== agreement with sign-off"
+	@start=$$(date +%s); $(PYTHON) -m pytest -v tests/after_signoff; status=$$?; \
+	  echo "== agreement: $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
 # run every configuration whole, then fail if any run failed
 signoff: all
@@ -111,10 +129,12 @@ signoff: all
 	  [ $$status -eq 0 ] || failed=1; \
 	done; exit $$failed
 
-# build, tests, then sign-off, also under make -j
+# build, tests, sign-off, then the tests that read its reports, also
+# under make -j
 check: all
 	$(MAKE) test
 	$(MAKE) signoff
+	$(MAKE) agreement
 
 clean:
 	rm -rf build

@@ -8,9 +8,12 @@ so a figure means the same in both places. The limits are the specification's
 and are held in the locked files ``signoff/central.limits.toml`` and
 ``signoff/ember.limits.toml``. They are not repeated here.
 
-None of these benches is built yet. Each one stands in ``signoff/pending`` as
-``library:bench:NAME`` until it runs. When you write one, keep to the
-definitions on this page.
+The adder benches module1, fa64_fadb and chain4_fadb run in both sign-off
+configurations. fa64_kit runs the kit adder netlist through the fa64 pattern
+in ``make benches`` only, because signoff runs only the benches that a
+specification row reads. The other benches are not built yet, and
+each stands in ``signoff/pending`` as ``library:bench:NAME`` until it runs.
+When you write one, keep to the definitions on this page.
 
 Drivers and loads
 -----------------
@@ -20,10 +23,11 @@ Low-Power 1-Bit CMOS Full Adder Cells* (Shams, Darwish and Bayoumi, Section
 IV-A-3). Each input is driven from a piecewise-linear source through two
 cascaded ember_inv_1. A module output inside ember_fadb_1 is loaded with three
 gates and one source/drain, and a cell output with the D input of an
-ember_latp_1 and 2 fF of wiring. One pattern visits each of the 64
-input-to-input transitions once. Each step must be long enough for both
-outputs to settle before the next input edge, and the bench stops with an
-error where one does not.
+ember_latp_1 and 2 fF of wiring. Until ember_latp_1 is built, its D input is
+drawn as the gates of its C2MOS input stage, a 1.00 um pMOS and a 0.82 um
+nMOS. One pattern visits each of the 64 input-to-input transitions once. Each
+step must be long enough for both outputs to settle before the next input
+edge, and the bench stops with an error where one does not.
 
 The latch and clock-cell figures are taken at the nominal point of the
 characterisation (0.0966 ns input slew, 5 fF on the output). The clock and
@@ -44,12 +48,12 @@ Figures
      - Definition
      - Specification rows
    * - ``module1.h_low_pct``
-     - Settled level of H with A and B low, probed on the labelled net H
-       inside the extracted ember_fadb_1
+     - Highest level of H at the end of a step that holds A and B low,
+       probed on the labelled net H inside the extracted ember_fadb_1
      - xor4t_low_level (stretch)
    * - ``module1.hb_high_pct``
-     - Settled level of H' with A and B high, probed on the labelled net HB
-       inside the extracted ember_fadb_1
+     - Lowest level of H' at the end of a step that holds A and B high,
+       probed on the labelled net HB inside the extracted ember_fadb_1
      - xnor4t_high_level (stretch)
    * - ``fa64_fadb.sum_max_ps``
      - Largest delay of S over the transitions in which S counts (see
@@ -76,6 +80,11 @@ Figures
        ``power_uw``
      - As for fa64_fadb, on ember_famir_1
      - famir_gap_tt, famir_gap_ss, famir_jitter_tt, famir_jitter_ss
+   * - ``fa64_kit.sum_max_ps``, ``co_max_ps``, ``gap_ps``, ``jitter_ps``,
+       ``power_uw``
+     - As for fa64_fadb, on the kit adder netlist (sg13g2_inv_1,
+       sg13g2_nand2_1, two sg13g2_xnor2_1 and sg13g2_o21ai_1, each extracted)
+     - none
    * - ``chain4_fadb.s4_high_pct``
      - Lowest settled high of the fourth adder's sum in a ripple chain of
        four ember_fadb_1, over the chain's pattern
@@ -118,6 +127,57 @@ Figures
        re-enable included (see Clock switch)
      - clkmux_switch_runts
 
+Running the benches
+-------------------
+
+The decks in ``benches/`` are written by ``python -m ember.benches --write
+benches`` from ``ember/benches/decks.py`` and committed. A test fails when a
+committed deck differs from the generator. Each deck instantiates the cells
+by name and feeds them from ``{vdd}``, so that signoff supplies the models,
+the corner and the extracted cells. Each run writes its waveform to
+``wave.txt``, and ``python -m ember.benches.post BENCH`` prints the figures
+from it as ``name = value``. signoff calls that script as the bench's post
+step.
+
+``make benches`` runs the same decks with the characteriser's own model
+lines, at every corner, on the netlists that ``signoff extract`` wrote into
+``build/extracted/``, and on the kit cells of the kit adder netlist, which
+``make extract`` writes into ``build/kitadder/``. It writes every figure, and
+the delays of every transition, to ``build/benches/figures.json``, from
+which ``make datasheets`` writes the adder datasheets. After sign-off, ``make
+check`` runs ``tests/after_signoff``, which requires the jitter of fa64_fadb
+from ``make benches`` to agree with the value in each sign-off report within
+5 % of the smaller value or 2 ps, whichever is larger.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 48
+
+   * - Bench
+     - Step
+     - Largest time step
+     - Pattern
+   * - fa64_fadb, fa64_kit
+     - 2 ns
+     - 5 ps
+     - the 64 transitions of A, B and CI
+   * - module1
+     - 5 ns
+     - 20 ps
+     - the same 64 transitions, with H and HB probed inside the cell and
+       read at the end of each step
+   * - chain4_fadb
+     - 3 ns
+     - 10 ps
+     - the same 64 transitions on four ember_fadb_1 in a ripple chain. Each
+       stage has its own drivers on A and B from the shared sources, CI
+       enters the first stage, and every sum drives a latch input and 2 fF
+   * - cross_fadb
+     - 5 ns
+     - 5 ps
+     - the same 64 transitions, with each pin behind a 0 V source (``make
+       benches`` only, see below)
+
 Time reference
 --------------
 
@@ -152,6 +212,20 @@ falls at once while H falls slowly to its weak low. The sum rises while H is
 still high and returns low only after H has fallen, whereas CO falls early.
 Such steps can set the largest gap that the clock period must cover, so gap_ps
 and jitter_ps must include them.
+
+Current between the input drivers
+---------------------------------
+
+A and CI of ember_fadb_1 reach source and drain terminals, so a driver can
+send current through the cell into another driver without passing the
+cell's VDD. The cross_fadb deck holds every input state for 5 ns and reads
+each pin's current as the mean over the last nanosecond of the step. A
+current through a voltage source rings from one time point to the next where
+the transient takes long steps, so both the time step and the mean are
+needed. The current between the drivers in a state is the smaller of what
+enters by the pins and what leaves by them. For each state the datasheet
+gives the way into it that carries the most. Liberty leakage holds the
+cell's own supply current only.
 
 Differences
 -----------

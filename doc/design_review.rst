@@ -44,10 +44,14 @@ Findings
        and arcs (each table at signoff's sample points, at both corners) pass
        in both configurations in
        the CI run at commit ba584dd. The cell is described on the
-       ember_fadb_1 page. The benches are not built yet. Pending rows:
-       ``library:bench:module1``, ``library:bench:chain4_fadb``, and
-       ``central:spec:chain_sum_high`` and ``central:spec:chain_sum_low`` with
-       their ``ember`` twins.
+       ember_fadb_1 page. The benches module1 and chain4_fadb run in both
+       configurations. In the sign-off runs of RUN the fourth sum of the
+       chain settled at 100.0 % and 0.0 % of VDD at tt and ss, so
+       chain_sum_high and chain_sum_low pass. H with A and B low settled at
+       36.1 % (tt) and 38.0 % (ss), and HB with both high at 65.0 % and
+       62.7 %, so the stretch rows xor4t_low_level and xnor4t_high_level
+       miss, as expected of the bare 4T XOR and XNOR. The study of the bare
+       core is on the Study of cell DB page.
    * - DR-2
      - high
      - The only block, csa4, needed six core cells, so no block of central
@@ -175,9 +179,18 @@ Findings
        ``tests/test_inverter_figures.py`` checks it for ember_inv_1 against
        the devices alone. signoff's arcs check of ember_fadb_1 compares three
        of its leakage states within a factor of 1.35 and passes at tt and ss
-       in the CI run at commit ba584dd. Its bench and its datasheet are not
-       built yet. Pending rows: ``library:bench:fa64_fadb`` and
-       ``library:datasheets``.
+       in the CI run at commit ba584dd. The bench cross_fadb (``make
+       benches``) holds each input state for 5 ns with every pin behind a 0 V
+       source, and the datasheet of ember_fadb_1 gives the current between
+       the drivers per state. At RUN the largest are 0.60 uA at tt and
+       0.40 uA at ss with A = B = 0 and CI = 1 (H at 36 % and 38 % of VDD),
+       and 0.38 uA and 0.28 uA with A = B = 1 and CI = 0. The other states
+       carry at most 5 nA. ``tests/test_bench_runs.py`` checks the first
+       state twice. The carry multiplexer's nMOS MM1 alone, simulated at the
+       bench's node voltages, carries 0.54 uA of the 0.60 uA at the CI pin,
+       and the same pattern with each driver on rails of its own gives every
+       pin current within 1 %. fa64_fadb's power_uw counts the drivers'
+       last stages, so it includes this current.
    * - DR-11
      - medium
      - A 0.44 um Metal1 rail, as in the kit, leaves 0.12 um to a wire on track
@@ -193,12 +206,12 @@ Cases from a second review of the plan
 --------------------------------------
 
 A second review, made by reading the plan and the specification, raised four
-cases, DR-12 to DR-15. None of the parts they concern is built yet, so none could be
-simulated. Each verdict below is reasoned from the library architecture and
-from *Performance Analysis of Low-Power 1-Bit CMOS Full Adder Cells* (Shams,
-Darwish and Bayoumi, Sections III and IV). The rule for each part is written
-in Benches and figures, and each case stays on the pending list until its
-bench runs.
+cases, DR-12 to DR-15. Each verdict below was reasoned from the library
+architecture and from *Performance Analysis of Low-Power 1-Bit CMOS Full
+Adder Cells* (Shams, Darwish and Bayoumi, Sections III and IV) before any
+part was built. The rule for each part is written in Benches and figures. A
+case stays on the pending list until its bench runs. Cases 1 and 4 now run
+in fa64_fadb.
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +235,13 @@ bench runs.
      - Benches and figures, sections Figures and Transitions that count. An
        output counts wherever it crosses 50 %, timed to its last crossing, and
        the gap is taken wherever both outputs count.
-     - ``library:review7:1``
+     - Closed. fa64_fadb measures by this rule. ``tests/test_benches.py``
+       holds a written pulse case of the step 1, 0, 1 to 0, 0, 0, in which S
+       counts to its last crossing and sets the gap, besides cases for a
+       single output, no crossing, both orders of unequal delays, a wrong
+       level and a truncated waveform. In the extracted ember_fadb_1 at RUN
+       the restoring stage does not pass that pulse past 50 % (S does not
+       count in that step at tt or ss).
    * - 2 (DR-13)
      - The clock-switch sequence lets GATE rise straight after S changes, so
        the ICG can pass the runt that the mux makes, and a GATE timed by the
@@ -260,7 +279,13 @@ bench runs.
      - Benches and figures, section Time reference. Adder delays run from a
        matching reference driver with the same input edge and a fixed gate
        load.
-     - ``library:review7:4``
+     - Closed. fa64_fadb, fa64_kit and chain4_fadb time every delay from the
+       reference drivers. ``tests/test_bench_runs.py`` loads one of two
+       equal drivers with 5 fF more and finds its output crossing 13.9 ps
+       (rise) and 11.8 ps (fall) after the reference, against 13.7 ps and
+       11.1 ps from the inverter's own delay per fF in its Liberty. The same
+       file runs one fa64 transition alone from its own operating point and
+       finds S and CO within 0.2 ps of the pattern run.
 
 Findings of probes before layout
 --------------------------------
@@ -334,10 +359,15 @@ their figures are the review's, not this project's runs.
        104 ps but broke the ss gap row.
      - The rows stay; misses stand on the pending list with their measured
        values, and the study reports the three parts of the spread.
-     - ember_fadb_1, fa64_fadb and the study are not built yet. Pending rows:
-       ``library:cell:ember_fadb_1``, ``library:bench:fa64_fadb``, and
-       ``central:spec:fadb_jitter_tt`` and ``central:spec:fadb_jitter_ss``
-       with their ``ember`` twins.
+     - fa64_fadb in both configurations. In the sign-off runs of RUN the
+       extracted ember_fadb_1 has 368.6 ps of jitter at tt and 736.7 ps at
+       ss, against 149.3 ps and 240.1 ps for the kit adder netlist through
+       the same bench, so both rows miss and stand on the pending list with
+       these values (``central:spec:fadb_jitter_tt`` and
+       ``central:spec:fadb_jitter_ss`` with their ``ember`` twins). The
+       split of the worst step and the history of H and HB are on the Study
+       of cell DB page. The layout with short internal nets and the sizing
+       on extracted netlists (DR-21 to DR-27) are still to come.
    * - DR-20
      - high
      - The plain 28-transistor mirror adder, resized, had a gap of 84 to
@@ -350,3 +380,83 @@ their figures are the review's, not this project's runs.
        ``central:spec:famir_gap_tt``, ``central:spec:famir_gap_ss``,
        ``central:spec:famir_jitter_tt`` and ``central:spec:famir_jitter_ss``
        with their ``ember`` twins.
+
+Findings of probes after the first adder
+----------------------------------------
+
+The first layout of ember_fadb_1 (commit b0726e9) was simulated on the
+netlist of ``signoff extract`` and placed beside ember_inv_1 and ember_tap in
+a route probe. Those probes were made outside this project's runs. The
+review of the change that followed (a placement search for short nets and a
+sizing loop on extracted netlists) was made by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-21
+     - high
+     - Sized on schematics, ember_fadb_1 carries several femtofarads of
+       wiring on H, HB and COI, and its extracted jitter and largest sum
+       delay are more than twice those with the wiring removed. The kit
+       adder netlist is faster.
+     - The generator places device groups by a search for short nets, the
+       sizing loop simulates each candidate on its own extracted netlist,
+       and ``make wiring`` reports each net's wiring.
+     - fa64_fadb confirms the failing case in this project's runs. At RUN
+       the extracted ember_fadb_1 gives 478.3 ps of largest sum delay and
+       368.6 ps of jitter at tt, against 222.2 ps and 149.3 ps for the kit
+       adder netlist through the same bench (fa64_kit). The short-net layout
+       and ``make wiring`` are not built yet.
+   * - DR-22
+     - medium
+     - In a routed block, ember_tap as the only filler leaves a one-site gap
+       at every odd gap, and OpenROAD's filler placement and check_placement
+       refuse it.
+     - core6 brings the fillers ember_fill_1, ember_fill_2 and ember_fill_4
+       forward.
+     - Not built yet. Pending rows: ``library:block:core6`` and
+       ``library:cell:ember_fill_1`` to ``_fill_4``.
+   * - DR-23
+     - high
+     - Sizing candidates run side by side share signoff's default output
+       files, so workers can simulate each other's netlists, and a candidate
+       can be matched against the committed CDL.
+     - Each candidate is extracted from its own GDS and CDL into its own run
+       folder, and the loop checks the extracted widths.
+     - Not built yet. ``make size`` still sizes on schematics.
+   * - DR-24
+     - high
+     - A kept widening can need 29 or 30 sites where the goal is 28.
+     - The cell's sites bound the search, and a candidate that does not fit
+       is recorded as "no fit".
+     - Not built yet.
+   * - DR-25
+     - high
+     - A placement search run afresh for every candidate, or run again in CI
+       unseeded, mixes a width step with a new order and can change the
+       rebuilt LEF.
+     - The search runs only on request, seeded and limited by count, and
+       writes its order to a generated file.
+     - Not built yet.
+   * - DR-26
+     - medium
+     - A weak device drawn with a longer gate loads the net before it more
+       than a series pair at the smallest width.
+     - A deliberately weak device is a series pair with the second gate tied
+       on.
+     - Not built yet.
+   * - DR-27
+     - medium
+     - A loop of 60 iterations on extracted netlists takes hours, and a
+       failed extraction late in the run ends it or changes its course
+       without notice. Nothing checks that the end point is a local optimum.
+     - Results are cached by widths, order and tool versions, a failed
+       candidate stops the run, ties go by device name, and the run ends by
+       simulating the final point and its one-step neighbours.
+     - Not built yet.

@@ -48,6 +48,30 @@ def figures(library, cell, pin, output):
             "leakage": _mean_leakage(library, cell)}
 
 
+def function_and_pins(cell, libraries):
+    """The Function and Pins sections of a cell's page."""
+    names = list(libraries)
+    inputs = [port for port in cell.PORTS if cell.DIRECTIONS[port] == "input"]
+    outputs = [port for port in cell.PORTS if cell.DIRECTIONS[port] == "output"]
+    lines = ["## Function", "", "| Output | Function |", "|---|---|"]
+    lines += [f"| {output} | {cell.FUNCTION[output]} |" for output in outputs]
+    lines += ["", "## Pins", "",
+              "| Pin | Direction | " + " | ".join(
+                  f"Capacitance {name}, rise / fall (fF)" for name in names) + " |",
+              "|---|---|" + "---|" * len(names)]
+    for port in cell.PORTS:
+        values = []
+        for name in names:
+            if port in inputs:
+                rise = _capacitance(libraries[name], cell.NAME, port, "rise") * 1000
+                fall = _capacitance(libraries[name], cell.NAME, port, "fall") * 1000
+                values.append(f"{rise:.2f} / {fall:.2f}")
+            else:
+                values.append("")
+        lines.append(f"| {port} | {cell.DIRECTIONS[port]} | " + " | ".join(values) + " |")
+    return lines
+
+
 ROWS = [("delay_rise", "{pin} to {output} delay, {output} rising", "ps", 1),
         ("delay_fall", "{pin} to {output} delay, {output} falling", "ps", 1),
         ("transition_rise", "{output} rise transition, 20 % to 80 %", "ps", 1),
@@ -67,23 +91,7 @@ def text(cell, libraries, twin, twin_corner):
              "do not edit. -->", "",
              f"# {cell.NAME}", "",
              f"{cell.TITLE}. The nearest kit cell is {cell.KIT_TWIN}.", "",
-             "## Function", "",
-             "| Output | Function |", "|---|---|"]
-    lines += [f"| {output} | {cell.FUNCTION[output]} |" for output in outputs]
-    lines += ["", "## Pins", "",
-              "| Pin | Direction | " + " | ".join(
-                  f"Capacitance {name}, rise / fall (fF)" for name in names) + " |",
-              "|---|---|" + "---|" * len(names)]
-    for port in cell.PORTS:
-        values = []
-        for name in names:
-            if port in inputs:
-                rise = _capacitance(libraries[name], cell.NAME, port, "rise") * 1000
-                fall = _capacitance(libraries[name], cell.NAME, port, "fall") * 1000
-                values.append(f"{rise:.2f} / {fall:.2f}")
-            else:
-                values.append("")
-        lines.append(f"| {port} | {cell.DIRECTIONS[port]} | " + " | ".join(values) + " |")
+             *function_and_pins(cell, libraries)]
     lines += ["", "## Area", "",
               "| Cell | Width (um) | Height (um) | Area (um2) |", "|---|---|---|---|",
               f"| {cell.NAME} | {width:.2f} ({t.sites(width)} sites) | {t.ROW_HEIGHT:.2f} | "
@@ -155,6 +163,16 @@ def main(argv=None):
                 continue
             path = folder / f"{cell.NAME}.md"
             path.write_text(text(cell, libraries, twin, twin_corner.name))
+            print(f"datasheet: {path}")
+
+        # the adders compare with the kit adder netlist through their benches
+        from ember.views import adder_sheet
+        found = adder_sheet.results(out / "benches" / "figures.json")
+        for cell in cells.ROW_CELLS:
+            if getattr(cell, "KIND", "") != "logic" or hasattr(cell, "KIT_TWIN"):
+                continue
+            path = folder / f"{cell.NAME}.md"
+            path.write_text(adder_sheet.text(cell, libraries, found, COMMAND))
             print(f"datasheet: {path}")
     except (CharError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet: error: {error}", file=sys.stderr)

@@ -1,0 +1,229 @@
+"""Decks of the adder benches"""
+
+from dataclasses import dataclass, field
+
+from ember.cells import fadb, inv
+from ember.char import logic
+from ember.char.spice import net
+from ember.netlist import MODELS
+from ember.sizing import pattern
+from ember.sizing.bench import Bench, DONE, LATCH_INPUT, OUTPUT_WIRE, RAMP, WAVE
+
+COMMAND = "python -m ember.benches --write benches"
+SOURCE = "ember/benches/decks.py"
+LENGTH = 0.13
+INPUTS = ["A", "B", "CI"]
+
+# largest time step of a timed run; the chain, whose delay no row
+# limits, and the level runs take coarser ones
+MAX_STEP = 5e-12
+CHAIN_STEP = 10e-12
+LEVEL_STEP = 20e-12
+
+# the kit adder that Yosys and ABC make from s = a ^ b ^ ci on sg13g2_stdcell
+KIT_ADDER = "kit_adder"
+KIT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_xnor2_1", "sg13g2_o21ai_1")
+KIT_ADDER_LINES = [
+    f".subckt {KIT_ADDER} a b ci s co vdd vss",
+    "xsum1 xn1 a b vdd vss sg13g2_xnor2_1",
+    "xsum2 s xn1 ci vdd vss sg13g2_xnor2_1",
+    "xcarry1 cin_n ci vdd vss sg13g2_inv_1",
+    "xcarry2 n1 a b vdd vss sg13g2_nand2_1",
+    "xcarry3 co xn1 cin_n n1 vdd vss sg13g2_o21ai_1",
+    ".ends",
+]
+
+# fourth sum of a ripple chain whose stages share A and B: the carry
+# ripples from CI while A and B differ, and equals A while they agree
+CHAIN_SUM = "(!(A^B)*A)+((A^B)*!CI)"
+CHAIN_STAGES = 4
+
+
+@dataclass
+class Deck:
+    name: str
+    title: str
+    bench: Bench             # pattern, functions and vector names
+    step: float              # s, time of one state of the pattern
+    cells: list              # library cells that the deck instantiates
+    body: list               # lines between the title and the control block
+    control: list = field(default_factory=list)
+    kit: tuple = ()          # kit cells that the deck instantiates
+    columns: list = None     # vectors of the waveform, when not the timed ones
+
+    def __post_init__(self):
+        if self.columns is None:
+            self.columns = columns(self.bench)
+
+    @property
+    def stop(self):
+        return len(self.bench.walk) * self.step
+
+
+def pwl(levels, step):
+    """Source of one input at a level per step, each change ramped at the
+    step's start, in units of the parameter vdd."""
+    points = [(0.0, levels[0])]
+    for number, (old, new) in enumerate(zip(levels, levels[1:]), start=1):
+        if old != new:
+            start = number * step
+            points += [(start, old), (start + RAMP, new)]
+    words = [f"{time * 1e9:g}n {'{vdd}' if level else '0'}" for time, level in points]
+    rows = [" ".join(words[index:index + 6]) for index in range(0, len(words), 6)]
+    return "pwl(" + "\n+ ".join(rows) + ")"
+
+
+def levels(bench, text):
+    function = logic.Function(text, bench.inputs)
+    return [int(function(dict(zip(bench.inputs, map(bool, state))))) for state in bench.walk]
+
+
+def source(pin, bench, step):
+    node = net(pin)
+    return f"vsource_{node} source_{node} 0 {pwl(levels(bench, bench.driven[pin]), step)}"
+
+
+def driver(node, into, supply="vdut"):
+    """Two cascaded ember_inv_1 from a source to a pin; the last one is fed
+    from supply, so that the charge the pin takes is counted there."""
+    return [f"xdrive1_{into} source_{node} middle_{into} vbench 0 {inv.NAME}",
+            f"xdrive2_{into} middle_{into} {into} {supply} 0 {inv.NAME}"]
+
+
+def reference(node):
+    """A copy of a driver that loads only one ember_inv_1 gate, whose 50 %
+    crossing times every delay."""
+    return [f"xrefer1_{node} source_{node} refmiddle_{node} vbench 0 {inv.NAME}",
+            f"xrefer2_{node} refmiddle_{node} ref_{node} vbench 0 {inv.NAME}",
+            f"xrefload_{node} ref_{node} refload_{node} vbench 0 {inv.NAME}"]
+
+
+def load(node):
+    """The D input of a C2MOS latch and the wiring on a cell output."""
+    return [f"xload_{node}_p vbench {node} vbench vbench {MODELS['pmos']} "
+            f"w={LATCH_INPUT['pmos']:.2f}u l={LENGTH:.2f}u",
+            f"xload_{node}_n 0 {node} 0 0 {MODELS['nmos']} "
+            f"w={LATCH_INPUT['nmos']:.2f}u l={LENGTH:.2f}u",
+            f"cwire_{node} {node} 0 {OUTPUT_WIRE * 1e15:g}f"]
+
+
+def supplies():
+    return ["* vdut feeds the cell and the last inverter of each driver; the power is "
+            "taken from it",
+            "vdut vdut 0 {vdd}", "vbench vbench 0 {vdd}"]
+
+
+def adder_bench(name, title, subckt, probes=None):
+    return Bench(name, title, SOURCE, subckt, list(fadb.PORTS), list(INPUTS),
+                 {pin: pin for pin in INPUTS}, dict(fadb.FUNCTION), [], dict(probes or {}))
+
+
+def pattern_body(bench, step, subckt, nodes, extra=()):
+    """Drivers, reference drivers, the adder and its loads."""
+    lines = [*supplies(), *extra]
+    for pin in bench.driven:
+        node = net(pin)
+        lines += ["", f"* {pin}: driver and reference driver", source(pin, bench, step),
+                  *driver(node, node), *reference(node)]
+    lines += ["", "* adder and its loads", f"xdut {nodes} {subckt}"]
+    for output in bench.outputs:
+        lines += load(net(output))
+    return lines
+
+
+def transient(bench, columns, step, max_step):
+    stop = len(bench.walk) * step
+    return ["set wr_singlescale", "set wr_vecnames",
+            f"tran {max_step * 1e12:g}p {stop * 1e9:g}n 0 {max_step * 1e12:g}p",
+            f"wrdata {WAVE} {' '.join(columns)}",
+            f"echo \"{DONE}\""]
+
+
+def columns(bench):
+    found = [f"v(ref_{net(pin)})" for pin in bench.driven]
+    found += [f"v({net(output)})" for output in bench.outputs]
+    found += list(bench.probes.values())
+    return found + ["i(vdut)"]
+
+
+def fa64(name, subckt, title, kit=()):
+    step = 2e-9
+    bench = adder_bench(name, title, subckt)
+    extra = ["", *KIT_ADDER_LINES] if subckt == KIT_ADDER else []
+    body = pattern_body(bench, step, subckt, "a b ci s co vdut 0", extra)
+    cells = [inv.NAME] if subckt == KIT_ADDER else [inv.NAME, subckt]
+    return Deck(name, title, bench, step, cells, body,
+                transient(bench, columns(bench), step, MAX_STEP), kit)
+
+
+def module1():
+    step = 5e-9
+    probes = {"H": "v(xdut.h)", "HB": "v(xdut.hb)"}
+    bench = adder_bench("module1", "H and HB inside ember_fadb_1", fadb.NAME, probes)
+    body = pattern_body(bench, step, fadb.NAME, "a b ci s co vdut 0")
+    return Deck("module1", bench.title, bench, step, [inv.NAME, fadb.NAME], body,
+                transient(bench, columns(bench), step, LEVEL_STEP))
+
+
+def chain4():
+    step = 3e-9
+    last = f"S{CHAIN_STAGES}"
+    bench = Bench("chain4_fadb", f"ripple chain of {CHAIN_STAGES} ember_fadb_1", SOURCE,
+                  fadb.NAME, list(fadb.PORTS), list(INPUTS), {pin: pin for pin in INPUTS},
+                  {last: CHAIN_SUM}, [], {})
+    lines = supplies()
+    for pin in INPUTS:
+        node = net(pin)
+        lines += ["", f"* {pin}: source and reference driver", source(pin, bench, step),
+                  *reference(node)]
+    lines += ["", "* each stage has drivers of its own on A and B; CI enters the first"]
+    lines += driver("ci", "ci1")
+    for stage in range(1, CHAIN_STAGES + 1):
+        lines += driver("a", f"a{stage}") + driver("b", f"b{stage}")
+    for stage in range(1, CHAIN_STAGES + 1):
+        carry = f"ci{stage + 1}" if stage < CHAIN_STAGES else f"co{stage}"
+        lines += ["", f"* stage {stage}",
+                  f"xdut{stage} a{stage} b{stage} ci{stage} s{stage} {carry} vdut 0 {fadb.NAME}",
+                  *load(f"s{stage}")]
+    lines += load(f"co{CHAIN_STAGES}")
+    return Deck(bench.name, bench.title, bench, step, [inv.NAME, fadb.NAME], lines,
+                transient(bench, columns(bench), step, CHAIN_STEP))
+
+
+def cross():
+    """The pattern of module1 with each pin behind a 0 V source, so that the
+    current that every driver sends into the cell can be read at the end of
+    every step."""
+    step = 5e-9
+    probes = {"H": "v(xdut.h)", "HB": "v(xdut.hb)", "COI": "v(xdut.coi)"}
+    bench = adder_bench("cross_fadb", "input pin currents of ember_fadb_1", fadb.NAME, probes)
+    lines = ["* vcell feeds the cell alone", "vcell vcell 0 {vdd}", "vbench vbench 0 {vdd}"]
+    for pin in INPUTS:
+        node = net(pin)
+        lines += ["", f"* {pin}: driver and the pin current", source(pin, bench, step),
+                  *driver(node, f"drive_{node}", "vbench"),
+                  f"vpin_{node} drive_{node} {node} 0"]
+    lines += ["", "* adder and its loads", f"xdut a b ci s co vcell 0 {fadb.NAME}"]
+    for output in bench.outputs:
+        lines += load(net(output))
+    every = [*(f"i(vpin_{net(pin)})" for pin in INPUTS), "i(vcell)",
+             *(f"v({net(pin)})" for pin in INPUTS), *probes.values()]
+    return Deck(bench.name, bench.title, bench, step, [inv.NAME, fadb.NAME], lines,
+                transient(bench, every, step, MAX_STEP), columns=every)
+
+
+def decks():
+    found = [module1(),
+             fa64("fa64_fadb", fadb.NAME, "ember_fadb_1 over the 64 input-to-input transitions"),
+             fa64("fa64_kit", KIT_ADDER, "the kit adder netlist over the 64 input-to-input "
+                  "transitions", KIT_CELLS),
+             chain4(), cross()]
+    return {deck.name: deck for deck in found}
+
+
+def text(deck, command=COMMAND):
+    """The deck as signoff reads it: no models, cells or temperature of its own."""
+    lines = [f"{deck.name}: {deck.title}",
+             f"* Written by `{command}` from {SOURCE}; do not edit.", "",
+             *deck.body, "", ".control", *deck.control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"

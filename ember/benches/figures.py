@@ -1,0 +1,141 @@
+"""Figures of the adder benches from their waveforms"""
+
+import numpy as np
+
+from ember.benches import BenchError, decks
+from ember.char import CharError
+from ember.char.measure import integral, read_wrdata
+from ember.sizing import timing
+
+# Pin currents are averaged over the end of each step, because a current
+# through a voltage source rings from one time point to the next where the
+# transient takes long steps.
+CURRENT_WINDOW = 1e-9
+
+
+
+def wave_of(path, deck):
+    try:
+        wave = read_wrdata(path, deck.columns)
+        timing.check_wave(wave, deck.stop)
+    except CharError as error:
+        raise BenchError(f"{deck.name}: {error}") from error
+    return wave
+
+
+def table(wave, deck, vdd):
+    """Per-transition delays and the power of a timed pattern run."""
+    try:
+        return timing.measure(wave, deck.bench, vdd, deck.step)
+    except CharError as error:
+        raise BenchError(f"{deck.name}: {error}") from error
+
+
+def fa64(wave, deck, vdd):
+    found = table(wave, deck, vdd)
+    try:
+        result = timing.figures(found, "S", "CO")
+    except CharError as error:
+        raise BenchError(f"{deck.name}: {error}") from error
+    return {"sum_max_ps": result.maxima["S"] * 1e12,
+            "co_max_ps": result.maxima["CO"] * 1e12,
+            "gap_ps": result.gap * 1e12,
+            "jitter_ps": result.jitter * 1e12,
+            "power_uw": found.power * 1e6}, found
+
+
+def chain(wave, deck, vdd):
+    """Settled levels of the last sum at the end of every step, and its
+    largest delay from the time reference."""
+    found = table(wave, deck, vdd)
+    output = next(iter(deck.bench.outputs))
+    vector = deck.columns[len(deck.bench.driven)]
+    highs, lows = [], []
+    for number, state in enumerate(deck.bench.walk):
+        level = settled(wave, vector, (number + 1) * deck.step)
+        (highs if deck.bench.values(state)[output] else lows).append(level)
+    if not highs or not lows:
+        raise BenchError(f"{deck.name}: {output} is never both high and low")
+    counted = found.counted(output)
+    if not counted:
+        raise BenchError(f"{deck.name}: {output} crosses 50 % in no transition")
+    return {"s4_high_pct": min(highs) / vdd * 100, "s4_low_pct": max(lows) / vdd * 100,
+            "chain_ps": max(counted) * 1e12}, found
+
+
+def module1(wave, deck, vdd):
+    """Highest settled H with A and B low and lowest settled HB with both high."""
+    table(wave, deck, vdd)
+    lows, highs = [], []
+    for number, state in enumerate(deck.bench.walk):
+        given = dict(zip(deck.bench.inputs, state))
+        moment = (number + 1) * deck.step
+        if given["A"] == given["B"] == 0:
+            lows.append(settled(wave, deck.bench.probes["H"], moment))
+        elif given["A"] == given["B"] == 1:
+            highs.append(settled(wave, deck.bench.probes["HB"], moment))
+    if not lows or not highs:
+        raise BenchError(f"{deck.name}: the pattern never holds A and B equal")
+    return {"h_low_pct": max(lows) / vdd * 100, "hb_high_pct": min(highs) / vdd * 100}, None
+
+
+def settled(wave, vector, moment):
+    """Level of a vector at the last sample at or before a moment."""
+    time = wave["time"]
+    index = np.searchsorted(time, moment, side="right") - 1
+    if index < 0:
+        raise BenchError(f"no sample of {vector} before {moment:.4g} s")
+    return float(wave[vector.lower()][index])
+
+
+def average(wave, vector, start, end):
+    """Mean of a vector over [start, end]."""
+    try:
+        return integral(wave["time"], wave[vector.lower()], start, end) / (end - start)
+    except CharError as error:
+        raise BenchError(f"{vector}: {error}") from error
+
+
+def cross(wave, deck, vdd):
+    """Pin currents (positive into the cell) and the cell's own supply
+    current over the last nanosecond of every step, and for each input
+    state the entry with the largest current between the drivers."""
+    pins = [f"i(vpin_{pin.lower()})" for pin in deck.bench.inputs]
+    names = deck.bench.inputs
+    walk = deck.bench.walk
+    entries = []
+    for number, state in enumerate(walk[1:], start=1):
+        moment = (number + 1) * deck.step
+        currents = [average(wave, vector, moment - CURRENT_WINDOW, moment) for vector in pins]
+        entries.append({"state": "".join(map(str, state)),
+                        "from": "".join(map(str, walk[number - 1])),
+                        **{f"pin_{pin.lower()}_ua": value * 1e6
+                           for pin, value in zip(names, currents)},
+                        "cross_ua": between(currents) * 1e6,
+                        "cell_ua": -average(wave, "i(vcell)", moment - CURRENT_WINDOW,
+                                            moment) * 1e6,
+                        **{f"{net.lower()}_pct": settled(wave, vector, moment) / vdd * 100
+                           for net, vector in deck.bench.probes.items()},
+                        **{f"{pin.lower()}_pct": settled(wave, f"v({pin.lower()})", moment)
+                           / vdd * 100 for pin in names}})
+    states = []
+    for state in decks.pattern.states(len(names)):
+        label = "".join(map(str, state))
+        found = [entry for entry in entries if entry["state"] == label]
+        if not found:
+            raise BenchError(f"{deck.name}: the pattern never reaches {label}")
+        states.append(max(found, key=lambda entry: (entry["cross_ua"], entry["from"])))
+    return {"states": states, "entries": entries}, None
+
+
+def between(pins):
+    """Current from one input driver to another through the cell: the
+    smaller of what enters by the pins and what leaves by them, because the
+    rest comes from or goes to the cell's own rails."""
+    entering = sum(value for value in pins if value > 0)
+    leaving = -sum(value for value in pins if value < 0)
+    return min(entering, leaving)
+
+
+MEASURES = {"fa64_fadb": fa64, "fa64_kit": fa64, "chain4_fadb": chain, "module1": module1,
+            "cross_fadb": cross}

@@ -1,0 +1,168 @@
+"""Datasheet page of a full adder"""
+
+import json
+import tomllib
+
+from ember import kit, template as t
+from ember.benches import decks
+from ember.char import CharError, liberty
+from ember.char.grid import NOMINAL
+from ember.views.datasheet import LIMITS, function_and_pins, goals
+
+KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+PATTERN_FIGURES = [("sum_max_ps", "Largest S delay", "ps"),
+                   ("co_max_ps", "Largest CO delay", "ps"),
+                   ("gap_ps", "Largest S-to-CO gap within one transition", "ps"),
+                   ("jitter_ps", "Jitter, larger spread of one output", "ps"),
+                   ("power_uw", "Mean power, cell and last driver stages", "uW")]
+
+
+def results(path):
+    """The figures of `make benches`, by bench and corner."""
+    try:
+        return json.loads(path.read_text())
+    except OSError as error:
+        raise CharError(f"no bench results at {path}; run make benches ({error.strerror})") \
+            from error
+    except ValueError as error:
+        raise CharError(f"cannot read the bench results {path}: {error}") from error
+
+
+def figure(found, bench, corner, name):
+    try:
+        return found[bench][corner]["figures"][name]
+    except KeyError as error:
+        raise CharError(f"the bench results lack {bench}.{name} at {corner}") from error
+
+
+def kit_area():
+    library = liberty.read(kit.root() / KIT_LIBERTY)
+    cells = [*decks.KIT_CELLS, "sg13g2_xnor2_1"]
+    return sum(float(library.one("cell", name).attributes["area"]) for name in cells)
+
+
+def spec_rows(benches):
+    """Specification rows whose figure one of the benches measures."""
+    rows = []
+    for path in LIMITS:
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            if row["figure"].split(".")[0] in benches:
+                rows.append(row)
+    return rows
+
+
+def verdict(row, value):
+    low, high = row.get("min"), row.get("max")
+    met = (low is None or value >= low) and (high is None or value <= high)
+    return "met" if met else "missed"
+
+
+def _slowest(library, cell, pin, output, table):
+    return liberty.nominal(library, cell, pin, output, table, *NOMINAL) * 1000
+
+
+def text(cell, libraries, found, command):
+    names = list(libraries)
+    inputs = [port for port in cell.PORTS if cell.DIRECTIONS[port] == "input"]
+    outputs = [port for port in cell.PORTS if cell.DIRECTIONS[port] == "output"]
+    own_benches = [f"fa64_{cell.NAME.split('_')[1]}", "module1", "chain4_fadb"]
+    lines = [f"<!-- Written by `{command}` from the Liberty of `make lib` and the runs of "
+             "`make benches`; do not edit. -->", "",
+             f"# {cell.NAME}", "",
+             f"{cell.TITLE}. It replaces the kit adder netlist that Yosys and ABC make on "
+             "sg13g2_stdcell (sg13g2_inv_1, sg13g2_nand2_1, two sg13g2_xnor2_1 and "
+             "sg13g2_o21ai_1). The restoring stage, two inverters on each core output, is the "
+             "one departure from cell DB of the paper.", "",
+             *function_and_pins(cell, libraries)]
+
+    area = cell.WIDTH * t.ROW_HEIGHT
+    lines += ["", "## Area", "",
+              "| Cell | Sites | Area (um2) |", "|---|---|---|",
+              f"| {cell.NAME} | {t.sites(cell.WIDTH)} | {area:.2f} |",
+              f"| kit adder netlist, five kit cells | | {kit_area():.2f} |", ""]
+
+    lines += ["## Delays from Liberty", "",
+              f"The default arc of each pin is the slowest of its side states, at an input "
+              f"slew of {NOMINAL[0] * 1000:.1f} ps (a straight ramp from an ideal source) and "
+              f"{NOMINAL[1] * 1000:g} fF on the output.", "",
+              "| Arc | " + " | ".join(f"{name}, rise / fall (ps)" for name in names) + " |",
+              "|---|" + "---|" * len(names)]
+    for pin in inputs:
+        for output in outputs:
+            values = [f"{_slowest(libraries[name], cell.NAME, pin, output, 'cell_rise'):.1f} / "
+                      f"{_slowest(libraries[name], cell.NAME, pin, output, 'cell_fall'):.1f}"
+                      for name in names]
+            lines.append(f"| {pin} to {output} | " + " | ".join(values) + " |")
+
+    bench = own_benches[0]
+    lines += ["", "## Delays in context", "",
+              "Each input is driven through two ember_inv_1, and each output drives the input "
+              "of a C2MOS latch and 2 fF of wiring. One pattern visits all 64 input "
+              "transitions. A delay runs from the 50 % crossing of a reference copy of the "
+              "last input's driver to the last 50 % crossing of the output, so pulses count. "
+              "The kit adder netlist runs through the same bench.", "",
+              "| Figure | " + " | ".join(f"{cell.NAME}, {name}" for name in names)
+              + " | " + " | ".join(f"kit adder, {name}" for name in names) + " |",
+              "|---|" + "---|" * (2 * len(names))]
+    for key, label, unit in PATTERN_FIGURES:
+        values = [f"{figure(found, bench, name, key):.1f}" for name in names]
+        values += [f"{figure(found, 'fa64_kit', name, key):.1f}" for name in names]
+        lines.append(f"| {label} ({unit}) | " + " | ".join(values) + " |")
+
+    lines += ["", "## Swing", "",
+              "| Figure | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+    for bench_name, key, label in [
+            ("module1", "h_low_pct", "Highest settled H with A and B low (% of VDD)"),
+            ("module1", "hb_high_pct", "Lowest settled HB with A and B high (% of VDD)"),
+            ("chain4_fadb", "s4_high_pct", "Lowest high of the fourth sum of a chain "
+                                           "(% of VDD)"),
+            ("chain4_fadb", "s4_low_pct", "Highest low of the fourth sum of a chain "
+                                          "(% of VDD)"),
+            ("chain4_fadb", "chain_ps", "Largest delay to the fourth sum of a chain (ps)")]:
+        values = [f"{figure(found, bench_name, name, key):.1f}" for name in names]
+        lines.append(f"| {label} | " + " | ".join(values) + " |")
+
+    lines += ["", "## Current between the input drivers", "",
+              "A and CI reach source and drain terminals of the core, so a driver can send "
+              "current through the cell into another driver. This current does not pass "
+              "through the cell's VDD, so Liberty leakage leaves it out. The table gives its "
+              "mean over the last nanosecond of a 5 ns hold of each input state, for the way "
+              "into the state that gives the most, and H and HB at the end of the hold. They "
+              "decay from "
+              "their weak levels over hundreds of nanoseconds, so the current falls with them.",
+              "",
+              "| A B CI | " + " | ".join(f"{name}: between drivers (uA), H and HB (% of VDD)"
+                                         for name in names) + " |",
+              "|---|" + "---|" * len(names)]
+    try:
+        states = {name: found["cross_fadb"][name]["states"] for name in names}
+    except KeyError as error:
+        raise CharError(f"the bench results lack cross_fadb at {error}") from error
+    for number, entry in enumerate(states[names[0]]):
+        values = [f"{states[name][number]['cross_ua']:.3f}, {states[name][number]['h_pct']:.1f}, "
+                  f"{states[name][number]['hb_pct']:.1f}" for name in names]
+        lines.append(f"| {' '.join(entry['state'])} | " + " | ".join(values) + " |")
+
+    lines += ["", "## Specification", "",
+              "| Row | Figure | Corner | Limit | Measured | |", "|---|---|---|---|---|---|"]
+    for row in spec_rows(own_benches):
+        bench_name, key = row["figure"].split(".")
+        limit = " and ".join(part for part in (
+            f"at least {row['min']}" if "min" in row else "",
+            f"at most {row['max']}" if "max" in row else "") if part)
+        for name in row.get("corners", names):
+            value = figure(found, bench_name, name, key)
+            kind = "stretch, " if row.get("stretch") else ""
+            lines.append(f"| {row['name']} | {row['figure']} | {name} | {limit} "
+                         f"{row.get('unit', '')} | {value:.1f} | {kind}{verdict(row, value)} |")
+    for figure_name, (low, high) in sorted(goals(cell.NAME).items()):
+        value = area
+        lines.append(f"| goal | {cell.NAME}.{figure_name} | all | at most {high} | "
+                     f"{value:.2f} | {verdict({'min': low, 'max': high}, value)} |")
+    lines += ["", "## Source of the figures", "",
+              "The pin capacitances and the delays from Liberty come from the files that "
+              "`make lib` writes. Every other figure comes from `make benches`, which runs the "
+              "committed decks in `benches/` in ngspice on the netlists of `signoff extract`, "
+              "both for this cell and for the five kit cells. signoff's spec check runs the same "
+              "decks again.", ""]
+    return "\n".join(lines)

@@ -1,0 +1,324 @@
+"""Adder benches: decks, gap and jitter, pulses, and the figures' sources"""
+
+import json
+import os
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ember.benches import BenchError, agree, decks, figures, post
+from ember.char.measure import MeasureError, read_wrdata
+from ember.sizing import SizingError
+from ember.sizing.bench import WAVE
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+VDD = 1.2
+DECK = decks.decks()["fa64_fadb"]
+STEP = DECK.step
+# the reference crosses 50 % this long into each step, and outputs follow
+REFERENCE = 100e-12
+SUM, CARRY = 200e-12, 150e-12
+LIMITS = [ROOT / "signoff" / "central.limits.toml", ROOT / "signoff" / "ember.limits.toml"]
+
+
+def transitions():
+    """(step number, before, after) of every step of the fa64 walk."""
+    walk = DECK.bench.walk
+    return [(number, walk[number - 1], walk[number]) for number in range(1, len(walk))]
+
+
+def step_of(before, after):
+    return next(number for number, old, new in transitions()
+                if old == before and new == after)
+
+
+def outputs(state):
+    values = DECK.bench.values(state)
+    return {"S": int(values["S"]), "CO": int(values["CO"])}
+
+
+def synthetic(delays=None, pulses=None, bumps=None):
+    """A waveform of the fa64 deck. Each input's reference crosses 50 %
+    REFERENCE into its step, and each output that changes follows by
+    delays[(step, output)] (SUM or CARRY by default). pulses[step] holds
+    (ps, S, CO) points that replace both outputs in a step; bumps[(step,
+    output)] is the height of a pulse that stays below 50 %."""
+    delays, pulses, bumps = delays or {}, pulses or {}, bumps or {}
+    time = np.arange(0.0, DECK.stop + 1e-12, 2e-12)
+    walk = DECK.bench.walk
+    wave = {"time": time}
+
+    def ramp(points):
+        moments, levels = zip(*points)
+        return np.interp(time, moments, levels)
+
+    for pin in DECK.bench.inputs:
+        index = DECK.bench.inputs.index(pin)
+        points = [(0.0, walk[0][index] * VDD)]
+        for number, old, new in transitions():
+            if old[index] != new[index]:
+                moment = number * STEP + REFERENCE
+                points += [(moment - 25e-12, old[index] * VDD), (moment + 25e-12, new[index] * VDD)]
+        wave[f"v(ref_{pin.lower()})"] = ramp(points)
+
+    for output in ("S", "CO"):
+        points = [(0.0, outputs(walk[0])[output] * VDD)]
+        for number, old, new in transitions():
+            start = number * STEP + REFERENCE
+            low, high = outputs(old)[output], outputs(new)[output]
+            if number in pulses:
+                column = 1 if output == "S" else 2
+                points += [(start + row[0] * 1e-12, row[column] * VDD) for row in pulses[number]]
+            elif low != high:
+                default = SUM if output == "S" else CARRY
+                moment = start + delays.get((number, output), default)
+                points += [(moment - 15e-12, low * VDD), (moment + 15e-12, high * VDD)]
+            elif (number, output) in bumps:
+                height = bumps[(number, output)]
+                level = low * VDD
+                points += [(start + 50e-12, level), (start + 80e-12, abs(level - height)),
+                           (start + 110e-12, level)]
+        wave[f"v({output.lower()})"] = ramp(points)
+    wave["i(vdut)"] = np.full_like(time, -10e-6)
+    return wave
+
+
+def pulse_case():
+    rows = []
+    for line in (CASES / "fa64_pulse_step.txt").read_text().splitlines():
+        if line.startswith("*") or line.startswith("time"):
+            continue
+        rows.append(tuple(float(word) for word in line.split()))
+    return rows
+
+
+# decks
+
+def test_committed_decks_match_the_generator():
+    for name, deck in decks.decks().items():
+        path = ROOT / "benches" / f"{name}.sp"
+        print(f"{path.relative_to(ROOT)}")
+        assert path.read_text() == decks.text(deck), f"{path.name} is stale; run {decks.COMMAND}"
+
+
+def test_decks_load_no_models_and_feed_cells_from_vdd():
+    for name, deck in decks.decks().items():
+        text = decks.text(deck).lower()
+        print(f"{name}: {len(text.splitlines())} lines")
+        assert ".lib" not in text and ".temp" not in text
+        assert "{vdd}" in text
+
+
+def test_the_chain_sum_follows_the_ripple():
+    deck = decks.decks()["chain4_fadb"]
+    for state in deck.bench.walk:
+        a, b, ci = state
+        carry = ci
+        for _ in range(decks.CHAIN_STAGES - 1):
+            carry = int(a + b + carry >= 2)
+        assert deck.bench.values(state)["S4"] == bool(a ^ b ^ carry)
+
+
+# gap, jitter and the largest delays
+
+def test_equal_delays_give_the_sum_less_carry_gap_and_no_jitter():
+    found, table = figures.fa64(synthetic(), DECK, VDD)
+    print(found)
+    assert found["gap_ps"] == pytest.approx(50.0, abs=0.1)
+    assert found["jitter_ps"] == pytest.approx(0.0, abs=0.1)
+    assert found["sum_max_ps"] == pytest.approx(200.0, abs=0.1)
+    assert found["power_uw"] == pytest.approx(12.0)
+    assert len(table.steps) == 56
+
+
+def test_the_gap_is_the_largest_magnitude_in_either_order():
+    both = [number for number, old, new in transitions()
+            if outputs(old) != outputs(new) and all(
+                outputs(old)[name] != outputs(new)[name] for name in ("S", "CO"))]
+    first, second = both[0], both[1]
+    cases = [{(first, "S"): 300e-12, (first, "CO"): 100e-12,
+              (second, "S"): 100e-12, (second, "CO"): 350e-12},
+             {(first, "S"): 100e-12, (first, "CO"): 350e-12,
+              (second, "S"): 300e-12, (second, "CO"): 100e-12}]
+    for delays in cases:
+        found, _ = figures.fa64(synthetic(delays), DECK, VDD)
+        print(f"steps {first} and {second}: gap {found['gap_ps']:.1f} ps, "
+              f"jitter {found['jitter_ps']:.1f} ps")
+        assert found["gap_ps"] == pytest.approx(250.0, abs=0.1)
+        assert found["jitter_ps"] == pytest.approx(250.0, abs=0.1)
+
+
+def test_the_jitter_is_the_larger_spread_in_either_order():
+    lone_sum = [number for number, old, new in transitions()
+                if outputs(old)["S"] != outputs(new)["S"]
+                and outputs(old)["CO"] == outputs(new)["CO"]]
+    lone_carry = [number for number, old, new in transitions()
+                  if outputs(old)["CO"] != outputs(new)["CO"]
+                  and outputs(old)["S"] == outputs(new)["S"]]
+    print(f"S alone in {len(lone_sum)} steps, CO alone in {len(lone_carry)}")
+    for sum_late, carry_late in ((500e-12, 300e-12), (300e-12, 500e-12)):
+        delays = {(lone_sum[0], "S"): sum_late, (lone_carry[0], "CO"): carry_late}
+        found, _ = figures.fa64(synthetic(delays), DECK, VDD)
+        expected = max(sum_late - SUM, carry_late - CARRY) * 1e12
+        print(f"S {sum_late * 1e12:.0f} ps, CO {carry_late * 1e12:.0f} ps: "
+              f"jitter {found['jitter_ps']:.1f} ps")
+        assert found["jitter_ps"] == pytest.approx(expected, abs=0.1)
+        # one output alone moves no gap
+        assert found["gap_ps"] == pytest.approx(50.0, abs=0.1)
+
+
+def test_a_step_with_no_crossing_counts_for_neither_output():
+    quiet = [number for number, old, new in transitions()
+             if old != new and outputs(old) == outputs(new)]
+    print(f"{len(quiet)} steps move inputs but no output")
+    bumps = {(quiet[0], "S"): 0.4 * VDD, (quiet[0], "CO"): 0.4 * VDD}
+    found, table = figures.fa64(synthetic(bumps=bumps), DECK, VDD)
+    step = next(step for step in table.steps if step.number == quiet[0])
+    assert step.delays == {"S": None, "CO": None}
+    assert found["jitter_ps"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_a_sum_pulse_in_the_carry_step_sets_the_gap():
+    number = step_of((1, 0, 1), (0, 0, 0))
+    found, table = figures.fa64(synthetic(pulses={number: pulse_case()}), DECK, VDD)
+    step = next(step for step in table.steps if step.number == number)
+    print(f"step {number}: S {step.delays['S'] * 1e12:.1f} ps, CO {step.delays['CO'] * 1e12:.1f} ps, "
+          f"gap {found['gap_ps']:.1f} ps")
+    assert step.delays["S"] == pytest.approx(345e-12, abs=0.5e-12)
+    assert step.delays["CO"] == pytest.approx(155e-12, abs=0.5e-12)
+    assert found["gap_ps"] == pytest.approx(190.0, abs=0.5)
+    assert found["sum_max_ps"] == pytest.approx(345.0, abs=0.5)
+
+
+def test_an_output_that_never_crosses_where_it_must_fails():
+    wave = synthetic()
+    wave["v(co)"] = np.zeros_like(wave["time"])
+    with pytest.raises(BenchError, match="CO ends at .* not 1"):
+        figures.fa64(wave, DECK, VDD)
+
+
+def test_a_truncated_waveform_file_fails(tmp_path):
+    wave = synthetic()
+    names = ["time", *DECK.columns]
+    rows = np.column_stack([wave[name] for name in names])[::50]
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.6e}" for value in row)
+                                              for row in rows) + "\n"
+    whole = tmp_path / "whole.txt"
+    whole.write_text(text)
+    assert read_wrdata(whole, DECK.columns)["time"][-1] == pytest.approx(DECK.stop, rel=1e-3)
+
+    # cut in the middle of a line, and after a whole line
+    for name, cut in (("mid_line.txt", len(text) // 2), ("whole_lines.txt",
+                                                         text.rfind("\n", 0, len(text) // 2) + 1)):
+        path = tmp_path / name
+        path.write_text(text[:cut])
+        with pytest.raises((BenchError, MeasureError)) as error:
+            figures.wave_of(path, DECK)
+        print(f"{name}: {error.value}")
+
+
+def test_a_missing_waveform_fails(tmp_path):
+    with pytest.raises(BenchError, match="no waveform"):
+        figures.wave_of(tmp_path / WAVE, DECK)
+
+
+def test_post_prints_figures_and_refuses_a_missing_run(tmp_path, monkeypatch, capsys):
+    wave = synthetic()
+    names = ["time", *DECK.columns]
+    rows = np.column_stack([wave[name] for name in names])
+    np.savetxt(tmp_path / WAVE, rows, header=" ".join(names), comments="", fmt="%.9e")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert post.main(["fa64_fadb"]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "gap_ps = 50" in printed and "jitter_ps = " in printed
+
+    (tmp_path / WAVE).unlink()
+    assert post.main(["fa64_fadb"]) == 1
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert post.main(["fa64_fadb"]) == 2
+    assert post.main(["nosuchbench"]) == 2
+
+
+# chain and module1 levels
+
+def test_settled_levels_take_the_last_sample_before_the_moment():
+    wave = {"time": np.array([0.0, 1.0, 2.0]), "v(x)": np.array([0.1, 0.2, 0.3])}
+    assert figures.settled(wave, "v(x)", 1.5) == pytest.approx(0.2)
+    assert figures.settled(wave, "v(x)", 2.0) == pytest.approx(0.3)
+    with pytest.raises(BenchError):
+        figures.settled(wave, "v(x)", -1.0)
+
+
+# current between the drivers
+
+@pytest.mark.parametrize("pins, expected", [
+    ([1.0, -0.6, -0.4], 1.0), ([-0.6, 1.0, -0.4], 1.0),
+    ([1.0, -0.3, 0.0], 0.3), ([0.3, -1.0, 0.0], 0.3),
+    ([0.2, 0.1, 0.0], 0.0), ([-0.2, -0.1, 0.0], 0.0)])
+def test_current_between_drivers_is_the_smaller_of_in_and_out(pins, expected):
+    print(f"pins {pins}: {figures.between(pins)}")
+    assert figures.between(pins) == pytest.approx(expected)
+
+
+# agreement of two runs
+
+@pytest.mark.parametrize("own, theirs, agrees", [
+    (100.0, 104.9, True), (100.0, 105.1, False), (105.1, 100.0, False),
+    (20.0, 21.9, True), (20.0, 22.1, False), (22.1, 20.0, False),
+    (400.0, 420.0, True), (400.0, 421.0, False)])
+def test_jitter_agreement_is_five_percent_or_two_ps(own, theirs, agrees):
+    limit = agree.tolerance(own, theirs)
+    print(f"{own} against {theirs}: within {limit:.2f} ps")
+    assert agree.agrees(own, theirs) is agrees
+
+
+def test_agreement_refuses_a_missing_or_garbled_report(tmp_path):
+    with pytest.raises(BenchError, match="no report"):
+        agree.signoff_figures(tmp_path / "report.json", "fa64_fadb.jitter_ps", LIMITS)
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{\"verdict\": \"OPEN\", ")
+    with pytest.raises(BenchError, match="cannot read"):
+        agree.signoff_figures(garbled, "fa64_fadb.jitter_ps", LIMITS)
+    empty = tmp_path / "empty.json"
+    empty.write_text(json.dumps({"verdict": "OPEN", "figures": {"spec.fadb_jitter_tt": 1.0}}))
+    with pytest.raises(BenchError, match="spec.fadb_jitter_ss"):
+        agree.signoff_figures(empty, "fa64_fadb.jitter_ps", LIMITS)
+    listed = tmp_path / "listed.json"
+    listed.write_text(json.dumps({"figures": [1.0]}))
+    with pytest.raises(BenchError, match="no figures"):
+        agree.signoff_figures(listed, "fa64_fadb.jitter_ps", LIMITS)
+
+
+def test_signoff_figures_come_from_the_one_corner_rows():
+    rows = agree.rows("fa64_fadb.jitter_ps", LIMITS)
+    print(rows)
+    assert rows == {"tt": "fadb_jitter_tt", "ss": "fadb_jitter_ss"}
+    with pytest.raises(BenchError, match="no specification row"):
+        agree.rows("fa64_fadb.no_such_figure", LIMITS)
+
+
+def test_bench_results_refuse_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(BenchError, match="no bench results"):
+        agree.own_figures(tmp_path / "figures.json", "fa64_fadb", "jitter_ps")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{")
+    with pytest.raises(BenchError, match="cannot read"):
+        agree.own_figures(garbled, "fa64_fadb", "jitter_ps")
+
+
+def test_the_runner_needs_extracted_netlists(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    from ember.benches import __main__ as runner
+    with pytest.raises(BenchError, match="no extracted netlist"):
+        runner.netlists(DECK)
+
+
+def test_wave_vectors_name_every_column():
+    for deck in decks.decks().values():
+        print(f"{deck.name}: {deck.columns}")
+        assert len(set(deck.columns)) == len(deck.columns)
+        assert os.path.basename(WAVE) in decks.text(deck)

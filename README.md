@@ -26,7 +26,7 @@ Python 3.12.1 must be installed with pyenv under `$PYENV_ROOT`. You can point `P
 
 Run `make` from the repository root. On a fresh checkout it first sets up its own environment. It creates `.venv` with Python 3.12.1 from pyenv, installs uv into it, installs the pinned packages of `requirements.lock` with uv, and then installs ihp-gdsfactory 2.0.1 with `--no-deps`. The set-up is repeated only when `requirements.lock` changes. Tool caches are kept under `build/`, so the build also works with an empty home folder.
 
-`make` then writes every view into `build/` and leaves the committed views alone. It draws the cells, extracts them with `signoff extract`, characterises them in ngspice at the tt and ss corners (`make lib`), characterises the nearest kit cells with the same code (`make kitref`), and writes the datasheets (`make datasheets`). Each stage prints its wall time, and characterisation also prints its run count and CPU time. A stage runs again only when its inputs change, and `make clean` starts over. The Characterisation page under `doc/` gives the tables and their definitions.
+`make` then writes every view into `build/` and leaves the committed views alone. It draws the cells, extracts them with `signoff extract`, characterises them in ngspice at the tt and ss corners (`make lib`), characterises the nearest kit cells with the same code (`make kitref`), runs the adder benches on the extracted netlists (`make benches`), and writes the datasheets (`make datasheets`). Each stage prints its wall time, and characterisation also prints its run count and CPU time. A stage runs again only when its inputs change, and `make clean` starts over. The Characterisation page under `doc/` gives the tables and their definitions.
 
 `make size` runs the sizing loop of ember_fadb_1 on schematics and writes its trajectory to `reports/`. It takes about eight minutes, and neither `make`, `make check` nor CI runs it. The Sizing page under `doc/` says how to use its result.
 
@@ -38,7 +38,7 @@ The cells are drawn through gdsfactory, on the layers of the ihp-gdsfactory 2.0.
 
 ## Testing and sign-off
 
-`make check` builds what is missing, runs the pytest tests and then `signoff run` on `signoff/central.toml`, `signoff/ember.toml` and `signoff/kitref.toml`, each as a whole, on the views just built. The central configuration holds the central cells, and later the proof block core6, and it runs first. The kitref configuration judges the kit twin against the kit's own Liberty, which validates the characteriser. What is not built yet stands on the pending list. A run takes minutes, and its report is written to `build/signoff/NAME/report.json`.
+`make check` builds what is missing, runs the pytest tests and then `signoff run` on `signoff/central.toml`, `signoff/ember.toml` and `signoff/kitref.toml`, each as a whole, on the views just built. Last, it runs the tests in `tests/after_signoff`, which compare the bench figures of `make benches` with those in the sign-off reports. The central configuration holds the central cells, and later the proof block core6, and it runs first. The kitref configuration judges the kit twin against the kit's own Liberty, which validates the characteriser. What is not built yet stands on the pending list. A run takes minutes, and its report is written to `build/signoff/NAME/report.json`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, a row each with its reason, and the library is not signed off yet. Note that `make check` succeeds on an open result, so you must read the last line. `SIGNOFF FAIL` and `SIGNOFF ERROR` make it fail.
 
@@ -48,8 +48,8 @@ CI runs `bash .ci/run` from the repository root. The script installs any missing
 
 | Folder | Contents |
 |---|---|
-| `ember/` | Python sources: cell template, layer map, layout primitives and the channel router (`ember/layout/`), one module per cell, view writers, the characteriser (`ember/char/`) and the sizing loop (`ember/sizing/`) |
-| `benches/` | ngspice benches: the tap's rail bench and the sizing benches of ember_fadb_1 |
+| `ember/` | Python sources: cell template, layer map, layout primitives and the channel router (`ember/layout/`), one module per cell, view writers, the characteriser (`ember/char/`), the adder benches and their figures (`ember/benches/`) and the sizing loop (`ember/sizing/`) |
+| `benches/` | ngspice benches: the tap's rail bench, the adder benches of the specification (written by `python -m ember.benches --write benches`) and the sizing benches of ember_fadb_1 |
 | `reports/` | trajectories of the sizing loop, written by `make size` |
 | `cdl/` | committed CDL netlists |
 | `lef/` | committed LEF abstracts |
