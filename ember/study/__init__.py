@@ -1,0 +1,5 @@
+"""Study of the unbuffered DB core"""
+
+
+class StudyError(RuntimeError):
+    pass
