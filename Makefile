@@ -23,7 +23,7 @@ CONFIGS = signoff/central.toml signoff/ember.toml signoff/kitref.toml
 timed = @start=$$(date +%s); $(1); status=$$?; \
 	echo "== $(2): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
-.PHONY: all venv views extract lib kitref datasheets pictures update-views test signoff check clean size
+.PHONY: all venv views extract lib kitref datasheets pictures update-views test signoff check clean size study
 
 all: datasheets
 
@@ -118,3 +118,9 @@ check: all
 
 clean:
 	rm -rf build
+
+# the study of the unbuffered DB core on extracted netlists, into
+# reports/study_db.csv; it runs only when asked for
+study: $(STAGES)/extract
+	@echo "== study"
+	$(call timed,$(PYTHON) -m ember.study --out build --reports reports,study)
