@@ -40,7 +40,7 @@ class Sequence(benches.Bench):
         return pattern.circuit(len(self.inputs))
 
 
-def core_bench(states=()):
+def core_bench(states=(), netlist=CORE_NETLIST):
     """The extracted core, each input through two ember_inv_1 and each
     output with a module load of three gates and one source/drain."""
     return Sequence("study_core", "ember_fadb_core, extracted by the study", str(CORE_NETLIST),
@@ -48,15 +48,15 @@ def core_bench(states=()):
                     {pin: pin for pin in ("A", "B", "CI")},
                     {"SI": fadb.FUNCTION["S"], "COI": CARRY}, core.devices(),
                     {"H": "v(h)", "HB": "v(hb)"}, tuple(states),
-                    (INVERTER_NETLIST, CORE_NETLIST))
+                    (INVERTER_NETLIST, Path(netlist)))
 
 
-def cell_bench(states=()):
+def cell_bench(states=(), netlist=CELL_NETLIST):
     """The sizing bench of the whole cell, on signoff's extracted netlist."""
     base = benches.benches()["fadb_cell"]
     fields = {field.name: getattr(base, field.name) for field in dataclasses.fields(base)}
-    return Sequence(**{**fields, "source": str(CELL_NETLIST)}, states=tuple(states),
-                    netlists=(INVERTER_NETLIST, CELL_NETLIST))
+    return Sequence(**{**fields, "source": str(netlist)}, states=tuple(states),
+                    netlists=(INVERTER_NETLIST, Path(netlist)))
 
 
 def chain_functions():
@@ -69,7 +69,7 @@ def chain_functions():
     return found
 
 
-def chain_bench(buffered, states=()):
+def chain_bench(buffered, states=(), netlist=CORE_NETLIST):
     driven = {"CI": "CI"}
     for stage in range(1, STAGES + 1):
         driven[f"A{stage}"] = "A"
@@ -80,9 +80,9 @@ def chain_bench(buffered, states=()):
     name = "study_chain4_buffered" if buffered else "study_chain4"
     title = (f"ripple chain of four extracted cores"
              + (f", a buffer after cores {' and '.join(map(str, BUFFERED))}" if buffered else ""))
-    return Sequence(name, title, str(CORE_NETLIST), name, ports, ["A", "B", "CI"], driven,
+    return Sequence(name, title, str(netlist), name, ports, ["A", "B", "CI"], driven,
                     chain_functions(), [], probes, tuple(states),
-                    (INVERTER_NETLIST, CORE_NETLIST))
+                    (INVERTER_NETLIST, Path(netlist)))
 
 
 def _instance(name, cell, netlist, nets):
@@ -96,13 +96,14 @@ def chain_lines(bench):
     """The chain as a subcircuit: four cores, carry out to carry in, with
     a buffer of two ember_inv_1 after every other core when asked for."""
     buffered = bench.name.endswith("buffered")
+    inverter, netlist = bench.netlists
     lines = [f".subckt {bench.subckt} {' '.join(bench.ports)}"]
     carry = "CI"
     for stage in range(1, STAGES + 1):
         last = stage == STAGES
         carry_out = f"c{stage}" if not last else f"co{stage}_core"
         sum_out = f"si{stage}"
-        lines.append(_instance(f"xcore{stage}", core.NAME, CORE_NETLIST, {
+        lines.append(_instance(f"xcore{stage}", core.NAME, netlist, {
             "A": f"A{stage}", "B": f"B{stage}", "CI": carry, "H": f"h{stage}",
             "HB": f"hb{stage}", "SI": sum_out, "COI": carry_out, "VDD": "VDD", "VSS": "VSS"}))
         pairs = [(sum_out, f"S{stage}"), (carry_out, f"CO{stage}" if last else None)]
@@ -110,27 +111,27 @@ def chain_lines(bench):
             if target is None:
                 continue
             if buffered and stage in BUFFERED:
-                lines += _buffer(source, target)
+                lines += _buffer(source, target, inverter)
             else:
                 lines.append(f"vjoin_{target.lower()} {source} {target} 0")
         if not last and buffered and stage in BUFFERED:
-            lines += _buffer(carry_out, f"cb{stage}")
+            lines += _buffer(carry_out, f"cb{stage}", inverter)
             carry = f"cb{stage}"
         elif not last:
             carry = carry_out
     # one ember_inv_1 gate on each output, as the paper's output buffers
     for output in bench.outputs:
-        lines.append(_instance(f"xload_{output.lower()}", inv.NAME, INVERTER_NETLIST, {
+        lines.append(_instance(f"xload_{output.lower()}", inv.NAME, inverter, {
             "A": output, "Y": f"load_{output.lower()}", "VDD": "VDD", "VSS": "VSS"}))
     lines.append(".ends")
     return lines
 
 
-def _buffer(source, target):
+def _buffer(source, target, inverter):
     middle = f"{source}_buffer"
-    return [_instance(f"xbuffer1_{source}", inv.NAME, INVERTER_NETLIST,
+    return [_instance(f"xbuffer1_{source}", inv.NAME, inverter,
                       {"A": source, "Y": middle, "VDD": "VDD", "VSS": "VSS"}),
-            _instance(f"xbuffer2_{source}", inv.NAME, INVERTER_NETLIST,
+            _instance(f"xbuffer2_{source}", inv.NAME, inverter,
                       {"A": middle, "Y": target, "VDD": "VDD", "VSS": "VSS"})]
 
 

@@ -2,11 +2,15 @@
 
 from dataclasses import dataclass
 
+from pathlib import Path
+
 import numpy as np
 
 from ember.cells import fadb_core as core
-from ember.char import logic, spice
+from ember.char import CharError, logic, spice
 from ember.char.corners import model_lines
+from ember.char.measure import read_wrdata
+from ember.char.run import subckt_ports
 from ember.sizing import bench as benches, timing
 from ember.study import StudyError
 
@@ -158,19 +162,22 @@ def split(run, step, output):
     moments = {net: run.last_crossing(bench.probes[net], step.reference, end)
                for net in ("H", "HB", inner)}
     last = step.reference + step.delays[output]
-    parts = {}
     if moments[inner] is None:
         raise StudyError(f"{step.label(bench.inputs)}: {inner} does not cross 50 %")
-
-    # the core output waits for the later of H and HB that crosses before it
-    earlier = [(moment, net) for net, moment in moments.items()
-               if net != inner and moment is not None and moment <= moments[inner]]
-    driver = max(earlier)[0] if earlier else step.reference
-    parts["xor"] = driver - step.reference
-    parts["pass"] = moments[inner] - driver
-    parts["stage"] = last - moments[inner]
+    parts = cut(step.reference, moments, inner, last)
     levels = {net: run.level(bench.probes[net], step.number) for net in ("H", "HB", inner)}
     return Split(output, step, step.delays[output], parts, levels)
+
+
+def cut(reference, moments, inner, last):
+    """Parts of a delay from the reference to the last output crossing: to
+    the later of H and HB that crosses before the core output, on to the
+    core output, and through the restoring stage."""
+    earlier = [moment for net, moment in moments.items()
+               if net != inner and moment is not None and moment <= moments[inner]]
+    driver = max(earlier) if earlier else reference
+    return {"xor": driver - reference, "pass": moments[inner] - driver,
+            "stage": last - moments[inner]}
 
 
 def jitter(run):
@@ -207,3 +214,24 @@ def ideal_deck(corner, netlists, subckt, order, states, probes, loads=()):
 def level_at(wave, vector, step):
     end = (step + 1) * benches.STEP_TIME
     return float(wave[vector][np.searchsorted(wave["time"], end, side="right") - 1])
+
+
+def ideal_run(corner, netlists, subckt, states, probes, folder, loads=()):
+    """Run a check deck in its own folder; returns its waveform."""
+    order = subckt_ports(netlists[-1], subckt)
+    try:
+        log = spice.run(folder, ideal_deck(corner, [Path(path).resolve() for path in netlists],
+                                           subckt, order, states, probes, loads))
+        spice.check_log(log, [benches.DONE])
+        return read_wrdata(Path(folder) / benches.WAVE, probes)
+    except CharError as error:
+        raise StudyError(f"{subckt} with ideal inputs in {folder}: {error}") from error
+
+
+def ideal_crossing(wave, vector, step, vdd):
+    """Time from the ideal input's 50 % point in a step to a vector's last
+    50 % crossing in that step, or None."""
+    start = step * benches.STEP_TIME + benches.RAMP / 2
+    found = timing.crossings(wave["time"], wave[vector], 0.5 * vdd, start,
+                             (step + 1) * benches.STEP_TIME)
+    return float(found[-1]) - start if found else None

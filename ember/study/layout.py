@@ -126,6 +126,7 @@ def write(source_path, out_path):
     source = db.Layout()
     source.read(str(source_path))
     layout = study_layout(source)
+    check_labels(layout)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
@@ -133,3 +134,41 @@ def write(source_path, out_path):
     options.write_context_info = False
     layout.write(str(out_path), options)
     return layout
+
+
+def check_labels(layout):
+    """Refuse a study copy whose port labels miss their own net's metal, as
+    the generator draws it, or touch another net's."""
+    cell = layout.cell(CELL)
+    if cell is None:
+        raise StudyError(f"the study copy has no cell {CELL}")
+    metal = core_metal()
+    seen = {}
+    for metal_name, pin_name in PIN_LAYER.items():
+        number, datatype = tech.OWN_MAP[pin_name]
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            continue
+        for shape in cell.shapes(index).each():
+            if not shape.is_text():
+                continue
+            net, point = shape.text_string, shape.text_pos.to_dtype(layout.dbu)
+            seen[net] = seen.get(net, 0) + 1
+
+            def covers(box):
+                return (box[0] - 1e-9 <= point.x <= box[2] + 1e-9
+                        and box[1] - 1e-9 <= point.y <= box[3] + 1e-9)
+
+            if not any(covers(box) for box in metal[metal_name].get(net, [])):
+                raise StudyError(f"label {net} at ({point.x:.3f}, {point.y:.3f}) lies on no "
+                                 f"{metal_name} of net {net}")
+            others = [other for other, boxes in metal[metal_name].items()
+                      if other != net and any(covers(box) for box in boxes)]
+            if others:
+                raise StudyError(f"label {net} at ({point.x:.3f}, {point.y:.3f}) touches "
+                                 f"{metal_name} of {', '.join(sorted(others))}")
+    wrong = {net: count for net, count in seen.items() if count != 1}
+    missing = [net for net in core.PORTS if net not in seen]
+    if missing or wrong or set(seen) - set(core.PORTS):
+        raise StudyError(f"the study copy labels {sorted(seen)}, each port of {CELL} once "
+                         f"is wanted")
