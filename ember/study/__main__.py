@@ -18,6 +18,10 @@ REPORT = "study_db.csv"
 HISTORY_STEPS = [((0, 0, 0), (1, 0, 0)), ((0, 0, 1), (0, 1, 1)),
                  ((1, 1, 0), (0, 1, 0)), ((1, 1, 1), (1, 0, 1))]
 STATES = [(a, b, c) for a in (0, 1) for b in (0, 1) for c in (0, 1)]
+# steps of 2 ns that H and HB are held for their rest levels
+REST_STEPS = 10
+# the worst step of the schematic probe, cut into parts beside the worst found here
+PROBE_STEP = ((0, 1, 1), (0, 0, 1))
 
 
 def run_all(jobs):
@@ -80,6 +84,11 @@ def study(out, reports):
             bench = benches.chain_bench(kind == "buffered", [step.before, step.after])
             later.append(((kind + "_alone", corner.name),
                           (bench, corner, folder / f"{bench.name}_{corner.name}_alone")))
+    for corner in corners:
+        for net, entry, held in (("H", (0, 1, 0), (0, 0, 0)), ("HB", (1, 0, 0), (1, 1, 0))):
+            bench = benches.core_bench([entry] + [held] * REST_STEPS)
+            later.append((("rest", corner.name, net),
+                          (bench, corner, folder / f"rest_{net.lower()}_{corner.name}")))
     print(f"study: {len(later)} history and check runs")
     done = run_all([job for _, job in later])
     extra = {key: run for (key, _), run in zip(later, done)}
@@ -94,6 +103,12 @@ def study(out, reports):
         level, label = figures.restricted(core, "HB", True, (1, 1))
         add("hb_high_pct", name, round(level, 1), "%",
             f"HB, A = B = 1, step {label[0]} to {label[1]}")
+        for net in ("H", "HB"):
+            rest = extra[("rest", name, net)]
+            level = figures.pct(rest.level(rest.bench.probes[net], REST_STEPS), vdd)
+            add(f"{net.lower()}_rest_pct", name, round(level, 1), "%",
+                f"{net} after {2 * REST_STEPS} ns in state "
+                f"{figures.state_text(rest.bench.walk[-1])}")
         for (net, value), (level, label) in figures.swing(core).items():
             rail = 100.0 if value else 0.0
             if (net, value) in (("H", False), ("HB", True)):
@@ -134,6 +149,14 @@ def study(out, reports):
             add(f"fadb1_{which}_ps", name, ps(cut.delay), "ps", note)
             for part, value in cut.parts.items():
                 add(f"fadb1_{which}_{part}_ps", name, ps(value), "ps", note)
+        probe = next(step for step in cell.table.steps
+                     if (step.before, step.after) == PROBE_STEP)
+        named = figures.split(cell, probe, "S")
+        add("fadb1_probe_ps", name, ps(named.delay), "ps", probe.label(cell.bench.inputs))
+        for part, value in named.parts.items():
+            add(f"fadb1_probe_{part}_ps", name, ps(value), "ps", probe.label(cell.bench.inputs))
+        add("fadb1_probe_h_end_pct", name, round(figures.pct(named.levels["H"], vdd), 1), "%",
+            "H at the end of that step")
         for net, level in slow.levels.items():
             add(f"fadb1_slow_{net.lower()}_end_pct", name, round(figures.pct(level, vdd), 1),
                 "%", f"{net} at the end of the slowest step")
@@ -152,6 +175,15 @@ def study(out, reports):
                          for net in ("H", "HB")}
                 cases.append((prior, start, step.delays))
             tag = f"{figures.state_text(before)}_{figures.state_text(after)}"
+            walk = cell.bench.walk
+            pattern = next(step for step in cell.table.steps
+                           if (step.before, step.after) == (before, after))
+            prior = walk[pattern.number - 2] if pattern.number > 1 else walk[0]
+            same = extra.get(("history", name, before, after, prior))
+            if same is not None and pattern.delays["S"] is not None:
+                difference = same.table.steps[-1].delays["S"] - pattern.delays["S"]
+                add(f"history_{tag}_pattern_ps", name, ps(difference), "ps",
+                    f"S after {figures.state_text(prior)} less the same step in the pattern")
             for net in ("H", "HB"):
                 levels = [case[1][net] for case in cases]
                 add(f"history_{tag}_{net.lower()}_start_pct", name,
