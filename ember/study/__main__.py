@@ -32,7 +32,12 @@ def run_all(jobs):
 
 
 def ps(seconds):
-    return round(seconds * 1e12, 1)
+    # adding zero turns a rounded -0.0 into 0.0
+    return round(seconds * 1e12, 1) + 0.0
+
+
+def rounded(value):
+    return round(value, 1) + 0.0
 
 
 def study(out, reports):
@@ -99,14 +104,14 @@ def study(out, reports):
 
         # swing of the 4T XOR and XNOR, and every weak level
         level, label = figures.restricted(core, "H", False, (0, 0))
-        add("h_low_pct", name, round(level, 1), "%", f"H, A = B = 0, step {label[0]} to {label[1]}")
+        add("h_low_pct", name, rounded(level), "%", f"H, A = B = 0, step {label[0]} to {label[1]}")
         level, label = figures.restricted(core, "HB", True, (1, 1))
-        add("hb_high_pct", name, round(level, 1), "%",
+        add("hb_high_pct", name, rounded(level), "%",
             f"HB, A = B = 1, step {label[0]} to {label[1]}")
         for net in ("H", "HB"):
             rest = extra[("rest", name, net)]
             level = figures.pct(rest.level(rest.bench.probes[net], REST_STEPS), vdd)
-            add(f"{net.lower()}_rest_pct", name, round(level, 1), "%",
+            add(f"{net.lower()}_rest_pct", name, rounded(level), "%",
                 f"{net} after {2 * REST_STEPS} ns in state "
                 f"{figures.state_text(rest.bench.walk[-1])}")
         for (net, value), (level, label) in figures.swing(core).items():
@@ -115,7 +120,7 @@ def study(out, reports):
                 continue
             if abs(rail - level) > figures.WEAK_PCT:
                 kind = "high" if value else "low"
-                add(f"core_{net.lower()}_{kind}_pct", name, round(level, 1), "%",
+                add(f"core_{net.lower()}_{kind}_pct", name, rounded(level), "%",
                     f"weakest {kind} of {net}, step {label[0]} to {label[1]}")
 
         # module delays
@@ -133,8 +138,8 @@ def study(out, reports):
             for output, high, low, delay, step in figures.chain_rows(run):
                 prefix = f"{kind}_{output.lower()}"
                 if output.startswith("S"):
-                    add(f"{prefix}_high_pct", name, round(high, 1), "%", "lowest high")
-                    add(f"{prefix}_low_pct", name, round(low, 1), "%", "highest low")
+                    add(f"{prefix}_high_pct", name, rounded(high), "%", "lowest high")
+                    add(f"{prefix}_low_pct", name, rounded(low), "%", "highest low")
                 add(f"{prefix}_ps", name, ps(delay), "ps", step.label(run.bench.inputs))
             alone = extra[(kind + "_alone", name)].table.steps[-1].delays["S4"]
             add(f"{kind}_s4_alone_ps", name, ps(alone) if alone is not None else "none", "ps",
@@ -155,10 +160,10 @@ def study(out, reports):
         add("fadb1_probe_ps", name, ps(named.delay), "ps", probe.label(cell.bench.inputs))
         for part, value in named.parts.items():
             add(f"fadb1_probe_{part}_ps", name, ps(value), "ps", probe.label(cell.bench.inputs))
-        add("fadb1_probe_h_end_pct", name, round(figures.pct(named.levels["H"], vdd), 1), "%",
+        add("fadb1_probe_h_end_pct", name, rounded(figures.pct(named.levels["H"], vdd)), "%",
             "H at the end of that step")
         for net, level in slow.levels.items():
-            add(f"fadb1_slow_{net.lower()}_end_pct", name, round(figures.pct(level, vdd), 1),
+            add(f"fadb1_slow_{net.lower()}_end_pct", name, rounded(figures.pct(level, vdd)),
                 "%", f"{net} at the end of the slowest step")
 
         # history of H and HB
@@ -187,7 +192,7 @@ def study(out, reports):
             for net in ("H", "HB"):
                 levels = [case[1][net] for case in cases]
                 add(f"history_{tag}_{net.lower()}_start_pct", name,
-                    f"{min(levels):.1f} to {max(levels):.1f}", "%",
+                    f"{rounded(min(levels))} to {rounded(max(levels))}", "%",
                     f"{net} at the end of {figures.state_text(before)} over "
                     f"{len(cases)} earlier states")
             for output in ("S", "CO"):
