@@ -1,6 +1,5 @@
 """Study of the DB core: labels, extraction check, picks and figures"""
 
-import shutil
 from pathlib import Path
 
 import klayout.db as db

@@ -170,7 +170,7 @@ def magic(gds, cell, out):
                    "STUDY_OUT": str(out)}
     done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(SCRIPT)],
                           cwd=out.parent, env=environment, stdin=subprocess.DEVNULL,
-                          capture_output=True, text=True, timeout=600)
+                          capture_output=True, text=True)
     log = done.stdout + done.stderr
     (out.parent / "extract.log").write_text(log)
     if done.returncode != 0 or DONE not in log.splitlines():

@@ -14,7 +14,7 @@ from ember.char.run import subckt_ports
 from ember.sizing import bench as benches, timing
 from ember.study import StudyError
 
-CORE_NETS = {"H": "v(h)", "HB": "v(hb)", "SI": "v(si)", "COI": "v(coi)"}
+CORE_NETS = ("H", "HB", "SI", "COI")
 # a level farther than this from its rail, in % of the supply, is weak
 WEAK_PCT = 10.0
 # the core output that each cell output follows, and the nets before it
@@ -69,10 +69,9 @@ def swing(run):
     """Weak levels of the core nets at the end of every step of a run."""
     bench, vdd = run.bench, run.corner.vdd
     functions = {net: logic.Function(text, bench.inputs) for net, text in core.FUNCTION.items()}
-    functions["HB"] = logic.Function(core.FUNCTION["HB"], bench.inputs)
     rows = {}
-    for net, vector in CORE_NETS.items():
-        vector = bench.probes.get(net) or benches.vectors(bench)["output"].get(net) or vector
+    for net in CORE_NETS:
+        vector = bench.probes.get(net) or benches.vectors(bench)["output"][net]
         entries = {True: [], False: []}
         for number, state in enumerate(bench.walk):
             value = functions[net](dict(zip(bench.inputs, map(bool, state))))
