@@ -45,13 +45,15 @@ Findings
        in both configurations in
        the CI run at commit ba584dd. The cell is described on the
        ember_fadb_1 page. The benches module1 and chain4_fadb run in both
-       configurations. In the sign-off runs of RUN the fourth sum of the
+       configurations. In the sign-off runs of ``make check`` at 9602507 the fourth sum of the
        chain settled at 100.0 % and 0.0 % of VDD at tt and ss, so
        chain_sum_high and chain_sum_low pass. H with A and B low settled at
        36.1 % (tt) and 38.0 % (ss), and HB with both high at 65.0 % and
        62.7 %, so the stretch rows xor4t_low_level and xnor4t_high_level
-       miss, as expected of the bare 4T XOR and XNOR. The study of the bare
-       core is on the Study of cell DB page.
+       miss, as expected of the bare 4T XOR and XNOR. The page Study of the
+       unbuffered DB core measures the bare core, extracted by the project's
+       own Magic script, and its four-stage chain with and without buffers
+       (``make study`` at f64c4f9).
    * - DR-2
      - high
      - The only block, csa4, needed six core cells, so no block of central
@@ -182,7 +184,7 @@ Findings
        in the CI run at commit ba584dd. The bench cross_fadb (``make
        benches``) holds each input state for 5 ns with every pin behind a 0 V
        source, and the datasheet of ember_fadb_1 gives the current between
-       the drivers per state. At RUN the largest are 0.60 uA at tt and
+       the drivers per state. In ``make benches`` at 9602507 the largest are 0.60 uA at tt and
        0.40 uA at ss with A = B = 0 and CI = 1 (H at 36 % and 38 % of VDD),
        and 0.38 uA and 0.28 uA with A = B = 1 and CI = 0. The other states
        carry at most 5 nA. ``tests/test_bench_runs.py`` checks the first
@@ -239,7 +241,7 @@ in fa64_fadb.
        holds a written pulse case of the step 1, 0, 1 to 0, 0, 0, in which S
        counts to its last crossing and sets the gap, besides cases for a
        single output, no crossing, both orders of unequal delays, a wrong
-       level and a truncated waveform. In the extracted ember_fadb_1 at RUN
+       level and a truncated waveform. In the extracted ember_fadb_1 at 9602507
        the restoring stage does not pass that pulse past 50 % (S does not
        count in that step at tt or ss).
    * - 2 (DR-13)
@@ -359,14 +361,18 @@ their figures are the review's, not this project's runs.
        104 ps but broke the ss gap row.
      - The rows stay; misses stand on the pending list with their measured
        values, and the study reports the three parts of the spread.
-     - fa64_fadb in both configurations. In the sign-off runs of RUN the
+     - fa64_fadb in both configurations. In the sign-off runs of ``make check`` at 9602507 the
        extracted ember_fadb_1 has 368.6 ps of jitter at tt and 736.7 ps at
        ss, against 149.3 ps and 240.1 ps for the kit adder netlist through
        the same bench, so both rows miss and stand on the pending list with
        these values (``central:spec:fadb_jitter_tt`` and
-       ``central:spec:fadb_jitter_ss`` with their ``ember`` twins). The
-       split of the worst step and the history of H and HB are on the Study
-       of cell DB page. The layout with short internal nets and the sizing
+       ``central:spec:fadb_jitter_ss`` with their ``ember`` twins). The page
+       Study of the unbuffered DB core (``make study`` at f64c4f9) splits
+       the slowest step, which on the extracted cell is 010 to 110, not the
+       probe's 011 to 001: 146 ps until HB crosses, 92 ps to SI and 241 ps
+       in the restoring stage at tt. It also shows that S of the step 000 to
+       100 moves by 109 ps at tt with the earlier state, because H can start
+       anywhere from -32 % to 38 % of the supply. The layout with short internal nets and the sizing
        on extracted netlists (DR-21 to DR-27) are still to come.
    * - DR-20
      - high
@@ -408,7 +414,7 @@ sizing loop on extracted netlists) was made by reading.
      - The generator places device groups by a search for short nets, the
        sizing loop simulates each candidate on its own extracted netlist,
        and ``make wiring`` reports each net's wiring.
-     - fa64_fadb confirms the failing case in this project's runs. At RUN
+     - fa64_fadb confirms the failing case in this project's runs. At 9602507
        the extracted ember_fadb_1 gives 478.3 ps of largest sum delay and
        368.6 ps of jitter at tt, against 222.2 ps and 149.3 ps for the kit
        adder netlist through the same bench (fa64_kit). The short-net layout

@@ -104,7 +104,7 @@ ss, which is above the rows fadb_gap_tt (60 ps) and fadb_gap_ss (95 ps).
 These are schematic figures from ``reports/sizing_stage.csv``. The rows are
 judged by the fa64_fadb bench on the extracted cell, which gives a gap of
 91.8 ps at tt and 233.8 ps at ss and a jitter of 368.6 ps and 736.7 ps in the
-runs of RUN. All four rows miss and stand on the pending list with these
+runs of ``make check`` at 9602507. All four rows miss and stand on the pending list with these
 values. The kit adder netlist gives 115.6 ps and 190.3 ps of gap and
 149.3 ps and 240.1 ps of jitter through the same bench, so the extracted cell
 has a smaller gap at tt but a larger one at ss, and more than twice the

@@ -10,7 +10,8 @@ ember_fadb_1 into its parts, and it shows how far the delays depend on the
 history of H and HB, which float in some states (DR-19).
 
 Every figure on this page comes from the run of ``make study`` at commit
-f64c4f9. Its ``reports/study_db.csv`` is the committed one, which the run at
+f64c4f9, except those of the section on the current between the input
+drivers, which names its own run. Its ``reports/study_db.csv`` is the committed one, which the run at
 a332333 had written with the same figures. The figures
 measured in the paper (0.35 um CMOS at 3.3 V) are quoted as context only. They
 are never limits for SG13G2.
@@ -379,6 +380,63 @@ pattern, because the pattern enters each state from only some of the others.
 The slowest step of the pattern, from 010 to 110, starts with H and HB
 driven, and its delay does not depend on history.
 
+Current between the input drivers
+---------------------------------
+
+A and CI of the core reach source and drain terminals, so a driver can send
+current through the cell into another driver without passing the cell's VDD
+(DR-10). The cross_fadb bench of ``make benches`` runs the whole ember_fadb_1
+through the 64-transition pattern with 5 ns steps and each pin behind a 0 V
+source, and reads each pin's current as its mean over the last nanosecond of
+the step (see Benches and figures). The table gives, for each input state,
+the way into it that carries the most, from the run of ``make benches`` at
+commit 9602507.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - A B CI
+     - Between the drivers, tt / ss
+     - Entered from, tt / ss
+     - H, tt / ss
+     - HB, tt / ss
+   * - 0 0 1
+     - 0.603 / 0.396 uA
+     - 100 / 100
+     - 36.1 / 38.0 %
+     - 100.0 / 100.0 %
+   * - 1 1 0
+     - 0.380 / 0.283 uA
+     - 100 / 100
+     - 0.0 / 0.0 %
+     - 65.0 / 62.7 %
+   * - the other six
+     - at most 0.005 / 0.005 uA
+     -
+     -
+     -
+
+With A = B = 0 and CI = 1, H rests at its weak low and half opens the carry
+multiplexer's nMOS MM1, which joins CI to COI. The current flows from the CI
+driver through MM1 and COI into the A driver. With A = B = 1 and CI = 0, HB
+rests at its weak high and half opens the multiplexer's pMOS MM2, and the
+current flows from the A driver through COI into the CI driver. Both fall as
+H and HB decay from their weak levels over hundreds of nanoseconds.
+
+``tests/test_bench_runs.py`` checks the state 0 0 1 at tt twice. MM1 alone,
+simulated at the bench's levels of H, CI and COI, carries 0.54 uA, within
+20 % of the 0.60 uA at the CI pin (the rest leaks through the other devices
+on CI). The same pattern with each driver's last inverter on rails of its own
+and no sense source gives every pin current within 5 %, so the sign and the
+size of the pin currents do not rest on the sense sources.
+
+A first version of the bench read each current at the last time point of the
+step with a 20 ps time step, and it gave up to 0.9 uA in states where no
+device conducts. The current through a voltage source rings from one time
+point to the next at such steps. The bench now takes 5 ps steps and the mean
+over the last nanosecond.
+
 Checks
 ------
 
@@ -426,8 +484,6 @@ picks choose correctly with unequal values in both orders.
 Limits of the study
 -------------------
 
-- The cross-current between the input drivers through a half-on pass device
-  is not covered here.
 - The chain gives every stage the same A and B, as described above. Other
   operand patterns were not run.
 - Levels are read at the end of 2 ns steps. H and HB keep moving after that,

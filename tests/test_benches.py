@@ -23,9 +23,9 @@ SUM, CARRY = 200e-12, 150e-12
 LIMITS = [ROOT / "signoff" / "central.limits.toml", ROOT / "signoff" / "ember.limits.toml"]
 
 
-def transitions():
-    """(step number, before, after) of every step of the fa64 walk."""
-    walk = DECK.bench.walk
+def transitions(deck=DECK):
+    """(step number, before, after) of every step of a deck's walk."""
+    walk = deck.bench.walk
     return [(number, walk[number - 1], walk[number]) for number in range(1, len(walk))]
 
 
@@ -34,45 +34,47 @@ def step_of(before, after):
                 if old == before and new == after)
 
 
-def outputs(state):
-    values = DECK.bench.values(state)
-    return {"S": int(values["S"]), "CO": int(values["CO"])}
+def outputs(state, deck=DECK):
+    values = deck.bench.values(state)
+    return {name: int(values[name]) for name in deck.bench.outputs}
 
 
-def synthetic(delays=None, pulses=None, bumps=None):
-    """A waveform of the fa64 deck. Each input's reference crosses 50 %
+def synthetic(delays=None, pulses=None, bumps=None, deck=DECK, probes=None):
+    """A waveform of a pattern deck. Each input's reference crosses 50 %
     REFERENCE into its step, and each output that changes follows by
-    delays[(step, output)] (SUM or CARRY by default). pulses[step] holds
-    (ps, S, CO) points that replace both outputs in a step; bumps[(step,
-    output)] is the height of a pulse that stays below 50 %."""
-    delays, pulses, bumps = delays or {}, pulses or {}, bumps or {}
-    time = np.arange(0.0, DECK.stop + 1e-12, 2e-12)
-    walk = DECK.bench.walk
+    delays[(step, output)] (SUM, or CARRY for CO, by default). pulses[step]
+    holds (ps, S, CO) points that replace both outputs in a step; bumps[(step,
+    output)] is the height of a pulse that stays below 50 %; probes[vector]
+    holds one level (V) per state, reached 1 ns into its step."""
+    delays, pulses, bumps, probes = delays or {}, pulses or {}, bumps or {}, probes or {}
+    step = deck.step
+    time = np.arange(0.0, deck.stop + 1e-12, 2e-12)
+    walk = deck.bench.walk
     wave = {"time": time}
 
     def ramp(points):
         moments, levels = zip(*points)
         return np.interp(time, moments, levels)
 
-    for pin in DECK.bench.inputs:
-        index = DECK.bench.inputs.index(pin)
+    for pin in deck.bench.inputs:
+        index = deck.bench.inputs.index(pin)
         points = [(0.0, walk[0][index] * VDD)]
-        for number, old, new in transitions():
+        for number, old, new in transitions(deck):
             if old[index] != new[index]:
-                moment = number * STEP + REFERENCE
+                moment = number * step + REFERENCE
                 points += [(moment - 25e-12, old[index] * VDD), (moment + 25e-12, new[index] * VDD)]
         wave[f"v(ref_{pin.lower()})"] = ramp(points)
 
-    for output in ("S", "CO"):
-        points = [(0.0, outputs(walk[0])[output] * VDD)]
-        for number, old, new in transitions():
-            start = number * STEP + REFERENCE
-            low, high = outputs(old)[output], outputs(new)[output]
+    for output in deck.bench.outputs:
+        points = [(0.0, outputs(walk[0], deck)[output] * VDD)]
+        for number, old, new in transitions(deck):
+            start = number * step + REFERENCE
+            low, high = outputs(old, deck)[output], outputs(new, deck)[output]
             if number in pulses:
                 column = 1 if output == "S" else 2
                 points += [(start + row[0] * 1e-12, row[column] * VDD) for row in pulses[number]]
             elif low != high:
-                default = SUM if output == "S" else CARRY
+                default = CARRY if output == "CO" else SUM
                 moment = start + delays.get((number, output), default)
                 points += [(moment - 15e-12, low * VDD), (moment + 15e-12, high * VDD)]
             elif (number, output) in bumps:
@@ -81,6 +83,12 @@ def synthetic(delays=None, pulses=None, bumps=None):
                 points += [(start + 50e-12, level), (start + 80e-12, abs(level - height)),
                            (start + 110e-12, level)]
         wave[f"v({output.lower()})"] = ramp(points)
+
+    for vector, levels in probes.items():
+        points = [(0.0, levels[0])]
+        for number in range(1, len(walk)):
+            points += [(number * step, levels[number - 1]), (number * step + 1e-9, levels[number])]
+        wave[vector] = ramp(points)
     wave["i(vdut)"] = np.full_like(time, -10e-6)
     return wave
 
@@ -251,6 +259,55 @@ def test_settled_levels_take_the_last_sample_before_the_moment():
     assert figures.settled(wave, "v(x)", 2.0) == pytest.approx(0.3)
     with pytest.raises(BenchError):
         figures.settled(wave, "v(x)", -1.0)
+
+
+def weak_levels(deck, first, second):
+    """H and HB at every state of module1's walk: H at 0.3 V and HB at 0.9 V
+    where A and B agree, but first and second at the first two states that
+    hold A and B low, and VDD less them where both are high."""
+    lows = [number for number, state in enumerate(deck.bench.walk) if state[:2] == (0, 0)]
+    highs = [number for number, state in enumerate(deck.bench.walk) if state[:2] == (1, 1)]
+    h = [0.0 if state[0] == state[1] else VDD for state in deck.bench.walk]
+    hb = [VDD - level for level in h]
+    for number in lows:
+        h[number] = 0.3
+    for number in highs:
+        hb[number] = 0.9
+    h[lows[0]], h[lows[1]] = first, second
+    hb[highs[0]], hb[highs[1]] = VDD - first, VDD - second
+    return {"v(xdut.h)": h, "v(xdut.hb)": hb}
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 0.4), (0.4, 0.5)])
+def test_module1_takes_the_highest_low_and_the_lowest_high(first, second):
+    deck = decks.decks()["module1"]
+    wave = synthetic(deck=deck, probes=weak_levels(deck, first, second))
+    found, _ = figures.module1(wave, deck, VDD)
+    print(f"H at {first} and {second} V: {found}")
+    assert found["h_low_pct"] == pytest.approx(0.5 / VDD * 100, abs=0.01)
+    assert found["hb_high_pct"] == pytest.approx((VDD - 0.5) / VDD * 100, abs=0.01)
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_the_chain_takes_the_largest_delay_and_the_worst_levels(slow_first):
+    deck = decks.decks()["chain4_fadb"]
+    moving = [number for number, old, new in transitions(deck)
+              if outputs(old, deck)["S4"] != outputs(new, deck)["S4"]]
+    early, late = (900e-12, 100e-12) if slow_first else (100e-12, 900e-12)
+    wave = synthetic({(moving[0], "S4"): early, (moving[-1], "S4"): late}, deck=deck)
+
+    # lift two lows by unequal amounts at the ends of their steps
+    lows = [number for number, state in enumerate(deck.bench.walk)
+            if not deck.bench.values(state)["S4"]][1:3]
+    lifts = (0.05, 0.08) if slow_first else (0.08, 0.05)
+    for number, lift in zip(lows, lifts):
+        end = np.searchsorted(wave["time"], (number + 1) * deck.step, side="right")
+        wave["v(s4)"][end - 20:end] += lift
+    found, _ = figures.chain(wave, deck, VDD)
+    print(f"steps {moving[0]} and {moving[-1]}, lows at {lows}: {found}")
+    assert found["chain_ps"] == pytest.approx(900.0, abs=0.1)
+    assert found["s4_low_pct"] == pytest.approx(0.08 / VDD * 100, abs=0.01)
+    assert found["s4_high_pct"] == pytest.approx(100.0, abs=0.01)
 
 
 # current between the drivers

@@ -13,7 +13,6 @@ from ember.sizing import timing
 CURRENT_WINDOW = 1e-9
 
 
-
 def wave_of(path, deck):
     try:
         wave = read_wrdata(path, deck.columns)
@@ -49,7 +48,7 @@ def chain(wave, deck, vdd):
     largest delay from the time reference."""
     found = table(wave, deck, vdd)
     output = next(iter(deck.bench.outputs))
-    vector = deck.columns[len(deck.bench.driven)]
+    vector = f"v({output.lower()})"
     highs, lows = [], []
     for number, state in enumerate(deck.bench.walk):
         level = settled(wave, vector, (number + 1) * deck.step)

@@ -48,18 +48,24 @@ def workers():
     return len(os.sched_getaffinity(0))
 
 
+def run_deck(bench, corner, folder, deck):
+    """Run a bench's deck in its own folder; returns its Table and waveform,
+    and removes the waveform file."""
+    folder = Path(folder)
+    log = spice.run(folder, deck)
+    spice.check_log(log, [benches.DONE])
+    wave = read_wrdata(folder / benches.WAVE, benches.columns(bench))
+    table = timing.measure(wave, bench, corner.vdd)
+    (folder / benches.WAVE).unlink()
+    return table, wave
+
+
 def simulate(bench, corner, sizes, folder):
     """Run a bench at a corner and widths in its own folder; returns its Table."""
-    folder = Path(folder)
-    where = f"{bench.name} at {corner.name} in {folder}"
     try:
-        log = spice.run(folder, benches.deck(bench, corner, sizes, COMMAND))
-        spice.check_log(log, [benches.DONE])
-        wave = read_wrdata(folder / benches.WAVE, benches.columns(bench))
-        table = timing.measure(wave, bench, corner.vdd)
+        table, _ = run_deck(bench, corner, folder, benches.deck(bench, corner, sizes, COMMAND))
     except CharError as error:
-        raise SizingError(f"{where}: {error}") from error
-    (folder / benches.WAVE).unlink()
+        raise SizingError(f"{bench.name} at {corner.name} in {folder}: {error}") from error
     return table
 
 

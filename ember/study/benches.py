@@ -8,9 +8,8 @@ import numpy as np
 
 from ember.cells import fadb, fadb_core as core, inv
 from ember.char import CharError, spice
-from ember.char.measure import read_wrdata
 from ember.char.run import subckt_ports
-from ember.sizing import bench as benches, pattern, timing
+from ember.sizing import bench as benches, loop, pattern, timing
 from ember.study import StudyError
 
 COMMAND = "python -m ember.study --out build"
@@ -208,14 +207,8 @@ class Run:
 
 def simulate(bench, corner, folder):
     """Run a bench at a corner in its own folder."""
-    folder = Path(folder)
-    where = f"{bench.name} at {corner.name} in {folder}"
     try:
-        log = spice.run(folder, deck(bench, corner))
-        spice.check_log(log, [benches.DONE])
-        wave = read_wrdata(folder / benches.WAVE, benches.columns(bench))
-        table = timing.measure(wave, bench, corner.vdd)
+        table, wave = loop.run_deck(bench, corner, folder, deck(bench, corner))
     except CharError as error:
-        raise StudyError(f"{where}: {error}") from error
-    (folder / benches.WAVE).unlink()
+        raise StudyError(f"{bench.name} at {corner.name} in {folder}: {error}") from error
     return Run(bench, corner, table, wave)

@@ -30,6 +30,8 @@ Run `make` from the repository root. On a fresh checkout it first sets up its ow
 
 `make size` runs the sizing loop of ember_fadb_1 on schematics and writes its trajectory to `reports/`. It takes about eight minutes, and neither `make`, `make check` nor CI runs it. The Sizing page under `doc/` says how to use its result.
 
+`make study` extracts the bare 16-transistor core of ember_fadb_1 with Magic and measures it as the paper does: the swing of its 4T XOR and XNOR, a four-stage chain with and without buffers, the parts of the slowest step of the whole cell and the history of H and HB. It writes `reports/study_db.csv` in about two minutes, and neither `make`, `make check` nor CI runs it. The page Study of the unbuffered DB core under `doc/` gives its figures.
+
 After you change a cell, run `make update-views` to copy the built views, Liberty and datasheets into their committed folders, and commit them with the change. The rebuilt check of sign-off compares every committed view with the copy just built, so a stale view fails sign-off.
 
 The cells are drawn through gdsfactory, on the layers of the ihp-gdsfactory 2.0.1 PDK, and each cell is also a gdsfactory component with its pins as ports. In your own gdsfactory session, `ember.component("ember_inv_1")` returns the inverter and makes the ihp-gdsfactory PDK the active one. If ihp-gdsfactory cannot be imported, or lacks a layer that the cells draw, the library draws through klayout.db on its own map of the SG13G2 layer table and says so on standard error. Tests check that both maps agree on every drawn layer and that both ways give the same shapes. Two builds give the same GDS bytes. The Drawing section of the Row template page under `doc/` says more.
@@ -50,7 +52,7 @@ CI runs `bash .ci/run` from the repository root. The script installs any missing
 |---|---|
 | `ember/` | Python sources: cell template, layer map, layout primitives and the channel router (`ember/layout/`), one module per cell, view writers, the characteriser (`ember/char/`), the adder benches and their figures (`ember/benches/`) and the sizing loop (`ember/sizing/`) |
 | `benches/` | ngspice benches: the tap's rail bench, the adder benches of the specification (written by `python -m ember.benches --write benches`) and the sizing benches of ember_fadb_1 |
-| `reports/` | trajectories of the sizing loop, written by `make size` |
+| `reports/` | trajectories of the sizing loop, written by `make size`, and the figures of `make study` |
 | `cdl/` | committed CDL netlists |
 | `lef/` | committed LEF abstracts |
 | `verilog/` | committed Verilog models, with path delays from the typical Liberty |
