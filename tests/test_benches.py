@@ -9,7 +9,6 @@ import pytest
 
 from ember.benches import BenchError, agree, decks, figures, post
 from ember.char.measure import MeasureError, read_wrdata
-from ember.sizing import SizingError
 from ember.sizing.bench import WAVE
 
 ROOT = Path(__file__).parent.parent

@@ -6,7 +6,6 @@ from ember.cells import fadb, inv
 from ember.char import logic
 from ember.char.spice import net
 from ember.netlist import MODELS
-from ember.sizing import pattern
 from ember.sizing.bench import Bench, DONE, LATCH_INPUT, OUTPUT_WIRE, RAMP, WAVE
 
 COMMAND = "python -m ember.benches --write benches"

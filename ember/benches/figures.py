@@ -2,10 +2,10 @@
 
 import numpy as np
 
-from ember.benches import BenchError, decks
+from ember.benches import BenchError
 from ember.char import CharError
 from ember.char.measure import integral, read_wrdata
-from ember.sizing import timing
+from ember.sizing import pattern, timing
 
 # Pin currents are averaged over the end of each step, because a current
 # through a voltage source rings from one time point to the next where the
@@ -118,7 +118,7 @@ def cross(wave, deck, vdd):
                         **{f"{pin.lower()}_pct": settled(wave, f"v({pin.lower()})", moment)
                            / vdd * 100 for pin in names}})
     states = []
-    for state in decks.pattern.states(len(names)):
+    for state in pattern.states(len(names)):
         label = "".join(map(str, state))
         found = [entry for entry in entries if entry["state"] == label]
         if not found:
