@@ -1,6 +1,6 @@
 fadb_cell: ember_fadb_1, core and restoring stage, 64 transitions, tt
 * Written by `python -m ember.sizing --write benches` from ember/cells/fadb_core.py and ember/cells/fadb.py; do not edit.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .temp 25
 
 * schematics at the widths of the cell sources

@@ -1,6 +1,6 @@
 fadb_module2: module2 of ember_fadb_core, 16 transitions, tt
 * Written by `python -m ember.sizing --write benches` from ember/cells/fadb_core.py; do not edit.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .temp 25
 
 * schematics at the widths of the cell sources

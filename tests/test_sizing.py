@@ -247,7 +247,8 @@ def test_committed_benches_match_the_generator():
     for name, bench in benches.benches().items():
         path = ROOT / "benches" / f"{name}.sp"
         print(f"{path.relative_to(ROOT)}")
-        assert path.read_text() == benches.deck(bench, typical, benches.widths()), \
+        assert path.read_text() == benches.deck(bench, typical, benches.widths(),
+                                                portable=True), \
             f"{path.name} is stale; run {benches.COMMAND}"
 
 

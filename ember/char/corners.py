@@ -64,9 +64,12 @@ def pdk():
     return path
 
 
-def model_lines(corner):
-    """Deck lines that load the kit's low-voltage MOS models at a corner."""
-    return [f".lib {pdk() / MODEL_LIBRARY} mos_{corner.process}",
+def model_lines(corner, portable=False):
+    """Deck lines that load the kit's low-voltage MOS models at a corner.
+    A portable deck names the kit through $PDK_ROOT, which ngspice expands,
+    so that a committed deck holds no path of this machine."""
+    library = f"$PDK_ROOT/{kit.KIT}/{MODEL_LIBRARY}" if portable else pdk() / MODEL_LIBRARY
+    return [f".lib {library} mos_{corner.process}",
             f".temp {corner.temp:g}"]
 
 

@@ -16,7 +16,7 @@ def write_benches(folder):
     folder.mkdir(parents=True, exist_ok=True)
     for bench in benches.benches().values():
         path = folder / f"{bench.name}.sp"
-        path.write_text(benches.deck(bench, typical, benches.widths()))
+        path.write_text(benches.deck(bench, typical, benches.widths(), portable=True))
         print(f"size: {path}")
 
 

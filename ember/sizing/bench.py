@@ -211,13 +211,14 @@ def stop_time(bench):
     return len(bench.walk) * STEP_TIME
 
 
-def deck(bench, corner, sizes, command=COMMAND):
-    """The ngspice deck of a bench at a corner and widths."""
+def deck(bench, corner, sizes, command=COMMAND, portable=False):
+    """The ngspice deck of a bench at a corner and widths; a portable one,
+    as committed, finds the models through $PDK_ROOT."""
     walk = bench.walk
     vdd = corner.vdd
     lines = [f"{bench.name}: {bench.title}, {len(walk) - 1} transitions, {corner.name}",
              f"* Written by `{command}` from {bench.source}; do not edit.",
-             *model_lines(corner), "",
+             *model_lines(corner, portable), "",
              "* schematics at the widths of the cell sources",
              *schematic(bench, sizes), "",
              "* vdut feeds the cell and the last inverter of each driver; the power is "
