@@ -50,15 +50,20 @@ def figures(library, cell, pin, output):
 
 def function_and_pins(cell, libraries):
     """The Function and Pins sections of a cell's page."""
-    names = list(libraries)
-    inputs = [port for port in cell.PORTS if cell.DIRECTIONS[port] == "input"]
     outputs = [port for port in cell.PORTS if cell.DIRECTIONS[port] == "output"]
     lines = ["## Function", "", "| Output | Function |", "|---|---|"]
     lines += [f"| {output} | {cell.FUNCTION[output]} |" for output in outputs]
-    lines += ["", "## Pins", "",
-              "| Pin | Direction | " + " | ".join(
-                  f"Capacitance {name}, rise / fall (fF)" for name in names) + " |",
-              "|---|---|" + "---|" * len(names)]
+    return lines + [""] + pins(cell, libraries)
+
+
+def pins(cell, libraries):
+    """The Pins section of a cell's page, with the capacitance at every corner."""
+    names = list(libraries)
+    inputs = [port for port in cell.PORTS if cell.DIRECTIONS[port] == "input"]
+    lines = ["## Pins", "",
+             "| Pin | Direction | " + " | ".join(
+                 f"Capacitance {name}, rise / fall (fF)" for name in names) + " |",
+             "|---|---|" + "---|" * len(names)]
     for port in cell.PORTS:
         values = []
         for name in names:
@@ -158,21 +163,20 @@ def main(argv=None):
         twin = liberty.read(twin_corner.liberty)
         folder = out / "datasheets"
         folder.mkdir(parents=True, exist_ok=True)
-        for cell in cells.ROW_CELLS:
-            if not hasattr(cell, "KIT_TWIN"):
-                continue
-            path = folder / f"{cell.NAME}.md"
-            path.write_text(text(cell, libraries, twin, twin_corner.name))
-            print(f"datasheet: {path}")
-
-        # the adders compare with the kit adder netlist through their benches
-        from ember.views import adder_sheet
+        from ember.views import adder_sheet, latch_sheet
         found = adder_sheet.results(out / "benches" / "figures.json")
         for cell in cells.ROW_CELLS:
-            if getattr(cell, "KIND", "") != "logic" or hasattr(cell, "KIT_TWIN"):
-                continue
+            kind = getattr(cell, "KIND", "")
             path = folder / f"{cell.NAME}.md"
-            path.write_text(adder_sheet.text(cell, libraries, found, COMMAND))
+            if kind == "latch":
+                path.write_text(latch_sheet.text(cell, libraries, found, COMMAND))
+            elif hasattr(cell, "KIT_TWIN"):
+                path.write_text(text(cell, libraries, twin, twin_corner.name))
+            # the adders compare with the kit adder netlist through their benches
+            elif kind == "logic":
+                path.write_text(adder_sheet.text(cell, libraries, found, COMMAND))
+            else:
+                continue
             print(f"datasheet: {path}")
     except (CharError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
