@@ -87,8 +87,9 @@ def test_edge_puts_every_row_cell_at_both_row_ends_in_both_flips():
                 assert (cell.NAME, side) in beside_tap
 
 
-# the two-row cases: rows 6 and 7 for the inverter, 14 and 15 for the adder
-PAIRS = [6, 14]
+# the two-row cases: rows 6 and 7 for the inverter, 14 and 15 for the adder,
+# 22 and 23 for the latch
+PAIRS = [6, 14, 22]
 
 
 def two_row_spans(lowest):

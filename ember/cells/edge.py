@@ -5,14 +5,14 @@ import re
 import klayout.db as db
 
 from ember import template as t
-from ember.cells import fadb, inv, tap
+from ember.cells import fadb, inv, latp, tap
 from ember.layout import primitives as p
 from ember.netlist import parse
 
 NAME = "ember_edge"
 ROW = False
 KIND = "array"
-MEMBERS = {inv.NAME: inv, tap.NAME: tap, fadb.NAME: fadb}
+MEMBERS = {inv.NAME: inv, tap.NAME: tap, fadb.NAME: fadb, latp.NAME: latp}
 
 # Each row is a list of (cell, mirrored about its own y axis), and a gap of
 # n empty sites is (None, n). Rows alternate between the north and the
@@ -43,6 +43,17 @@ MEMBERS = {inv.NAME: inv, tap.NAME: tap, fadb.NAME: fadb}
 # left), adders are offset by one site both ways (0/1 and 35/34), and an
 # adder stands over gaps of one site (30, 33, 34, 62), two (94-96, a tap)
 # and three (28-31 and 63-66, a tap and one open site).
+#
+# Rows 16 to 21 do the same for ember_latp_1, and rows 22 and 23 hold the
+# cases between rows for the latch:
+#   lower  latp 0-17, tap 17-19, gap 19, inv 20-23, gap 23, latp 24-41,
+#          tap 41-43, gap 43, latp 44-61, tap 61-63, inv 63-66
+#   upper  gap 0, latp 1-18, tap 18-20, tap 20-22, gap 22, latp 23-40,
+#          gap 40, inv 41-44, gap 44, tap 45-47, latp 47-64
+# Cells meet only at a corner at x = 23 (lower left) and x = 44 (upper
+# left), latches are offset by one site both ways (0/1 and 24/23), and a
+# latch stands over gaps of one site (19, 22, 23, 40), two (61-63, a tap)
+# and three (17-20 and 41-44, a tap and one open site).
 ROWS = [
     [("ember_inv_1", False), ("ember_tap", False), ("ember_inv_1", False)],
     [("ember_inv_1", False), ("ember_tap", False), ("ember_inv_1", False)],
@@ -68,6 +79,18 @@ ROWS = [
     [(None, 1), ("ember_fadb_1", True), ("ember_tap", False), ("ember_tap", False), (None, 1),
      ("ember_fadb_1", False), (None, 1), ("ember_inv_1", True), (None, 1), ("ember_tap", False),
      ("ember_fadb_1", True)],
+    [("ember_latp_1", False), ("ember_tap", False), ("ember_latp_1", False)],
+    [("ember_latp_1", False), ("ember_tap", False), ("ember_latp_1", False)],
+    [("ember_latp_1", True), ("ember_tap", True), ("ember_latp_1", True)],
+    [("ember_latp_1", True), ("ember_tap", True), ("ember_latp_1", True)],
+    [("ember_tap", False), ("ember_latp_1", False), ("ember_tap", False)],
+    [("ember_tap", False), ("ember_latp_1", True), ("ember_tap", False)],
+    [("ember_latp_1", False), ("ember_tap", False), (None, 1), ("ember_inv_1", False),
+     (None, 1), ("ember_latp_1", True), ("ember_tap", False), (None, 1), ("ember_latp_1", False),
+     ("ember_tap", False), ("ember_inv_1", False)],
+    [(None, 1), ("ember_latp_1", True), ("ember_tap", False), ("ember_tap", False), (None, 1),
+     ("ember_latp_1", False), (None, 1), ("ember_inv_1", True), (None, 1), ("ember_tap", False),
+     ("ember_latp_1", True)],
 ]
 
 
@@ -96,13 +119,18 @@ def _placements(widths):
 def _nets(cell, index):
     """Nets of an instance: inverter k has its own A<k> and Y<k>; the
     adders share their inputs FA_A, FA_B and FA_CI, joined above the
-    array, and adder k has its own FA<k>_S and FA<k>_CO."""
+    array, and adder k has its own FA<k>_S and FA<k>_CO. The latches
+    likewise share LP_D and LP_GATE, and latch k has its own LP<k>_Q."""
     if cell == "ember_inv_1":
         return [f"A{index}", f"Y{index}", "VDD", "VSS"]
     if cell == "ember_fadb_1":
         return [port if port in ("VDD", "VSS") else
                 f"FA_{port}" if fadb.DIRECTIONS[port] == "input" else f"FA{index}_{port}"
                 for port in fadb.PORTS]
+    if cell == "ember_latp_1":
+        return [port if port in ("VDD", "VSS") else
+                f"LP_{port}" if latp.DIRECTIONS[port] == "input" else f"LP{index}_{port}"
+                for port in latp.PORTS]
     return ["VDD", "VSS"]
 
 
@@ -122,10 +150,13 @@ def _netlist():
 
 
 def _functions(widths):
-    """Each inverter's function, written on the array's own nets."""
+    """Each combinational output's function, written on the array's own
+    nets. A latch's Q holds state, so it has no function here."""
     found = {}
     for cell, _, _, _, _, index in _placements(widths):
         member = MEMBERS[cell]
+        if hasattr(member, "LATCH"):
+            continue
         nets = dict(zip(member.PORTS, _nets(cell, index)))
         for output, function in member.FUNCTION.items():
             found[nets[output]] = re.sub(r"[A-Za-z_][A-Za-z0-9_]*",

@@ -1,6 +1,9 @@
 """ember_latp_1, positive latch with a clocked-inverter input"""
 
+import functools
+
 from ember import template as t
+from ember.layout import channel, primitives as p
 from ember.netlist import parse
 
 NAME = "ember_latp_1"
@@ -63,3 +66,72 @@ def spice_lines(widths=WIDTHS):
 
 
 NETLIST = parse(NAME, PORTS, spice_lines(), DIRECTIONS)
+
+
+# Columns of both device rows, left to right: the output inverter, the
+# input stage (D, then MN3 and MP3 next to X), the feedback stage and the
+# X inverter, then the two clock inverters. Nodes are nets ('-' has no
+# contact), gates are devices, '|' breaks both rows' diffusion.
+#
+# MN3 and MP3 take G under GN, MN6 and MP6 take GN under G, and the gap
+# between the wide input devices holds no stub that passes a pad. G and GN
+# therefore each have a low track under the pads and a high one over them
+# (suffix ':2'), joined on the node columns of the clock inverters.
+NMOS_ROW = "Q MN8 VSS MN4 - MN3 X MN6 - MN7 VSS MN5 XB | G MN2 VSS MN1 GN"
+PMOS_ROW = "Q MP8 VDD MP4 - MP3:2 X MP6:2 - MP7 VDD MP5 XB | G:2 MP2 VDD MP1 GN:2"
+PIN_SLOTS = {"Q": 0, "D": 3, "GATE": 16}
+# pSD.c keeps P+ Activ this far inside the sides, where pSD ends
+ROW_END = 0.18
+
+
+def fixed_tracks():
+    """The GN tracks at the lowest and highest Via1 heights, so that they
+    leave the GATE pin's crossings free where they pass it."""
+    return {"GN": [channel.LOWEST_VIA], "GN:2": [channel.HIGHEST_VIA]}
+
+
+def devices():
+    return {device.name: device for device in NETLIST.devices}
+
+
+@functools.cache
+def layout_plan():
+    """Slots with their x, the right Activ edge, the measured rows, the
+    height of each track and the Via1 x of each track."""
+    every = devices()
+    slots = channel.parse_rows(NMOS_ROW, PMOS_ROW)
+    right = channel.place(slots, every, [PIN_SLOTS["D"], PIN_SLOTS["GATE"]], left=ROW_END)
+    rows = channel.draw_rows(channel.Plan(), slots, every)
+    assignment = channel.assign(channel.columns(slots, every, rows), channel.heights(),
+                                fixed_tracks())
+    spans = channel.draw_routes(channel.Plan(), slots, every, rows, assignment)
+    return slots, right, rows, assignment, spans
+
+
+def draw(canvas):
+    every = devices()
+    slots, right, rows, assignment, spans = layout_plan()
+    if right + ROW_END > WIDTH + 1e-9:
+        raise ValueError(f"{NAME}: the rows need {right + ROW_END:.3f} um, "
+                         f"the cell is {WIDTH:.3f} um wide")
+    p.nwell(canvas)
+    p.pmos_implant(canvas)
+    p.rails(canvas)
+    p.supply_pins(canvas)
+
+    channel.draw_rows(canvas, slots, every)
+    channel.draw_routes(canvas, slots, every, rows, assignment)
+    channel.draw_tracks(canvas, spans, assignment, list(spans))
+
+    # Q on its joined node column, reaching the first Metal2 track
+    index = PIN_SLOTS["Q"]
+    x = slots[index].x
+    track = t.m2_tracks_in(WIDTH)[0]
+    half = p.via1_landing(track, 0)[2] - track
+    p.pin(canvas, "Q", (p.snap(min(x - channel.STUB / 2, track - half)), rows[(index, 0)][0],
+                        p.snap(max(x + channel.STUB / 2, track + half)), rows[(index, 1)][1]))
+
+    # D and GATE over the poly contacts of their gate columns
+    for net in ("D", "GATE"):
+        p.pin(canvas, net, channel.gate_pin_box(slots[PIN_SLOTS[net]].x))
+    canvas.boundary()

@@ -13,6 +13,12 @@ from ember.layout import primitives as p
 # one horizontal Metal2 track across all its columns. Columns stand at
 # least COLUMN_PITCH apart, so stubs, pads and Via1 landings of two
 # columns never meet.
+#
+# A net whose columns ask for opposite stacking orders (a latch's two
+# clocked stages, with G under GN in one column and GN under G in the
+# other) takes a second track. The rows name it with a suffix on the
+# token of each side that uses it ('MP6:2', 'G:2'), and a node column
+# that holds the net in both rows joins the two tracks on Metal1.
 
 COLUMN_PITCH = 0.39
 M2_PITCH = 0.41
@@ -39,6 +45,12 @@ class Column:
 
 
 SUPPLIES = ("VSS", "VDD")
+TRACK_MARK = ":"
+
+
+def net_of(track):
+    """Net of a track name such as 'G:2'."""
+    return track.split(TRACK_MARK)[0]
 
 
 def routed_nets(columns):
@@ -80,15 +92,17 @@ def _breaks(columns, spans, assignment):
     return False
 
 
-def assign(columns, heights):
+def assign(columns, heights, fixed=None):
     """A track height for every routed net, from the candidate heights, by
-    a depth-first search that places the widest nets first."""
+    a depth-first search that places the widest nets first. fixed gives
+    some tracks their own candidates, in order of preference."""
     spans = routed_nets(columns)
     order = sorted(spans, key=lambda net: (-(spans[net][1] - spans[net][0]), net))
     assignment = {}
+    fixed = fixed or {}
 
     def choices(net):
-        return [y for y in heights
+        return [y for y in fixed.get(net, heights)
                 if all(_fits(column, net, y) for column in columns
                        if net in (column.bottom, column.top))]
 
@@ -132,6 +146,12 @@ class Slot:
     bottom: str | None        # net, or device name for a gate; None: nothing there
     top: str | None
     joins: tuple = (False, False)   # whether each row's diffusion runs on to the next node
+    suffixes: tuple = ("", "")      # second-track suffix of each row's side, '' for none
+
+
+def _split(token):
+    name, _, suffix = token.partition(TRACK_MARK)
+    return name, suffix
 
 
 def parse_rows(nmos, pmos):
@@ -151,7 +171,9 @@ def parse_rows(nmos, pmos):
             found[-1].joins = (low == "=", high == "=")
             position += 1
             continue
-        found.append(Slot(0.0, "", None if low == "-" else low, None if high == "-" else high))
+        (low, low_suffix), (high, high_suffix) = _split(low), _split(high)
+        found.append(Slot(0.0, "", None if low == "-" else low, None if high == "-" else high,
+                          suffixes=(low_suffix, high_suffix)))
         position += 1
     return found
 
@@ -173,6 +195,13 @@ def place(slots, devices, pins, left=0.105, pitch=0.48, offset=0.24):
 
 def gate_nets(slot, devices):
     return tuple(devices[name].gate if name else None for name in (slot.bottom, slot.top))
+
+
+def tracks_of(slot, devices):
+    """Track names of both sides of a slot: its nets, with their suffixes."""
+    nets = gate_nets(slot, devices) if slot.kind == "gate" else (slot.bottom, slot.top)
+    return tuple(f"{net}{TRACK_MARK}{suffix}" if net and suffix else net
+                 for net, suffix in zip(nets, slot.suffixes))
 
 
 def _anchor(row):
@@ -273,9 +302,9 @@ def columns(slots, devices, rows):
             high_metal = rows.get((index, 1), (None, None, 0))[0]
             high = HIGHEST_VIA if high_metal is None else high_metal - clearance
             low = LOWEST_VIA if low_metal is None else low_metal + clearance
-            found.append(Column(slot.x, "node", slot.bottom, slot.top, low, high))
+            found.append(Column(slot.x, "node", *tracks_of(slot, devices), low, high))
             continue
-        bottom, top = gate_nets(slot, devices)
+        bottom, top = tracks_of(slot, devices)
         pad_low, pad_high = pad_range(slot, devices, slots)
         kind = "gate" if bottom == top else "half"
         found.append(Column(slot.x, kind, bottom, top, pad_low + STACK_CLEARANCE,
@@ -310,11 +339,11 @@ def draw_routes(canvas, slots, devices, rows, assignment, only=None):
     half = STUB / 2
     spans = {}
 
-    def via(net, x, y):
+    def via(track, x, y):
         half_via = t.VIA1_SIZE / 2
         canvas.box("Via1", x - half_via, y - half_via, x + half_via, y + half_via)
-        p.metal(canvas, net, p.via1_landing(x, y))
-        spans.setdefault(net, []).append(x)
+        p.metal(canvas, net_of(track), p.via1_landing(x, y))
+        spans.setdefault(track, []).append(x)
 
     def stub(net, x, y0, y1):
         if abs(y1 - y0) > 1e-9:
@@ -326,7 +355,9 @@ def draw_routes(canvas, slots, devices, rows, assignment, only=None):
         if slot.kind == "node":
             low = rows.get((index, 0), (None, None, 0))
             high = rows.get((index, 1), (None, None, 0))
-            for row, net, (m0, m1, _) in ((0, slot.bottom, low), (1, slot.top, high)):
+            sides = tracks_of(slot, devices)
+            for row, net, track, (m0, m1, _) in ((0, slot.bottom, sides[0], low),
+                                                  (1, slot.top, sides[1], high)):
                 if net is None:
                     continue
                 stub(net, slot.x, m0, m1)
@@ -334,29 +365,38 @@ def draw_routes(canvas, slots, devices, rows, assignment, only=None):
                     stub(net, slot.x, 0, m1)
                 elif net == "VDD":
                     stub(net, slot.x, m0, t.ROW_HEIGHT)
-                elif net in assignment:
-                    y = assignment[net]
+                elif track in assignment:
+                    y = assignment[track]
                     end = m1 if row == 0 else m0
                     stub(net, slot.x, end, y)
-                    if not (row == 1 and slot.bottom == net):
-                        via(net, slot.x, y)
+                    if not (row == 1 and sides[0] == track):
+                        via(track, slot.x, y)
             if slot.bottom and slot.bottom == slot.top and slot.bottom not in assignment:
                 stub(slot.bottom, slot.x, low[1], high[0])
+            elif slot.bottom and slot.bottom == slot.top and sides[0] != sides[1]:
+                # join the net's two tracks
+                stub(slot.bottom, slot.x, assignment[sides[0]], assignment[sides[1]])
             continue
         # gate poly, one pad per net, a stub to its track
-        bottom, top = gate_nets(slot, devices)
+        bottom, top = tracks_of(slot, devices)
         pad_low, pad_high = pad_range(slot, devices, slots)
         n_low, n_high = _band(0, devices[slot.bottom].width)
         p_low, p_high = _band(1, devices[slot.top].width)
         x0, x1 = slot.x - p.GATE_LENGTH / 2, slot.x + p.GATE_LENGTH / 2
+        if bottom == top and bottom not in assignment:
+            # a net on this column only, an input pin that the cell draws over the pad
+            pad = p.snap((pad_low + pad_high) / 2)
+            canvas.box("GatPoly", x0, n_low - p.END_CAP, x1, p_high + p.END_CAP)
+            p.poly_contact(canvas, slot.x, pad)
+            continue
         if bottom == top:
             y = assignment[bottom]
             pad = min(max(y, pad_low), pad_high)
             canvas.box("GatPoly", x0, n_low - p.END_CAP, x1, p_high + p.END_CAP)
             p.poly_contact(canvas, slot.x, pad)
             reach = p.CONT / 2 + p.M1_END_ENCLOSURE
-            stub(bottom, slot.x, pad + reach - PAD_METAL, pad + reach)
-            stub(bottom, slot.x, pad, y)
+            stub(net_of(bottom), slot.x, pad + reach - PAD_METAL, pad + reach)
+            stub(net_of(bottom), slot.x, pad, y)
             via(bottom, slot.x, y)
             continue
         if pad_high - pad_low < PAD_CLEARANCE - 1e-9:
@@ -364,21 +404,32 @@ def draw_routes(canvas, slots, devices, rows, assignment, only=None):
         canvas.box("GatPoly", x0, n_low - p.END_CAP, x1, pad_low)
         canvas.box("GatPoly", x0, pad_high, x1, p_high + p.END_CAP)
         reach = p.CONT / 2 + p.M1_END_ENCLOSURE
-        for net, pad, sense in ((bottom, pad_low, -1), (top, pad_high, 1)):
-            y = assignment[net]
+        for track, pad, sense in ((bottom, pad_low, -1), (top, pad_high, 1)):
+            y = assignment[track]
+            net = net_of(track)
             p.poly_contact(canvas, slot.x, pad)
             stub(net, slot.x, pad - sense * reach, pad - sense * reach + sense * PAD_METAL)
             stub(net, slot.x, pad, y)
-            via(net, slot.x, y)
+            via(track, slot.x, y)
 
     return spans
 
 
-def draw_tracks(canvas, spans, assignment, nets):
-    """The Metal2 of some nets, across every Via1 that they hold."""
-    for net in nets:
-        xs, y = spans[net], assignment[net]
+def draw_tracks(canvas, spans, assignment, tracks):
+    """The Metal2 of some tracks, across every Via1 that they hold."""
+    for track in tracks:
+        xs, y = spans[track], assignment[track]
         box = (min(xs) - M2_LANDING / 2, y - M2_WIDTH / 2, max(xs) + M2_LANDING / 2,
                y + M2_WIDTH / 2)
         canvas.box("Metal2", *box)
-        canvas.metal2.setdefault(net, []).append(box)
+        canvas.metal2.setdefault(net_of(track), []).append(box)
+
+
+def gate_pin_box(x):
+    """Metal1 of an input pin on a gate column with no track: a Via1
+    landing wide, over every Metal1 track crossing that a Via1 may take
+    between the rails, so it covers the column's poly contact."""
+    usable = [t.m1_track_y(k) for k in t.SIGNAL_TRACKS
+              if LOWEST_VIA <= t.m1_track_y(k) <= HIGHEST_VIA]
+    return p.landing_column(x, p.via1_landing(x, usable[0])[1],
+                            p.via1_landing(x, usable[-1])[3])

@@ -51,13 +51,19 @@ def ember_fadb_1() -> gf.Component:
 
 
 @gf.cell
+def ember_latp_1() -> gf.Component:
+    """Positive latch, clocked-inverter input."""
+    return _draw("ember_latp_1")
+
+
+@gf.cell
 def ember_edge() -> gf.Component:
     """Row-end and two-row array of the library's row cells."""
     return _draw("ember_edge")
 
 
 FACTORIES = {factory.__name__: factory for factory in (ember_inv_1, ember_tap, ember_fadb_core,
-                                                       ember_fadb_1, ember_edge)}
+                                                       ember_fadb_1, ember_latp_1, ember_edge)}
 
 
 def component(name):

@@ -5,7 +5,7 @@ from ember.netlist import SUPPLIES, NetlistError
 from ember.views import header
 
 USE = {"VDD": "POWER", "VSS": "GROUND"}
-CLASS = {"logic": "CORE", "tap": "CORE WELLTAP"}
+CLASS = {"logic": "CORE", "latch": "CORE", "tap": "CORE WELLTAP"}
 
 
 def _rect(box):
