@@ -50,14 +50,16 @@ $(STAGES)/views: $(STAMP) $(SOURCES)
 	@mkdir -p $(STAGES) && touch $@
 
 KIT_ADDER_CELLS = sg13g2_inv_1 sg13g2_nand2_1 sg13g2_xnor2_1 sg13g2_o21ai_1
+KIT_LATCH = sg13g2_dlhq_1
 
 # the netlists that Liberty is characterised on, and that sign-off simulates,
-# and the kit cells of the kit adder netlist that the benches compare with
+# and the kit cells that the benches compare with: those of the kit adder
+# netlist and the kit latch
 extract: $(STAGES)/extract
 $(STAGES)/extract: $(STAGES)/views signoff/ember.toml signoff/library.toml
 	@echo "== extract"
 	$(call timed,signoff extract signoff/ember.toml && \
-	  signoff extract signoff/ember.toml $(KIT_ADDER_CELLS) --to build/kitadder,extract)
+	  signoff extract signoff/ember.toml $(KIT_ADDER_CELLS) $(KIT_LATCH) --to build/kitadder,extract)
 	@touch $@
 
 # Liberty at every corner, then the Verilog views with their path delays
@@ -75,8 +77,8 @@ $(STAGES)/kitref: $(STAMP) $(SOURCES) signoff/kitref.toml
 	  $(PYTHON) -m ember.char --kitref signoff/kitref.toml,kitref)
 	@mkdir -p $(STAGES) && touch $@
 
-# the adder benches of the specification, run by the project on the
-# extracted netlists for the datasheets
+# the adder and latch benches of the specification, run by the project on
+# the extracted netlists for the datasheets
 benches: $(STAGES)/benches
 $(STAGES)/benches: $(STAGES)/extract
 	@echo "== benches"

@@ -1,8 +1,8 @@
-"""Decks of the adder benches"""
+"""Decks of the adder and latch benches"""
 
 from dataclasses import dataclass, field
 
-from ember.cells import fadb, inv
+from ember.cells import fadb, inv, latp
 from ember.char import logic
 from ember.char.spice import net
 from ember.netlist import MODELS
@@ -49,6 +49,7 @@ class Deck:
     control: list = field(default_factory=list)
     kit: tuple = ()          # kit cells that the deck instantiates
     columns: list = None     # vectors of the waveform, when not the timed ones
+    length: float = None     # s, run time of a deck without a pattern
 
     def __post_init__(self):
         if self.columns is None:
@@ -56,6 +57,8 @@ class Deck:
 
     @property
     def stop(self):
+        if self.bench is None:
+            return self.length
         return len(self.bench.walk) * self.step
 
 
@@ -211,12 +214,63 @@ def cross():
                 transient(bench, every, step, MAX_STEP), columns=every)
 
 
+# Latch bench at the nominal point: GATE ramps with the characterisation's
+# 20-80 % slew, Q carries 5 fF. Times in s of the GATE pulses and D changes:
+# the first pulse clears both latches, the second captures D = 1 and the
+# third D = 0. D moves 1.5 ns before each capturing GATE rise.
+LATCH_SLEW = 0.0966e-9
+LATCH_LOAD = 5e-15
+LATCH_PULSES = [(1e-9, 2e-9), (4e-9, 5e-9), (7e-9, 8e-9)]
+LATCH_DATA = [(2.5e-9, 1), (5.5e-9, 0)]
+LATCH_STOP = 9e-9
+LATCH_STEP = 1e-12
+KIT_LATCH = "sg13g2_dlhq_1"
+
+
+def ramp_pwl(edges, ramp):
+    """pwl() of a source from 0 V that ramps to each (time, level) in turn."""
+    points = [(0.0, 0)]
+    for time, level in edges:
+        points += [(time, points[-1][1]), (time + ramp, level)]
+    words = [f"{time * 1e9:.6g}n {'{vdd}' if level else '0'}" for time, level in points]
+    rows = [" ".join(words[index:index + 6]) for index in range(0, len(words), 6)]
+    return "pwl(" + "\n+ ".join(rows) + ")"
+
+
+def latch_windows():
+    """(start, end) of the capturing pulses that Q rises and falls in."""
+    return {"rise": LATCH_PULSES[1], "fall": LATCH_PULSES[2]}
+
+
+def latch_latp(subckt=latp.NAME):
+    """ember_latp_1 and the kit latch on the same ideal GATE and D."""
+    ramp = LATCH_SLEW / 0.6
+    gate = [(moment, level) for start, end in LATCH_PULSES
+            for moment, level in ((start, 1), (end, 0))]
+    lines = ["vsupply vdd 0 {vdd}", "",
+             "* GATE with the nominal 20-80 % slew, D settled before every rise",
+             f"vgate gate 0 {ramp_pwl(gate, ramp)}",
+             f"vd d 0 {ramp_pwl(LATCH_DATA, ramp)}", "",
+             "* both latches, each Q with the nominal load",
+             f"xlatp d gate q vdd 0 {subckt}",
+             f"xkit kit_q d gate vdd 0 {KIT_LATCH}",
+             f"cload_q q 0 {LATCH_LOAD * 1e15:g}f",
+             f"cload_kit_q kit_q 0 {LATCH_LOAD * 1e15:g}f"]
+    every = ["v(gate)", "v(d)", "v(q)", "v(kit_q)"]
+    control = ["set wr_singlescale", "set wr_vecnames",
+               f"tran {LATCH_STEP * 1e12:g}p {LATCH_STOP * 1e9:g}n 0 {LATCH_STEP * 1e12:g}p",
+               f"wrdata {WAVE} {' '.join(every)}",
+               f"echo \"{DONE}\""]
+    return Deck("latch_latp", "GATE to Q of ember_latp_1 and sg13g2_dlhq_1 at the nominal point",
+                None, 0.0, [latp.NAME], lines, control, (KIT_LATCH,), every, LATCH_STOP)
+
+
 def decks():
     found = [module1(),
              fa64("fa64_fadb", fadb.NAME, "ember_fadb_1 over the 64 input-to-input transitions"),
              fa64("fa64_kit", KIT_ADDER, "the kit adder netlist over the 64 input-to-input "
                   "transitions", KIT_CELLS),
-             chain4(), cross()]
+             chain4(), cross(), latch_latp()]
     return {deck.name: deck for deck in found}
 
 

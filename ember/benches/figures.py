@@ -2,9 +2,9 @@
 
 import numpy as np
 
-from ember.benches import BenchError
+from ember.benches import BenchError, decks
 from ember.char import CharError
-from ember.char.measure import integral, read_wrdata
+from ember.char.measure import DELAY_LEVEL, SETTLED, crossing, integral, read_wrdata
 from ember.sizing import pattern, timing
 
 # Pin currents are averaged over the end of each step, because a current
@@ -136,5 +136,45 @@ def between(pins):
     return min(entering, leaving)
 
 
+def clock_to_q(wave, vector, window, rising, vdd):
+    """GATE 50 % to the last 50 % crossing of Q inside one capturing pulse;
+    Q must start the pulse at the other rail and end it settled."""
+    start, end = window
+    time, out = wave["time"], wave[vector]
+    before = out[time <= start][-1]
+    after = out[time <= end][-1]
+    origin, target = (0.0, vdd) if rising else (vdd, 0.0)
+    sense = "rise" if rising else "fall"
+    if abs(before - origin) > SETTLED * vdd:
+        raise BenchError(f"{vector} stands at {before:.4g} V when GATE rises at {start:.4g} s, "
+                         f"so it cannot {sense}")
+    if abs(after - target) > SETTLED * vdd:
+        raise BenchError(f"{vector} ends the pulse at {after:.4g} V, not within {SETTLED:.0%} "
+                         f"of {target:g} V")
+    try:
+        clock = crossing(time, wave["v(gate)"], DELAY_LEVEL * vdd, True, start, end)
+        data = crossing(time, out, DELAY_LEVEL * vdd, rising, start, end)
+    except CharError as error:
+        raise BenchError(f"{vector}: {error}") from error
+    return data - clock
+
+
+def mismatch(rise, fall):
+    """Magnitude of the rise and fall difference."""
+    return abs(rise - fall)
+
+
+def latch(wave, deck, vdd):
+    """Clock to Q of both latches for rising and falling data, in ps."""
+    windows = decks.latch_windows()
+    found = {}
+    for prefix, vector in (("", "v(q)"), ("kit_", "v(kit_q)")):
+        rise = clock_to_q(wave, vector, windows["rise"], True, vdd) * 1e12
+        fall = clock_to_q(wave, vector, windows["fall"], False, vdd) * 1e12
+        found.update({f"{prefix}cq_rise_ps": rise, f"{prefix}cq_fall_ps": fall,
+                      f"{prefix}cq_mismatch_ps": mismatch(rise, fall)})
+    return found, None
+
+
 MEASURES = {"fa64_fadb": fa64, "fa64_kit": fa64, "chain4_fadb": chain, "module1": module1,
-            "cross_fadb": cross}
+            "cross_fadb": cross, "latch_latp": latch}
