@@ -5,7 +5,7 @@
 MN1 GN GATE VSS VSS sg13_lv_nmos w=0.410u l=0.130u ng=1
 MP1 GN GATE VDD VDD sg13_lv_pmos w=0.610u l=0.130u ng=1
 MN2 G GN VSS VSS sg13_lv_nmos w=0.410u l=0.130u ng=1
-MP2 G GN VDD VDD sg13_lv_pmos w=0.610u l=0.130u ng=1
+MP2 G GN VDD VDD sg13_lv_pmos w=1.010u l=0.130u ng=1
 MN4 n1 D VSS VSS sg13_lv_nmos w=0.820u l=0.130u ng=1
 MN3 X G n1 VSS sg13_lv_nmos w=0.820u l=0.130u ng=1
 MP4 p1 D VDD VDD sg13_lv_pmos w=1u l=0.130u ng=1

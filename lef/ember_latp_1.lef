@@ -88,8 +88,8 @@ MACRO ember_latp_1
       RECT 5.620 0.360 5.780 0.930 ;
       RECT 5.620 0.930 5.780 1.355 ;
       RECT 5.595 1.210 5.805 1.500 ;
-      RECT 5.620 2.315 5.780 2.885 ;
-      RECT 5.620 1.855 5.780 2.315 ;
+      RECT 5.620 2.085 5.780 3.025 ;
+      RECT 5.620 1.855 5.780 2.085 ;
       RECT 5.595 1.710 5.805 2.000 ;
       RECT 5.620 1.355 5.780 1.855 ;
       RECT 2.380 1.710 2.540 2.280 ;

@@ -45,9 +45,11 @@ MP8 Q X VDD pmos
 """
 
 # widths in um: the input stage and the output inverter of the schematic
-# probe, the feedback loop at the smallest contacted width
+# probe, the feedback loop at the smallest contacted width, and the second
+# clock inverter's pMOS widened until GATE to Q matched for rising and
+# falling data on the extracted cell (reports/sizing_latp.csv)
 WIDTHS = {
-    "MN1": 0.41, "MP1": 0.61, "MN2": 0.41, "MP2": 0.61,
+    "MN1": 0.41, "MP1": 0.61, "MN2": 0.41, "MP2": 1.01,
     "MN3": 0.82, "MN4": 0.82, "MP3": 1.00, "MP4": 1.00,
     "MN5": 0.31, "MP5": 0.31, "MN6": 0.31, "MN7": 0.31, "MP6": 0.31, "MP7": 0.31,
     "MN8": 0.74, "MP8": 1.12,
