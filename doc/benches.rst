@@ -8,8 +8,8 @@ so a figure means the same in both places. The limits are the specification's
 and are held in the locked files ``signoff/central.limits.toml`` and
 ``signoff/ember.limits.toml``. They are not repeated here.
 
-The adder benches module1, fa64_fadb and chain4_fadb run in both sign-off
-configurations. fa64_kit runs the kit adder netlist through the fa64 pattern
+The adder benches module1, fa64_fadb and chain4_fadb and the latch bench
+latch_latp run in both sign-off configurations. fa64_kit runs the kit adder netlist through the fa64 pattern
 in ``make benches`` only, because signoff runs only the benches that a
 specification row reads. The other benches are not built yet, and
 each stands in ``signoff/pending`` as ``library:bench:NAME`` until it runs.
@@ -103,6 +103,10 @@ Figures
    * - ``latch_latp.cq_mismatch_ps``
      - Absolute difference of cq_rise_ps and cq_fall_ps
      - latp_cq_mismatch
+   * - ``latch_latp.kit_cq_rise_ps``, ``kit_cq_fall_ps``,
+       ``kit_cq_mismatch_ps``
+     - As for ember_latp_1, on the extracted sg13g2_dlhq_1 in the same deck
+     - none
    * - ``latch_latn.cq_rise_ps``, ``cq_fall_ps``, ``cq_mismatch_ps``
      - As for latch_latp, on ember_latn_1 with GATE_N falling
      - latn_cq_mismatch
@@ -141,8 +145,8 @@ step.
 
 ``make benches`` runs the same decks with the characteriser's own model
 lines, at every corner, on the netlists that ``signoff extract`` wrote into
-``build/extracted/``, and on the kit cells of the kit adder netlist, which
-``make extract`` writes into ``build/kitadder/``. It writes every figure, and
+``build/extracted/``, and on the kit cells of the kit adder netlist and
+sg13g2_dlhq_1, which ``make extract`` writes into ``build/kitadder/``. It writes every figure, and
 the delays of every transition, to ``build/benches/figures.json``, from
 which ``make datasheets`` writes the adder datasheets. After sign-off, ``make
 check`` runs ``tests/after_signoff``, which requires the jitter of fa64_fadb
@@ -177,6 +181,13 @@ from ``make benches`` to agree with the value in each sign-off report within
      - 5 ps
      - the same 64 transitions, with each pin behind a 0 V source (``make
        benches`` only, see below)
+   * - latch_latp
+     - 9 ns in all
+     - 1 ps
+     - three GATE pulses of 1 ns from ideal sources, on ember_latp_1 and
+       sg13g2_dlhq_1 side by side. The first pulse clears both latches with
+       D low, D rises 1.5 ns before the second pulse (Q rises) and falls
+       1.5 ns before the third (Q falls)
 
 Time reference
 --------------

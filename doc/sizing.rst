@@ -280,3 +280,44 @@ against 95 ps at ss). The loop sizes the core for the power-delay product, not
 for the gap, and the core's largest width of 0.70 um and smallest of 0.31 um
 keep out the 0.8 um XOR devices and the 0.2 um first CO inverter with which
 the schematic probe reached 52.4 ps and 85.2 ps.
+
+Latch
+-----
+
+ember_latp_1 is not sized by the loop. Its one figure is the difference
+between GATE to Q for rising and falling data, so a short list of sizings is
+tried by hand on the extracted cell. ``python -m ember.benches.latch_sizing``
+draws each sizing in the cell's own device order, extracts it with
+``signoff extract`` from its own GDS and CDL, runs the latch_latp deck at tt
+and ss, and writes every sizing to ``reports/sizing_latp.csv``. Its last row
+runs the widths that ``ember/cells/latp.py`` holds.
+
+The starting widths are those of the schematic probe. On the extracted cell
+they gave a rising Q 18.2 ps later than a falling Q at tt and 30.2 ps later
+at ss, because X falls through the nMOS of the input stage, whose gate G
+comes from the second clock inverter. Widening that inverter's pMOS (MP2)
+brings G up sooner, and it moved the difference by about 1.4 ps at tt for
+each 0.05 um. The report holds the one-device steps that were tried. The
+cell keeps the probe's widths except MP2, which is 1.01 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - GATE to Q rise (ps)
+     - GATE to Q fall (ps)
+     - Rise less fall (ps)
+   * - tt
+     - 209.56
+     - 210.35
+     - -0.80
+   * - ss
+     - 319.85
+     - 320.18
+     - -0.34
+
+These figures come from the run of ``python -m ember.benches.latch_sizing``
+that wrote the committed report. The kit latch sg13g2_dlhq_1, extracted and
+measured in the same deck, gives 204.7 and 217.2 ps at tt (12.4 ps apart)
+and 309.2 and 330.3 ps at ss (21.1 ps apart).

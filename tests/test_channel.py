@@ -82,3 +82,29 @@ def test_adder_plan_keeps_every_rule():
             (a0, a1), (b0, b1) = routed[first], routed[second]
             if a0 - channel.NET_CLEARANCE < b1 and b0 - channel.NET_CLEARANCE < a1:
                 assert abs(assignment[first] - assignment[second]) >= channel.M2_PITCH - 1e-9
+
+
+def split(x, bottom, top):
+    return Column(x, "half", bottom, top, channel.LOWEST_VIA, channel.HIGHEST_VIA)
+
+
+def test_opposite_stacking_needs_a_second_track():
+    # G under GN in one split column and GN under G in the next, both nets
+    # also on a node column
+    one = [split(0.0, "G", "GN"), split(0.78, "GN", "G"), node(1.56, "G", "G"),
+           node(2.07, "GN", "GN")]
+    print("one track each")
+    with pytest.raises(ChannelError):
+        assign(one, channel.heights())
+    two = [split(0.0, "G", "GN"), split(0.78, "GN", "G:2"), node(1.56, "G", "G:2"),
+           node(2.07, "GN", "GN")]
+    found = assign(two, channel.heights())
+    print(f"second track for G: {found}")
+    assert found["G"] < found["GN"] < found["G:2"]
+
+
+def test_fixed_candidates_come_first():
+    columns = [node(0.0, "A", None), node(0.39, "A", None)]
+    found = assign(columns, channel.heights(), {"A": [channel.HIGHEST_VIA]})
+    print(found)
+    assert found == {"A": channel.HIGHEST_VIA}

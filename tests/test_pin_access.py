@@ -40,7 +40,8 @@ def test_free_crossings_see_other_metal2_in_both_orders():
     assert (0.24, 1.26) in found and (0.24, 2.1) not in found
 
 
-@pytest.mark.parametrize("cell", [cell for cell in cells.ROW_CELLS if cell.KIND == "logic"],
+@pytest.mark.parametrize("cell", [cell for cell in cells.ROW_CELLS
+                                  if cell.KIND in ("logic", "latch")],
                          ids=lambda cell: cell.NAME)
 def test_every_pin_is_reachable(cell):
     canvas = gds.build(cell)
