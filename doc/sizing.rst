@@ -318,6 +318,9 @@ cell keeps the probe's widths except MP2, which is 1.01 um.
      - -0.34
 
 These figures come from the run of ``python -m ember.benches.latch_sizing``
-that wrote the committed report. The kit latch sg13g2_dlhq_1, extracted and
-measured in the same deck, gives 204.7 and 217.2 ps at tt (12.4 ps apart)
-and 309.2 and 330.3 ps at ss (21.1 ps apart).
+that wrote the committed report, on the cell as drawn in 16 sites (7.68 um
+wide, 25.80 um2). ``signoff sim signoff/ember.toml latch_latp`` at
+``--corner tt`` and ``--corner ss``, on the netlist of ``signoff extract``,
+gives the same delays within 0.01 ps. The kit latch sg13g2_dlhq_1,
+extracted and measured in the same deck, gives 204.7 and 217.2 ps at tt
+(12.4 ps apart) and 309.2 and 330.3 ps at ss (21.1 ps apart).

@@ -7,7 +7,7 @@ MACRO ember_latp_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ember_latp_1 0 0 ;
-  SIZE 8.160 BY 3.360 ;
+  SIZE 7.680 BY 3.360 ;
   SYMMETRY X Y ;
   SITE EmberSite ;
   PIN D
@@ -43,7 +43,7 @@ MACRO ember_latp_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.230 8.160 3.490 ;
+        RECT 0.000 3.230 7.680 3.490 ;
         RECT 1.030 2.090 1.190 3.030 ;
         RECT 1.030 2.090 1.190 3.360 ;
         RECT 4.330 2.465 4.490 3.035 ;
@@ -58,7 +58,7 @@ MACRO ember_latp_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.130 8.160 0.130 ;
+        RECT 0.000 -0.130 7.680 0.130 ;
         RECT 1.030 0.350 1.190 0.950 ;
         RECT 1.030 0.000 1.190 0.950 ;
         RECT 4.330 0.305 4.490 0.875 ;

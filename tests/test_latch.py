@@ -71,21 +71,26 @@ def write_wave(wave, path):
 
 # layout
 
-def test_latch_fits_its_seventeen_sites():
+def test_latch_fits_its_sixteen_sites():
     _, right, _, _, _ = latp.layout_plan()
     need = right + latp.ROW_END
     print(f"{latp.NAME}: rows need {need:.3f} um of {latp.WIDTH:.3f} um ({latp.SITES} sites)")
-    assert latp.SITES == 17
+    assert latp.SITES == 16
     assert need <= latp.WIDTH + 1e-9
     assert latp.WIDTH * t.ROW_HEIGHT <= 27.42
 
 
-@pytest.mark.xfail(reason="the rows need 7.68 um, which is exactly 16 sites, so a 16-site "
-                          "cell is not refused; the cell keeps its 17 sites", strict=True)
-def test_latch_is_refused_at_sixteen_sites(monkeypatch):
+def test_latch_builds_at_sixteen_sites_and_is_refused_at_fifteen(monkeypatch):
+    # the rows need exactly 16 sites, so 16 must build and 15 must not
     monkeypatch.setattr(latp, "WIDTH", 16 * t.SITE_WIDTH)
-    with pytest.raises(ValueError, match="the rows need"):
+    canvas = gds.build(latp, plain_layout())
+    print(f"{latp.NAME}: built {t.sites(canvas.width)} sites wide")
+    assert t.sites(canvas.width) == 16
+
+    monkeypatch.setattr(latp, "WIDTH", 15 * t.SITE_WIDTH)
+    with pytest.raises(ValueError, match="the rows need") as error:
         gds.build(latp, plain_layout())
+    print(error.value)
 
 
 def test_latch_is_refused_at_fifteen_sites(monkeypatch):

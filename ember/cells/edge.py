@@ -46,14 +46,14 @@ MEMBERS = {inv.NAME: inv, tap.NAME: tap, fadb.NAME: fadb, latp.NAME: latp}
 #
 # Rows 16 to 21 do the same for ember_latp_1, and rows 22 and 23 hold the
 # cases between rows for the latch:
-#   lower  latp 0-17, tap 17-19, gap 19, inv 20-23, gap 23, latp 24-41,
-#          tap 41-43, gap 43, latp 44-61, tap 61-63, inv 63-66
-#   upper  gap 0, latp 1-18, tap 18-20, tap 20-22, gap 22, latp 23-40,
-#          gap 40, inv 41-44, gap 44, tap 45-47, latp 47-64
-# Cells meet only at a corner at x = 23 (lower left) and x = 44 (upper
-# left), latches are offset by one site both ways (0/1 and 24/23), and a
-# latch stands over gaps of one site (19, 22, 23, 40), two (61-63, a tap)
-# and three (17-20 and 41-44, a tap and one open site).
+#   lower  latp 0-16, tap 16-18, gap 18, inv 19-22, gap 22, latp 23-39,
+#          tap 39-41, gap 41, latp 42-58, tap 58-60, inv 60-63
+#   upper  gap 0, latp 1-17, tap 17-19, tap 19-21, gap 21, latp 22-38,
+#          gap 38, inv 39-42, gap 42, tap 43-45, latp 45-61
+# Cells meet only at a corner at x = 22 (lower left) and x = 42 (upper
+# left), latches are offset by one site both ways (0/1 and 23/22), and a
+# latch stands over gaps of one site (18, 21, 22, 38), two (58-60, a tap)
+# and three (16-19 and 39-42, a tap and one open site).
 ROWS = [
     [("ember_inv_1", False), ("ember_tap", False), ("ember_inv_1", False)],
     [("ember_inv_1", False), ("ember_tap", False), ("ember_inv_1", False)],

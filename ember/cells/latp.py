@@ -8,7 +8,7 @@ from ember.netlist import parse
 
 NAME = "ember_latp_1"
 ROW = True
-SITES = 17
+SITES = 16
 WIDTH = SITES * t.SITE_WIDTH
 KIND = "latch"
 PORTS = ["D", "GATE", "Q", "VDD", "VSS"]
