@@ -115,14 +115,15 @@ ember_tap is written as a physical cell, with its area, ``dont_touch`` and
 Kit twin
 --------
 
-``make kitref`` extracts sg13g2_inv_1 and sg13g2_buf_1 from the kit's layout
-with ``signoff extract signoff/kitref.toml`` and characterises them with the
-same code at tt, taking their pins, functions and areas from the kit's typical
-Liberty. The result is ``build/kitref/ember_kitref_tt_1p20V_25C.lib``, which is
+``make kitref`` extracts sg13g2_inv_1, sg13g2_buf_1 and sg13g2_mux2_1 from
+the kit's layout with ``signoff extract signoff/kitref.toml`` and characterises
+them with the same code at tt, taking their pins, functions and areas from the
+kit's typical Liberty. The select of sg13g2_mux2_1 is non-unate, so it tests
+the arcs per side state and the slowest default arc. The result is ``build/kitref/ember_kitref_tt_1p20V_25C.lib``, which is
 not committed. ``signoff run signoff/kitref.toml`` compares its tables with the
 kit's own, which validates the characteriser apart from the project's cells.
-sg13g2_mux2_1 and sg13g2_dlhq_1 join the twin once multi-input side states and
-sequential arcs are characterised (pending row ``library:kitref``).
+sg13g2_dlhq_1 joins the twin once sequential arcs are characterised (pending
+row ``library:kitref``).
 
 Checks of the figures
 ---------------------
