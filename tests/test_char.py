@@ -230,7 +230,7 @@ def test_the_default_arc_is_the_slowest_side_state(slower):
         late = arc.side[0][1] == slower
         results[("tt", "xor", arc)] = fake_edges(0.2 if late else 0.1, points)
     results[("tt", "xor", None)] = [1e-11] * 4
-    cell = run._cell(corner, target, results, logic.states(target.inputs), 5, 5)
+    cell = run._cell(corner, target, results, 5, 5)
     default = [timing for timing in cell.timings if timing.pin == "A" and not timing.when]
     print(f"default arc of A: {default[0].sense}, rise {default[0].tables['cell_rise'][0]}")
     assert len(default) == 1

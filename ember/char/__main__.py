@@ -24,8 +24,10 @@ def library_targets():
             found.append(run.target(cell.NAME, [], {}, area, netlist, physical=True))
         else:
             inputs = [port for port in cell.PORTS if cell.DIRECTIONS[port] == "input"]
+            storage = cell.LATCH if cell.KIND == "latch" else None
             found.append(run.target(cell.NAME, inputs, cell.FUNCTION, area, netlist,
-                                    settle=getattr(cell, "SETTLE_NS", grid.SETTLE_BASE)))
+                                    settle=getattr(cell, "SETTLE_NS", grid.SETTLE_BASE),
+                                    storage=storage))
     return found
 
 
@@ -42,8 +44,16 @@ def kit_targets(names):
                 inputs.append(pin.arguments[0])
             elif direction == "output":
                 functions[pin.arguments[0]] = pin.attributes["function"]
+        storage = None
+        if cell.find("latch"):
+            group = cell.one("latch")
+            if len(group.arguments) != 2:
+                raise CharError(f"{name}: the kit's latch group names {group.arguments}")
+            storage = {"state": group.arguments[0], "inverted": group.arguments[1],
+                       "enable": group.attributes.get("enable", ""),
+                       "data_in": group.attributes.get("data_in", "")}
         found.append(run.target(name, inputs, functions, float(cell.attributes["area"]),
-                                EXTRACTED / f"{name}.spice"))
+                                EXTRACTED / f"{name}.spice", storage=storage))
     return found
 
 

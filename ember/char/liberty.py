@@ -10,6 +10,8 @@ from ember.char.measure import DELAY_LEVEL, SLEW_HIGH, SLEW_LOW
 
 DELAY_TEMPLATE = "ember_delay_5x5"
 ENERGY_TEMPLATE = "ember_energy_5x5"
+CONSTRAINT_TEMPLATE = "ember_constraint_3x3"
+PULSE_TEMPLATE = "ember_pulse_3"
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 
@@ -22,6 +24,16 @@ class Timing:
     when: str
     tables: dict            # name -> rows of values, ns
     power: dict             # name -> rows of values, pJ
+    kind: str = "combinational"
+
+
+@dataclass
+class Constraint:
+    pin: str
+    related: str
+    kind: str               # setup_falling, hold_falling or min_pulse_width
+    tables: dict            # rise_constraint and fall_constraint -> rows, ns
+    slews: tuple            # constrained pin's, and the related pin's for a 3 x 3 table
 
 
 @dataclass
@@ -33,6 +45,8 @@ class Cell:
     timings: list = field(default_factory=list)
     leakage: list = field(default_factory=list)     # (when, pW)
     physical: bool = False
+    latch: dict = None      # state, inverted, enable, data_in
+    constraints: list = field(default_factory=list)
 
 
 def _number(value):
@@ -43,12 +57,12 @@ def _index(values):
     return '"' + ", ".join(_number(value) for value in values) + '"'
 
 
-def _table(name, template, rows, indent):
+def _table(name, template, rows, indent, index_1=SLEWS, index_2=LOADS):
     pad = " " * indent
-    lines = [f"{pad}{name} ({template}) {{",
-             f"{pad}  index_1 ({_index(SLEWS)});",
-             f"{pad}  index_2 ({_index(LOADS)});",
-             f"{pad}  values ( \\"]
+    lines = [f"{pad}{name} ({template}) {{", f"{pad}  index_1 ({_index(index_1)});"]
+    if index_2:
+        lines.append(f"{pad}  index_2 ({_index(index_2)});")
+    lines += [f"{pad}  values ( \\"]
     body = [f'{pad}    "{", ".join(_number(value) for value in row)}"' for row in rows]
     lines += [line + ", \\" for line in body[:-1]] + [body[-1] + " \\"]
     lines += [f"{pad}  );", f"{pad}}}"]
@@ -66,13 +80,18 @@ def _cell(cell):
     for when, value in cell.leakage:
         lines += ["    leakage_power () {", f"      value : {_number(value)};",
                   f'      when : "{when}";', "    }"]
+    enable = cell.latch["enable"] if cell.latch else None
     for pin, (rise, fall) in cell.inputs.items():
-        lines += [f"    pin ({pin}) {{", '      direction : "input";',
-                  f"      capacitance : {_number((rise + fall) / 2)};",
+        lines += [f"    pin ({pin}) {{", '      direction : "input";']
+        if pin == enable:
+            lines.append("      clock : true;")
+        lines += [f"      capacitance : {_number((rise + fall) / 2)};",
                   f"      rise_capacitance : {_number(rise)};",
                   f"      fall_capacitance : {_number(fall)};",
-                  f"      max_transition : {_number(SLEWS[-1])};",
-                  "    }"]
+                  f"      max_transition : {_number(SLEWS[-1])};"]
+        for constraint in (item for item in cell.constraints if item.pin == pin):
+            lines += _constraint(constraint)
+        lines.append("    }")
     for output, function in cell.functions.items():
         lines += [f"    pin ({output}) {{", '      direction : "output";',
                   f'      function : "{function}";',
@@ -80,7 +99,7 @@ def _cell(cell):
         for timing in (timing for timing in cell.timings if timing.output == output):
             lines += ["      timing () {", f'        related_pin : "{timing.pin}";',
                       f"        timing_sense : {timing.sense};",
-                      "        timing_type : combinational;"]
+                      f"        timing_type : {timing.kind};"]
             if timing.when:
                 lines += [f'        when : "{timing.when}";', f'        sdf_cond : "{timing.when}";']
             for name in TIMING_TABLES:
@@ -94,7 +113,27 @@ def _cell(cell):
                 lines += _table(name, ENERGY_TEMPLATE, timing.power[name], 8)
             lines.append("      }")
         lines.append("    }")
+    if cell.latch:
+        latch = cell.latch
+        lines += [f"    latch ({latch['state']}, {latch['inverted']}) {{",
+                  f'      enable : "{latch["enable"]}";',
+                  f'      data_in : "{latch["data_in"]}";',
+                  "    }"]
     lines.append("  }")
+    return lines
+
+
+def _constraint(constraint):
+    lines = ["      timing () {", f'        related_pin : "{constraint.related}";',
+             f"        timing_type : {constraint.kind};"]
+    if len(constraint.slews) == 2:
+        template, index_1, index_2 = CONSTRAINT_TEMPLATE, *constraint.slews
+    else:
+        template, index_1, index_2 = PULSE_TEMPLATE, constraint.slews[0], None
+    for name in ("rise_constraint", "fall_constraint"):
+        if name in constraint.tables:
+            lines += _table(name, template, constraint.tables[name], 8, index_1, index_2)
+    lines.append("      }")
     return lines
 
 
@@ -147,6 +186,20 @@ def text(corner, cells, comment):
               f"    index_1 ({_index(SLEWS)});",
               f"    index_2 ({_index(LOADS)});",
               "  }"]
+    constraints = [item for cell in cells for item in cell.constraints]
+    if constraints:
+        square = next(item.slews for item in constraints if len(item.slews) == 2)
+        line = next(item.slews for item in constraints if len(item.slews) == 1)
+        lines += [f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
+                  "    variable_1 : constrained_pin_transition;",
+                  "    variable_2 : related_pin_transition;",
+                  f"    index_1 ({_index(square[0])});",
+                  f"    index_2 ({_index(square[1])});",
+                  "  }",
+                  f"  lu_table_template ({PULSE_TEMPLATE}) {{",
+                  "    variable_1 : constrained_pin_transition;",
+                  f"    index_1 ({_index(line[0])});",
+                  "  }"]
     for cell in cells:
         lines += _cell(cell)
     lines += ["}"]

@@ -126,6 +126,18 @@ def edge(wave, names, window, input_rising, output_rising, vdd, load):
     return Edge(t_out - t_in, transition, energy, charge)
 
 
+def quiet(wave, names, window, vdd):
+    """Supply energy and input charge of an input edge that leaves the
+    output where it is, as (J, C)."""
+    start, end = window
+    time = wave["time"]
+    supply = -wave[names["supply"]]
+    energy = vdd * (integral(time, supply, start, end) - supply[time <= end][-1] * (end - start))
+    source = -wave[names["source"]]
+    charge = integral(time, source, start, end) - source[time <= end][-1] * (end - start)
+    return energy, charge
+
+
 def pick_slowest(tables):
     """Point by point, the largest of several equal-sized tables."""
     if not tables:

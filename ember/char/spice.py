@@ -116,3 +116,67 @@ def check_log(text, markers):
     missing = [marker for marker in markers if marker not in present]
     if missing:
         raise CharError(f"ngspice stopped before '{missing[0]}'")
+
+
+class Session:
+    """One ngspice process in pipe mode, fed command by command, so that a
+    search can choose each run from the last. The whole exchange goes to
+    run.log in the session's folder."""
+
+    def __init__(self, folder, deck):
+        if shutil.which("ngspice") is None:
+            raise CharError("ngspice is not on PATH")
+        self.folder = Path(folder)
+        if self.folder.exists():
+            shutil.rmtree(self.folder)
+        self.folder.mkdir(parents=True)
+        (self.folder / ".spiceinit").write_text(spiceinit())
+        (self.folder / "deck.sp").write_text(deck)
+        self.log = open(self.folder / "run.log", "w")
+        self.count = 0
+        self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
+
+    def command(self, lines):
+        """Output of a group of commands, up to a marker echoed after them;
+        refuses an error line and a process that ends first."""
+        self.count += 1
+        marker = f"group {self.count} done"
+        try:
+            self.process.stdin.write("\n".join(lines) + f"\necho \"{marker}\"\n")
+            self.process.stdin.flush()
+        except BrokenPipeError as error:
+            raise CharError(f"ngspice ended early; see {self.folder / 'run.log'}") from error
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.writelines(output)
+                self.log.flush()
+                raise CharError(f"ngspice ended before '{marker}'; "
+                                f"see {self.folder / 'run.log'}")
+            if line.strip() == marker:
+                break
+            output.append(line)
+        self.log.writelines(output + [line])
+        self.log.flush()
+        text = "".join(output)
+        check_log(text, [])
+        return text
