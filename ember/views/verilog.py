@@ -46,6 +46,53 @@ def delays(cell, timing):
     return found
 
 
+# the latch's timing checks: (pin, Liberty timing type, table, Verilog edge of D)
+CHECKS = [("setup_falling", "hold_falling", "rise_constraint", "posedge"),
+          ("setup_falling", "hold_falling", "fall_constraint", "negedge")]
+
+
+def checks(cell, timing):
+    """$setuphold and $width lines of a latch from the middle point of the
+    typical Liberty's constraint tables."""
+    from ember.views.latch_sheet import middle
+
+    enable, data = cell.LATCH["enable"], cell.LATCH["data_in"]
+    lines = []
+    for setup_type, hold_type, table, edge in CHECKS:
+        setup = middle(timing, cell.NAME, data, setup_type, table)[0]
+        hold = middle(timing, cell.NAME, data, hold_type, table)[0]
+        lines.append(f"    $setuphold (negedge {enable}, {edge} {data}, {setup:.3f}, {hold:.3f}, "
+                     "notifier);")
+    width = middle(timing, cell.NAME, enable, "min_pulse_width", "rise_constraint")[0]
+    lines.append(f"    $width (posedge {enable}, {width:.3f}, 0, notifier);")
+    return lines
+
+
+def latch_body(cell, netlist, paths, timing):
+    """A latch that is open while its enable is high."""
+    enable, data = cell.LATCH["enable"], cell.LATCH["data_in"]
+    state = cell.LATCH["state"]
+    outputs = [port for port in netlist.ports if netlist.directions[port] == "output"]
+    if [output for output in outputs if cell.FUNCTION.get(output) != state]:
+        raise NetlistError(f"{netlist.cell}: every output of a latch must be {state}")
+    lines = [f"  reg {state};"]
+    if paths:
+        lines.append("  reg notifier;")
+    lines += [f"  always @({data} or {enable})", f"    if ({enable})", f"      {state} = {data};"]
+    lines += [f"  assign {output} = {state};" for output in outputs]
+    if paths:
+        lines.append("  specify")
+        for pin, output, rise, fall in paths:
+            if pin == enable:
+                lines.append(f"    (posedge {pin} => ({output} +: {data})) = "
+                             f"({rise:.3f}, {fall:.3f});")
+            else:
+                lines.append(f"    ({pin} => {output}) = ({rise:.3f}, {fall:.3f});")
+        lines += checks(cell, timing)
+        lines.append("  endspecify")
+    return lines
+
+
 def text(cell, timing=None):
     """Behavioural Verilog of a cell, from its ports and function, with path
     delays from the typical Liberty when one is given."""
@@ -58,6 +105,13 @@ def text(cell, timing=None):
              f"module {netlist.cell} ({', '.join(signals)});"]
     for port in signals:
         lines.append(f"  {netlist.directions[port]} {port};")
+    if getattr(cell, "KIND", "") == "latch":
+        try:
+            lines += latch_body(cell, netlist, paths, timing)
+        except CharError as error:
+            raise NetlistError(f"{netlist.cell}: {error}") from error
+        lines += ["endmodule", "`endcelldefine"]
+        return "\n".join(lines) + "\n"
     for port in signals:
         if netlist.directions[port] != "output":
             continue
