@@ -187,18 +187,19 @@ def text(corner, cells, comment):
               f"    index_2 ({_index(LOADS)});",
               "  }"]
     constraints = [item for cell in cells for item in cell.constraints]
-    if constraints:
-        square = next(item.slews for item in constraints if len(item.slews) == 2)
-        line = next(item.slews for item in constraints if len(item.slews) == 1)
+    squares = [item.slews for item in constraints if len(item.slews) == 2]
+    singles = [item.slews for item in constraints if len(item.slews) == 1]
+    if squares:
         lines += [f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
                   "    variable_1 : constrained_pin_transition;",
                   "    variable_2 : related_pin_transition;",
-                  f"    index_1 ({_index(square[0])});",
-                  f"    index_2 ({_index(square[1])});",
-                  "  }",
-                  f"  lu_table_template ({PULSE_TEMPLATE}) {{",
+                  f"    index_1 ({_index(squares[0][0])});",
+                  f"    index_2 ({_index(squares[0][1])});",
+                  "  }"]
+    if singles:
+        lines += [f"  lu_table_template ({PULSE_TEMPLATE}) {{",
                   "    variable_1 : constrained_pin_transition;",
-                  f"    index_1 ({_index(line[0])});",
+                  f"    index_1 ({_index(singles[0][0])});",
                   "  }"]
     for cell in cells:
         lines += _cell(cell)

@@ -305,13 +305,25 @@ def read_judged(text):
         raise CharError(f"cannot read the judged line {' '.join(found[0])!r}") from error
 
 
+def search_point(session, latch, constraint, corner, data_slew, gate_slew, guess, span,
+                 steps=search.STEPS):
+    """The boundary of one constraint at one pair of slews, in ns."""
+    def passes(value):
+        gate, data, stop, tail = waveforms(constraint, value, data_slew, gate_slew, corner.vdd)
+        text = session.command(trial_commands(latch, gate, data, stop, tail, TRIAL_STEP))
+        return judge(constraint, read_judged(text), corner.vdd)
+
+    low, high = RANGES[constraint.kind]
+    return search.boundary(passes, guess, span, low, high, steps)
+
+
 def search_table(session, latch, constraint, corner, where, steps=search.STEPS):
-    """Rows of a constraint table in ns and the number of runs."""
+    """Rows of a constraint table in ns and the number of runs. Each point
+    starts from its left neighbour's result, or the one above it."""
     points = constraint_points(constraint.kind)
     rows = max(row for _, _, row, _ in points) + 1
     columns = max(column for _, _, _, column in points) + 1
     table = [[None] * columns for _ in range(rows)]
-    low, high = RANGES[constraint.kind]
     runs = 0
     for data_slew, gate_slew, row, column in points:
         if column > 0:
@@ -320,18 +332,13 @@ def search_table(session, latch, constraint, corner, where, steps=search.STEPS):
             guess, span = table[row - 1][column], NEIGHBOUR_SPAN
         else:
             guess, span = FIRST_GUESS[constraint.kind], FIRST_SPAN
-        def passes(value):
-            gate, data, stop, tail = waveforms(constraint, value, data_slew, gate_slew,
-                                               corner.vdd)
-            text = session.command(trial_commands(latch, gate, data, stop, tail, TRIAL_STEP))
-            return judge(constraint, read_judged(text), corner.vdd)
-
         if constraint.kind == "pulse":
             place = f"GATE slew {gate_slew:g} ns"
         else:
             place = f"D slew {data_slew:g} ns, GATE slew {gate_slew:g} ns"
         try:
-            found = search.boundary(passes, guess, span, low, high, steps)
+            found = search_point(session, latch, constraint, corner, data_slew, gate_slew, guess,
+                                 span, steps)
         except CharError as error:
             raise CharError(f"{where}, {place}: {error}") from error
         table[row][column] = found.value
