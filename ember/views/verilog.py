@@ -93,6 +93,30 @@ def latch_body(cell, netlist, paths, timing):
     return lines
 
 
+def stored_outputs(netlist):
+    """Lines for every output of an array that a latch instance drives,
+    each latch with its own state, named after its output."""
+    from ember.cells import by_name
+
+    lines, found = [], set()
+    for instance in netlist.instances:
+        member = by_name(instance.cell)
+        if getattr(member, "KIND", "") != "latch":
+            continue
+        nets = dict(zip(member.PORTS, instance.nets))
+        enable, data = nets[member.LATCH["enable"]], nets[member.LATCH["data_in"]]
+        for output, function in member.FUNCTION.items():
+            if function != member.LATCH["state"]:
+                raise NetlistError(f"{netlist.cell}: {instance.name} output {output} is not "
+                                   "the latch's state")
+            state = f"{nets[output]}_{function}"
+            lines += [f"  reg {state};", f"  always @({data} or {enable})",
+                      f"    if ({enable})", f"      {state} = {data};",
+                      f"  assign {nets[output]} = {state};"]
+            found.add(nets[output])
+    return lines, found
+
+
 def text(cell, timing=None):
     """Behavioural Verilog of a cell, from its ports and function, with path
     delays from the typical Liberty when one is given."""
@@ -112,12 +136,14 @@ def text(cell, timing=None):
             raise NetlistError(f"{netlist.cell}: {error}") from error
         lines += ["endmodule", "`endcelldefine"]
         return "\n".join(lines) + "\n"
+    stored, held = stored_outputs(netlist)
     for port in signals:
-        if netlist.directions[port] != "output":
+        if netlist.directions[port] != "output" or port in held:
             continue
         if port not in cell.FUNCTION:
             raise NetlistError(f"{netlist.cell}: output {port} has no function")
         lines.append(f"  assign {port} = {expression(cell.FUNCTION[port], inputs, netlist.cell)};")
+    lines += stored
     if paths:
         lines.append("  specify")
         for pin, output, rise, fall in paths:
