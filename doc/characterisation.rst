@@ -10,9 +10,9 @@ writes the Verilog views with their path delays. ``make update-views`` copies
 them into ``lib/`` and ``verilog/``, and signoff's rebuilt check holds the
 committed copies to the built ones.
 
-Today the characteriser handles combinational cells. Setup, hold and minimum
-pulse width, which the latches and the clock gate need, are not built yet and
-stand on the pending list as ``library:characteriser``.
+The characteriser handles combinational cells and latches. The Liberty of the
+clock gate is not built yet and stands on the pending list as
+``library:characteriser``.
 
 Tables
 ------
@@ -112,18 +112,124 @@ the typical library at the nominal point, which lies on the grid.
 ember_tap is written as a physical cell, with its area, ``dont_touch`` and
 ``dont_use``.
 
+Latches
+-------
+
+A cell of kind ``latch`` names its enable, data and state in its ``LATCH``
+table (for the kit twin they come from the latch group of the kit's Liberty),
+and its output's function is the state. The Liberty cell then holds the group
+``latch (IQ, IQN) { enable : "GATE"; data_in : "D"; }``, Q has the function
+``IQ``, and GATE is marked ``clock : true``. The names below are those of
+ember_latp_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Group
+     - Liberty
+     - Run
+   * - GATE to Q
+     - ``rising_edge``, ``non_unate``, 5 x 5 delay, slew and energy tables
+     - D moves while GATE is low, then GATE rises, once for Q rising and once
+       for Q falling
+   * - D to Q
+     - ``combinational``, ``positive_unate``, 5 x 5 tables
+     - GATE held high, as for a combinational arc
+   * - Setup and hold of D
+     - ``setup_falling`` and ``hold_falling`` on D, related to GATE,
+       ``rise_constraint`` for rising D and ``fall_constraint`` for falling D,
+       3 x 3
+     - one ngspice session per table
+   * - Pulse width of GATE high
+     - ``min_pulse_width`` on GATE, ``rise_constraint``, three points
+     - one session for each stored value, and the larger result is written
+   * - Leakage
+     - one state for each level of D, GATE and Q that can be static (six)
+     - one process
+
+The GATE arc runs on the same 5 x 5 grid as every other arc, with D moving at
+the nominal slew while the latch is closed. Each run lets GATE fall once more
+with Q still, and the charge of that edge gives the fall capacitance of GATE.
+Its energy is not written, because it changes no output.
+
+Constraint tables are indexed by the constrained pin's slew (D) and the
+related pin's slew (GATE), at 0.04, 0.2 and 0.8 ns. These span the whole input
+range up to ``max_transition``, so that a timer never extrapolates them, and a
+latch's constraints move almost linearly with slew between these points. A
+pulse width is indexed by the slew of GATE alone, because its constrained and
+related pin are the same, so a second index would repeat the first. Q carries
+the nominal 5 fF while a constraint is searched.
+
+Every point of a constraint table is found by bisection in one ngspice
+process, which is fed run by run through its pipe mode, so that the models are
+loaded once per table. The first point starts from a bracket of 0.1 ns around
+zero (0.1 ns for a pulse width), and every other point from 25 ps around its
+left neighbour's result, or the result above it. The bracket doubles outwards
+until one end passes and the other fails, and is then halved exactly 12 times.
+The value written is the passing end of the last bracket, within 0.05 ps of
+the boundary for the first point. Setup and hold are searched from -2 to 2 ns
+and pulse width from 1 ps to 3 ns. A boundary outside that range stops
+characterisation with a message that names the cell, the constraint, the
+corner and the point, for example ``ember_latp_1, setup of D falling to GATE
+falling, corner ss, D slew 0.04 ns, GATE slew 0.04 ns: fails up to 2, the end
+of the search range``.
+
+Setup and hold are taken between the 50 % crossings of D and of the falling
+GATE. A run lasts until 0.6 ns after the last input edge, with a largest time
+step of 2 ps. Its pass criterion is:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Constraint
+     - The run passes when
+   * - Setup, pulse width
+     - Q lies within 10 % of the supply from the new value's rail over the last
+       0.3 ns of the run
+   * - Hold
+     - Q never leaves 10 % of the supply from the old value's rail
+
+The 10 % band is the one in which signoff's logic check counts an output as
+settled. The setup and pulse-width criterion takes the stored value as it is
+finally held, so a late but correct Q still passes. A hold run fails as soon
+as the new data disturbs Q beyond the band, even if the latch recovers,
+because such a glitch reaches the next stage. Every constraint is the
+boundary itself and carries no margin, because signoff's arcs check needs the
+cell to work at the table's value and to fail 30 % short of it. A pulse run
+first stores the old value (GATE falls, then D moves), and a pulse shorter
+than its ramps peaks below the rail with the same 50 % width.
+
+Leakage of a latch cannot be taken from one operating point, because the
+latch is bistable while GATE is low. Each state is therefore set by a short
+transient (GATE high with D at the stored value, then GATE and D at their own
+levels), which runs on to 50 us with Gear integration so that the floating
+stack nodes of the clocked inverters settle. The trapezoidal method rings at
+such long steps.
+
+The Verilog model of a latch holds its state in a ``reg`` that follows D while
+GATE is high. Its ``specify`` block holds the GATE and D path delays at the
+nominal point, ``$setuphold`` of each D edge to the falling GATE and
+``$width`` of GATE high. The constraints are the middle point of each table
+(both slews 0.2 ns), which is the point that the datasheet quotes, because the
+nominal slew is not on the constraint grid. Icarus parses the timing checks
+but does not run them.
+
 Kit twin
 --------
 
-``make kitref`` extracts sg13g2_inv_1, sg13g2_buf_1 and sg13g2_mux2_1 from
-the kit's layout with ``signoff extract signoff/kitref.toml`` and characterises
-them with the same code at tt, taking their pins, functions and areas from the
-kit's typical Liberty. The select of sg13g2_mux2_1 is non-unate, so it tests
-the arcs per side state and the slowest default arc. The result is ``build/kitref/ember_kitref_tt_1p20V_25C.lib``, which is
+``make kitref`` extracts sg13g2_inv_1, sg13g2_buf_1, sg13g2_mux2_1 and
+sg13g2_dlhq_1 from the kit's layout with ``signoff extract
+signoff/kitref.toml`` and characterises them with the same code at tt, taking
+their pins, functions, latch groups and areas from the kit's typical Liberty.
+The select of sg13g2_mux2_1 is non-unate, so it tests the arcs per side state
+and the slowest default arc, and sg13g2_dlhq_1 tests the latch code. The result is ``build/kitref/ember_kitref_tt_1p20V_25C.lib``, which is
 not committed. ``signoff run signoff/kitref.toml`` compares its tables with the
 kit's own, which validates the characteriser apart from the project's cells.
-sg13g2_dlhq_1 joins the twin once sequential arcs are characterised (pending
-row ``library:kitref``).
+The reference check judges delays and slews only. It reports how far the
+constraints lie from the kit's, whose pass criterion is not published, and
+does not judge them.
 
 Checks of the figures
 ---------------------
@@ -169,13 +275,105 @@ The tests allow 35 % on the delays, 15 % on the slope ratio and 10 % on the
 others, so a factor of two or a swapped edge or state fails. These figures
 come from a pytest run on the build of commit d07ad2e.
 
+The setup of ember_latp_1 is compared with a direct sweep in
+``tests/test_sequential.py``. The test searches one point (D slew 0.2 ns, GATE
+slew 0.04 ns, tt) with the characteriser's own session, and runs a separate
+deck that moves the D edge in 5 ps steps against a GATE edge at a fixed time
+and reads whether Q ends past half supply on the new side. The search must lie
+within the sweep's last failing and first passing step. On the schematic
+netlist in ``tests/cases/`` the search gave 52.05 ps for rising D and
+120.75 ps for falling D, and the sweep first captured at 55 and 125 ps, in the
+pytest run on commit 0f53873. Swapped edges differ by 69 ps there, so either
+fault fails the test, and so does a factor of two.
+
 Results
 -------
 
-In a whole CI run on a clean clone of commit d07ad2e with eight cores, the
-library's characterisation (ember_inv_1, tt and ss) made 4 ngspice processes
-and 54 runs in 1.7 s, 2.9 CPU-s in all or 0.055 CPU-s a run. The kit twin made
-54 runs in 2.4 s, 3.8 CPU-s in all or 0.071 CPU-s a run. Both corners of
-ember_inv_1 passed signoff's logic, liberty and arcs checks, and the kit twin
-passed signoff's reference check with a median error of 3.7 % against the
-kit's tables at tt.
+The figures below come from ``make lib``, ``make kitref`` and the signoff runs
+on the build of commit 6ae5c32, on eight cores that another job shared.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - Run
+     - Processes
+     - Runs
+     - Wall (s)
+     - CPU (s)
+     - CPU-s a run
+   * - Library, ember_inv_1, ember_fadb_1 and ember_latp_1 at tt and ss
+     - 60
+     - 2,328
+     - 162.7
+     - 979.4
+     - 0.421
+   * - Kit twin at tt
+     - 20
+     - 882
+     - 36.8
+     - 206.7
+     - 0.234
+
+The 2,328 runs of the library are 1,050 arc points, 1,246 constraint trials
+and 32 leakage states. ``signoff run signoff/ember.toml --only models`` passed
+the logic, liberty and arcs checks of ember_latp_1 at both corners, setup,
+hold and pulse width included. ``signoff run signoff/kitref.toml`` passed with
+a median error of 2.54 % against the kit's tables at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Kit cell
+     - Median error of delays and slews
+     - Entries
+   * - sg13g2_inv_1
+     - 7.14 %
+     - 100
+   * - sg13g2_buf_1
+     - 2.25 %
+     - 100
+   * - sg13g2_mux2_1
+     - 2.63 %
+     - 900
+   * - sg13g2_dlhq_1
+     - 2.03 %
+     - 239
+
+The constraints of sg13g2_dlhq_1 lie 16.6 % from the kit's at the median,
+which signoff reports and does not judge. The kit's setup and hold of one
+edge add up to 5 to 14 ps at most points of its tables, so its criterion is
+also close to the stored value. The sum grows to 119 ps for rising D at slow
+GATE edges, where the kit's criterion appears to be stricter than this one.
+
+The constraints of ember_latp_1 at the middle point of their tables (both
+slews 0.2 ns), which the Verilog view holds, are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Constraint
+     - tt (ps)
+     - ss (ps)
+   * - Setup of rising D to falling GATE
+     - -27.2
+     - -25.2
+   * - Setup of falling D to falling GATE
+     - 87.5
+     - 138.3
+   * - Hold of rising D after falling GATE
+     - 48.9
+     - 56.4
+   * - Hold of falling D after falling GATE
+     - -65.3
+     - -96.9
+   * - Minimum width of GATE high
+     - 214.0
+     - 292.3
+
+Setup and hold of one edge add up to about 22 ps, which is the time in which a
+hold-side data edge still moves Q by more than 10 % of the supply. The input
+nMOS of the clocked inverter turns off only when the second clock inverter
+has fallen, so a rising D shortly after GATE falls still reaches X.
