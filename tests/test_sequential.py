@@ -8,11 +8,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ember.char import CharError, corners, liberty, run, search, sequential, spice
+from ember.char import CharError, corners, grid, liberty, run, search, sequential, spice
 from ember.views import verilog
 
 CASES = Path(__file__).parent / "cases"
 SCHEMATIC = CASES / "char_latp_schematic.spice"
+COMMITTED = Path(__file__).parent.parent / "verilog" / "ember_latp_1.v"
 GROUP = {"state": "IQ", "inverted": "IQN", "enable": "GATE", "data_in": "D"}
 VDD = 1.2
 
@@ -195,6 +196,28 @@ def test_a_garbled_kit_latch_group_is_refused(tmp_path):
         run.target("ember_latp_1", ["D"], {"Q": "IQ"}, 1.0, SCHEMATIC, storage=GROUP)
 
 
+def test_a_missing_gate_waveform_names_the_point(tmp_path):
+    latch = sequential.Latch.of("ember_latp_1", GROUP, {"Q": "IQ"})
+    points = grid.points()[:1]
+    with pytest.raises(CharError) as caught:
+        sequential.measure_gate(tmp_path, "ember_latp_1, arc GATE to Q, corner tt", latch,
+                                points, VDD)
+    print(caught.value)
+    assert "ember_latp_1, arc GATE to Q, corner tt, slew 0.04 ns, load 1 fF" in str(caught.value)
+    assert "no waveform" in str(caught.value)
+
+
+def test_a_garbled_gate_waveform_is_refused(tmp_path):
+    latch = sequential.Latch.of("ember_latp_1", GROUP, {"Q": "IQ"})
+    point = grid.points()[0]
+    stop = sequential.gate_times(point)["stop"]
+    (tmp_path / spice.data_name(0)).write_text(
+        "time v(gate) v(q) i(vsupply) i(vgate)\n"
+        f"0 0 0 0 0\n{stop * 1e-9 / 2:.6e} 1.2 0 0 0\n{stop * 1e-9:.6e} 1.2 0 0\n")
+    with pytest.raises(CharError, match="line 4: 4 values, expected 5"):
+        sequential.measure_gate(tmp_path, "latch", latch, [point], VDD)
+
+
 # worst of two stored values
 
 def fake_results(corner, first, second):
@@ -312,15 +335,22 @@ def test_verilog_of_a_latch_without_its_tables_is_refused():
         verilog.text(latp, parsed)
 
 
-def test_icarus_runs_the_latch_model(tmp_path):
+@pytest.mark.parametrize("source", ["written", "committed"])
+def test_icarus_runs_the_latch_model(source, tmp_path):
     from ember.cells import latp
 
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not on PATH, so the latch model cannot be run")
-    _, parsed = written(latch_cell())
-    model = tmp_path / "ember_latp_1.v"
-    model.write_text(verilog.text(latp, parsed))
+    if source == "committed":
+        model = COMMITTED
+        if not model.is_file():
+            pytest.fail(f"{model} is missing; the characteriser (make lib) writes it")
+    else:
+        _, parsed = written(latch_cell())
+        model = tmp_path / "ember_latp_1.v"
+        model.write_text(verilog.text(latp, parsed))
+    print(f"{source} model {model}")
     bench = tmp_path / "bench.v"
     bench.write_text("""`timescale 1ns/1ps
 module bench;
