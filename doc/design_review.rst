@@ -94,8 +94,10 @@ Findings
      - signoff's drc of ember_edge in both configurations, which puts each row
        cell at a row end in both flips and beside a tap, with drc and
        abutment of every listed cell. ember_edge holds ember_inv_1,
-       ember_fadb_1 and ember_tap now, and drc passes in the CI run at commit
-       ba584dd. Each row cell must be added to it when the cell is built.
+       ember_fadb_1, ember_latp_1 and ember_tap now, and drc passes on it in
+       ``signoff run signoff/ember.toml --only drawn`` at commit a8dca22,
+       with the latch rows included. Each row cell must be added to it when
+       the cell is built.
    * - DR-5
      - medium
      - With the kit twin, the planned stages came to about 69 minutes of CI on
@@ -108,11 +110,11 @@ Findings
      - The CI script prints the wall time of every stage, and ``make`` prints
        the time of views, extraction, characterisation (``lib``), the kit
        twin (``kitref``) and datasheets. The characteriser prints its run
-       count and CPU time: 0.055 CPU-s a run for ember_inv_1 and 0.071 for the
-       twin on eight cores, in a clean-clone CI run of commit d07ad2e (see
-       Characterisation, Results). The twin holds two of its four cells
-       (pending row ``library:kitref``) and constraint grids are not built
-       (``library:characteriser``). The whole CI run under
+       count and CPU time. With the latch, ``make lib`` ran 2,328 runs
+       (1,246 of them constraint trials on three by three grids, each search
+       ending after 12 bisection steps) in 162.7 s on eight cores, and
+       ``make kitref`` ran all four twin cells in 36.8 s, both on the build
+       of commit 6ae5c32 (see Characterisation, Results). The whole CI run under
        ``taskset -c 0,1`` is made before each release and has not been made
        yet.
    * - DR-6
@@ -268,7 +270,10 @@ in fa64_fadb.
      - Benches and figures, sections Figures and Differences. Each figure is an
        absolute difference, and for the mux the larger magnitude over both
        data inputs (distortion) or both edges (skew).
-     - ``library:review7:3``
+     - latch_latp prints the magnitude, and ``tests/test_latch.py`` gives
+       the same figure for a later rise and for a later fall. The latch
+       benches of ember_latn_1 and the clock benches are not built yet
+       (``library:review7:3``).
    * - 4 (DR-15)
      - Delays timed from the loaded input pin leave out the delay that
        ember_fadb_1 adds to its drivers through its source/drain inputs, so

@@ -12,11 +12,11 @@ module ember_latp_1 (D, GATE, Q);
       IQ = D;
   assign Q = IQ;
   specify
-    (D => Q) = (0.127, 0.163);
-    (posedge GATE => (Q +: D)) = (0.225, 0.207);
-    $setuphold (negedge GATE, posedge D, -0.027, 0.049, notifier);
-    $setuphold (negedge GATE, negedge D, 0.087, -0.065, notifier);
-    $width (posedge GATE, 0.214, 0, notifier);
+    (D => Q) = (0.126, 0.163);
+    (posedge GATE => (Q +: D)) = (0.210, 0.210);
+    $setuphold (negedge GATE, posedge D, -0.034, 0.055, notifier);
+    $setuphold (negedge GATE, negedge D, 0.085, -0.062, notifier);
+    $width (posedge GATE, 0.220, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
