@@ -26,9 +26,11 @@ Python 3.12.1 must be installed with pyenv under `$PYENV_ROOT`. You can point `P
 
 Run `make` from the repository root. On a fresh checkout it first sets up its own environment. It creates `.venv` with Python 3.12.1 from pyenv, installs uv into it, installs the pinned packages of `requirements.lock` with uv, and then installs ihp-gdsfactory 2.0.1 with `--no-deps`. The set-up is repeated only when `requirements.lock` changes. Tool caches are kept under `build/`, so the build also works with an empty home folder.
 
-`make` then writes every view into `build/` and leaves the committed views alone. It draws the cells, extracts them with `signoff extract`, characterises them in ngspice at the tt and ss corners (`make lib`), characterises the nearest kit cells with the same code (`make kitref`), runs the adder benches on the extracted netlists (`make benches`), and writes the datasheets (`make datasheets`). Each stage prints its wall time, and characterisation also prints its run count and CPU time. A stage runs again only when its inputs change, and `make clean` starts over. The Characterisation page under `doc/` gives the tables and their definitions.
+`make` then writes every view into `build/` and leaves the committed views alone. It draws the cells, extracts them with `signoff extract`, characterises them in ngspice at the tt and ss corners (`make lib`), characterises the nearest kit cells (sg13g2_inv_1, sg13g2_buf_1, sg13g2_mux2_1 and sg13g2_dlhq_1) with the same code (`make kitref`), runs the adder and latch benches on the extracted netlists (`make benches`), and writes the datasheets (`make datasheets`). Each stage prints its wall time, and characterisation also prints its run count and CPU time. A stage runs again only when its inputs change, and `make clean` starts over. The Characterisation page under `doc/` gives the tables and their definitions.
 
 `make size` runs the sizing loop of ember_fadb_1 on schematics and writes its trajectory to `reports/`. It takes about eight minutes, and neither `make`, `make check` nor CI runs it. The Sizing page under `doc/` says how to use its result.
+
+`.venv/bin/python -m ember.benches.latch_sizing` draws, extracts and measures the sizings of ember_latp_1 that the Sizing page lists and writes them to `reports/sizing_latp.csv`. It needs the extracted sg13g2_dlhq_1 that `make` writes, and neither `make`, `make check` nor CI runs it.
 
 `make study` extracts the bare 16-transistor core of ember_fadb_1 with Magic and measures it as the paper does: the swing of its 4T XOR and XNOR, a four-stage chain with and without buffers, the parts of the slowest step of the whole cell and the history of H and HB. It writes `reports/study_db.csv` in about two minutes, and neither `make`, `make check` nor CI runs it. The page Study of the unbuffered DB core under `doc/` gives its figures.
 
@@ -50,8 +52,8 @@ CI runs `bash .ci/run` from the repository root. The script installs any missing
 
 | Folder | Contents |
 |---|---|
-| `ember/` | Python sources: cell template, layer map, layout primitives and the channel router (`ember/layout/`), one module per cell, view writers, the characteriser (`ember/char/`), the adder benches and their figures (`ember/benches/`) and the sizing loop (`ember/sizing/`) |
-| `benches/` | ngspice benches: the tap's rail bench, the adder benches of the specification (written by `python -m ember.benches --write benches`) and the sizing benches of ember_fadb_1 |
+| `ember/` | Python sources: cell template, layer map, layout primitives and the channel router (`ember/layout/`), one module per cell, view writers, the characteriser with its constraint search for latches (`ember/char/`), the adder and latch benches and their figures (`ember/benches/`) and the sizing loop (`ember/sizing/`) |
+| `benches/` | ngspice benches: the tap's rail bench, the adder and latch benches of the specification (written by `python -m ember.benches --write benches`) and the sizing benches of ember_fadb_1 |
 | `reports/` | trajectories of the sizing loop, written by `make size`, and the figures of `make study` |
 | `cdl/` | committed CDL netlists |
 | `lef/` | committed LEF abstracts |
@@ -60,5 +62,5 @@ CI runs `bash .ci/run` from the repository root. The script installs any missing
 | `datasheets/` | committed datasheets, one per characterised cell |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests with their inputs, fixtures and planted faults |
-| `doc/` | design documents: the cell template, ember_fadb_1, sizing, benches, characterisation and the design review |
+| `doc/` | design documents: the cell template, ember_fadb_1, ember_latp_1, sizing, benches, characterisation and the design review |
 | `build/` | everything built, such as GDS, extracted netlists and sign-off reports, never committed |
