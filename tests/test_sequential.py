@@ -322,6 +322,7 @@ def test_verilog_of_a_latch_takes_the_middle_of_each_table():
     assert "$setuphold (negedge GATE, posedge D, -0.006, 0.017, notifier);" in text
     assert "$setuphold (negedge GATE, negedge D, 0.094, -0.083, notifier);" in text
     assert "$width (posedge GATE, 0.174, 0, notifier);" in text
+    assert "  always @(notifier)\n    IQ = 1'bx;\n" in text
 
 
 def test_verilog_of_a_latch_without_its_tables_is_refused():

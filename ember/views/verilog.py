@@ -79,6 +79,9 @@ def latch_body(cell, netlist, paths, timing):
     if paths:
         lines.append("  reg notifier;")
     lines += [f"  always @({data} or {enable})", f"    if ({enable})", f"      {state} = {data};"]
+    if paths:
+        # a simulator that runs the timing checks marks a violated latch unknown
+        lines += ["  always @(notifier)", f"    {state} = 1'bx;"]
     lines += [f"  assign {output} = {state};" for output in outputs]
     if paths:
         lines.append("  specify")
