@@ -94,10 +94,10 @@ Findings
      - signoff's drc of ember_edge in both configurations, which puts each row
        cell at a row end in both flips and beside a tap, with drc and
        abutment of every listed cell. ember_edge holds ember_inv_1,
-       ember_fadb_1, ember_latp_1 and ember_tap now, and drc passes on it in
-       ``signoff run signoff/ember.toml --only drawn`` at commit a8dca22,
-       with the latch rows included. Each row cell must be added to it when
-       the cell is built.
+       ember_fadb_1 and ember_tap, and ember_edge_latch holds ember_latp_1
+       with ember_inv_1 and ember_tap. Each row cell must be given its rows
+       when the cell is built. The CI runs of the closing note of the latch
+       work judge both arrays in drc.
    * - DR-5
      - medium
      - With the kit twin, the planned stages came to about 69 minutes of CI on

@@ -151,20 +151,23 @@ Edge array
 
 Sign-off's drc places each cell between taps and its abutment check pairs
 cells side by side, so neither sees a side that faces nothing or a cell of
-the row above. The edge array ``ember_edge`` holds those cases, and both
-sign-off configurations list it as a cell of its own, so that drc and lvs
-judge it:
+the row above. The edge arrays hold those cases, ``ember_edge`` for the
+inverter and the adder and ``ember_edge_latch`` for the latch. Both sign-off
+configurations list each array as a cell of its own, so that drc and lvs
+judge it. Each row cell has eight rows in an array:
 
-- The first six rows put every row cell at both row ends, in both flips, and
+- The first six rows put the cell at both row ends, in both flips, and
   beside a tap on both sides.
-- The last two rows share a VDD rail. Cells meet only at a corner across the
+- The next two rows share a VDD rail. Cells meet only at a corner across the
   rail in both senses (lower cell left of the upper one, and right of it),
   cells are offset by one site both ways, and a cell stands over gaps of one,
   two and three sites in the other row. The two-site gap is filled with
   ember_tap, the three-site gap with ember_tap and one open site. ember_tap
   stands above a cell and below one.
 
-When you add a row cell, add it to both parts of the array. Where a gap
+When you add a row cell, give it its eight rows. The latch has an array of
+its own because signoff's logic check simulates each array whole, and its
+time grows with the array, while separate arrays run side by side. Where a gap
 splits a rail, the array labels each piece of the rail; sign-off takes the
 pieces of VDD and of VSS as joined above the array.
 

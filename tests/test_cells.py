@@ -12,6 +12,7 @@ from ember.layout.canvas import Canvas
 from ember.views import gds
 
 ROOT = Path(__file__).parent.parent
+ARRAYS = ["ember_edge", "ember_edge_latch"]
 
 
 @pytest.fixture(scope="module")
@@ -53,19 +54,19 @@ def test_pin_with_one_crossing_is_refused():
         p.pin(canvas, "A", box)
 
 
-def test_edge_ports_match_the_signoff_configuration():
+@pytest.mark.parametrize("name", ARRAYS)
+def test_edge_ports_match_the_signoff_configuration(name):
     config = tomllib.loads((ROOT / "signoff/library.toml").read_text())
-    edge = next(cell for cell in config["cell"] if cell["name"] == "ember_edge")
-    print(f"configured ports: {edge['ports']}")
-    assert edge["ports"].split() == cells.by_name("ember_edge").PORTS
+    array = next(cell for cell in config["cell"] if cell["name"] == name)
+    print(f"{name}: configured ports {array['ports']}")
+    assert array["ports"].split() == cells.by_name(name).PORTS
 
 
 def test_edge_puts_every_row_cell_at_both_row_ends_in_both_flips():
-    from ember.cells import edge
-
     ends = set()
     beside_tap = set()
-    for number, row in enumerate(edge.ROWS):
+    rows = [row for name in ARRAYS for row in enumerate(cells.by_name(name).ROWS)]
+    for number, row in rows:
         flipped = number % 2 == 1
         for position, (name, mirrored) in enumerate(row):
             # the side a cell shows to its left, after its own mirror
@@ -87,19 +88,21 @@ def test_edge_puts_every_row_cell_at_both_row_ends_in_both_flips():
                 assert (cell.NAME, side) in beside_tap
 
 
-# the two-row cases: rows 6 and 7 for the inverter, 14 and 15 for the adder,
-# 22 and 23 for the latch
-PAIRS = [6, 14, 22]
+# the two-row cases: rows 6 and 7 of ember_edge for the inverter, 14 and 15
+# for the adder, and rows 6 and 7 of ember_edge_latch for the latch
+PAIRS = [("ember_edge", 6), ("ember_edge", 14), ("ember_edge_latch", 6)]
 
 
-def two_row_spans(lowest):
-    """Sites of every cell in two rows of the edge array that share a VDD
+def two_row_spans(pair):
+    """Sites of every cell in two rows of an edge array that share a VDD
     rail: (lower, upper), each a list of (first site, end site, cell)."""
-    from ember.cells import edge
+    from ember.cells import array
 
+    name, lowest = pair
+    edge = cells.by_name(name)
     rows = ([], [])
     lower = lowest * t.ROW_HEIGHT
-    for cell, x, y, flipped, mirrored, _ in edge._placements(edge.WIDTHS):
+    for cell, x, y, flipped, mirrored, _ in array.placements(edge.ROWS, edge.WIDTHS):
         bottom = y - t.ROW_HEIGHT if flipped else y
         if not lower - t.ROW_HEIGHT / 2 < bottom < lower + 1.5 * t.ROW_HEIGHT:
             continue
@@ -130,7 +133,7 @@ def overlaps(a, b):
     return a[0] < b[1] and b[0] < a[1]
 
 
-@pytest.mark.parametrize("lowest", PAIRS)
+@pytest.mark.parametrize("lowest", PAIRS, ids=str)
 def test_edge_two_rows_meet_at_corners_in_both_senses(lowest):
     lower, upper = two_row_spans(lowest)
     low, up = logic(lower), logic(upper)
@@ -139,7 +142,7 @@ def test_edge_two_rows_meet_at_corners_in_both_senses(lowest):
     assert any(b[1] == a[0] for a in low for b in up), "upper left, lower right"
 
 
-@pytest.mark.parametrize("lowest", PAIRS)
+@pytest.mark.parametrize("lowest", PAIRS, ids=str)
 def test_edge_two_rows_offset_by_one_site_both_ways(lowest):
     lower, upper = two_row_spans(lowest)
     low, up = logic(lower), logic(upper)
@@ -147,7 +150,7 @@ def test_edge_two_rows_offset_by_one_site_both_ways(lowest):
     assert any(b[0] == a[0] - 1 and b[1] == a[1] - 1 for a in low for b in up)
 
 
-@pytest.mark.parametrize("lowest", PAIRS)
+@pytest.mark.parametrize("lowest", PAIRS, ids=str)
 def test_edge_two_rows_hold_gaps_of_one_to_three_sites_under_a_cell(lowest):
     lower, upper = two_row_spans(lowest)
     found = set()
@@ -159,7 +162,7 @@ def test_edge_two_rows_hold_gaps_of_one_to_three_sites_under_a_cell(lowest):
     assert {1, 2, 3} <= found
 
 
-@pytest.mark.parametrize("lowest", PAIRS)
+@pytest.mark.parametrize("lowest", PAIRS, ids=str)
 def test_edge_two_rows_put_a_tap_above_and_below_a_cell(lowest):
     lower, upper = two_row_spans(lowest)
     taps = lambda spans: [(f, e) for f, e, cell in spans if cell == "ember_tap"]
@@ -167,13 +170,12 @@ def test_edge_two_rows_put_a_tap_above_and_below_a_cell(lowest):
     assert any(overlaps(tap, cell) for tap in taps(lower) for cell in logic(upper)), "tap below"
 
 
-def test_edge_fills_every_gap_of_two_sites_or_more():
-    from ember.cells import edge
-
-    for number, row in enumerate(edge.ROWS):
+@pytest.mark.parametrize("name", ARRAYS)
+def test_edge_fills_every_gap_of_two_sites_or_more(name):
+    for number, row in enumerate(cells.by_name(name).ROWS):
         inner = row[1:-1]
         open_runs = [value for cell, value in inner if cell is None]
-        print(f"row {number}: open gaps {open_runs} sites")
+        print(f"{name} row {number}: open gaps {open_runs} sites")
         assert all(sites < 2 for sites in open_runs)
 
 

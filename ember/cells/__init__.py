@@ -1,8 +1,8 @@
 """Library cells, in the order the views are written."""
 
-from ember.cells import inv, tap, fadb, fadb_core, latp, edge
+from ember.cells import inv, tap, fadb, fadb_core, latp, edge, edge_latch
 
-ALL = [inv, tap, fadb, latp, edge]
+ALL = [inv, tap, fadb, latp, edge, edge_latch]
 ROW_CELLS = [cell for cell in ALL if cell.ROW]
 # subcells that only library cells place
 PARTS = [fadb_core]

@@ -58,12 +58,19 @@ def ember_latp_1() -> gf.Component:
 
 @gf.cell
 def ember_edge() -> gf.Component:
-    """Row-end and two-row array of the library's row cells."""
+    """Row-end and two-row array of the inverter and the adder."""
     return _draw("ember_edge")
 
 
+@gf.cell
+def ember_edge_latch() -> gf.Component:
+    """Row-end and two-row array of the latch."""
+    return _draw("ember_edge_latch")
+
+
 FACTORIES = {factory.__name__: factory for factory in (ember_inv_1, ember_tap, ember_fadb_core,
-                                                       ember_fadb_1, ember_latp_1, ember_edge)}
+                                                       ember_fadb_1, ember_latp_1, ember_edge,
+                                                       ember_edge_latch)}
 
 
 def component(name):
