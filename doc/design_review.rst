@@ -96,8 +96,8 @@ Findings
        abutment of every listed cell. ember_edge holds ember_inv_1,
        ember_fadb_1 and ember_tap, and ember_edge_latch holds ember_latp_1
        with ember_inv_1 and ember_tap. Each row cell must be given its rows
-       when the cell is built. The CI runs of the closing note of the latch
-       work judge both arrays in drc.
+       when the cell is built. signoff's drc judges both arrays in both
+       configurations.
    * - DR-5
      - medium
      - With the kit twin, the planned stages came to about 69 minutes of CI on
