@@ -1,7 +1,7 @@
 * Written by `python -m ember.views` from ember/cells/edge.py; do not edit.
 
-.SUBCKT ember_edge A0 Y0 A1 Y1 A2 Y2 A3 Y3 A4 Y4 A5 Y5 A6 Y6 A7 Y7 A8 Y8 A9 Y9 A10 Y10 A11 Y11 A12 Y12 A13 Y13 A14 Y14 A15 Y15 A16 Y16 A17 Y17 A18 Y18 A19 Y19 FA_A FA_B FA_CI FA0_S FA0_CO FA1_S FA1_CO FA2_S FA2_CO FA3_S FA3_CO FA4_S FA4_CO FA5_S FA5_CO FA6_S FA6_CO FA7_S FA7_CO FA8_S FA8_CO FA9_S FA9_CO FA10_S FA10_CO A20 Y20 FA11_S FA11_CO FA12_S FA12_CO A21 Y21 FA13_S FA13_CO FA14_S FA14_CO A22 Y22 FA15_S FA15_CO LP_D LP_GATE LP0_Q LP1_Q LP2_Q LP3_Q LP4_Q LP5_Q LP6_Q LP7_Q LP8_Q LP9_Q LP10_Q A23 Y23 LP11_Q LP12_Q A24 Y24 LP13_Q LP14_Q A25 Y25 LP15_Q VDD VSS
-*.PININFO A0:I Y0:O A1:I Y1:O A2:I Y2:O A3:I Y3:O A4:I Y4:O A5:I Y5:O A6:I Y6:O A7:I Y7:O A8:I Y8:O A9:I Y9:O A10:I Y10:O A11:I Y11:O A12:I Y12:O A13:I Y13:O A14:I Y14:O A15:I Y15:O A16:I Y16:O A17:I Y17:O A18:I Y18:O A19:I Y19:O FA_A:I FA_B:I FA_CI:I FA0_S:O FA0_CO:O FA1_S:O FA1_CO:O FA2_S:O FA2_CO:O FA3_S:O FA3_CO:O FA4_S:O FA4_CO:O FA5_S:O FA5_CO:O FA6_S:O FA6_CO:O FA7_S:O FA7_CO:O FA8_S:O FA8_CO:O FA9_S:O FA9_CO:O FA10_S:O FA10_CO:O A20:I Y20:O FA11_S:O FA11_CO:O FA12_S:O FA12_CO:O A21:I Y21:O FA13_S:O FA13_CO:O FA14_S:O FA14_CO:O A22:I Y22:O FA15_S:O FA15_CO:O LP_D:I LP_GATE:I LP0_Q:O LP1_Q:O LP2_Q:O LP3_Q:O LP4_Q:O LP5_Q:O LP6_Q:O LP7_Q:O LP8_Q:O LP9_Q:O LP10_Q:O A23:I Y23:O LP11_Q:O LP12_Q:O A24:I Y24:O LP13_Q:O LP14_Q:O A25:I Y25:O LP15_Q:O VDD:B VSS:B
+.SUBCKT ember_edge A0 Y0 A1 Y1 A2 Y2 A3 Y3 A4 Y4 A5 Y5 A6 Y6 A7 Y7 A8 Y8 A9 Y9 A10 Y10 A11 Y11 A12 Y12 A13 Y13 A14 Y14 A15 Y15 A16 Y16 A17 Y17 A18 Y18 A19 Y19 FA_A FA_B FA_CI FA0_S FA0_CO FA1_S FA1_CO FA2_S FA2_CO FA3_S FA3_CO FA4_S FA4_CO FA5_S FA5_CO FA6_S FA6_CO FA7_S FA7_CO FA8_S FA8_CO FA9_S FA9_CO FA10_S FA10_CO A20 Y20 FA11_S FA11_CO FA12_S FA12_CO A21 Y21 FA13_S FA13_CO FA14_S FA14_CO A22 Y22 FA15_S FA15_CO VDD VSS
+*.PININFO A0:I Y0:O A1:I Y1:O A2:I Y2:O A3:I Y3:O A4:I Y4:O A5:I Y5:O A6:I Y6:O A7:I Y7:O A8:I Y8:O A9:I Y9:O A10:I Y10:O A11:I Y11:O A12:I Y12:O A13:I Y13:O A14:I Y14:O A15:I Y15:O A16:I Y16:O A17:I Y17:O A18:I Y18:O A19:I Y19:O FA_A:I FA_B:I FA_CI:I FA0_S:O FA0_CO:O FA1_S:O FA1_CO:O FA2_S:O FA2_CO:O FA3_S:O FA3_CO:O FA4_S:O FA4_CO:O FA5_S:O FA5_CO:O FA6_S:O FA6_CO:O FA7_S:O FA7_CO:O FA8_S:O FA8_CO:O FA9_S:O FA9_CO:O FA10_S:O FA10_CO:O A20:I Y20:O FA11_S:O FA11_CO:O FA12_S:O FA12_CO:O A21:I Y21:O FA13_S:O FA13_CO:O FA14_S:O FA14_CO:O A22:I Y22:O FA15_S:O FA15_CO:O VDD:B VSS:B
 X0 A0 Y0 VDD VSS ember_inv_1
 X1 VDD VSS ember_tap
 X2 A1 Y1 VDD VSS ember_inv_1
@@ -70,37 +70,4 @@ X64 FA_A FA_B FA_CI FA14_S FA14_CO VDD VSS ember_fadb_1
 X65 A22 Y22 VDD VSS ember_inv_1
 X66 VDD VSS ember_tap
 X67 FA_A FA_B FA_CI FA15_S FA15_CO VDD VSS ember_fadb_1
-X68 LP_D LP_GATE LP0_Q VDD VSS ember_latp_1
-X69 VDD VSS ember_tap
-X70 LP_D LP_GATE LP1_Q VDD VSS ember_latp_1
-X71 LP_D LP_GATE LP2_Q VDD VSS ember_latp_1
-X72 VDD VSS ember_tap
-X73 LP_D LP_GATE LP3_Q VDD VSS ember_latp_1
-X74 LP_D LP_GATE LP4_Q VDD VSS ember_latp_1
-X75 VDD VSS ember_tap
-X76 LP_D LP_GATE LP5_Q VDD VSS ember_latp_1
-X77 LP_D LP_GATE LP6_Q VDD VSS ember_latp_1
-X78 VDD VSS ember_tap
-X79 LP_D LP_GATE LP7_Q VDD VSS ember_latp_1
-X80 VDD VSS ember_tap
-X81 LP_D LP_GATE LP8_Q VDD VSS ember_latp_1
-X82 VDD VSS ember_tap
-X83 VDD VSS ember_tap
-X84 LP_D LP_GATE LP9_Q VDD VSS ember_latp_1
-X85 VDD VSS ember_tap
-X86 LP_D LP_GATE LP10_Q VDD VSS ember_latp_1
-X87 VDD VSS ember_tap
-X88 A23 Y23 VDD VSS ember_inv_1
-X89 LP_D LP_GATE LP11_Q VDD VSS ember_latp_1
-X90 VDD VSS ember_tap
-X91 LP_D LP_GATE LP12_Q VDD VSS ember_latp_1
-X92 VDD VSS ember_tap
-X93 A24 Y24 VDD VSS ember_inv_1
-X94 LP_D LP_GATE LP13_Q VDD VSS ember_latp_1
-X95 VDD VSS ember_tap
-X96 VDD VSS ember_tap
-X97 LP_D LP_GATE LP14_Q VDD VSS ember_latp_1
-X98 A25 Y25 VDD VSS ember_inv_1
-X99 VDD VSS ember_tap
-X100 LP_D LP_GATE LP15_Q VDD VSS ember_latp_1
 .ENDS
