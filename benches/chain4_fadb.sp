@@ -75,29 +75,24 @@ xdrive2_b4 middle_b4 b4 vdut 0 ember_inv_1
 
 * stage 1
 xdut1 a1 b1 ci1 s1 ci2 vdut 0 ember_fadb_1
-xload_s1_p vbench s1 vbench vbench sg13_lv_pmos w=1.00u l=0.13u
-xload_s1_n 0 s1 0 0 sg13_lv_nmos w=0.82u l=0.13u
+xload_s1 s1 0 latch_q_s1 vbench 0 ember_latp_1
 cwire_s1 s1 0 2f
 
 * stage 2
 xdut2 a2 b2 ci2 s2 ci3 vdut 0 ember_fadb_1
-xload_s2_p vbench s2 vbench vbench sg13_lv_pmos w=1.00u l=0.13u
-xload_s2_n 0 s2 0 0 sg13_lv_nmos w=0.82u l=0.13u
+xload_s2 s2 0 latch_q_s2 vbench 0 ember_latp_1
 cwire_s2 s2 0 2f
 
 * stage 3
 xdut3 a3 b3 ci3 s3 ci4 vdut 0 ember_fadb_1
-xload_s3_p vbench s3 vbench vbench sg13_lv_pmos w=1.00u l=0.13u
-xload_s3_n 0 s3 0 0 sg13_lv_nmos w=0.82u l=0.13u
+xload_s3 s3 0 latch_q_s3 vbench 0 ember_latp_1
 cwire_s3 s3 0 2f
 
 * stage 4
 xdut4 a4 b4 ci4 s4 co4 vdut 0 ember_fadb_1
-xload_s4_p vbench s4 vbench vbench sg13_lv_pmos w=1.00u l=0.13u
-xload_s4_n 0 s4 0 0 sg13_lv_nmos w=0.82u l=0.13u
+xload_s4 s4 0 latch_q_s4 vbench 0 ember_latp_1
 cwire_s4 s4 0 2f
-xload_co4_p vbench co4 vbench vbench sg13_lv_pmos w=1.00u l=0.13u
-xload_co4_n 0 co4 0 0 sg13_lv_nmos w=0.82u l=0.13u
+xload_co4 co4 0 latch_q_co4 vbench 0 ember_latp_1
 cwire_co4 co4 0 2f
 
 .control

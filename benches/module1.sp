@@ -61,11 +61,9 @@ xrefload_ci ref_ci refload_ci vbench 0 ember_inv_1
 
 * adder and its loads
 xdut a b ci s co vdut 0 ember_fadb_1
-xload_s_p vbench s vbench vbench sg13_lv_pmos w=1.00u l=0.13u
-xload_s_n 0 s 0 0 sg13_lv_nmos w=0.82u l=0.13u
+xload_s s 0 latch_q_s vbench 0 ember_latp_1
 cwire_s s 0 2f
-xload_co_p vbench co vbench vbench sg13_lv_pmos w=1.00u l=0.13u
-xload_co_n 0 co 0 0 sg13_lv_nmos w=0.82u l=0.13u
+xload_co co 0 latch_q_co vbench 0 ember_latp_1
 cwire_co co 0 2f
 
 .control

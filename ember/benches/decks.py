@@ -5,8 +5,7 @@ from dataclasses import dataclass, field
 from ember.cells import fadb, inv, latp
 from ember.char import logic
 from ember.char.spice import net
-from ember.netlist import MODELS
-from ember.sizing.bench import Bench, DONE, LATCH_INPUT, OUTPUT_WIRE, RAMP, WAVE
+from ember.sizing.bench import Bench, DONE, OUTPUT_WIRE, RAMP, WAVE
 
 COMMAND = "python -m ember.benches --write benches"
 SOURCE = "ember/benches/decks.py"
@@ -101,11 +100,10 @@ def reference(node):
 
 
 def load(node):
-    """The D input of a C2MOS latch and the wiring on a cell output."""
-    return [f"xload_{node}_p vbench {node} vbench vbench {MODELS['pmos']} "
-            f"w={LATCH_INPUT['pmos']:.2f}u l={LENGTH:.2f}u",
-            f"xload_{node}_n 0 {node} 0 0 {MODELS['nmos']} "
-            f"w={LATCH_INPUT['nmos']:.2f}u l={LENGTH:.2f}u",
+    """The D input of an ember_latp_1 and the wiring on a cell output. The
+    latch is held closed, as while a result settles in the array, and is
+    fed from vbench, so that its power is not counted."""
+    return [f"xload_{node} {node} 0 latch_q_{node} vbench 0 {latp.NAME}",
             f"cwire_{node} {node} 0 {OUTPUT_WIRE * 1e15:g}f"]
 
 
@@ -153,7 +151,7 @@ def fa64(name, subckt, title, kit=()):
     bench = adder_bench(name, title, subckt)
     extra = ["", *KIT_ADDER_LINES] if subckt == KIT_ADDER else []
     body = pattern_body(bench, step, subckt, "a b ci s co vdut 0", extra)
-    cells = [inv.NAME] if subckt == KIT_ADDER else [inv.NAME, subckt]
+    cells = [inv.NAME, latp.NAME] if subckt == KIT_ADDER else [inv.NAME, subckt, latp.NAME]
     return Deck(name, title, bench, step, cells, body,
                 transient(bench, columns(bench), step, MAX_STEP), kit)
 
@@ -163,7 +161,7 @@ def module1():
     probes = {"H": "v(xdut.h)", "HB": "v(xdut.hb)"}
     bench = adder_bench("module1", "H and HB inside ember_fadb_1", fadb.NAME, probes)
     body = pattern_body(bench, step, fadb.NAME, "a b ci s co vdut 0")
-    return Deck("module1", bench.title, bench, step, [inv.NAME, fadb.NAME], body,
+    return Deck("module1", bench.title, bench, step, [inv.NAME, fadb.NAME, latp.NAME], body,
                 transient(bench, columns(bench), step, LEVEL_STEP))
 
 
@@ -188,7 +186,7 @@ def chain4():
                   f"xdut{stage} a{stage} b{stage} ci{stage} s{stage} {carry} vdut 0 {fadb.NAME}",
                   *load(f"s{stage}")]
     lines += load(f"co{CHAIN_STAGES}")
-    return Deck(bench.name, bench.title, bench, step, [inv.NAME, fadb.NAME], lines,
+    return Deck(bench.name, bench.title, bench, step, [inv.NAME, fadb.NAME, latp.NAME], lines,
                 transient(bench, columns(bench), step, CHAIN_STEP))
 
 
@@ -210,7 +208,7 @@ def cross():
         lines += load(net(output))
     every = [*(f"i(vpin_{net(pin)})" for pin in INPUTS), "i(vcell)",
              *(f"v({net(pin)})" for pin in INPUTS), *probes.values()]
-    return Deck(bench.name, bench.title, bench, step, [inv.NAME, fadb.NAME], lines,
+    return Deck(bench.name, bench.title, bench, step, [inv.NAME, fadb.NAME, latp.NAME], lines,
                 transient(bench, every, step, MAX_STEP), columns=every)
 
 

@@ -96,10 +96,11 @@ def text(cell, libraries, found, command):
 
     bench = own_benches[0]
     lines += ["", "## Delays in context", "",
-              "Each input is driven through two ember_inv_1, and each output drives the input "
-              "of a C2MOS latch and 2 fF of wiring. One pattern visits all 64 input "
-              "transitions. A delay runs from the 50 % crossing of a reference copy of the "
-              "last input's driver to the last 50 % crossing of the output, so pulses count. "
+              "Each input is driven through two ember_inv_1, and each output drives the D "
+              "input of an ember_latp_1, held closed, and 2 fF of wiring. One pattern visits "
+              "all 64 input transitions. A delay runs from the 50 % crossing of a reference "
+              "copy of the last input's driver to the last 50 % crossing of the output, so "
+              "pulses count. "
               "The kit adder netlist runs through the same bench.", "",
               "| Figure | " + " | ".join(f"{cell.NAME}, {name}" for name in names)
               + " | " + " | ".join(f"kit adder, {name}" for name in names) + " |",
