@@ -23,11 +23,13 @@ Low-Power 1-Bit CMOS Full Adder Cells* (Shams, Darwish and Bayoumi, Section
 IV-A-3). Each input is driven from a piecewise-linear source through two
 cascaded ember_inv_1. A module output inside ember_fadb_1 is loaded with three
 gates and one source/drain, and a cell output with the D input of an
-ember_latp_1 and 2 fF of wiring. Until ember_latp_1 is built, its D input is
-drawn as the gates of its C2MOS input stage, a 1.00 um pMOS and a 0.82 um
-nMOS. One pattern visits each of the 64 input-to-input transitions once. Each
-step must be long enough for both outputs to settle before the next input
-edge, and the bench stops with an error where one does not.
+ember_latp_1 and 2 fF of wiring. The latch is the extracted cell, with GATE
+held low and Q on a net of its own, so it stays closed, as it is while a
+result settles in the array. It is fed from the bench supply rather than the
+supply whose power is measured, so that power_uw holds only the cell and its
+drivers. One pattern visits each of the 64 input-to-input transitions once.
+Each step must be long enough for both outputs to settle before the next
+input edge, and the bench stops with an error where one does not.
 
 The latch and clock-cell figures are taken at the nominal point of the
 characterisation (0.0966 ns input slew, 5 fF on the output). The clock and
@@ -175,7 +177,8 @@ from ``make benches`` to agree with the value in each sign-off report within
      - 10 ps
      - the same 64 transitions on four ember_fadb_1 in a ripple chain. Each
        stage has its own drivers on A and B from the shared sources, CI
-       enters the first stage, and every sum drives a latch input and 2 fF
+       enters the first stage, and every sum and the last carry drive an
+       ember_latp_1 and 2 fF
    * - cross_fadb
      - 5 ns
      - 5 ps

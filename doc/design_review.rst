@@ -369,8 +369,11 @@ their figures are the review's, not this project's runs.
      - fa64_fadb in both configurations. In the sign-off runs of ``make check`` at 9602507 the
        extracted ember_fadb_1 has 368.6 ps of jitter at tt and 736.7 ps at
        ss, against 149.3 ps and 240.1 ps for the kit adder netlist through
-       the same bench, so both rows miss and stand on the pending list with
-       these values (``central:spec:fadb_jitter_tt`` and
+       the same bench. With an extracted ember_latp_1 in place of the gates
+       that stood for its input, ``make benches`` and ``signoff sim`` at
+       790f5ec give 368.8 ps and 736.5 ps, and the kit adder netlist again
+       149.3 ps and 240.1 ps. Both rows miss and stand on the pending list
+       with the later values (``central:spec:fadb_jitter_tt`` and
        ``central:spec:fadb_jitter_ss`` with their ``ember`` twins). The page
        Study of the unbuffered DB core (``make study`` at f64c4f9) splits
        the slowest step, which on the extracted cell is 010 to 110, not the

@@ -102,14 +102,15 @@ power-delay product. In the loop on the whole cell, four widenings did. On
 the schematic, the stage step ended at a gap of 84.4 ps at tt and 134.0 ps at
 ss, which is above the rows fadb_gap_tt (60 ps) and fadb_gap_ss (95 ps).
 These are schematic figures from ``reports/sizing_stage.csv``. The rows are
-judged by the fa64_fadb bench on the extracted cell, which gives a gap of
-91.8 ps at tt and 233.8 ps at ss and a jitter of 368.6 ps and 736.7 ps in the
-runs of ``make check`` at 9602507. All four rows miss and stand on the pending list with these
-values. The kit adder netlist gives 115.6 ps and 190.3 ps of gap and
-149.3 ps and 240.1 ps of jitter through the same bench, so the extracted cell
-has a smaller gap at tt but a larger one at ss, and more than twice the
-jitter. The datasheet of ember_fadb_1 gives every figure beside the kit
-adder's.
+judged by the fa64_fadb bench on the extracted cell, with an extracted
+ember_latp_1 on each output. In the runs of ``make benches`` and ``signoff
+sim`` at 790f5ec, it gives a gap of 90.9 ps at tt and 233.1 ps at ss and a
+jitter of 368.8 ps and 736.5 ps. All four rows miss and stand on the pending
+list with these values. In the same ``make benches`` run, the kit adder
+netlist gives 115.8 ps and 190.6 ps of gap and 149.3 ps and 240.1 ps of
+jitter through the same bench, so the extracted cell has a smaller gap at tt
+but a larger one at ss, and more than twice the jitter. The datasheet of
+ember_fadb_1 gives every figure beside the kit adder's.
 
 Layout
 ------

@@ -75,6 +75,11 @@ drives one ember_inv_1 gate and gives the time reference of the Benches page.
      - S and CO: gates of a 1.00 um pMOS and a 0.82 um nMOS (the C2MOS input
        of the latch) and 2 fF of wiring
 
+The adder benches of Benches and figures load S and CO with the extracted
+ember_latp_1 instead. fadb_cell keeps the two gates, because the sizing
+reports in ``reports/`` and the Study of the unbuffered DB core, which runs
+fadb_cell on extracted netlists, were made with them.
+
 The module loads copy what each net drives inside the cell. H drives the gates
 of MB2, MM1 and MM4 and the source of MB3, and HB drives the gates of MB1, MM2
 and MM3 and the source of MB4. Load devices have the smallest width. Every net

@@ -118,6 +118,21 @@ def test_decks_load_no_models_and_feed_cells_from_vdd():
         assert "{vdd}" in text
 
 
+def test_adder_outputs_drive_a_closed_latch_off_the_measured_supply():
+    assert decks.latp.PORTS == ["D", "GATE", "Q", "VDD", "VSS"]
+    # S and CO, or every sum and the last carry of the chain
+    expected = {"module1": 2, "fa64_fadb": 2, "fa64_kit": 2, "chain4_fadb": 5, "cross_fadb": 2}
+    for name, count in expected.items():
+        deck = decks.decks()[name]
+        latches = [line.split() for line in deck.body if line.startswith("xload_")]
+        print(f"{name}: {len(latches)} latches on {', '.join(words[1] for words in latches)}")
+        assert decks.latp.NAME in deck.cells
+        assert len(latches) == count
+        for words in latches:
+            assert words[2:] == ["0", f"latch_q_{words[1]}", "vbench", "0", decks.latp.NAME]
+            assert f"cwire_{words[1]} {words[1]} 0 2f" in deck.body
+
+
 def test_the_chain_sum_follows_the_ripple():
     deck = decks.decks()["chain4_fadb"]
     for state in deck.bench.walk:

@@ -45,15 +45,15 @@ The default arc of each pin is the slowest of its side states, at an input slew 
 
 ## Delays in context
 
-Each input is driven through two ember_inv_1, and each output drives the input of a C2MOS latch and 2 fF of wiring. One pattern visits all 64 input transitions. A delay runs from the 50 % crossing of a reference copy of the last input's driver to the last 50 % crossing of the output, so pulses count. The kit adder netlist runs through the same bench.
+Each input is driven through two ember_inv_1, and each output drives the D input of an ember_latp_1, held closed, and 2 fF of wiring. One pattern visits all 64 input transitions. A delay runs from the 50 % crossing of a reference copy of the last input's driver to the last 50 % crossing of the output, so pulses count. The kit adder netlist runs through the same bench.
 
 | Figure | ember_fadb_1, tt | ember_fadb_1, ss | kit adder, tt | kit adder, ss |
 |---|---|---|---|---|
-| Largest S delay (ps) | 478.3 | 919.3 | 222.2 | 357.3 |
-| Largest CO delay (ps) | 431.1 | 713.0 | 195.3 | 307.9 |
-| Largest S-to-CO gap within one transition (ps) | 91.8 | 233.8 | 115.6 | 190.3 |
-| Jitter, larger spread of one output (ps) | 368.6 | 736.7 | 149.3 | 240.1 |
-| Mean power, cell and last driver stages (uW) | 13.5 | 10.8 | 16.5 | 13.2 |
+| Largest S delay (ps) | 476.0 | 915.9 | 220.2 | 354.6 |
+| Largest CO delay (ps) | 429.5 | 710.9 | 191.5 | 302.9 |
+| Largest S-to-CO gap within one transition (ps) | 90.9 | 233.1 | 115.8 | 190.6 |
+| Jitter, larger spread of one output (ps) | 368.8 | 736.5 | 149.3 | 240.1 |
+| Mean power, cell and last driver stages (uW) | 13.3 | 10.7 | 16.4 | 13.1 |
 
 ## Swing
 
@@ -63,7 +63,7 @@ Each input is driven through two ember_inv_1, and each output drives the input o
 | Lowest settled HB with A and B high (% of VDD) | 65.0 | 62.7 |
 | Lowest high of the fourth sum of a chain (% of VDD) | 100.0 | 100.0 |
 | Highest low of the fourth sum of a chain (% of VDD) | 0.0 | 0.0 |
-| Largest delay to the fourth sum of a chain (ps) | 1041.3 | 1741.2 |
+| Largest delay to the fourth sum of a chain (ps) | 1038.8 | 1737.8 |
 
 ## Current between the input drivers
 
@@ -84,12 +84,12 @@ A and CI reach source and drain terminals of the core, so a driver can send curr
 
 | Row | Figure | Corner | Limit | Measured | |
 |---|---|---|---|---|---|
-| fadb_gap_tt | fa64_fadb.gap_ps | tt | at most 60 ps | 91.8 | missed |
-| fadb_gap_ss | fa64_fadb.gap_ps | ss | at most 95 ps | 233.8 | missed |
-| fadb_jitter_tt | fa64_fadb.jitter_ps | tt | at most 75 ps | 368.6 | missed |
-| fadb_jitter_ss | fa64_fadb.jitter_ps | ss | at most 115 ps | 736.7 | missed |
-| fadb_gap_stretch | fa64_fadb.gap_ps | tt | at most 30 ps | 91.8 | stretch, missed |
-| fadb_jitter_stretch | fa64_fadb.jitter_ps | tt | at most 37 ps | 368.6 | stretch, missed |
+| fadb_gap_tt | fa64_fadb.gap_ps | tt | at most 60 ps | 90.9 | missed |
+| fadb_gap_ss | fa64_fadb.gap_ps | ss | at most 95 ps | 233.1 | missed |
+| fadb_jitter_tt | fa64_fadb.jitter_ps | tt | at most 75 ps | 368.8 | missed |
+| fadb_jitter_ss | fa64_fadb.jitter_ps | ss | at most 115 ps | 736.5 | missed |
+| fadb_gap_stretch | fa64_fadb.gap_ps | tt | at most 30 ps | 90.9 | stretch, missed |
+| fadb_jitter_stretch | fa64_fadb.jitter_ps | tt | at most 37 ps | 368.8 | stretch, missed |
 | xor4t_low_level | module1.h_low_pct | tt | at most 10 % of VDD | 36.1 | stretch, missed |
 | xor4t_low_level | module1.h_low_pct | ss | at most 10 % of VDD | 38.0 | stretch, missed |
 | xnor4t_high_level | module1.hb_high_pct | tt | at least 90 % of VDD | 65.0 | stretch, missed |
