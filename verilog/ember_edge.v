@@ -1,7 +1,7 @@
 // Written by `python -m ember.char` from ember/cells/edge.py; do not edit.
 `timescale 1ns/1ps
 `celldefine
-module ember_edge (A0, Y0, A1, Y1, A2, Y2, A3, Y3, A4, Y4, A5, Y5, A6, Y6, A7, Y7, A8, Y8, A9, Y9, A10, Y10, A11, Y11, A12, Y12, A13, Y13, A14, Y14, A15, Y15, A16, Y16, A17, Y17, A18, Y18, A19, Y19, FA_A, FA_B, FA_CI, FA0_S, FA0_CO, FA1_S, FA1_CO, FA2_S, FA2_CO, FA3_S, FA3_CO, FA4_S, FA4_CO, FA5_S, FA5_CO, FA6_S, FA6_CO, FA7_S, FA7_CO, FA8_S, FA8_CO, FA9_S, FA9_CO, FA10_S, FA10_CO, A20, Y20, FA11_S, FA11_CO, FA12_S, FA12_CO, A21, Y21, FA13_S, FA13_CO, FA14_S, FA14_CO, A22, Y22, FA15_S, FA15_CO, LP_D, LP_GATE, LP0_Q, LP1_Q, LP2_Q, LP3_Q, LP4_Q, LP5_Q, LP6_Q, LP7_Q, LP8_Q, LP9_Q, LP10_Q, A23, Y23, LP11_Q, LP12_Q, A24, Y24, LP13_Q, LP14_Q, A25, Y25, LP15_Q);
+module ember_edge (A0, Y0, A1, Y1, A2, Y2, A3, Y3, A4, Y4, A5, Y5, A6, Y6, A7, Y7, A8, Y8, A9, Y9, A10, Y10, A11, Y11, A12, Y12, A13, Y13, A14, Y14, A15, Y15, A16, Y16, A17, Y17, A18, Y18, A19, Y19, FA_A, FA_B, FA_CI, FA0_S, FA0_CO, FA1_S, FA1_CO, FA2_S, FA2_CO, FA3_S, FA3_CO, FA4_S, FA4_CO, FA5_S, FA5_CO, FA6_S, FA6_CO, FA7_S, FA7_CO, FA8_S, FA8_CO, FA9_S, FA9_CO, FA10_S, FA10_CO, A20, Y20, FA11_S, FA11_CO, FA12_S, FA12_CO, A21, Y21, FA13_S, FA13_CO, FA14_S, FA14_CO, A22, Y22, FA15_S, FA15_CO);
   input A0;
   output Y0;
   input A1;
@@ -83,30 +83,6 @@ module ember_edge (A0, Y0, A1, Y1, A2, Y2, A3, Y3, A4, Y4, A5, Y5, A6, Y6, A7, Y
   output Y22;
   output FA15_S;
   output FA15_CO;
-  input LP_D;
-  input LP_GATE;
-  output LP0_Q;
-  output LP1_Q;
-  output LP2_Q;
-  output LP3_Q;
-  output LP4_Q;
-  output LP5_Q;
-  output LP6_Q;
-  output LP7_Q;
-  output LP8_Q;
-  output LP9_Q;
-  output LP10_Q;
-  input A23;
-  output Y23;
-  output LP11_Q;
-  output LP12_Q;
-  input A24;
-  output Y24;
-  output LP13_Q;
-  output LP14_Q;
-  input A25;
-  output Y25;
-  output LP15_Q;
   assign Y0 = ~A0;
   assign Y1 = ~A1;
   assign Y2 = ~A2;
@@ -162,88 +138,5 @@ module ember_edge (A0, Y0, A1, Y1, A2, Y2, A3, Y3, A4, Y4, A5, Y5, A6, Y6, A7, Y
   assign Y22 = ~A22;
   assign FA15_S = (FA_A ^ FA_B) ^ FA_CI;
   assign FA15_CO = (FA_A & FA_B) | (FA_CI & (FA_A ^ FA_B));
-  assign Y23 = ~A23;
-  assign Y24 = ~A24;
-  assign Y25 = ~A25;
-  reg LP0_Q_IQ;
-  always @(LP_D or LP_GATE)
-    if (LP_GATE)
-      LP0_Q_IQ = LP_D;
-  assign LP0_Q = LP0_Q_IQ;
-  reg LP1_Q_IQ;
-  always @(LP_D or LP_GATE)
-    if (LP_GATE)
-      LP1_Q_IQ = LP_D;
-  assign LP1_Q = LP1_Q_IQ;
-  reg LP2_Q_IQ;
-  always @(LP_D or LP_GATE)
-    if (LP_GATE)
-      LP2_Q_IQ = LP_D;
-  assign LP2_Q = LP2_Q_IQ;
-  reg LP3_Q_IQ;
-  always @(LP_D or LP_GATE)
-    if (LP_GATE)
-      LP3_Q_IQ = LP_D;
-  assign LP3_Q = LP3_Q_IQ;
-  reg LP4_Q_IQ;
-  always @(LP_D or LP_GATE)
-    if (LP_GATE)
-      LP4_Q_IQ = LP_D;
-  assign LP4_Q = LP4_Q_IQ;
-  reg LP5_Q_IQ;
-  always @(LP_D or LP_GATE)
-    if (LP_GATE)
-      LP5_Q_IQ = LP_D;
-  assign LP5_Q = LP5_Q_IQ;
-  reg LP6_Q_IQ;
-  always @(LP_D or LP_GATE)
-    if (LP_GATE)
-      LP6_Q_IQ = LP_D;
-  assign LP6_Q = LP6_Q_IQ;
-  reg LP7_Q_IQ;
-  always @(LP_D or LP_GATE)
-    if (LP_GATE)
-      LP7_Q_IQ = LP_D;
-  assign LP7_Q = LP7_Q_IQ;
-  reg LP8_Q_IQ;
-  always @(LP_D or LP_GATE)
-    if (LP_GATE)
-      LP8_Q_IQ = LP_D;
-  assign LP8_Q = LP8_Q_IQ;
-  reg LP9_Q_IQ;
-  always @(LP_D or LP_GATE)
-    if (LP_GATE)
-      LP9_Q_IQ = LP_D;
-  assign LP9_Q = LP9_Q_IQ;
-  reg LP10_Q_IQ;
-  always @(LP_D or LP_GATE)
-    if (LP_GATE)
-      LP10_Q_IQ = LP_D;
-  assign LP10_Q = LP10_Q_IQ;
-  reg LP11_Q_IQ;
-  always @(LP_D or LP_GATE)
-    if (LP_GATE)
-      LP11_Q_IQ = LP_D;
-  assign LP11_Q = LP11_Q_IQ;
-  reg LP12_Q_IQ;
-  always @(LP_D or LP_GATE)
-    if (LP_GATE)
-      LP12_Q_IQ = LP_D;
-  assign LP12_Q = LP12_Q_IQ;
-  reg LP13_Q_IQ;
-  always @(LP_D or LP_GATE)
-    if (LP_GATE)
-      LP13_Q_IQ = LP_D;
-  assign LP13_Q = LP13_Q_IQ;
-  reg LP14_Q_IQ;
-  always @(LP_D or LP_GATE)
-    if (LP_GATE)
-      LP14_Q_IQ = LP_D;
-  assign LP14_Q = LP14_Q_IQ;
-  reg LP15_Q_IQ;
-  always @(LP_D or LP_GATE)
-    if (LP_GATE)
-      LP15_Q_IQ = LP_D;
-  assign LP15_Q = LP15_Q_IQ;
 endmodule
 `endcelldefine

@@ -10,6 +10,8 @@ module ember_latp_1 (D, GATE, Q);
   always @(D or GATE)
     if (GATE)
       IQ = D;
+  always @(notifier)
+    IQ = 1'bx;
   assign Q = IQ;
   specify
     (D => Q) = (0.126, 0.163);
