@@ -90,39 +90,36 @@ class Job:
         return f"{self.target.name}, {what}, corner {self.corner.name}"
 
 
-def _arc(job, points):
-    deck = spice.arc_deck(job.target, job.arc, job.corner, points)
+def _run_points(job, deck, points):
+    """Run a deck that sweeps the points, naming the point at which it stopped."""
     try:
         log = spice.run(job.folder, deck)
         spice.check_log(log, [f"point {number} done" for number in range(len(points))])
     except CharError as error:
-        # name the point at which the run stopped
         log = (job.folder / "run.log").read_text(errors="replace") \
             if (job.folder / "run.log").is_file() else ""
         stopped = len(re.findall(r"^point \d+ done$", log, re.M))
         point = points[min(stopped, len(points) - 1)]
         raise CharError(f"{job.where}, {point.label}: {error}") from error
-    edges = measure_points(job, points)
+
+
+def _remove_waveforms(job, points):
     for number in range(len(points)):
         (job.folder / spice.data_name(number)).unlink()
+
+
+def _arc(job, points):
+    _run_points(job, spice.arc_deck(job.target, job.arc, job.corner, points), points)
+    edges = measure_points(job, points)
+    _remove_waveforms(job, points)
     return edges, len(points)
 
 
 def _gate(job, points):
     storage = job.target.latch
-    deck = sequential.gate_deck(job.target, storage, job.corner, points)
-    try:
-        log = spice.run(job.folder, deck)
-        spice.check_log(log, [f"point {number} done" for number in range(len(points))])
-    except CharError as error:
-        log = (job.folder / "run.log").read_text(errors="replace") \
-            if (job.folder / "run.log").is_file() else ""
-        stopped = len(re.findall(r"^point \d+ done$", log, re.M))
-        point = points[min(stopped, len(points) - 1)]
-        raise CharError(f"{job.where}, {point.label}: {error}") from error
+    _run_points(job, sequential.gate_deck(job.target, storage, job.corner, points), points)
     edges = sequential.measure_gate(job.folder, job.where, storage, points, job.corner.vdd)
-    for number in range(len(points)):
-        (job.folder / spice.data_name(number)).unlink()
+    _remove_waveforms(job, points)
     return edges, len(points)
 
 

@@ -57,6 +57,27 @@ def verdict(row, value):
     return "met" if met else "missed"
 
 
+def specification(cell, benches, found, names, area):
+    """The Specification section: each row that the benches measure, at its
+    corners, and the cell's area goals."""
+    lines = ["## Specification", "",
+             "| Row | Figure | Corner | Limit | Measured | |", "|---|---|---|---|---|---|"]
+    for row in spec_rows(benches):
+        bench_name, key = row["figure"].split(".")
+        limit = " and ".join(part for part in (
+            f"at least {row['min']}" if "min" in row else "",
+            f"at most {row['max']}" if "max" in row else "") if part)
+        for name in row.get("corners", names):
+            value = figure(found, bench_name, name, key)
+            kind = "stretch, " if row.get("stretch") else ""
+            lines.append(f"| {row['name']} | {row['figure']} | {name} | {limit} "
+                         f"{row.get('unit', '')} | {value:.1f} | {kind}{verdict(row, value)} |")
+    for figure_name, (low, high) in sorted(goals(cell.NAME).items()):
+        lines.append(f"| goal | {cell.NAME}.{figure_name} | all | at most {high} | "
+                     f"{area:.2f} | {verdict({'min': low, 'max': high}, area)} |")
+    return lines
+
+
 def _slowest(library, cell, pin, output, table):
     return liberty.nominal(library, cell, pin, output, table, *NOMINAL) * 1000
 
@@ -144,22 +165,7 @@ def text(cell, libraries, found, command):
                   f"{states[name][number]['hb_pct']:.1f}" for name in names]
         lines.append(f"| {' '.join(entry['state'])} | " + " | ".join(values) + " |")
 
-    lines += ["", "## Specification", "",
-              "| Row | Figure | Corner | Limit | Measured | |", "|---|---|---|---|---|---|"]
-    for row in spec_rows(own_benches):
-        bench_name, key = row["figure"].split(".")
-        limit = " and ".join(part for part in (
-            f"at least {row['min']}" if "min" in row else "",
-            f"at most {row['max']}" if "max" in row else "") if part)
-        for name in row.get("corners", names):
-            value = figure(found, bench_name, name, key)
-            kind = "stretch, " if row.get("stretch") else ""
-            lines.append(f"| {row['name']} | {row['figure']} | {name} | {limit} "
-                         f"{row.get('unit', '')} | {value:.1f} | {kind}{verdict(row, value)} |")
-    for figure_name, (low, high) in sorted(goals(cell.NAME).items()):
-        value = area
-        lines.append(f"| goal | {cell.NAME}.{figure_name} | all | at most {high} | "
-                     f"{value:.2f} | {verdict({'min': low, 'max': high}, value)} |")
+    lines += ["", *specification(cell, own_benches, found, names, area)]
     lines += ["", "## Source of the figures", "",
               "The pin capacitances and the delays from Liberty come from the files that "
               "`make lib` writes. Every other figure comes from `make benches`, which runs the "

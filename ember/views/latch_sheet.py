@@ -3,8 +3,8 @@
 from ember import kit, template as t
 from ember.char import CharError, liberty
 from ember.char.grid import NOMINAL
-from ember.views.adder_sheet import KIT_LIBERTY, figure, spec_rows, verdict
-from ember.views.datasheet import goals, pins
+from ember.views.adder_sheet import KIT_LIBERTY, figure, specification
+from ember.views.datasheet import pins
 
 BENCH_FIGURES = [("cq_rise_ps", "GATE to Q, Q rising"),
                  ("cq_fall_ps", "GATE to Q, Q falling"),
@@ -108,21 +108,7 @@ def text(cell, libraries, found, command):
         slews = " / ".join(f"{slew * 1000:g}" for slew in point)
         lines.append(f"| {label} | " + " | ".join(values) + f" | {slews} |")
 
-    lines += ["", "## Specification", "",
-              "| Row | Figure | Corner | Limit | Measured | |", "|---|---|---|---|---|---|"]
-    for row in spec_rows([bench]):
-        bench_name, key = row["figure"].split(".")
-        limit = " and ".join(part for part in (
-            f"at least {row['min']}" if "min" in row else "",
-            f"at most {row['max']}" if "max" in row else "") if part)
-        for name in row.get("corners", names):
-            value = figure(found, bench_name, name, key)
-            kind = "stretch, " if row.get("stretch") else ""
-            lines.append(f"| {row['name']} | {row['figure']} | {name} | {limit} "
-                         f"{row.get('unit', '')} | {value:.1f} | {kind}{verdict(row, value)} |")
-    for figure_name, (low, high) in sorted(goals(cell.NAME).items()):
-        lines.append(f"| goal | {cell.NAME}.{figure_name} | all | at most {high} | "
-                     f"{area:.2f} | {verdict({'min': low, 'max': high}, area)} |")
+    lines += ["", *specification(cell, [bench], found, names, area)]
     lines += ["", "## Source of the figures", "",
               "Pin capacitances, delays and constraints come from the Liberty files that "
               "`make lib` writes. The clock-to-Q figures come from `make benches`, which runs "
