@@ -13,6 +13,7 @@ from ember.cells import latp
 from ember.layout import channel
 from ember.sizing.bench import WAVE
 from ember.views import gds
+from ember.views.datasheet import goals
 
 from test_pin_access import free_crossings
 
@@ -77,7 +78,8 @@ def test_latch_fits_its_sixteen_sites():
     print(f"{latp.NAME}: rows need {need:.3f} um of {latp.WIDTH:.3f} um ({latp.SITES} sites)")
     assert latp.SITES == 16
     assert need <= latp.WIDTH + 1e-9
-    assert latp.WIDTH * t.ROW_HEIGHT <= 27.42
+    _, most = goals(latp.NAME)["area_um2"]
+    assert latp.WIDTH * t.ROW_HEIGHT <= most
 
 
 def test_latch_builds_at_sixteen_sites_and_is_refused_at_fifteen(monkeypatch):
@@ -87,13 +89,6 @@ def test_latch_builds_at_sixteen_sites_and_is_refused_at_fifteen(monkeypatch):
     print(f"{latp.NAME}: built {t.sites(canvas.width)} sites wide")
     assert t.sites(canvas.width) == 16
 
-    monkeypatch.setattr(latp, "WIDTH", 15 * t.SITE_WIDTH)
-    with pytest.raises(ValueError, match="the rows need") as error:
-        gds.build(latp, plain_layout())
-    print(error.value)
-
-
-def test_latch_is_refused_at_fifteen_sites(monkeypatch):
     monkeypatch.setattr(latp, "WIDTH", 15 * t.SITE_WIDTH)
     with pytest.raises(ValueError, match="the rows need") as error:
         gds.build(latp, plain_layout())
