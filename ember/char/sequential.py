@@ -33,6 +33,10 @@ FIRST_GUESS = {"setup": 0.0, "hold": 0.0, "pulse": 0.1}
 FIRST_SPAN = 0.1
 NEIGHBOUR_SPAN = 0.025
 
+# leakage runs: Gear steps and the end at which every node has settled
+LEAKAGE_STEP = "1u"
+LEAKAGE_STOP = "50u"
+
 TIMING_TYPES = {"setup": "setup_falling", "hold": "hold_falling", "pulse": "min_pulse_width"}
 GATE_POINTS = 8
 DATA_POINTS = 4
@@ -371,7 +375,3 @@ def leakage_deck(target, latch, corner, states):
                   f"echo \"state {number} = $&leakage\""]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-LEAKAGE_STEP = "1u"
-LEAKAGE_STOP = "50u"
