@@ -16,6 +16,29 @@ MEMBERS = {inv.NAME: inv, tap.NAME: tap, fadb.NAME: fadb, latp.NAME: latp}
 # flipped south orientation and share rails.
 
 
+def row_ends(cell):
+    """Six rows that put a cell at both open row ends, in both flips, and
+    beside a tap on both sides."""
+    return [[(cell, False), ("ember_tap", False), (cell, False)],
+            [(cell, False), ("ember_tap", False), (cell, False)],
+            [(cell, True), ("ember_tap", True), (cell, True)],
+            [(cell, True), ("ember_tap", True), (cell, True)],
+            [("ember_tap", False), (cell, False), ("ember_tap", False)],
+            [("ember_tap", False), (cell, True), ("ember_tap", False)]]
+
+
+def between_rows(cell):
+    """Two rows that share a VDD rail, for a cell much wider than a tap:
+    corners, one-site offsets and gaps of one to three sites under the cell
+    in the other row, with ember_inv_1 as the small neighbour."""
+    return [[(cell, False), ("ember_tap", False), (None, 1), ("ember_inv_1", False),
+             (None, 1), (cell, True), ("ember_tap", False), (None, 1), (cell, False),
+             ("ember_tap", False), ("ember_inv_1", False)],
+            [(None, 1), (cell, True), ("ember_tap", False), ("ember_tap", False), (None, 1),
+             (cell, False), (None, 1), ("ember_inv_1", True), (None, 1), ("ember_tap", False),
+             (cell, True)]]
+
+
 def placements(rows, widths):
     """(cell, x, y, mirror_x, mirror_y, index) for every instance; index
     counts the instances of that cell."""

@@ -31,32 +31,14 @@ KIND = "array"
 # left), adders are offset by one site both ways (0/1 and 35/34), and an
 # adder stands over gaps of one site (30, 33, 34, 62), two (94-96, a tap)
 # and three (28-31 and 63-66, a tap and one open site).
-ROWS = [
-    [("ember_inv_1", False), ("ember_tap", False), ("ember_inv_1", False)],
-    [("ember_inv_1", False), ("ember_tap", False), ("ember_inv_1", False)],
-    [("ember_inv_1", True), ("ember_tap", True), ("ember_inv_1", True)],
-    [("ember_inv_1", True), ("ember_tap", True), ("ember_inv_1", True)],
-    [("ember_tap", False), ("ember_inv_1", False), ("ember_tap", False)],
-    [("ember_tap", False), ("ember_inv_1", True), ("ember_tap", False)],
+ROWS = array.row_ends("ember_inv_1") + [
     [("ember_inv_1", False), ("ember_tap", False), (None, 1), ("ember_inv_1", True),
      ("ember_inv_1", False), ("ember_tap", False), ("ember_inv_1", True), ("ember_tap", False),
      (None, 1), ("ember_inv_1", False)],
     [(None, 1), ("ember_tap", False), ("ember_inv_1", True), ("ember_tap", False),
      ("ember_tap", False), ("ember_inv_1", False), ("ember_inv_1", True), ("ember_tap", False),
      ("ember_inv_1", False), (None, 1), ("ember_inv_1", True)],
-    [("ember_fadb_1", False), ("ember_tap", False), ("ember_fadb_1", False)],
-    [("ember_fadb_1", False), ("ember_tap", False), ("ember_fadb_1", False)],
-    [("ember_fadb_1", True), ("ember_tap", True), ("ember_fadb_1", True)],
-    [("ember_fadb_1", True), ("ember_tap", True), ("ember_fadb_1", True)],
-    [("ember_tap", False), ("ember_fadb_1", False), ("ember_tap", False)],
-    [("ember_tap", False), ("ember_fadb_1", True), ("ember_tap", False)],
-    [("ember_fadb_1", False), ("ember_tap", False), (None, 1), ("ember_inv_1", False),
-     (None, 1), ("ember_fadb_1", True), ("ember_tap", False), (None, 1), ("ember_fadb_1", False),
-     ("ember_tap", False), ("ember_inv_1", False)],
-    [(None, 1), ("ember_fadb_1", True), ("ember_tap", False), ("ember_tap", False), (None, 1),
-     ("ember_fadb_1", False), (None, 1), ("ember_inv_1", True), (None, 1), ("ember_tap", False),
-     ("ember_fadb_1", True)],
-]
+] + array.row_ends("ember_fadb_1") + array.between_rows("ember_fadb_1")
 
 NETLIST, WIDTHS = array.netlist(NAME, ROWS)
 PORTS = NETLIST.ports

@@ -18,20 +18,7 @@ KIND = "array"
 # left), latches are offset by one site both ways (0/1 and 23/22), and a
 # latch stands over gaps of one site (18, 21, 22, 38), two (58-60, a tap)
 # and three (16-19 and 39-42, a tap and one open site).
-ROWS = [
-    [("ember_latp_1", False), ("ember_tap", False), ("ember_latp_1", False)],
-    [("ember_latp_1", False), ("ember_tap", False), ("ember_latp_1", False)],
-    [("ember_latp_1", True), ("ember_tap", True), ("ember_latp_1", True)],
-    [("ember_latp_1", True), ("ember_tap", True), ("ember_latp_1", True)],
-    [("ember_tap", False), ("ember_latp_1", False), ("ember_tap", False)],
-    [("ember_tap", False), ("ember_latp_1", True), ("ember_tap", False)],
-    [("ember_latp_1", False), ("ember_tap", False), (None, 1), ("ember_inv_1", False),
-     (None, 1), ("ember_latp_1", True), ("ember_tap", False), (None, 1), ("ember_latp_1", False),
-     ("ember_tap", False), ("ember_inv_1", False)],
-    [(None, 1), ("ember_latp_1", True), ("ember_tap", False), ("ember_tap", False), (None, 1),
-     ("ember_latp_1", False), (None, 1), ("ember_inv_1", True), (None, 1), ("ember_tap", False),
-     ("ember_latp_1", True)],
-]
+ROWS = array.row_ends("ember_latp_1") + array.between_rows("ember_latp_1")
 
 NETLIST, WIDTHS = array.netlist(NAME, ROWS)
 PORTS = NETLIST.ports
