@@ -72,9 +72,9 @@ def test_misaligned_breaks_are_refused():
 
 
 def test_adder_plan_keeps_every_rule():
-    slots, _, _, assignment, spans = fadb.layout_plan()
-    routed = channel.routed_nets(channel.columns(slots, fadb.devices(),
-                                                 fadb.layout_plan()[2]))
+    plan = fadb.layout_plan()
+    assignment, spans = plan.assignment, plan.spans
+    routed = channel.routed_nets(channel.columns(plan.slots, fadb.devices(), plan.rows))
     assert set(assignment) == set(routed)
     nets = sorted(spans)
     for index, first in enumerate(nets):

@@ -1,10 +1,13 @@
 """ember_fadb_1, full adder: cell DB with a restoring output stage"""
 
 import functools
+from dataclasses import dataclass
 
 from ember import template as t
 from ember.cells import fadb_core as core
-from ember.layout import channel, primitives as p
+from ember.cells.fadb_order import ORDER
+from ember.layout import channel, placement, primitives as p
+from ember.layout.placement import Group
 from ember.netlist import parse
 
 NAME = "ember_fadb_1"
@@ -59,17 +62,25 @@ NETLIST = parse(NAME, PORTS,
                 DIRECTIONS)
 
 
-# Columns of both device rows, left to right: the CO inverters, the XNOR
-# and XOR pairs of module 1 (design D), the carry multiplexer, the sum
-# module (design B), then the S inverters. Nodes are nets ('-' has no
-# contact), gates are devices; between two nodes, '|' breaks a row's
-# diffusion and '=' runs it on.
-NMOS_ROW = ("CO MS7 VSS MS5 COB | B MD5 HB MD6 A | H MD1 - MD2 VSS | "
-            "CI MM1 COI MM3 A | CI MB1 SI MB4 HB | SB MS1 VSS MS3 S")
-PMOS_ROW = ("CO MS8 VDD MS6 COB | B MD3 H MD4 A | VDD MD7 - MD8 HB | "
-            "A MM4 COI MM2 - = CI MB2 SI MB3 H | SB MS2 VDD MS4 S")
-CORE_SLOTS = range(5, 25)
-PIN_SLOTS = {"CO": 0, "B": 5, "A": 9, "CI": 20, "S": 29}
+# Device groups of both rows. Each is a piece of the NMOS and the PMOS row
+# that stays together: nodes are nets ('-' has no contact), gates are
+# devices. The placement search (make place) chooses their order and flip,
+# which ember/cells/fadb_order.py holds; the groups of the core stay side
+# by side, so that the core is one subcell.
+GROUPS = [
+    Group.of("co_stage", "CO MS7 VSS MS5 COB", "CO MS8 VDD MS6 COB", "stage"),
+    # module 1, design D: the XOR and XNOR pairs, then the two stacks
+    Group.of("pairs", "B MD5 HB MD6 A", "B MD3 H MD4 A", "core"),
+    Group.of("stacks", "H MD1 - MD2 VSS", "VDD MD7 - MD8 HB", "core"),
+    # the carry multiplexer and the sum module, design B
+    Group.of("mux", "CI MM1 COI MM3 A", "A MM4 COI MM2 CI", "core"),
+    Group.of("sum", "CI MB1 SI MB4 HB", "CI MB2 SI MB3 H", "core"),
+    Group.of("s_stage", "SB MS1 VSS MS3 S", "SB MS2 VDD MS4 S", "stage"),
+]
+# the weak pass-transistor nets, kept short before the inputs
+WEAK_NETS = ("H", "HB", "SI", "COI")
+INPUTS = ("A", "B", "CI")
+OUTPUTS = ("S", "CO")
 # pSD.c keeps P+ Activ this far inside the sides, where pSD ends
 ROW_END = 0.18
 
@@ -78,41 +89,58 @@ def devices():
     return {device.name: device for device in core.NETLIST.devices + NETLIST.devices}
 
 
+def placement_spec():
+    return placement.Spec(NAME, GROUPS, devices(), WEAK_NETS, INPUTS, WIDTH, ROW_END,
+                          ("core",))
+
+
+@dataclass
+class Floorplan:
+    slots: list
+    pins: dict                # port to its slot
+    core: list                # slots of the core subcell
+    rows: dict
+    assignment: dict
+    spans: dict
+
+
 @functools.cache
 def layout_plan():
-    """Slots with their x, the right Activ edge, the measured rows, the
-    track height of each net and the Via1 x of each net."""
+    """Slots with their x, the pin slots, the core slots, the measured
+    rows, the track height of each net and the Via1 x of each net."""
     every = devices()
-    slots = channel.parse_rows(NMOS_ROW, PMOS_ROW)
-    right = channel.place(slots, every, [PIN_SLOTS[net] for net in ("A", "B", "CI")],
-                          left=ROW_END)
+    result = placement.evaluate(placement_spec(), ORDER)
+    slots = result.slots
+    pins = placement.pin_slots(slots, every, INPUTS + OUTPUTS)
+    core_slots = [index for index, owner in enumerate(result.owners)
+                  if owner in {group.name for group in GROUPS if group.part == "core"}]
     rows = channel.draw_rows(channel.Plan(), slots, every)
-    assignment = channel.assign(channel.columns(slots, every, rows), channel.heights())
+    assignment = channel.assign(channel.columns(slots, every, rows), channel.heights(),
+                                weights={net: 1 for net in WEAK_NETS})
     spans = channel.draw_routes(channel.Plan(), slots, every, rows, assignment)
-    return slots, right, rows, assignment, spans
+    return Floorplan(slots, pins, core_slots, rows, assignment, spans)
 
 
-def core_nets(slots, spans):
+def core_nets(plan):
     """Nets whose every Via1 lies in the core."""
-    inside = [slots[index].x for index in CORE_SLOTS]
+    inside = [plan.slots[index].x for index in plan.core]
     low, high = min(inside), max(inside)
-    return [net for net, xs in spans.items() if all(low <= x <= high for x in xs)]
+    return [net for net, xs in plan.spans.items() if all(low <= x <= high for x in xs)]
 
 
 def draw_core(canvas):
     every = devices()
-    slots, _, rows, assignment, spans = layout_plan()
-    channel.draw_rows(canvas, slots, every, only=set(CORE_SLOTS))
-    channel.draw_routes(canvas, slots, every, rows, assignment, only=set(CORE_SLOTS))
-    channel.draw_tracks(canvas, spans, assignment, core_nets(slots, spans))
+    plan = layout_plan()
+    channel.draw_rows(canvas, plan.slots, every, only=set(plan.core))
+    channel.draw_routes(canvas, plan.slots, every, plan.rows, plan.assignment,
+                        only=set(plan.core))
+    channel.draw_tracks(canvas, plan.spans, plan.assignment, core_nets(plan))
 
 
 def draw(canvas, subcells):
     every = devices()
-    slots, right, rows, assignment, spans = layout_plan()
-    if right + ROW_END > WIDTH + 1e-9:
-        raise ValueError(f"{NAME}: the rows need {right + ROW_END:.3f} um, "
-                         f"the cell is {WIDTH:.3f} um wide")
+    plan = layout_plan()
+    slots, rows, assignment, spans = plan.slots, plan.rows, plan.assignment, plan.spans
     p.nwell(canvas)
     p.pmos_implant(canvas)
     p.rails(canvas)
@@ -127,15 +155,15 @@ def draw(canvas, subcells):
         canvas.metal2.setdefault(net, []).extend(boxes)
 
     # the restoring stage and the tracks that leave the core
-    stage = set(range(len(slots))) - set(CORE_SLOTS)
+    stage = set(range(len(slots))) - set(plan.core)
     channel.draw_rows(canvas, slots, every, only=stage)
     channel.draw_routes(canvas, slots, every, rows, assignment, only=stage)
-    inner = set(core_nets(slots, spans))
+    inner = set(core_nets(plan))
     channel.draw_tracks(canvas, spans, assignment, [net for net in spans if net not in inner])
 
     # pins on the joined node columns, reaching the nearest Metal2 track
     tracks = t.m2_tracks_in(WIDTH)
-    for net, index in PIN_SLOTS.items():
+    for net, index in plan.pins.items():
         x = slots[index].x
         if index == 0:
             track = tracks[0]

@@ -92,10 +92,15 @@ def _breaks(columns, spans, assignment):
     return False
 
 
-def assign(columns, heights, fixed=None):
+# tries of a height, at most, before the search gives up undecided
+ASSIGN_STEPS = 20000
+
+
+def assign(columns, heights, fixed=None, weights=None):
     """A track height for every routed net, from the candidate heights, by
     a depth-first search that places the widest nets first. fixed gives
-    some tracks their own candidates, in order of preference."""
+    some tracks their own candidates, in order of preference. weights, by
+    net, spreads the tracks apart after the search (see spread)."""
     spans = routed_nets(columns)
     order = sorted(spans, key=lambda net: (-(spans[net][1] - spans[net][0]), net))
     assignment = {}
@@ -106,11 +111,17 @@ def assign(columns, heights, fixed=None):
                 if all(_fits(column, net, y) for column in columns
                        if net in (column.bottom, column.top))]
 
+    steps = [0]
+
     def search(position):
         if position == len(order):
             return True
         net = order[position]
         for y in choices(net):
+            steps[0] += 1
+            if steps[0] > ASSIGN_STEPS:
+                raise ChannelError(f"no track heights found for {len(order)} nets in "
+                                   f"{ASSIGN_STEPS} steps; undecided")
             assignment[net] = y
             if not _breaks(columns, spans, assignment) and search(position + 1):
                 return True
@@ -119,7 +130,55 @@ def assign(columns, heights, fixed=None):
 
     if not search(0):
         raise ChannelError(f"no track height for each of {len(order)} nets")
+    if weights:
+        spread(columns, spans, assignment, choices, weights)
     return assignment
+
+
+# Spreading: two Metal2 tracks that run side by side couple about as the
+# inverse of the gap between them, so the tracks of the weak nets are moved
+# apart where the channel has room. Each pair of tracks that overlap in x
+# costs (weight of one + weight of the other) x overlap / gap.
+SPREAD_PASSES = 20
+
+
+def coupling(spans, assignment, weights):
+    """The spreading cost of an assignment."""
+    total = 0.0
+    tracks = sorted(assignment)
+    for index, first in enumerate(tracks):
+        for second in tracks[index + 1:]:
+            weight = weights.get(net_of(first), 0) + weights.get(net_of(second), 0)
+            if not weight:
+                continue
+            (a0, a1), (b0, b1) = spans[first], spans[second]
+            overlap = min(a1, b1) - max(a0, b0) + M2_LANDING
+            if overlap <= 0:
+                continue
+            gap = abs(assignment[first] - assignment[second]) - M2_WIDTH
+            total += weight * overlap / gap
+    return total
+
+
+def spread(columns, spans, assignment, choices, weights):
+    """Move one track at a time to the legal height of least cost, tracks
+    in name order and heights in their order of preference, until a pass
+    moves none or SPREAD_PASSES passes have run."""
+    for _ in range(SPREAD_PASSES):
+        moved = False
+        for track in sorted(assignment):
+            here = assignment[track]
+            best, cost = here, coupling(spans, assignment, weights)
+            for y in choices(track):
+                assignment[track] = y
+                if not _breaks(columns, spans, assignment):
+                    trial = coupling(spans, assignment, weights)
+                    if trial < cost - 1e-9:
+                        best, cost = y, trial
+            assignment[track] = best
+            moved = moved or best != here
+        if not moved:
+            return
 
 
 # drawing: rows of devices on columns, stubs, gate pads, Via1 and Metal2

@@ -21,8 +21,8 @@ WELL_TEXT = (31, 0)
 SUBSTRATE_TEXT = (40, 25)
 
 
-def _inside_core(slots, x):
-    xs = [slots[index].x for index in fadb.CORE_SLOTS]
+def _inside_core(plan, x):
+    xs = [plan.slots[index].x for index in plan.core]
     return min(xs) - 1e-9 <= x <= max(xs) + 1e-9
 
 
@@ -33,18 +33,19 @@ def port_points():
     leftmost Via1, a net whose track lies in the parent on the Metal1 landing
     of its first Via1 in the core, and a supply on the contact Metal1 of its
     first node in the core."""
-    slots, _, rows, assignment, spans = fadb.layout_plan()
-    tracked = set(fadb.core_nets(slots, spans))
+    plan = fadb.layout_plan()
+    slots, rows, assignment = plan.slots, plan.rows, plan.assignment
+    tracked = set(fadb.core_nets(plan))
     found = {}
     for net in core.PORTS:
-        inside = sorted(x for x in spans.get(net, []) if _inside_core(slots, x))
+        inside = sorted(x for x in plan.spans.get(net, []) if _inside_core(plan, x))
         if net in tracked:
             found[net] = ("Metal2", inside[0], assignment[net])
             continue
         if inside:
             found[net] = ("Metal1", inside[0], assignment[net])
             continue
-        for index in fadb.CORE_SLOTS:
+        for index in plan.core:
             slot = slots[index]
             side = [row for row, name in ((0, slot.bottom), (1, slot.top))
                     if slot.kind == "node" and name == net]

@@ -1,0 +1,13 @@
+# Written by `python -m ember.layout.placement ember_fadb_1` (make place); do not edit.
+"""Device-group order of ember_fadb_1, from the placement search"""
+
+# seed 1, 20000 orders evaluated, the best found at evaluation 584, 7670 refused
+# Metal2 spans: weak nets 17.640 um, inputs 16.590 um, every net 36.570 um
+ORDER = [
+    ("co_stage", False, False),
+    ("mux", False, False),
+    ("pairs", True, True),
+    ("stacks", False, False),
+    ("sum", True, True),
+    ("s_stage", False, False),
+]
