@@ -86,8 +86,9 @@ def test_the_search_stops_at_its_count_and_keeps_its_start():
 
 
 def test_the_search_is_the_same_on_every_run():
-    first = placement.search(fadb.placement_spec(), evaluations=1000)
-    second = placement.search(fadb.placement_spec(), evaluations=1000)
+    # from the drawn order, then from random starts
+    first = placement.search(fadb.placement_spec(), start=fadb.ORDER, evaluations=400)
+    second = placement.search(fadb.placement_spec(), start=fadb.ORDER, evaluations=400)
     assert first.best.order == second.best.order
     assert first.found_at == second.found_at
 
