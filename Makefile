@@ -23,7 +23,7 @@ CONFIGS = signoff/central.toml signoff/ember.toml signoff/kitref.toml
 timed = @start=$$(date +%s); $(1); status=$$?; \
 	echo "== $(2): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
-.PHONY: all venv views extract lib kitref benches datasheets pictures update-views test agreement signoff check clean size study
+.PHONY: all venv views extract wiring lib kitref benches datasheets pictures update-views test agreement signoff check clean size study
 
 all: datasheets
 
@@ -61,6 +61,12 @@ $(STAGES)/extract: $(STAGES)/views signoff/ember.toml signoff/library.toml
 	$(call timed,signoff extract signoff/ember.toml && \
 	  signoff extract signoff/ember.toml $(KIT_ADDER_CELLS) $(KIT_LATCH) --to build/kitadder,extract)
 	@touch $@
+
+# wiring and junction capacitance and gate count of each net, from the
+# extracted netlists, into reports/
+wiring: $(STAGES)/extract
+	@echo "== wiring"
+	$(call timed,$(PYTHON) -m ember.wiring build/extracted reports,wiring)
 
 # Liberty at every corner, then the Verilog views with their path delays
 lib: $(STAGES)/lib
