@@ -32,6 +32,8 @@ Run `make` from the repository root. On a fresh checkout it first sets up its ow
 
 `.venv/bin/python -m ember.benches.latch_sizing` draws, extracts and measures the sizings of ember_latp_1 that the Sizing page lists and writes them to `reports/sizing_latp.csv`. It needs the extracted sg13g2_dlhq_1 that `make` writes, and neither `make`, `make check` nor CI runs it.
 
+`make wiring` reads the extracted netlist of each logic and latch cell and writes `reports/wiring_CELL.csv`, with the wiring capacitance, the zero-bias junction capacitance and the gate count of each net. It runs in about a second after the extraction, and neither `make`, `make check` nor CI runs it. The page Wiring and junction load under `doc/` gives the formula and its check against ngspice.
+
 `make study` extracts the bare 16-transistor core of ember_fadb_1 with Magic and measures it as the paper does: the swing of its 4T XOR and XNOR, a four-stage chain with and without buffers, the parts of the slowest step of the whole cell and the history of H and HB. It writes `reports/study_db.csv` in about two minutes, and neither `make`, `make check` nor CI runs it. The page Study of the unbuffered DB core under `doc/` gives its figures.
 
 After you change a cell, run `make update-views` to copy the built views, Liberty and datasheets into their committed folders, and commit them with the change. The rebuilt check of sign-off compares every committed view with the copy just built, so a stale view fails sign-off.
@@ -52,9 +54,9 @@ CI runs `bash .ci/run` from the repository root. The script installs any missing
 
 | Folder | Contents |
 |---|---|
-| `ember/` | Python sources: cell template, layer map, layout primitives and the channel router (`ember/layout/`), one module per cell, view writers, the characteriser with its constraint search for latches (`ember/char/`), the adder and latch benches and their figures (`ember/benches/`) and the sizing loop (`ember/sizing/`) |
+| `ember/` | Python sources: cell template, layer map, layout primitives and the channel router (`ember/layout/`), one module per cell, view writers, the characteriser with its constraint search for latches (`ember/char/`), the adder and latch benches and their figures (`ember/benches/`), the sizing loop (`ember/sizing/`) and the wiring report (`ember/wiring.py`) |
 | `benches/` | ngspice benches: the tap's rail bench, the adder and latch benches of the specification (written by `python -m ember.benches --write benches`) and the sizing benches of ember_fadb_1 |
-| `reports/` | trajectories of the sizing loop, written by `make size`, and the figures of `make study` |
+| `reports/` | trajectories of the sizing loop, written by `make size`, the figures of `make study` and the per-net loads of `make wiring` |
 | `cdl/` | committed CDL netlists |
 | `lef/` | committed LEF abstracts |
 | `verilog/` | committed Verilog models, with path delays from the typical Liberty |
@@ -62,5 +64,5 @@ CI runs `bash .ci/run` from the repository root. The script installs any missing
 | `datasheets/` | committed datasheets, one per characterised cell |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests with their inputs, fixtures and planted faults |
-| `doc/` | design documents: the cell template, ember_fadb_1, ember_latp_1, sizing, benches, characterisation and the design review |
+| `doc/` | design documents: the cell template, ember_fadb_1, ember_latp_1, sizing, benches, characterisation, wiring and junction load, and the design review |
 | `build/` | everything built, such as GDS, extracted netlists and sign-off reports, never committed |
