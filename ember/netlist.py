@@ -23,6 +23,7 @@ class Device:
     bulk: str
     width: float
     length: float
+    fingers: int = 1
 
 
 @dataclass
@@ -50,6 +51,7 @@ class Netlist:
 
 
 _NUMBER = re.compile(r"^([0-9]*\.?[0-9]+)(u|n)?$")
+_COUNT = re.compile(r"^[0-9]+$")
 
 
 def _length(text, where):
@@ -65,8 +67,9 @@ def _length(text, where):
 def parse(cell, ports, text, directions):
     """Read the small netlist that a cell module holds.
 
-    Lines are 'M<name> D G S B nmos|pmos w=<um> l=<um>' or
-    'X<name> <nets...> <cell>'; '*' starts a comment.
+    Lines are 'M<name> D G S B nmos|pmos w=<um> l=<um> [ng=<fingers>]' or
+    'X<name> <nets...> <cell>'; '*' starts a comment. w is the total
+    width of every finger.
     """
     netlist = Netlist(cell=cell, ports=list(ports), directions=dict(directions))
     names = set()
@@ -93,21 +96,27 @@ def parse(cell, ports, text, directions):
 
 
 def _device(words, where):
-    if len(words) != 8:
-        raise NetlistError(f"{where}: a device needs D G S B, a kind, w= and l=, "
-                           f"found {len(words)} fields")
+    if len(words) not in (8, 9):
+        raise NetlistError(f"{where}: a device needs D G S B, a kind, w=, l= and at most "
+                           f"ng=, found {len(words)} fields")
     name, drain, gate, source, bulk, kind = words[:6]
     if kind not in MODELS:
         raise NetlistError(f"{where}: unknown device kind {kind!r}")
     sizes = {}
     for word in words[6:]:
         key, _, value = word.partition("=")
-        if key not in ("w", "l") or not value:
+        if key not in ("w", "l", "ng") or not value or key in sizes:
             raise NetlistError(f"{where}: cannot read {word!r}")
-        sizes[key] = _length(value, where)
-    if set(sizes) != {"w", "l"}:
+        sizes[key] = value
+    if not {"w", "l"} <= set(sizes):
         raise NetlistError(f"{where}: a device needs both w= and l=")
-    return Device(name, kind, drain, gate, source, bulk, sizes["w"], sizes["l"])
+    fingers = sizes.get("ng", "1")
+    if not _COUNT.match(fingers):
+        raise NetlistError(f"{where}: cannot read the finger count {fingers!r}")
+    if int(fingers) < 1:
+        raise NetlistError(f"{where}: ng={fingers} leaves the device no finger")
+    return Device(name, kind, drain, gate, source, bulk, _length(sizes["w"], where),
+                  _length(sizes["l"], where), int(fingers))
 
 
 def check(netlist):
@@ -124,6 +133,11 @@ def check(netlist):
         where = f"{cell}, device {device.name}"
         if device.width < WIDTH_MIN:
             raise NetlistError(f"{where}: width {device.width} um is below {WIDTH_MIN} um")
+        if not isinstance(device.fingers, int) or device.fingers < 1:
+            raise NetlistError(f"{where}: {device.fingers!r} is no finger count")
+        if device.width / device.fingers < WIDTH_MIN - 1e-9:
+            raise NetlistError(f"{where}: a finger of {device.width / device.fingers:.3f} um "
+                               f"is below {WIDTH_MIN} um")
         if device.length < LENGTH_MIN:
             raise NetlistError(f"{where}: length {device.length} um is below {LENGTH_MIN} um")
         wanted = "VSS" if device.kind == "nmos" else "VDD"

@@ -59,6 +59,30 @@ def test_good_netlist_writes_cdl():
     assert text.splitlines()[0].startswith("* Written by")
 
 
+def test_a_fingered_device_is_one_cdl_line_with_its_total_width():
+    cell = cell_from(CASES / "netlist_fingers.sp")
+    print(f"fingers: {[(d.name, d.width, d.fingers) for d in cell.NETLIST.devices]}")
+    assert [device.fingers for device in cell.NETLIST.devices] == [2, 2]
+    lines = [line for line in cdl.text(cell).splitlines() if line.startswith("M")]
+    print("\n".join(lines))
+    assert lines == ["MN1 Y A VSS VSS sg13_lv_nmos w=1.200u l=0.130u ng=2",
+                     "MP1 Y A VDD VDD sg13_lv_pmos w=1.800u l=0.130u ng=2"]
+
+
+def test_a_device_line_without_ng_has_one_finger():
+    cell = cell_from(CASES / "netlist_inverter.sp")
+    assert [device.fingers for device in cell.NETLIST.devices] == [1, 1]
+    assert "MN0 Y A VSS VSS sg13_lv_nmos w=0.800u l=0.130u ng=1" in cdl.text(cell)
+
+
+def test_cdl_refuses_fingers_damaged_after_reading():
+    cell = cell_from(CASES / "netlist_fingers.sp")
+    cell.NETLIST.devices[0].fingers = 0
+    print("ng set to 0 after parsing")
+    with pytest.raises(NetlistError, match="no finger count"):
+        cdl.text(cell)
+
+
 def test_cdl_refuses_a_netlist_damaged_after_reading():
     cell = cell_from(CASES / "netlist_inverter.sp")
     cell.NETLIST.devices[0].width = 0.1

@@ -118,8 +118,9 @@ def _um(value):
 
 
 def _device_line(device):
+    fingers = f" ng={device.fingers}" if device.fingers > 1 else ""
     return (f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} "
-            f"{MODELS[device.kind]} w={_um(device.width)} l={_um(device.length)}")
+            f"{MODELS[device.kind]} w={_um(device.width)} l={_um(device.length)}{fingers}")
 
 
 def _subckt(name, ports, netlist, wired=True, outer=()):

@@ -16,7 +16,8 @@ def subckt(netlist):
     lines.append(f"*.PININFO {info}")
     for device in netlist.devices:
         lines.append(f"{device.name} {device.drain} {device.gate} {device.source} {device.bulk} "
-                     f"{MODELS[device.kind]} w={_um(device.width)} l={_um(device.length)} ng=1")
+                     f"{MODELS[device.kind]} w={_um(device.width)} l={_um(device.length)} "
+                     f"ng={device.fingers}")
     for instance in netlist.instances:
         lines.append(f"{instance.name} {' '.join(instance.nets)} {instance.cell}")
     lines.append(".ENDS")
