@@ -365,7 +365,8 @@ def draw_routes(canvas, slots, devices, rows, assignment, only=None):
                     stub(net, slot.x, 0, m1)
                 elif net == "VDD":
                     stub(net, slot.x, m0, t.ROW_HEIGHT)
-                elif track in assignment:
+                # a supply node on a track ('VDD:tie') also feeds tied gates
+                if track in assignment:
                     y = assignment[track]
                     end = m1 if row == 0 else m0
                     stub(net, slot.x, end, y)
