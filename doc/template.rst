@@ -193,6 +193,80 @@ crossing, and the router reaches it on its own Metal2. CI has one free
 crossing and its own Metal2. B, S and CO have two or more free crossings.
 ``tests/test_pin_access.py`` counts them.
 
+Wide and weak devices
+---------------------
+
+The channel generator draws each cell as two aligned device rows, and a row
+holds devices up to a largest width that the cell sets (0.70 um nMOS and
+0.90 um pMOS in ember_fadb_1). You draw a wider device as fingers by naming
+it in k gate slots of its row, for example ``VSS MN1 Y MN1 VSS`` for an nMOS
+of two fingers. Each slot is then one finger of w/k. The netlist line gives w
+as the total and the finger count as ``ng=k``, and the CDL keeps one line for
+the device with the same w and ng.
+
+``ember.layout.rows.slot_devices`` turns a cell's netlist devices, its two
+row strings and the rows' largest widths into the device that each slot
+draws, which the channel functions take in place of the netlist devices. It
+refuses a device that is wider than its row holds and named in too few slots,
+a slot count that differs from the netlist's ng, a finger under the smallest
+contacted width of 0.31 um and a finger off the 5 nm grid. Each of these
+errors names the device, its width, the row's largest width and the number
+of slots that it needs. It also refuses a gate whose neighbouring nodes are
+not its drain and source, a gate column with a gate in one row only and a
+device in the other kind's row.
+
+A device that must be weaker than 0.31 um is drawn as two devices of 0.31 um
+in series, which conduct roughly as one of 0.31 um at twice the length, so
+every width below 0.31 um gives the same pair. The gated device sits next to
+the source and the always-on one next to the drain, which is the output.
+This keeps the input's gate-to-drain overlap on the inner node and off the
+output, and it keeps the gated device's source on its own net.
+``ember.layout.rows.series_pair`` writes both netlist lines and the row
+tokens from drain to source, such as ``Z MN5_t:tie - MN5 VSS``, where the
+inner node (``MN5_s``) has no contact. It refuses a width of 0.31 um or more.
+
+The always-on gate is tied to the opposite supply (an nMOS to VDD, a pMOS to
+VSS). It reaches that supply on a Metal2 track of its own, named with a
+suffix (``VDD:tie``), and you give the same suffix to one node of that supply
+in the row where the supply sits, so that ``VDD:tie`` goes on a PMOS VDD node.
+The node's stub then runs on from its rail to the track. Where one gate column
+holds both tied gates, the VDD track runs under the VSS track, so the two ties
+must join their supplies on different node columns.
+
+Kit run
+~~~~~~~
+
+The finger and series-pair kit run, at commit a8ae58a, drew a scratch cell
+(ember_fingers_test, 9 sites) with the project's GDS, CDL and LEF writers.
+It holds an inverter of 1.2 um nMOS and 1.8 um pMOS as two fingers each and a
+weak inverter whose devices are series pairs, beside ember_tap. The cell and
+its sign-off configuration are not part of the library and were not
+committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Run
+     - Result
+   * - ``signoff run`` with drc, lvs, lef and abutment
+     - drc and abutment find no violation, and the LEF check passes. lvs
+       matches 6 devices and 6 ports.
+   * - ``signoff extract``, then a sum of the extracted widths
+     - 8 devices. MN1 is 0.60 + 0.60 um and MP1 is 0.90 + 0.90 um, and every
+       device of the pairs is 0.31 um, with the tied gates on VDD and VSS.
+   * - lvs on a schematic with MN1 at 1.00 um
+     - fails, as it must: W=1 in the schematic, W=1.2 in the layout.
+   * - lvs on a schematic with MN1 at ng=1
+     - passes. Sign-off's LVS compares the total width after it merges
+       parallel fingers, so only ``slot_devices`` holds the finger count.
+   * - lvs on the layout drawn without the stub from a supply node to its
+       tie track
+     - fails: VDD lacks one nMOS gate and VSS one pMOS gate.
+
+The run did not extract parasitics, simulate the cell or characterise it, and
+no library cell uses fingers or series pairs yet.
+
 Taps
 ----
 
