@@ -114,8 +114,10 @@ Comparison with ngspice
 -----------------------
 
 The test ``test_drain_junction_agrees_with_ngspice`` of
-``tests/test_wiring.py`` checks the formula against ngspice on two devices of
-the extracted ember_fadb_1, a copy of which is kept as a test fixture. Each
+``tests/test_wiring.py`` checks the formula against ngspice on the two devices
+of a hand-written netlist in the form of the extracted ember_inv_1
+(``tests/cases/wiring_ember_inv_1.spice``), with the extracted inverter's
+widths and an area and perimeter of the same shape. Each
 device is simulated on its own at the tt corner (25 C), in one thread, with
 every terminal at 0 V. An AC source of 1 V at 1 MHz drives the bulk, and the
 drain-to-bulk capacitance is the imaginary part of the drain current divided
@@ -123,35 +125,35 @@ by 2πf. A second run makes the drain area and perimeter negligible
 (10\ :sup:`-24` m\ :sup:`2` and 1 pm). The test requires the first run, the
 difference of the two runs and the second run to lie within 15 % of the whole
 formula, of its area and perimeter part, and of its gate-edge part. The run
-of the test at commit 9733f91 gave these figures, in fF:
+of the test in the merge of the short-net layout gave these figures, in fF:
 
 .. list-table::
    :header-rows: 1
    :widths: 28 12 12 12 12 12 12
 
-   * - Device (drain HB)
+   * - Device (drain Y)
      - ngspice
      - formula
      - difference of runs
      - area and perimeter
      - negligible run
      - gate edge
-   * - X0, pMOS, ad 0.19475 pm\ :sup:`2`, pd 1.77 um, w 0.41 um
-     - 0.2285
-     - 0.2229
-     - 0.2178
-     - 0.2124
-     - 0.0107
-     - 0.0104
-   * - X4, nMOS, ad 0.10075 pm\ :sup:`2`, pd 0.96 um, w 0.31 um
-     - 0.1269
-     - 0.1242
-     - 0.1168
-     - 0.1143
-     - 0.0101
-     - 0.0099
+   * - X0, nMOS, ad 0.1864 pm\ :sup:`2`, pd 2.06 um, w 0.8 um
+     - 0.2430
+     - 0.2379
+     - 0.2180
+     - 0.2133
+     - 0.0250
+     - 0.0246
+   * - X1, pMOS, ad 0.2796 pm\ :sup:`2`, pd 2.86 um, w 1.2 um
+     - 0.3357
+     - 0.3274
+     - 0.3027
+     - 0.2953
+     - 0.0329
+     - 0.0321
 
-The run with negligible area and perimeter keeps about 0.01 fF, which is the
+The run with negligible area and perimeter keeps 0.025 to 0.033 fF, which is the
 gate-edge term. That is why the formula holds it and takes the effective width
 out of the perimeter. ngspice reads 2 to 3 % above the formula in every
 column. The formula leaves out the temperature scaling from 21 C to 25 C and

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from ember.cells import fadb, fadb_core
-from ember.layout import channel, rows
+from ember.layout import channel, placement, rows
 from ember.layout.channel import ChannelError
 from ember.layout.primitives import SMALLEST_WIDTH
 from ember.netlist import parse
@@ -78,7 +78,8 @@ def test_fingers_are_drawn_with_their_slot_widths():
 
 def test_the_adder_rows_draw_every_device_at_its_own_width():
     every = fadb_core.NETLIST.devices + fadb.NETLIST.devices
-    found = rows.slot_devices(every, fadb.NMOS_ROW, fadb.PMOS_ROW, fadb.LARGEST)
+    drawn = placement.evaluate(fadb.placement_spec(), fadb.ORDER)
+    found = rows.slot_devices(every, drawn.nmos, drawn.pmos, fadb.LARGEST)
     print(f"{len(found)} devices, one slot each")
     assert {name: device.width for name, device in found.items()} == \
         {device.name: device.width for device in every}

@@ -10,9 +10,8 @@ from ember import wiring
 from ember.char import corners, spice
 
 CASES = Path(__file__).parent / "cases"
-FIXTURES = Path(__file__).parent / "fixtures"
 # written by signoff extract from the committed ember_fadb_1
-FADB = FIXTURES / "ember_fadb_1.spice"
+INVERTER = CASES / "wiring_ember_inv_1.spice"
 # the junction figure must agree with ngspice this closely
 TOLERANCE = 0.15
 
@@ -180,18 +179,25 @@ def test_default_cells_are_the_logic_and_latch_cells():
     assert wiring.library_cells() == ["ember_inv_1", "ember_fadb_1", "ember_latp_1"]
 
 
-def test_command_writes_the_fadb_report(tmp_path):
-    assert wiring.main([str(FIXTURES), str(tmp_path), "ember_fadb_1"]) == 0
-    lines = (tmp_path / "wiring_ember_fadb_1.csv").read_text().splitlines()
+def test_command_writes_the_inverter_report(tmp_path):
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    shutil.copy(INVERTER, folder / "ember_inv_1.spice")
+    assert wiring.main([str(folder), str(tmp_path), "ember_inv_1"]) == 0
+    lines = (tmp_path / "wiring_ember_inv_1.csv").read_text().splitlines()
     print("\n".join(lines))
     assert lines[0].startswith("# Written by `python -m ember.wiring` from ")
     assert lines[0].endswith("; do not edit.")
     assert lines[2] == "net,wiring_ff,junction_ff,gates"
-    rows = [line.split(",") for line in lines[3:]]
-    assert [row[0] for row in rows] == ["A", "B", "CI", "S", "CO", "COB", "COI", "H", "HB",
-                                        "SB", "SI", "xcore_n1", "xcore_p1"]
-    # A drives X1, X4, X8 and X9 of the fixture
-    assert dict((row[0], int(row[3])) for row in rows)["A"] == 4
+    rows = {row[0]: row[1:] for row in (line.split(",") for line in lines[3:])}
+    assert list(rows) == ["A", "Y"]
+    # A: C0 0.12 + C1 0.3; Y: C0 0.12 + C2 0.25 + C3 0.1; A drives both gates
+    assert float(rows["A"][0]) == pytest.approx(0.42, abs=1e-4)
+    assert float(rows["Y"][0]) == pytest.approx(0.47, abs=1e-4)
+    assert (int(rows["A"][2]), int(rows["Y"][2])) == (2, 0)
+    # Y holds both drains, A no diffusion
+    assert float(rows["A"][1]) == 0
+    assert float(rows["Y"][1]) > 0
 
 
 def test_command_fails_on_a_missing_cell(tmp_path, capsys):
@@ -206,7 +212,7 @@ def junction_deck(device, corner):
     drain, with the extracted area and perimeter and then with both made
     negligible."""
     sizes = device.sizes
-    lines = [f"* drain junction of {device.name} of ember_fadb_1, corner {corner.name}",
+    lines = [f"* drain junction of {device.name} of the inverter case, corner {corner.name}",
              *corners.model_lines(corner),
              f".param area={sizes['ad']:.6g} perimeter={sizes['pd']:.6g}",
              "vdrain d 0 0 ac 0",
@@ -235,9 +241,9 @@ def measured(log, label):
     return value
 
 
-@pytest.mark.parametrize("name", ["X0", "X4"])
+@pytest.mark.parametrize("name", ["X0", "X1"])
 def test_drain_junction_agrees_with_ngspice(name, tmp_path, kit_junctions):
-    device = next(device for device in wiring.read(FADB).devices if device.name == name)
+    device = next(device for device in wiring.read(INVERTER).devices if device.name == name)
     corner = corners.load(names=["tt"])[0]
     log = spice.run(tmp_path / name, junction_deck(device, corner))
     spice.check_log(log, [])

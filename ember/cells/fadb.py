@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from ember import template as t
 from ember.cells import fadb_core as core
 from ember.cells.fadb_order import ORDER
-from ember.layout import channel, placement, primitives as p
+from ember.layout import channel, placement, primitives as p, rows
 from ember.layout.placement import Group
 from ember.netlist import parse
 
@@ -86,7 +86,11 @@ ROW_END = 0.18
 
 
 def devices():
-    return {device.name: device for device in core.NETLIST.devices + NETLIST.devices}
+    """The device that each gate slot draws, by name: a device named in k
+    slots of its group is drawn as k fingers (none is, at these widths)."""
+    nmos = " | ".join(" ".join(group.nmos) for group in GROUPS)
+    pmos = " | ".join(" ".join(group.pmos) for group in GROUPS)
+    return rows.slot_devices(core.NETLIST.devices + NETLIST.devices, nmos, pmos, LARGEST)
 
 
 def placement_spec():
@@ -114,11 +118,11 @@ def layout_plan():
     pins = placement.pin_slots(slots, every, INPUTS + OUTPUTS)
     core_slots = [index for index, owner in enumerate(result.owners)
                   if owner in {group.name for group in GROUPS if group.part == "core"}]
-    rows = channel.draw_rows(channel.Plan(), slots, every)
-    assignment = channel.assign(channel.columns(slots, every, rows), channel.heights(),
+    measured = channel.draw_rows(channel.Plan(), slots, every)
+    assignment = channel.assign(channel.columns(slots, every, measured), channel.heights(),
                                 weights={net: 1 for net in WEAK_NETS})
-    spans = channel.draw_routes(channel.Plan(), slots, every, rows, assignment)
-    return Floorplan(slots, pins, core_slots, rows, assignment, spans)
+    spans = channel.draw_routes(channel.Plan(), slots, every, measured, assignment)
+    return Floorplan(slots, pins, core_slots, measured, assignment, spans)
 
 
 def core_nets(plan):
@@ -140,7 +144,7 @@ def draw_core(canvas):
 def draw(canvas, subcells):
     every = devices()
     plan = layout_plan()
-    slots, rows, assignment, spans = plan.slots, plan.rows, plan.assignment, plan.spans
+    slots, measured, assignment, spans = plan.slots, plan.rows, plan.assignment, plan.spans
     p.nwell(canvas)
     p.pmos_implant(canvas)
     p.rails(canvas)
@@ -157,7 +161,7 @@ def draw(canvas, subcells):
     # the restoring stage and the tracks that leave the core
     stage = set(range(len(slots))) - set(plan.core)
     channel.draw_rows(canvas, slots, every, only=stage)
-    channel.draw_routes(canvas, slots, every, rows, assignment, only=stage)
+    channel.draw_routes(canvas, slots, every, measured, assignment, only=stage)
     inner = set(core_nets(plan))
     channel.draw_tracks(canvas, spans, assignment, [net for net in spans if net not in inner])
 
@@ -171,8 +175,8 @@ def draw(canvas, subcells):
             track = tracks[-1]
         else:
             track = min(tracks, key=lambda track: abs(track - x))
-        bottom = rows[(index, 0)][0]
-        top = rows[(index, 1)][1]
+        bottom = measured[(index, 0)][0]
+        top = measured[(index, 1)][1]
         half = p.via1_landing(track, 0)[2] - track
         p.pin(canvas, net, (p.snap(min(x - channel.STUB / 2, track - half)), bottom,
                             p.snap(max(x + channel.STUB / 2, track + half)), top))
