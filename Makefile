@@ -23,7 +23,7 @@ CONFIGS = signoff/central.toml signoff/ember.toml signoff/kitref.toml
 timed = @start=$$(date +%s); $(1); status=$$?; \
 	echo "== $(2): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
-.PHONY: all venv views extract wiring lib kitref benches datasheets pictures update-views test agreement signoff check clean size study
+.PHONY: all venv place views extract wiring lib kitref benches datasheets pictures update-views test agreement signoff check clean size study
 
 all: datasheets
 
@@ -41,6 +41,14 @@ $(STAMP): requirements.lock Makefile
 
 SOURCES := $(shell find ember -name '*.py') signoff/central.limits.toml
 STAGES = build/stages
+
+# the search for short nets of the cells drawn from device groups, into
+# the order module beside each cell's source; views draws that order and
+# never searches, so the search runs only when asked for
+PLACED = ember_fadb_1
+place: $(STAMP)
+	@echo "== place"
+	$(call timed,$(PYTHON) -m ember.layout.placement $(PLACED),place)
 
 # write every view into build/; the committed copies are refreshed by update-views
 views: $(STAGES)/views

@@ -188,10 +188,57 @@ between its device rows can carry, such as ember_fadb_1, also routes on
 horizontal Metal2 inside the cell. The Metal2 of an inner net is written to
 the LEF as an obstruction, and the Metal2 of a pin net is written as part of
 its pin. The Metal1 pins still lie on Metal2 tracks of the template, but inner
-Metal2 can pass close to their crossings. In ember_fadb_1, A has no free
-crossing, and the router reaches it on its own Metal2. CI has one free
-crossing and its own Metal2. B, S and CO have two or more free crossings.
-``tests/test_pin_access.py`` counts them.
+Metal2 can pass close to their crossings. In the searched layout of
+ember_fadb_1, A and B have no free crossing, and the router reaches each on
+its own Metal2. CI has four free crossings and its own Metal2, and S and CO
+have five each. ``tests/test_pin_access.py`` counts them; these counts are
+from its run on the short-net layout.
+
+Device groups and the placement search
+--------------------------------------
+
+A cell such as ember_fadb_1 gives its two device rows as groups: aligned
+pieces of the NMOS and PMOS rows that stay together, such as the two
+inverters of an output stage or one module of the adder. A generated module
+beside the cell's source (``ember/cells/fadb_order.py``) names the groups
+from left to right, each with its NMOS and PMOS piece mirrored or not, and
+the cell draws that order. ``make views`` never searches, so a rebuild gives
+the same LEF.
+
+Between two groups the diffusion breaks in both rows, unless the facing end
+nodes carry one net. Where both rows carry it, the two groups share that node
+column. Where one row carries it, that row's diffusion runs on and the left
+node of it loses its contact (the right one, where only the left column holds
+the net in both rows). Groups of different parts never share diffusion, and
+the groups of a part that is drawn as a subcell, such as the adder's core,
+stay side by side. Each input pin takes the first node column that holds its
+net in both rows, or, for a net on no such column, the first gate column
+whose two gates are on it.
+
+``make place`` runs the search (``ember/layout/placement.py``) and writes the
+order module, whose first line names its generator. The objective is the
+Metal2 span of the nets, from the x of their columns: first the sum over the
+weak internal nets that the cell names (H, HB, SI and COI in ember_fadb_1),
+then the sum over the inputs, then the sum over every net, each on the
+0.005 um grid. An order that does not fit in the cell's sites is refused with
+the width its rows need, and the cell is never widened. An order that the
+channel router cannot route is refused too. Of two orders with equal
+objectives, the one whose list of (group, NMOS mirrored, PMOS mirrored)
+sorts first is kept, so an order and its mirror image, which tie, always give
+the same choice. The search is a steepest descent from random starts, with
+seed 1 and a limit of 20,000 looks at an order (a look at an order seen
+before counts too). Each move mirrors one group's rows, swaps two groups or
+moves one group. ``tests/test_placement.py`` works the objective of a small
+case by hand, and holds a tie, a better order found second and the fit at 28
+and 29 sites.
+
+After the order is fixed, the router spreads the tracks of the weak nets
+apart where the channel has room. Two tracks that overlap in x cost the sum
+of their nets' weights (1 for a weak net, 0 for the others) times their
+overlap over the gap between them, and each track in turn moves to the legal
+height of least cost, for at most 20 passes. In ember_fadb_1 this lifted H
+from 1.705 to 1.905 um and A and B above it, so that H and HB stand 0.70 um
+apart instead of 0.50 um.
 
 Wide and weak devices
 ---------------------

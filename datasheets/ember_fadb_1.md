@@ -15,9 +15,9 @@ Full adder, cell DB with a restoring output stage. It replaces the kit adder net
 
 | Pin | Direction | Capacitance tt, rise / fall (fF) | Capacitance ss, rise / fall (fF) |
 |---|---|---|---|
-| A | input | 18.77 / 9.73 | 17.79 / 9.38 |
-| B | input | 16.06 / 9.07 | 15.33 / 8.63 |
-| CI | input | 7.27 / 7.27 | 7.34 / 7.33 |
+| A | input | 16.03 / 8.37 | 15.34 / 8.05 |
+| B | input | 14.80 / 8.69 | 14.27 / 8.36 |
+| CI | input | 8.90 / 8.90 | 8.96 / 8.95 |
 | S | output |  |  |
 | CO | output |  |  |
 | VDD | inout |  |  |
@@ -36,12 +36,12 @@ The default arc of each pin is the slowest of its side states, at an input slew 
 
 | Arc | tt, rise / fall (ps) | ss, rise / fall (ps) |
 |---|---|---|
-| A to S | 444.5 / 445.6 | 798.6 / 851.3 |
-| A to CO | 372.5 / 416.4 | 616.9 / 678.7 |
-| B to S | 442.8 / 443.5 | 792.8 / 849.5 |
-| B to CO | 370.9 / 414.9 | 615.5 / 673.0 |
-| CI to S | 251.4 / 188.2 | 399.1 / 292.7 |
-| CI to CO | 181.2 / 187.7 | 285.3 / 293.3 |
+| A to S | 442.3 / 438.8 | 838.3 / 843.3 |
+| A to CO | 321.1 / 368.0 | 528.8 / 600.1 |
+| B to S | 443.2 / 436.7 | 835.8 / 841.7 |
+| B to CO | 319.4 / 367.4 | 527.6 / 595.0 |
+| CI to S | 247.3 / 193.0 | 390.5 / 301.5 |
+| CI to CO | 167.2 / 174.0 | 258.6 / 265.0 |
 
 ## Delays in context
 
@@ -49,21 +49,21 @@ Each input is driven through two ember_inv_1, and each output drives the D input
 
 | Figure | ember_fadb_1, tt | ember_fadb_1, ss | kit adder, tt | kit adder, ss |
 |---|---|---|---|---|
-| Largest S delay (ps) | 476.0 | 915.9 | 220.2 | 354.6 |
-| Largest CO delay (ps) | 429.5 | 710.9 | 191.5 | 302.9 |
-| Largest S-to-CO gap within one transition (ps) | 90.9 | 233.1 | 115.8 | 190.6 |
-| Jitter, larger spread of one output (ps) | 368.8 | 736.5 | 149.3 | 240.1 |
-| Mean power, cell and last driver stages (uW) | 13.3 | 10.7 | 16.4 | 13.1 |
+| Largest S delay (ps) | 469.8 | 908.1 | 220.2 | 354.6 |
+| Largest CO delay (ps) | 376.1 | 624.8 | 191.5 | 302.9 |
+| Largest S-to-CO gap within one transition (ps) | 123.7 | 323.2 | 115.8 | 190.6 |
+| Jitter, larger spread of one output (ps) | 353.2 | 713.3 | 149.3 | 240.1 |
+| Mean power, cell and last driver stages (uW) | 12.9 | 10.3 | 16.4 | 13.1 |
 
 ## Swing
 
 | Figure | tt | ss |
 |---|---|---|
-| Highest settled H with A and B low (% of VDD) | 36.1 | 38.0 |
-| Lowest settled HB with A and B high (% of VDD) | 65.0 | 62.7 |
+| Highest settled H with A and B low (% of VDD) | 35.7 | 37.6 |
+| Lowest settled HB with A and B high (% of VDD) | 65.4 | 63.0 |
 | Lowest high of the fourth sum of a chain (% of VDD) | 100.0 | 100.0 |
 | Highest low of the fourth sum of a chain (% of VDD) | 0.0 | 0.0 |
-| Largest delay to the fourth sum of a chain (ps) | 1038.8 | 1737.8 |
+| Largest delay to the fourth sum of a chain (ps) | 931.4 | 1553.4 |
 
 ## Current between the input drivers
 
@@ -71,29 +71,29 @@ A and CI reach source and drain terminals of the core, so a driver can send curr
 
 | A B CI | tt: between drivers (uA), H and HB (% of VDD) | ss: between drivers (uA), H and HB (% of VDD) |
 |---|---|---|
-| 0 0 0 | 0.002, 35.0, 100.0 | 0.002, 36.6, 100.0 |
-| 0 0 1 | 0.603, 36.1, 100.0 | 0.396, 38.0, 100.0 |
+| 0 0 0 | 0.000, 34.5, 100.0 | 0.000, 35.8, 100.0 |
+| 0 0 1 | 0.543, 35.7, 100.0 | 0.364, 37.6, 100.0 |
 | 0 1 0 | 0.000, 100.0, 0.0 | 0.000, 100.0, 0.0 |
 | 0 1 1 | 0.000, 100.0, 0.0 | 0.001, 100.0, 0.0 |
 | 1 0 0 | 0.004, 100.0, 0.0 | 0.005, 100.0, 0.0 |
 | 1 0 1 | 0.004, 100.0, 0.0 | 0.005, 100.0, 0.0 |
-| 1 1 0 | 0.380, 0.0, 65.0 | 0.283, 0.0, 62.7 |
-| 1 1 1 | 0.000, 0.0, 88.3 | 0.000, 0.0, 85.9 |
+| 1 1 0 | 0.358, 0.0, 65.4 | 0.273, 0.0, 63.0 |
+| 1 1 1 | 0.000, 0.0, 100.0 | 0.000, 0.0, 97.4 |
 
 ## Specification
 
 | Row | Figure | Corner | Limit | Measured | |
 |---|---|---|---|---|---|
-| fadb_gap_tt | fa64_fadb.gap_ps | tt | at most 60 ps | 90.9 | missed |
-| fadb_gap_ss | fa64_fadb.gap_ps | ss | at most 95 ps | 233.1 | missed |
-| fadb_jitter_tt | fa64_fadb.jitter_ps | tt | at most 75 ps | 368.8 | missed |
-| fadb_jitter_ss | fa64_fadb.jitter_ps | ss | at most 115 ps | 736.5 | missed |
-| fadb_gap_stretch | fa64_fadb.gap_ps | tt | at most 30 ps | 90.9 | stretch, missed |
-| fadb_jitter_stretch | fa64_fadb.jitter_ps | tt | at most 37 ps | 368.8 | stretch, missed |
-| xor4t_low_level | module1.h_low_pct | tt | at most 10 % of VDD | 36.1 | stretch, missed |
-| xor4t_low_level | module1.h_low_pct | ss | at most 10 % of VDD | 38.0 | stretch, missed |
-| xnor4t_high_level | module1.hb_high_pct | tt | at least 90 % of VDD | 65.0 | stretch, missed |
-| xnor4t_high_level | module1.hb_high_pct | ss | at least 90 % of VDD | 62.7 | stretch, missed |
+| fadb_gap_tt | fa64_fadb.gap_ps | tt | at most 60 ps | 123.7 | missed |
+| fadb_gap_ss | fa64_fadb.gap_ps | ss | at most 95 ps | 323.2 | missed |
+| fadb_jitter_tt | fa64_fadb.jitter_ps | tt | at most 75 ps | 353.2 | missed |
+| fadb_jitter_ss | fa64_fadb.jitter_ps | ss | at most 115 ps | 713.3 | missed |
+| fadb_gap_stretch | fa64_fadb.gap_ps | tt | at most 30 ps | 123.7 | stretch, missed |
+| fadb_jitter_stretch | fa64_fadb.jitter_ps | tt | at most 37 ps | 353.2 | stretch, missed |
+| xor4t_low_level | module1.h_low_pct | tt | at most 10 % of VDD | 35.7 | stretch, missed |
+| xor4t_low_level | module1.h_low_pct | ss | at most 10 % of VDD | 37.6 | stretch, missed |
+| xnor4t_high_level | module1.hb_high_pct | tt | at least 90 % of VDD | 65.4 | stretch, missed |
+| xnor4t_high_level | module1.hb_high_pct | ss | at least 90 % of VDD | 63.0 | stretch, missed |
 | chain_sum_high | chain4_fadb.s4_high_pct | tt | at least 90 % of VDD | 100.0 | met |
 | chain_sum_high | chain4_fadb.s4_high_pct | ss | at least 90 % of VDD | 100.0 | met |
 | chain_sum_low | chain4_fadb.s4_low_pct | tt | at most 10 % of VDD | 0.0 | met |
