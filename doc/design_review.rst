@@ -425,8 +425,16 @@ sizing loop on extracted netlists) was made by reading.
      - fa64_fadb confirms the failing case in this project's runs. At 9602507
        the extracted ember_fadb_1 gives 478.3 ps of largest sum delay and
        368.6 ps of jitter at tt, against 222.2 ps and 149.3 ps for the kit
-       adder netlist through the same bench (fa64_kit). The short-net layout
-       and ``make wiring`` are not built yet.
+       adder netlist through the same bench (fa64_kit). ``make wiring``
+       writes ``reports/wiring_ember_fadb_1.csv``, tested on a hand-written
+       netlist (``tests/test_wiring.py``), with its junction figure checked
+       against ngspice. The placement search and the track spreading re-laid
+       the cell at cccd162: COI's wiring fell from 3.27 to 1.76 fF, H's from
+       4.69 to 3.59 fF and HB's from 4.03 to 3.27 fF. fa64_fadb at tt and ss
+       before and after is in the Layout section of the ember_fadb_1 page:
+       the jitter fell from 368.8 to 353.2 ps at tt and the largest sum delay
+       from 476.0 to 469.8 ps, so the failing case still stands. The sizing
+       loop on extracted netlists, its other half, comes with the next issue.
    * - DR-22
      - medium
      - In a routed block, ember_tap as the only filler leaves a one-site gap
@@ -443,13 +451,22 @@ sizing loop on extracted netlists) was made by reading.
        can be matched against the committed CDL.
      - Each candidate is extracted from its own GDS and CDL into its own run
        folder, and the loop checks the extracted widths.
-     - Not built yet. ``make size`` still sizes on schematics.
+     - Comes with the next issue, the sizing loop on extracted netlists.
+       ``make size`` still sizes on schematics, one candidate at a time on
+       no extraction.
    * - DR-24
      - high
      - A kept widening can need 29 or 30 sites where the goal is 28.
      - The cell's sites bound the search, and a candidate that does not fit
        is recorded as "no fit".
-     - Not built yet.
+     - The search and the generator take the cell's 28 sites as a bound: an
+       order whose rows need more is refused with the width they need, and
+       the cell never widens (``tests/test_placement.py``, an order of
+       13.5 to 13.9 um refused at 28 sites and drawn at 29; the adder refuses
+       the same order). Fingers of a device wider than its row are drawn
+       where the slots are given (``tests/test_rows.py``, and the finger
+       kit run on the Row template page). Recording "no fit" in a sizing
+       trajectory comes with the next issue.
    * - DR-25
      - high
      - A placement search run afresh for every candidate, or run again in CI
@@ -457,14 +474,28 @@ sizing loop on extracted netlists) was made by reading.
        rebuilt LEF.
      - The search runs only on request, seeded and limited by count, and
        writes its order to a generated file.
-     - Not built yet.
+     - ``make place`` alone searches, with seed 1, a limit of 20,000 looks
+       and a tie rule that keeps, of an order and its mirror image, the one
+       whose key sorts first. It writes ``ember/cells/fadb_order.py``, and
+       ``make views`` draws that order without searching.
+       ``tests/test_placement.py`` holds a tie, a better order found second,
+       the same result on two runs and a build that fails if it searches.
+       signoff's rebuilt check compares the LEF built in CI with the
+       committed one. Candidates that take their parent's order come with
+       the next issue.
    * - DR-26
      - medium
      - A weak device drawn with a longer gate loads the net before it more
        than a series pair at the smallest width.
      - A deliberately weak device is a series pair with the second gate tied
        on.
-     - Not built yet.
+     - ``ember.layout.rows.series_pair`` draws a device below 0.31 um as two
+       devices of 0.31 um in series, the one next to the output tied on, and
+       ``tests/test_rows.py`` tests it. A scratch cell with a weak inverter
+       of series pairs passed signoff's drc and lvs (the kit run on the Row
+       template page). ember_fadb_1 has no device below 0.31 um at its
+       present widths, so its wiring report holds no series pair; the sizing
+       of the next issue may make one.
    * - DR-27
      - medium
      - A loop of 60 iterations on extracted netlists takes hours, and a
@@ -473,4 +504,4 @@ sizing loop on extracted netlists) was made by reading.
      - Results are cached by widths, order and tool versions, a failed
        candidate stops the run, ties go by device name, and the run ends by
        simulating the final point and its one-step neighbours.
-     - Not built yet.
+     - Comes with the next issue, the sizing loop on extracted netlists.

@@ -103,38 +103,176 @@ the schematic, the stage step ended at a gap of 84.4 ps at tt and 134.0 ps at
 ss, which is above the rows fadb_gap_tt (60 ps) and fadb_gap_ss (95 ps).
 These are schematic figures from ``reports/sizing_stage.csv``. The rows are
 judged by the fa64_fadb bench on the extracted cell, with an extracted
-ember_latp_1 on each output. In the runs of ``make benches`` and ``signoff
-sim`` at 790f5ec, it gives a gap of 90.9 ps at tt and 233.1 ps at ss and a
-jitter of 368.8 ps and 736.5 ps. All four rows miss and stand on the pending
-list with these values. In the same ``make benches`` run, the kit adder
-netlist gives 115.8 ps and 190.6 ps of gap and 149.3 ps and 240.1 ps of
-jitter through the same bench, so the extracted cell has a smaller gap at tt
-but a larger one at ss, and more than twice the jitter. The datasheet of
+ember_latp_1 on each output. In the ``make benches`` run of the searched
+layout (cccd162), it gives a gap of 123.7 ps at tt and 323.2 ps at ss and a
+jitter of 353.2 ps and 713.3 ps. All four rows miss and stand on the pending
+list with these values. In the same run, the kit adder netlist gives
+115.8 ps and 190.6 ps of gap and 149.3 ps and 240.1 ps of jitter through the
+same bench, so the extracted cell has a larger gap at both corners and more
+than twice the jitter. The figures of the first layout are under Layout. The
+datasheet of
 ember_fadb_1 gives every figure beside the kit adder's.
 
 Layout
 ------
 
-Both device rows run the whole width of the cell. From left to right they
-hold the CO inverters, the XNOR pair of module1 (MD5, MD6 under MD3, MD4), the
-XOR stack (MD1, MD2 under MD7, MD8), the carry multiplexer, the sum module and
-the S inverters. The core is the subcell from the B node to the sum module's
-last node.
+Both device rows run the whole width of the cell. They are built from six
+device groups (``GROUPS`` in ``ember/cells/fadb.py``): the CO inverters, the
+XOR and XNOR pairs of module1 (MD5, MD6 under MD3, MD4), the two stacks of
+module1 (MD1, MD2 under MD7, MD8), the carry multiplexer, the sum module and
+the S inverters. The placement search (``make place``, see Device groups and
+the placement search on the Row template page) chose their order and flips,
+which ``ember/cells/fadb_order.py`` holds: from left to right the CO
+inverters, the multiplexer, the pairs mirrored, the stacks, the sum module
+mirrored and the S inverters. The four core groups stay side by side, and
+the core subcell is the slots from the multiplexer's first node to the sum
+module's last. The multiplexer now stands beside the CO inverters, so COI
+runs over three columns, where it crossed the whole core before.
 
 A node's Metal1 stub runs from its contact column to one Metal2 track per net,
 and a gate reaches its track through a poly contact in the gap between the
 rows. A small router in ``ember/layout/channel.py`` picks the track height of
 each net. Nets whose spans overlap keep a Metal2 pitch (0.41 um) apart, and
-the two stubs of one column keep two Via1 landings and M1.b apart. Columns
-stand 0.39 um apart, so stubs, gate pads and Via1 landings of two columns
-never meet. Where two gates of one diffusion strip differ in width, the wider
-Activ stops Act.c (0.23 um) short of the narrower gate, and contacts stay
-inside the narrower width.
+the two stubs of one column keep two Via1 landings and M1.b apart. A Metal2
+track runs only between the first and last Via1 of its net. After the heights
+are found, the router spreads the tracks of H, HB, SI and COI apart where the
+channel has room. Columns stand 0.39 um apart, so stubs, gate pads and Via1
+landings of two columns never meet. Where two gates of one diffusion strip
+differ in width, the wider Activ stops Act.c (0.23 um) short of the narrower
+gate, and contacts stay inside the narrower width.
+
+No device of this cell is wider than its row holds or weaker than the
+smallest contacted width, so it has no fingers and no series pair (see Wide
+and weak devices on the Row template page).
 
 The Metal2 is written to the LEF as an obstruction. The pins are on Metal1
 and lie on the Metal2 tracks of the template. CO and S are the end columns,
-A, B and CI are node columns where both rows carry the input, each moved onto
-a Metal2 track.
+and A, B and CI are the first node columns where both rows carry the input,
+each moved onto a Metal2 track.
+
+Wiring before and after the search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first layout (commit 936bab6) and the searched one (cccd162) were both
+extracted by ``signoff extract`` in ``make``, and ``make wiring`` summed each net's
+capacitors. The figure is the sum of the netlist's capacitors on the net, so
+a coupling capacitor counts on both of its nets. The first column is
+``make wiring`` run on the extraction of 936bab6, the second is
+``reports/wiring_ember_fadb_1.csv``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 42
+
+   * - Net
+     - First layout (fF)
+     - Searched (fF)
+     - Change
+   * - H
+     - 4.69
+     - 3.59
+     - -23 %
+   * - HB
+     - 4.03
+     - 3.27
+     - -19 %
+   * - COI
+     - 3.27
+     - 1.76
+     - -46 %
+   * - SI
+     - 1.61
+     - 1.72
+     - +7 %
+   * - A
+     - 3.71
+     - 3.35
+     - -10 %
+   * - B
+     - 2.18
+     - 2.78
+     - +28 %
+   * - CI
+     - 2.17
+     - 3.30
+     - +52 %
+
+COI fell to about half. H and HB fell by a fifth, not to half, because both
+nets reach every core group: the pairs and stacks make them, and the
+multiplexer and the sum module take them as gates and pass them, so their
+tracks cross the whole core in any order. Most of their wiring is coupling:
+in the searched layout 0.89 fF of H's 3.59 fF is to HB, 0.82 fF to A and
+0.49 fF to B, much of it between the Metal1 stubs and contact columns of
+neighbouring columns. CI grew, because the multiplexer and the sum module no
+longer stand side by side, so CI's track now crosses the core.
+
+Three orders were extracted and run through fa64_fadb at tt and ss in a
+separate run of the bench on the tree of cccd162, each with the track
+spreading; the order was set in that run only. The first layout's order gave H 3.68 fF and HB
+3.56 fF, so spreading alone gives most of the gain on H. An order that the
+objective with weak nets and inputs weighted alike picks (CO inverters,
+stacks, pairs, multiplexer, sum module mirrored, S inverters) gave H 3.84,
+HB 3.16, COI 2.82 and CI 2.98 fF.
+
+Benches before and after the search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures are from ``make benches``: the first layout's at commit 936bab6
+and the searched layout's at cccd162, which re-laid it. The kit adder
+netlist runs in the same bench (fa64_kit) and did not change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure, tt / ss
+     - First layout
+     - Searched
+     - Kit adder netlist
+   * - fa64 gap (ps)
+     - 90.9 / 233.1
+     - 123.7 / 323.2
+     - 115.8 / 190.6
+   * - fa64 jitter (ps)
+     - 368.8 / 736.5
+     - 353.2 / 713.3
+     - 149.3 / 240.1
+   * - fa64 largest sum delay (ps)
+     - 476.0 / 915.9
+     - 469.8 / 908.1
+     - 220.2 / 354.6
+   * - fa64 largest carry delay (ps)
+     - 429.5 / 710.9
+     - 376.1 / 624.8
+     - 191.5 / 302.9
+   * - fa64 power (uW)
+     - 13.31 / 10.66
+     - 12.86 / 10.33
+     - 16.35 / 13.06
+   * - module1 H low (% of VDD)
+     - 36.1 / 38.0
+     - 35.7 / 37.6
+     - -
+   * - module1 HB high (% of VDD)
+     - 65.0 / 62.7
+     - 65.4 / 63.0
+     - -
+   * - chain4_fadb ripple (ps)
+     - 1038.9 / 1737.8
+     - 931.4 / 1553.4
+     - -
+
+The shorter COI brings CO forward by 53 ps at tt, and the ripple chain, which
+runs through the carry, by 10 %. The sum, whose slowest steps go through H
+and HB, gains 6 ps. The gap therefore grew, because it is the distance
+between the two outputs and only CO moved. The jitter fell by 4 %. The
+order that weights inputs alike gave 458.2 / 886.4 ps of largest sum delay,
+108.7 / 261.2 ps of gap and 343.8 / 695.1 ps of jitter, and the first order
+with spreading 464.3 / 893.7 ps, 97.4 / 259.5 ps and 353.9 / 709.3 ps; the
+committed order is the search's, with its objective as specified. The
+layout alone moves fa64_fadb only a little towards the figures without
+wiring (222 ps of largest sum delay at tt). The sizing loop on extracted
+netlists, which comes next, sizes on this wiring.
 
 Characterisation
 ----------------
