@@ -393,3 +393,16 @@ def test_wave_vectors_name_every_column():
         print(f"{deck.name}: {deck.columns}")
         assert len(set(deck.columns)) == len(deck.columns)
         assert os.path.basename(WAVE) in decks.text(deck)
+
+
+def test_committed_benches_reach_the_kit_through_pdk_root():
+    decks_with_models = []
+    for path in sorted((ROOT / "benches").glob("*.sp")):
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if words and words[0].lower() in (".lib", ".include", ".inc"):
+                assert words[1].startswith("$PDK_ROOT/"), f"{path.name}: {line}"
+                decks_with_models.append(path.name)
+            assert str(os.environ.get("PDK_ROOT", "/opt/pdk")) not in line, f"{path.name}: {line}"
+    # the sizing benches name the models; the sign-off benches leave them to signoff
+    assert "fadb_cell.sp" in decks_with_models
