@@ -3,20 +3,22 @@
 A cell describes its two device rows as groups: aligned pieces of the NMOS
 and PMOS rows (the token form of ember.layout.channel) that stay together,
 such as the two inverters of an output stage or one module of an adder. An
-order names each group once, left to right, and whether it is mirrored.
+order names each group once, left to right, and whether each of its two
+rows is mirrored.
 Between two groups the diffusion breaks in both rows, unless the facing end
 nodes carry one net: in both rows the two groups then share that node
-column, and in one row that row's diffusion runs on and the left node loses
-its contact. Groups of different parts never share diffusion, and the
+column, and in one row that row's diffusion runs on and one of the two
+nodes loses its contact. Groups of different parts never share diffusion, and the
 groups of a part that is drawn as a subcell stay side by side.
 
 The objective is the Metal2 span of the nets, from the x of their columns
 as channel.place gives them: first the sum over the weak internal nets,
 then over the inputs, then over every routed net. Spans are compared to
 the 0.005 um grid. Of two orders with equal objectives, the one whose key
-sorts first is kept, so an order and its mirror image, which tie, always
-give the same choice. The search is a local search from random starts,
-with a fixed seed and a limit on the number of orders it evaluates. It runs
+sorts first is kept, so an order and its mirror image, which tie unless
+their pins move differently onto the Metal2 tracks, always give the same
+choice. The search is a steepest descent from random starts, with a fixed
+seed and a limit on the number of looks at an order. It runs
 only on request (make place) and writes its order into a generated module
 that the cell reads, so that drawing a cell never searches."""
 
@@ -119,7 +121,7 @@ class Spec:
     groups: list
     devices: dict             # name to a device with .gate and .width
     weak: tuple               # weak internal nets, kept short first
-    inputs: tuple             # input pins on node or gate columns, then
+    inputs: tuple             # input pins, kept short after the weak nets
     width: float              # the cell's width in um, a hard bound
     row_end: float            # Activ keeps this far inside each side
     together: tuple = ()      # parts whose groups stay side by side
@@ -144,7 +146,7 @@ def key(order):
 
 
 def mirror(order):
-    """The order seen from the other side, which ties with it."""
+    """The order seen from the other side."""
     return [(name, not low, not high) for name, low, high in reversed(order)]
 
 
@@ -244,8 +246,9 @@ def better(first, second):
 
 
 def _neighbours(order):
-    """Every order one move away, in a fixed sequence: each group
-    mirrored, each pair swapped, each group moved to each other place."""
+    """Every order one move away, in a fixed sequence: each group with one
+    or both of its rows mirrored, each pair swapped, each group moved two or
+    more places (a move of one place is a swap)."""
     count = len(order)
     for index in range(count):
         name, low, high = order[index]
