@@ -469,11 +469,21 @@ made with ideal input ramps and no drivers, or with the same step run alone:
      - the cell with ideal inputs
      - 50 mV
 
-One case stays in as a listed miss (strict xfail). After A and B fall
+Two cases stay in as listed misses (strict xfail). After A and B fall
 together, the S delay of the next step (000 to 100) behind the two-inverter
 driver is about 100 ps longer than behind an ideal ramp at tt, because the A
 driver must lift H from below ground through MD4. An ideal source hides that
 load (DR-15), so the ideal-input deck is no second measure of this delay.
+
+The jitter parts missed from the short-net layout (cccd162) on. In the step
+010 to 110 at tt, HB's last crossing comes after SI's behind the drivers,
+but 8 ps before it with ideal inputs. The cut takes the later of H and HB
+that crosses before SI, so the two runs cut at different nets. The drivers'
+run gives 138.0 ps of XOR and 98.9 ps of pass delay, and the ideal run
+202.7 ps and 8.0 ps, while the stage parts agree (235.2 and 212.2 ps). The
+cut jumps where HB and SI cross together, so the comparison holds only while
+both runs cross in the same order. The test's run of ``make test`` on
+cccd162 gave these figures.
 
 The tests also check that every label lies on metal of its own net and that a
 label moved onto another net is refused, that a netlist without MD7 or with

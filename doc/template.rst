@@ -232,6 +232,11 @@ moves one group. ``tests/test_placement.py`` works the objective of a small
 case by hand, and holds a tie, a better order found second and the fit at 28
 and 29 sites.
 
+The router keeps the order's nets as short as it draws them. A net that sits
+on one column only, in one row or in both rows of a column pair, is joined
+there on Metal1 and takes no Metal2 track, and a Metal2 track spans only the
+Via1 positions of its net, from the first to the last.
+
 After the order is fixed, the router spreads the tracks of the weak nets
 apart where the channel has room. Two tracks that overlap in x cost the sum
 of their nets' weights (1 for a weak net, 0 for the others) times their

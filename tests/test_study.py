@@ -197,6 +197,12 @@ def test_chain_step_matches_the_same_step_alone(extracted, typical, tmp_path):
     assert delays[0]["S4"] > 2 * delays[0]["S1"]
 
 
+@pytest.mark.xfail(strict=True, reason="on the short-net layout of ember_fadb_1 (010 to 110, "
+                   "tt), HB's last crossing comes after SI's behind the drivers but 8 ps "
+                   "before it with ideal inputs, so the two runs cut the delay at different "
+                   "nets (xor 138.0 / pass 98.9 ps against 202.7 / 8.0 ps); the cut jumps "
+                   "where HB and SI cross together, so the ideal-input deck is no second "
+                   "measure of these parts")
 def test_jitter_parts_match_ideal_inputs(typical, tmp_path):
     needs(INVERTER, CELL)
     states = [(0, 0, 0), (0, 1, 0), (1, 1, 0)]
