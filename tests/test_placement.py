@@ -237,3 +237,24 @@ def test_spreading_moves_a_weak_track_away_from_its_neighbour():
     spread = channel.assign(columns, heights, weights={"W": 1})
     assert abs(packed["W"] - packed["A"]) == pytest.approx(0.41)
     assert abs(spread["W"] - spread["A"]) == pytest.approx(1.23)
+
+
+def test_spreading_picks_the_least_cost_in_both_name_orders():
+    # the same case with the weak net named to sort after its neighbour
+    columns = [node(0.0, "Z", None), node(0.39, "A", None), node(0.78, "Z", None),
+               node(1.17, "A", None)]
+    heights = [1.0, 1.41, 1.82, 2.23]
+    spread = channel.assign(columns, heights, weights={"Z": 1})
+    assert abs(spread["Z"] - spread["A"]) == pytest.approx(1.23)
+
+
+@pytest.mark.parametrize("steps, decided", [(1, True), (0, False)])
+def test_the_track_search_stops_undecided_past_its_count(monkeypatch, steps, decided):
+    # one net on two columns and one height: one try decides it
+    monkeypatch.setattr(channel, "ASSIGN_STEPS", steps)
+    columns = [node(0.0, "W", None), node(0.39, "W", None)]
+    if decided:
+        assert channel.assign(columns, [1.0]) == {"W": 1.0}
+    else:
+        with pytest.raises(channel.ChannelError, match="undecided"):
+            channel.assign(columns, [1.0])
