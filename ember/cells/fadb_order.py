@@ -1,7 +1,7 @@
 # Written by `python -m ember.layout.placement ember_fadb_1` (make place); do not edit.
 """Device-group order of ember_fadb_1, from the placement search"""
 
-# seed 1, 20000 orders evaluated, the best found at evaluation 584, 7670 refused
+# seed 1, 20000 looks at an order, the best found at look 584, 7670 orders refused
 # Metal2 spans: weak nets 17.640 um, inputs 16.590 um, every net 36.570 um
 ORDER = [
     ("co_stage", False, False),

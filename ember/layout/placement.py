@@ -355,8 +355,8 @@ def module_text(spec, found):
     lines = [HEADER.format(cell=spec.cell),
              f'"""Device-group order of {spec.cell}, from the placement search"""',
              "",
-             f"# seed {SEED}, {found.evaluations} orders evaluated, the best found at "
-             f"evaluation {found.found_at}, {found.refused} refused",
+             f"# seed {SEED}, {found.evaluations} looks at an order, the best found at "
+             f"look {found.found_at}, {found.refused} orders refused",
              f"# Metal2 spans: weak nets {weak:.3f} um, inputs {inputs:.3f} um, "
              f"every net {every:.3f} um",
              "ORDER = ["]
