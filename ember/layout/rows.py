@@ -118,7 +118,7 @@ def series_pair(name, drain, gate, source, kind, width, length=0.13, suffix=TIE_
     next to the source. The input's gate-to-drain overlap then loads the
     inner node rather than the output, so an input edge kicks the weak
     output less, and the gated device's source stays on the source net,
-    free of body effect. The tied gate takes the track suffix given, which
+    which keeps it free of body effect where that net is a rail. The tied gate takes the track suffix given, which
     a node of its supply must also carry."""
     if kind not in KINDS:
         raise ChannelError(f"{name}: unknown device kind {kind!r}")
