@@ -1,7 +1,6 @@
 """Wiring and junction load of each net"""
 
 import argparse
-import math
 import re
 import sys
 import tomllib
@@ -9,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ember import cells, kit
+from ember import extracted as magic
 
 COMMAND = "python -m ember.wiring"
 LIBRARY = Path("signoff/library.toml")
@@ -30,24 +30,15 @@ IGNORED = ("pre_layout",)
 # perimeter (swjuncap 3), the drain with the source's parameters (swjunasym 0),
 # the drawn width (swgeo 1) and no width offset of the active area (wvaro 0)
 SWITCHES = {"swjuncap": 3.0, "swjunasym": 0.0, "swgeo": 1.0, "wvaro": 0.0}
-_SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-          "k": 1e3, "meg": 1e6}
-_NUMBER = re.compile(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[afpnumk]?)",
-                     re.IGNORECASE)
-
-
 class WiringError(RuntimeError):
     pass
 
 
 def number(text, where, what):
-    match = _NUMBER.fullmatch(text)
-    if not match:
-        raise WiringError(f"{where}: cannot read the {what} {text!r}")
-    value = float(match.group(1)) * _SCALE[match.group(2).lower()]
-    if not math.isfinite(value):
-        raise WiringError(f"{where}: the {what} {text!r} is not finite")
-    return value
+    try:
+        return magic.number(text, where, what)
+    except magic.ExtractedError as error:
+        raise WiringError(str(error)) from error
 
 
 def read_text(path):
@@ -219,55 +210,14 @@ def _device(words, where):
 
 def read(path):
     """The one subcircuit of a Magic netlist, read strictly."""
-    text = read_text(path)
-
-    # join continuation lines
-    lines = []
-    for count, raw in enumerate(text.splitlines(), start=1):
-        line = raw.split("$", 1)[0].rstrip()
-        if line.startswith("+"):
-            if not lines:
-                raise WiringError(f"{path}, line {count}: a continuation with nothing before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append((count, line.strip()))
-
-    cell, ports, ended = None, None, False
-    devices, capacitors = [], []
-    for count, line in lines:
-        where = f"{path}, line {count} ({line})"
-        words = line.split()
-        head = words[0].lower()
-        if ended:
-            raise WiringError(f"{where}: a line after .ends")
-        if head == ".subckt":
-            if ports is not None or len(words) < 3:
-                raise WiringError(f"{where}: cannot read the subcircuit line")
-            cell, ports = words[1], words[2:]
-        elif ports is None:
-            raise WiringError(f"{where}: a line before .subckt")
-        elif head == ".ends":
-            ended = True
-        elif head.startswith("x"):
-            devices.append(_device(words, where))
-        elif head.startswith("c"):
-            if len(words) != 4:
-                raise WiringError(f"{where}: a capacitor needs two nets and a value")
-            farads = number(words[3], where, "capacitance")
-            if farads < 0:
-                raise WiringError(f"{where}: the capacitance is negative")
-            if words[1].lower() == words[2].lower():
-                raise WiringError(f"{where}: both ends of the capacitor are on one net")
-            capacitors.append((words[0], words[1], words[2], farads))
-        else:
-            raise WiringError(f"{where}: cannot read the line")
-    if ports is None:
-        raise WiringError(f"{path}: no .subckt")
-    if not ended:
-        raise WiringError(f"{path}: no .ends, the netlist is truncated")
+    try:
+        cards = magic.read(read_text(path), str(path))
+    except magic.ExtractedError as error:
+        raise WiringError(str(error)) from error
+    devices = [_device(words, where) for where, words in cards.devices]
     if not devices:
         raise WiringError(f"{path}: the subcircuit holds no device")
-    return Extracted(cell, ports, devices, capacitors)
+    return Extracted(cards.cell, cards.ports, devices, cards.capacitors)
 
 
 # report

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ember import kit
+from ember.extracted import ExtractedError, read as read_cards
 from ember.cells import fadb_core as core
 from ember.netlist import MODELS, NetlistError, parse
 from ember.study import StudyError
@@ -31,63 +32,21 @@ class Extracted:
     capacitors: list         # (name, net, net, farads)
 
 
-_SCALE = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12}
-
-
-def _farads(text, where):
-    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fap]?)", text)
-    if not match:
-        raise StudyError(f"{where}: cannot read the capacitance {text!r}")
-    return float(match.group(1)) * _SCALE[match.group(2)]
-
-
 def read(text, cell=core.NAME, source="netlist"):
     """The one subcircuit of a Magic ngspice netlist, read strictly."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.split("$", 1)[0].rstrip()
-        if line.startswith("+"):
-            if not lines:
-                raise StudyError(f"{source}, line {number}: a continuation with nothing before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        elif line.strip() and not line.startswith("*"):
-            lines.append((number, line.strip()))
-
-    ports, name, ended = None, None, False
-    devices, capacitors = [], []
-    for number, line in lines:
-        where = f"{source}, line {number}"
-        words = line.split()
-        head = words[0].lower()
-        if ended:
-            raise StudyError(f"{where}: {line!r} after .ends")
-        if head == ".subckt":
-            if ports is not None or len(words) < 3:
-                raise StudyError(f"{where}: cannot read {line!r}")
-            name, ports = words[1], words[2:]
-        elif ports is None:
-            raise StudyError(f"{where}: {line!r} before .subckt")
-        elif head == ".ends":
-            ended = True
-        elif head[0] == "x":
-            devices.append(_device(words, where))
-        elif head[0] == "c":
-            if len(words) != 4:
-                raise StudyError(f"{where}: a capacitor needs two nets and a value")
-            capacitors.append((words[0], words[1], words[2], _farads(words[3], where)))
-        else:
-            raise StudyError(f"{where}: cannot read {line!r}")
-    if ports is None:
-        raise StudyError(f"{source}: no .subckt")
-    if not ended:
-        raise StudyError(f"{source}: no .ends, the netlist is truncated")
-    if name != cell:
-        raise StudyError(f"{source}: the subcircuit is {name}, not {cell}")
     try:
-        netlist = parse(cell, ports, "\n".join(devices), {port: "inout" for port in ports})
+        cards = read_cards(text, source)
+    except ExtractedError as error:
+        raise StudyError(str(error)) from error
+    if cards.cell != cell:
+        raise StudyError(f"{source}: the subcircuit is {cards.cell}, not {cell}")
+    devices = [_device(words, where) for where, words in cards.devices]
+    try:
+        netlist = parse(cell, cards.ports, "\n".join(devices),
+                        {port: "inout" for port in cards.ports})
     except NetlistError as error:
         raise StudyError(f"{source}: {error}") from error
-    return Extracted(name, ports, netlist, capacitors)
+    return Extracted(cards.cell, cards.ports, netlist, cards.capacitors)
 
 
 def _device(words, where):
