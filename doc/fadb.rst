@@ -274,6 +274,52 @@ layout alone moves fa64_fadb only a little towards the figures without
 wiring (222 ps of largest sum delay at tt). The sizing loop on extracted
 netlists, which comes next, sizes on this wiring.
 
+How much each net's wiring costs was measured once, outside the make
+targets: fa64_fadb at tt ran through the project's bench code on the
+extracted netlist of cccd162 with the capacitors that touch some nets
+removed, the junctions kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Capacitors removed
+     - Largest sum delay (ps)
+     - Gap (ps)
+     - Jitter (ps)
+   * - none
+     - 469.8
+     - 123.7
+     - 353.2
+   * - those on H or HB
+     - 285.2
+     - 82.5
+     - 173.4
+   * - those on H, HB, SI or COI
+     - 229.0
+     - 60.9
+     - 132.8
+   * - those on A, B or CI
+     - 410.4
+     - 117.8
+     - 306.2
+   * - those on SB, COB, S or CO
+     - 396.7
+     - 103.5
+     - 309.9
+   * - every capacitor
+     - 203.1
+     - 60.5
+     - 130.1
+
+The wiring of H and HB alone holds about 185 ps of the largest sum delay and
+180 ps of the jitter, and that of the four weak nets nearly all the loss to
+the wiring-free cell. Those are the nets to cut first, in the sizing and in
+any later layout. A finer grouping, with module1's pairs split so that the
+sum module shares their HB and H column, shortened the weak nets' Metal2 by
+5 %, but its extraction gave H 3.54 fF and HB 3.39 fF, no gain, and it was
+not kept.
+
 Characterisation
 ----------------
 
