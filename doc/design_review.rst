@@ -114,9 +114,13 @@ Findings
        (1,246 of them constraint trials on three by three grids, each search
        ending after 12 bisection steps) in 162.7 s on eight cores, and
        ``make kitref`` ran all four twin cells in 36.8 s, both on the build
-       of commit 6ae5c32 (see Characterisation, Results). The whole CI run under
-       ``taskset -c 0,1`` is made before each release and has not been made
-       yet.
+       of commit 6ae5c32 (see Characterisation, Results). A whole CI run of
+       a fresh clone of dc750f3 under ``taskset -c 0,1`` took 2,073 s
+       (34.6 minutes, against the 60-minute limit): build 994 s, of which
+       ``make lib`` 632 s for 2,329 runs on two workers, ``make kitref``
+       128 s and the benches 182 s; tests 177 s; sign-off of central.toml
+       430 s and of ember.toml 463 s. For part of that run a second CI run
+       held the other six cores. The run is made again before each release.
    * - DR-6
      - medium
      - Without ``set num_threads=1``, one latch run took 0.65 CPU-s in
