@@ -32,10 +32,21 @@ def number(text, where, what):
 
 
 @dataclass
+class DeviceCard:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    parameters: dict     # lower-case key to its text, as written
+
+
+@dataclass
 class Cards:
     cell: str
     ports: list
-    devices: list        # (where, words) of each X line
+    devices: list        # (where, DeviceCard) of each X line
     capacitors: list     # (name, net, net, F)
 
 
@@ -71,7 +82,7 @@ def read(text, source):
         elif head == ".ends":
             ended = True
         elif head.startswith("x"):
-            devices.append((where, words))
+            devices.append((where, device(words, where)))
         elif head.startswith("c"):
             if len(words) != 4:
                 raise ExtractedError(f"{where}: a capacitor needs two nets and a value")
@@ -88,3 +99,19 @@ def read(text, source):
     if not ended:
         raise ExtractedError(f"{source}: no .ends, the netlist is truncated")
     return Cards(cell, ports, devices, capacitors)
+
+
+def device(words, where):
+    """An X line: name, drain, gate, source, bulk, model, then key=value
+    parameters. Which models and keys are wanted is the caller's."""
+    if len(words) < 6:
+        raise ExtractedError(f"{where}: a device needs D G S B and a model")
+    parameters = {}
+    for word in words[6:]:
+        key, equals, text = word.partition("=")
+        if not equals or not text:
+            raise ExtractedError(f"{where}: cannot read {word!r}")
+        if key.lower() in parameters:
+            raise ExtractedError(f"{where}: {key} is given twice")
+        parameters[key.lower()] = text
+    return DeviceCard(*words[:6], parameters)

@@ -178,18 +178,11 @@ class Extracted:
     capacitors: list     # (name, net, net, F)
 
 
-def _device(words, where):
-    if len(words) < 6:
-        raise WiringError(f"{where}: a device needs D G S B and a model")
-    name, drain, gate, source, bulk, model = words[:6]
-    if model not in DEVICES:
-        raise WiringError(f"{where}: unknown device model {model!r}")
+def _device(card, where):
+    if card.model not in DEVICES:
+        raise WiringError(f"{where}: unknown device model {card.model!r}")
     sizes = {}
-    for word in words[6:]:
-        key, equals, text = word.partition("=")
-        key = key.lower()
-        if not equals or not text:
-            raise WiringError(f"{where}: cannot read {word!r}")
+    for key, text in card.parameters.items():
         if key in IGNORED:
             continue
         value = number(text, where, key)
@@ -205,7 +198,7 @@ def _device(words, where):
     missing = [key for key in SIZES if key not in sizes]
     if missing:
         raise WiringError(f"{where}: the device has no {', '.join(missing)}")
-    return Device(name, model, drain, gate, source, bulk, sizes)
+    return Device(card.name, card.model, card.drain, card.gate, card.source, card.bulk, sizes)
 
 
 def read(path):
@@ -214,7 +207,7 @@ def read(path):
         cards = magic.read(read_text(path), str(path))
     except magic.ExtractedError as error:
         raise WiringError(str(error)) from error
-    devices = [_device(words, where) for where, words in cards.devices]
+    devices = [_device(card, where) for where, card in cards.devices]
     if not devices:
         raise WiringError(f"{path}: the subcircuit holds no device")
     return Extracted(cards.cell, cards.ports, devices, cards.capacitors)

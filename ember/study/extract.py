@@ -40,7 +40,7 @@ def read(text, cell=core.NAME, source="netlist"):
         raise StudyError(str(error)) from error
     if cards.cell != cell:
         raise StudyError(f"{source}: the subcircuit is {cards.cell}, not {cell}")
-    devices = [_device(words, where) for where, words in cards.devices]
+    devices = [_device(card, where) for where, card in cards.devices]
     try:
         netlist = parse(cell, cards.ports, "\n".join(devices),
                         {port: "inout" for port in cards.ports})
@@ -49,22 +49,15 @@ def read(text, cell=core.NAME, source="netlist"):
     return Extracted(cards.cell, cards.ports, netlist, cards.capacitors)
 
 
-def _device(words, where):
+def _device(card, where):
     """A Magic device line in the form that ember.netlist.parse reads."""
-    if len(words) < 8:
-        raise StudyError(f"{where}: a device needs D G S B, a model and sizes")
-    name, drain, gate, source, bulk, model = words[:6]
-    if model not in KINDS:
-        raise StudyError(f"{where}: unknown model {model!r}")
-    sizes = {}
-    for word in words[6:]:
-        key, equals, value = word.partition("=")
-        if not equals or not value:
-            raise StudyError(f"{where}: cannot read {word!r}")
-        sizes[key] = value
+    if card.model not in KINDS:
+        raise StudyError(f"{where}: unknown model {card.model!r}")
+    sizes = card.parameters
     if "w" not in sizes or "l" not in sizes:
         raise StudyError(f"{where}: the device has no w= or l=")
-    return f"M{name} {drain} {gate} {source} {bulk} {KINDS[model]} w={sizes['w']} l={sizes['l']}"
+    return (f"M{card.name} {card.drain} {card.gate} {card.source} {card.bulk} "
+            f"{KINDS[card.model]} w={sizes['w']} l={sizes['l']}")
 
 
 def check(extracted, wanted=core.NETLIST):
