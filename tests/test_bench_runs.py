@@ -201,3 +201,103 @@ def test_cross_current_against_the_pass_device_alone(tmp_path):
     print(f"H {gate:.3f} V, CI {drain:.3f} V, COI {source:.3f} V: MM1 alone "
           f"{current * 1e6:.3f} uA, CI pin in the bench {state['pin_ci_ua']:.3f} uA")
     assert current * 1e6 == pytest.approx(state["pin_ci_ua"], rel=0.2)
+
+
+# how long the short run holds the word's first state before its first change
+HOLD = 0.5e-9
+# an occurrence is checked only where another history moves its delay this much
+HISTORY_SPREAD = 50e-12
+
+
+def occurrence_with_spread(steps):
+    """(step, output, first step) of the earliest occurrence whose delay
+    differs by more than HISTORY_SPREAD from the first occurrence of its
+    transition, so that the word it ends is preceded by changing states."""
+    first = {}
+    for step in sorted(steps, key=lambda step: step["number"]):
+        for output, delay in sorted(step["delays_s"].items()):
+            if delay is None:
+                continue
+            key = (tuple(step["before"]), tuple(step["after"]), output)
+            if key not in first:
+                first[key] = step
+                continue
+            if abs(delay - first[key]["delays_s"][output]) > HISTORY_SPREAD:
+                return step, output, first[key]
+    raise AssertionError("no transition moves by more than 50 ps with its history")
+
+
+def raw_last_point(path):
+    """Node voltages at the last time point of an ASCII raw file."""
+    lines = path.read_text().splitlines()
+    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+    start = lines.index("Variables:") + 1
+    names = [lines[start + index].split()[1:3] for index in range(count)]
+    values = lines[lines.index("Values:") + 1:]
+    numbers = [float(line.split()[-1]) for line in values if line.strip()]
+    last = numbers[-count:]
+    return {name: value for (name, kind), value in zip(names, last) if kind == "voltage"}
+
+
+def word_sources(history, before, after, step):
+    lines = []
+    for index, pin in enumerate(decks.INPUTS):
+        node = pin.lower()
+        levels = [history[index], before[index], after[index]]
+        points = [(0.0, levels[0])]
+        for moment, (old, new) in ((HOLD, levels[:2]), (HOLD + step, levels[1:])):
+            points += [(moment, old), (moment + RAMP, new)]
+        words = " ".join(f"{moment * 1e9:g}n {'{vdd}' if level else '0'}"
+                         for moment, level in points)
+        lines.append(f"vsource_{node} source_{node} 0 pwl({words})")
+    return lines
+
+
+def test_one_occurrence_against_a_short_run_of_its_word(tmp_path):
+    deck = decks.decks()["fa64_fadb"]
+    step, output, other = occurrence_with_spread(results()["fa64_fadb"]["tt"]["steps"])
+    number = step["number"]
+    history, before, after = (tuple(step["history"]), tuple(step["before"]),
+                              tuple(step["after"]))
+    print(f"step {number}: {output} from {before} to {after} after {history}, "
+          f"{step['delays_s'][output] * 1e12:.2f} ps; after {tuple(other['history'])} in step "
+          f"{other['number']}, {other['delays_s'][output] * 1e12:.2f} ps")
+
+    # the sequence up to HOLD before the end of the history state, keeping
+    # every node voltage of its last points
+    snapshot = (number - 1) * deck.step - HOLD
+    includes = [f".include {path.resolve()}" for path in netlists(deck)]
+    prefix = "\n".join([f"fa64_fadb up to {snapshot * 1e9:g} ns", *header(), *includes,
+                        *deck.body, ".control", "set filetype=ascii",
+                        f"tran 5p {snapshot * 1e9:g}n {snapshot * 1e9 - 0.02:g}n 5p",
+                        "write state.raw", ".endc", ".end"]) + "\n"
+    spice.check_log(spice.run(tmp_path / "prefix", prefix), [])
+    voltages = raw_last_point(tmp_path / "prefix" / "state.raw")
+    forced = {"vdut", "vbench", *(f"source_{pin.lower()}" for pin in decks.INPUTS)}
+    conditions = [f".ic v({name})={value:.9g}" for name, value in sorted(voltages.items())
+                  if name not in forced]
+    print(f"{len(conditions)} node voltages carried over at {snapshot * 1e9:g} ns")
+    assert any("xdut.h" in line for line in conditions)
+
+    # the word alone: its history state from those voltages, then its two steps
+    body = [line for line in deck.body if not line.startswith(("vsource_", "+"))]
+    short = "\n".join(["fa64_fadb, one word", *header(), *includes, *body,
+                       *word_sources(history, before, after, deck.step), *conditions,
+                       ".control", "set wr_singlescale", "set wr_vecnames",
+                       f"tran 5p {(HOLD + 2 * deck.step) * 1e9:g}n 0 5p",
+                       f"wrdata wave.txt {' '.join(deck.columns)}", ".endc", ".end"]) + "\n"
+    spice.check_log(spice.run(tmp_path / "word", short), [])
+    wave = read_wrdata(tmp_path / "word" / "wave.txt", deck.columns)
+
+    level = TYPICAL.vdd / 2
+    start, end = HOLD + deck.step, HOLD + 2 * deck.step
+    moved = [f"v(ref_{pin.lower()})" for index, pin in enumerate(decks.INPUTS)
+             if before[index] != after[index]]
+    reference = max(crossings(wave["time"], wave[vector], level, start, end)[0]
+                    for vector in moved)
+    found = crossings(wave["time"], wave[f"v({output.lower()})"], level, reference, end)
+    delay = found[-1] - reference
+    print(f"short run {delay * 1e12:.2f} ps, in the sequence "
+          f"{step['delays_s'][output] * 1e12:.2f} ps")
+    assert delay == pytest.approx(step["delays_s"][output], abs=1e-12)
+    assert abs(delay - other["delays_s"][output]) > HISTORY_SPREAD - 1e-12

@@ -9,6 +9,7 @@ import pytest
 
 from ember.benches import BenchError, agree, decks, figures, post
 from ember.char.measure import MeasureError, read_wrdata
+from ember.sizing import timing
 from ember.sizing.bench import WAVE
 
 ROOT = Path(__file__).parent.parent
@@ -152,7 +153,9 @@ def test_equal_delays_give_the_sum_less_carry_gap_and_no_jitter():
     assert found["jitter_ps"] == pytest.approx(0.0, abs=0.1)
     assert found["sum_max_ps"] == pytest.approx(200.0, abs=0.1)
     assert found["power_uw"] == pytest.approx(12.0)
-    assert len(table.steps) == 56
+    assert found["history_ps"] == pytest.approx(0.0, abs=0.1)
+    # 513 steps, less the 65 in which no input changes
+    assert len(table.steps) == 448
 
 
 def test_the_gap_is_the_largest_magnitude_in_either_order():
@@ -212,6 +215,96 @@ def test_a_sum_pulse_in_the_carry_step_sets_the_gap():
     assert step.delays["CO"] == pytest.approx(155e-12, abs=0.5e-12)
     assert found["gap_ps"] == pytest.approx(190.0, abs=0.5)
     assert found["sum_max_ps"] == pytest.approx(345.0, abs=0.5)
+
+
+# history spreads
+
+def occurrences(before, after):
+    return [number for number, old, new in transitions() if (old, new) == (before, after)]
+
+
+@pytest.mark.parametrize("first_late", [True, False])
+def test_the_history_spread_takes_the_largest_and_smallest_in_either_order(first_late):
+    # S alone changes from 000 to 001, entered from eight states
+    numbers = occurrences((0, 0, 0), (0, 0, 1))
+    first, second = numbers[2], numbers[5]
+    late, early = (first, second) if first_late else (second, first)
+    found, table = figures.fa64(synthetic({(late, "S"): 330e-12, (early, "S"): 90e-12}),
+                                DECK, VDD)
+    rows = figures.history_rows(table)
+    top = rows[0]
+    steps = {step.number: step for step in table.steps}
+    print(f"occurrences {numbers}; late {late}, early {early}: {top}")
+    assert found["history_ps"] == pytest.approx(240.0, abs=0.1)
+    assert (top["before"], top["after"], top["output"]) == ("000", "001", "S")
+    assert top["occurrences"] == 8
+    assert top["most_ps"] == pytest.approx(330.0, abs=0.1)
+    assert top["least_ps"] == pytest.approx(90.0, abs=0.1)
+    assert top["most_history"] == figures.state_text(steps[late].history)
+    assert top["least_history"] == figures.state_text(steps[early].history)
+    assert top["most_history"] != top["least_history"]
+    # the jitter over every occurrence sees the same two
+    assert found["jitter_ps"] == pytest.approx(240.0, abs=0.1)
+
+
+def spread_table(rows):
+    """A Table of one transition from (history, S delay in ps or None)."""
+    steps = [timing.Step(number, (0, 0, 0), (0, 0, 1), 0.0,
+                         {"S": None if delay is None else delay * 1e-12, "CO": None}, set(),
+                         history)
+             for number, (history, delay) in enumerate(rows, start=1)]
+    return timing.Table(list(decks.INPUTS), ["S", "CO"], steps, 1e-6)
+
+
+def test_a_history_without_a_crossing_counts_for_nothing():
+    table = spread_table([((0, 1, 0), 120.0), ((1, 1, 0), None), ((1, 0, 1), 150.0),
+                          ((0, 0, 1), None)])
+    found = timing.spreads(table)
+    print([(spread.output, spread.counted, spread.size) for spread in found])
+    assert len(found) == 1
+    assert found[0].counted == 2
+    assert found[0].size == pytest.approx(30e-12)
+    assert (found[0].least.history, found[0].most.history) == ((0, 1, 0), (1, 0, 1))
+
+    # one crossing history alone has no spread, and an output that never
+    # crosses has no row
+    lone = timing.spreads(spread_table([((0, 1, 0), None), ((1, 1, 0), 80.0)]))
+    assert [(spread.output, spread.counted, spread.size) for spread in lone] == [("S", 1, 0.0)]
+
+
+def test_a_tie_in_the_history_spread_keeps_the_earlier_occurrence():
+    table = spread_table([((0, 1, 0), 100.0), ((1, 1, 0), 100.0), ((1, 0, 1), 60.0),
+                          ((0, 1, 1), 60.0)])
+    spread = timing.spreads(table)[0]
+    assert (spread.most.history, spread.least.history) == ((0, 1, 0), (1, 0, 1))
+
+
+def test_a_garbled_waveform_fails(tmp_path):
+    wave = synthetic()
+    names = ["time", *DECK.columns]
+    rows = np.column_stack([wave[name] for name in names])[::50]
+    lines = [" ".join(names)] + [" ".join(f"{value:.6e}" for value in row) for row in rows]
+    middle = len(lines) // 2
+    lines[middle] = lines[middle].replace(lines[middle].split()[3], "0.6x", 1)
+    path = tmp_path / WAVE
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises((BenchError, MeasureError)) as error:
+        figures.wave_of(path, DECK)
+    print(error.value)
+
+
+def test_the_history_table_lists_every_transition_and_output(tmp_path):
+    _, table = figures.fa64(synthetic(), DECK, VDD)
+    rows = figures.history_rows(table)
+    path = tmp_path / figures.HISTORY
+    figures.write_history(path, rows)
+    lines = path.read_text().splitlines()
+    print(lines[:3])
+    # S and CO each change in 32 of the 56 transitions, each after all 8 states
+    assert len(rows) == 64
+    assert all(row["occurrences"] == 8 for row in rows)
+    assert lines[0].split(",") == figures.HISTORY_COLUMNS
+    assert len(lines) == 65
 
 
 def test_an_output_that_never_crosses_where_it_must_fails():

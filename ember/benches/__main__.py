@@ -61,9 +61,14 @@ def run_one(deck, corner, out):
         return found
     result = {"figures": found}
     if table is not None:
-        result["steps"] = [{"number": step.number, "before": list(step.before),
-                            "after": list(step.after), "reference_s": step.reference,
-                            "delays_s": step.delays} for step in table.steps]
+        result["steps"] = [{"number": step.number,
+                            "history": None if step.history is None else list(step.history),
+                            "before": list(step.before), "after": list(step.after),
+                            "reference_s": step.reference, "delays_s": step.delays}
+                           for step in table.steps]
+    if deck.name in figures.HISTORY_BENCHES:
+        result["history"] = figures.history_rows(table)
+        figures.write_history(folder / figures.HISTORY, result["history"])
     return result
 
 

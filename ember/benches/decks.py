@@ -1,10 +1,11 @@
 """Decks of the adder and latch benches"""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from ember.cells import fadb, inv, latp
 from ember.char import logic
 from ember.char.spice import net
+from ember.sizing import pattern
 from ember.sizing.bench import Bench, DONE, OUTPUT_WIRE, RAMP, WAVE
 
 COMMAND = "python -m ember.benches --write benches"
@@ -146,9 +147,13 @@ def columns(bench):
     return found + ["i(vdut)"]
 
 
-def fa64(name, subckt, title, kit=()):
+def fa64(name, subckt, title, kit=(), history=True):
+    """An adder through the history-complete sequence, or through the walk
+    that takes each transition once."""
     step = 2e-9
     bench = adder_bench(name, title, subckt)
+    if history:
+        bench = replace(bench, sequence=tuple(pattern.de_bruijn(len(INPUTS))))
     extra = ["", *KIT_ADDER_LINES] if subckt == KIT_ADDER else []
     body = pattern_body(bench, step, subckt, "a b ci s co vdut 0", extra)
     cells = [inv.NAME, latp.NAME] if subckt == KIT_ADDER else [inv.NAME, subckt, latp.NAME]
@@ -265,9 +270,14 @@ def latch_latp(subckt=latp.NAME):
 
 def decks():
     found = [module1(),
-             fa64("fa64_fadb", fadb.NAME, "ember_fadb_1 over the 64 input-to-input transitions"),
-             fa64("fa64_kit", KIT_ADDER, "the kit adder netlist over the 64 input-to-input "
-                  "transitions", KIT_CELLS),
+             fa64("fa64_fadb", fadb.NAME, "ember_fadb_1 over every input transition after "
+                  "every input state"),
+             fa64("fa64_kit", KIT_ADDER, "the kit adder netlist over every input transition "
+                  "after every input state", KIT_CELLS),
+             fa64("fa64_fadb_walk", fadb.NAME, "ember_fadb_1 over the 64 input-to-input "
+                  "transitions, each once", history=False),
+             fa64("fa64_kit_walk", KIT_ADDER, "the kit adder netlist over the 64 "
+                  "input-to-input transitions, each once", KIT_CELLS, history=False),
              chain4(), cross(), latch_latp()]
     return {deck.name: deck for deck in found}
 

@@ -1,5 +1,7 @@
 """Figures of the adder benches from their waveforms"""
 
+from pathlib import Path
+
 import numpy as np
 
 from ember.benches import BenchError, decks
@@ -31,8 +33,11 @@ def table(wave, deck, vdd):
 
 
 def fa64(wave, deck, vdd):
-    found = table(wave, deck, vdd)
+    """Figures over every occurrence of every transition in the pattern."""
     try:
+        if deck.bench.sequence is not None:
+            pattern.check_complete(deck.bench.walk, len(deck.bench.inputs))
+        found = table(wave, deck, vdd)
         result = timing.figures(found, "S", "CO")
     except CharError as error:
         raise BenchError(f"{deck.name}: {error}") from error
@@ -40,7 +45,44 @@ def fa64(wave, deck, vdd):
             "co_max_ps": result.maxima["CO"] * 1e12,
             "gap_ps": result.gap * 1e12,
             "jitter_ps": result.jitter * 1e12,
+            "history_ps": result.history * 1e12,
             "power_uw": found.power * 1e6}, found
+
+
+def state_text(state):
+    return "-" if state is None else "".join(map(str, state))
+
+
+# benches whose output lists each transition's history spread, and its file
+HISTORY_BENCHES = ("fa64_fadb", "fa64_kit", "fa64_fadb_walk", "fa64_kit_walk")
+HISTORY = "history.csv"
+HISTORY_COLUMNS = ["before", "after", "output", "occurrences", "least_ps", "least_history",
+                   "most_ps", "most_history", "spread_ps"]
+
+
+def history_rows(found):
+    """Per transition and output, the smallest and largest delay over its
+    occurrences and the state before each, largest spread first."""
+    rows = []
+    for spread in timing.largest_spreads(found):
+        output = spread.output
+        rows.append({"before": state_text(spread.before), "after": state_text(spread.after),
+                     "output": output, "occurrences": spread.counted,
+                     "least_ps": spread.least.delays[output] * 1e12,
+                     "least_history": state_text(spread.least.history),
+                     "most_ps": spread.most.delays[output] * 1e12,
+                     "most_history": state_text(spread.most.history),
+                     "spread_ps": spread.size * 1e12})
+    return rows
+
+
+def write_history(path, rows):
+    """The history table as CSV."""
+    lines = [",".join(HISTORY_COLUMNS)]
+    for row in rows:
+        lines.append(",".join(f"{row[name]:.2f}" if isinstance(row[name], float)
+                              else str(row[name]) for name in HISTORY_COLUMNS))
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def chain(wave, deck, vdd):
@@ -176,5 +218,6 @@ def latch(wave, deck, vdd):
     return found, None
 
 
-MEASURES = {"fa64_fadb": fa64, "fa64_kit": fa64, "chain4_fadb": chain, "module1": module1,
+MEASURES = {"fa64_fadb": fa64, "fa64_kit": fa64, "fa64_fadb_walk": fa64, "fa64_kit_walk": fa64,
+            "chain4_fadb": chain, "module1": module1,
             "cross_fadb": cross, "latch_latp": latch}

@@ -27,7 +27,9 @@ def main(argv=None):
     deck = every[name]
     try:
         wave = figures.wave_of(folder / WAVE, deck)
-        found, _ = figures.MEASURES[name](wave, deck, vdd)
+        found, table = figures.MEASURES[name](wave, deck, vdd)
+        if name in figures.HISTORY_BENCHES:
+            figures.write_history(folder / figures.HISTORY, figures.history_rows(table))
     except BenchError as error:
         print(f"post {name}: {error}", file=sys.stderr)
         return 1

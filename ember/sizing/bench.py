@@ -56,9 +56,12 @@ class Bench:
     outputs: dict                # output: function of the inputs
     devices: list                # (name, drain, gate, source, kind), flattened
     probes: dict = field(default_factory=dict)   # internal gate net: vector
+    sequence: tuple = None       # states of the pattern, when not the walk
 
     @property
     def walk(self):
+        if self.sequence is not None:
+            return list(self.sequence)
         return pattern.circuit(len(self.inputs))
 
     def values(self, state):

@@ -20,6 +20,7 @@ class Step:
     reference: float     # s, 50 % crossing of the last reference driver to switch
     delays: dict         # output: s to its last 50 % crossing, None when it does not count
     moved: set           # probed internal nets that cross 50 % within the step
+    history: tuple = None    # state before `before`, None for the pattern's first step
 
     def label(self, inputs):
         return (f"step {self.number} ({', '.join(inputs)} from "
@@ -47,6 +48,10 @@ class Table:
 def crossings(time, values, level, start, end):
     """Every time in (start, end] at which values cross level, either way,
     interpolated linearly between samples."""
+    # only the samples around the window can cross inside it
+    first = max(int(np.searchsorted(time, start, side="left")) - 1, 0)
+    last = int(np.searchsorted(time, end, side="right")) + 1
+    time, values = time[first:last], values[first:last]
     above = values >= level
     flips = np.nonzero(above[1:] != above[:-1])[0]
     found = []
@@ -122,7 +127,8 @@ def measure(wave, bench, vdd, step_time=STEP_TIME):
             delays[output] = float(found[-1] - reference) if found else None
         moved = {net for net, vector in names["probe"].items()
                  if crossings(time, wave[vector], level, start, end)}
-        steps.append(Step(number, before, after, reference, delays, moved))
+        history = walk[number - 2] if number >= 2 else None
+        steps.append(Step(number, before, after, reference, delays, moved, history))
 
     supply = -wave[names["supply"]]
     power = vdd * integral(time, supply, step_time, stop) / (stop - step_time)
@@ -144,15 +150,60 @@ def worst(table):
 
 
 @dataclass
+class Spread:
+    before: tuple
+    after: tuple
+    output: str
+    least: Step          # occurrence with the smallest delay, the earlier on a tie
+    most: Step           # occurrence with the largest delay, the earlier on a tie
+    counted: int         # occurrences in which the output crosses 50 %
+
+    @property
+    def size(self):
+        return self.most.delays[self.output] - self.least.delays[self.output]
+
+
+def spreads(table):
+    """History spread of each transition and output over the occurrences in
+    which the output crosses 50 %, in the order of first occurrence."""
+    found = {}
+    for step in table.steps:
+        for output in table.outputs:
+            delay = step.delays[output]
+            if delay is None:
+                continue
+            key = (step.before, step.after, output)
+            if key not in found:
+                found[key] = Spread(step.before, step.after, output, step, step, 1)
+                continue
+            spread = found[key]
+            spread.counted += 1
+            if delay < spread.least.delays[output]:
+                spread.least = step
+            if delay > spread.most.delays[output]:
+                spread.most = step
+    return list(found.values())
+
+
+def largest_spreads(table, count=None):
+    """The largest history spreads, largest first; a tie keeps the order of
+    first occurrence."""
+    ranked = sorted(spreads(table), key=lambda spread: -spread.size)
+    return ranked if count is None else ranked[:count]
+
+
+@dataclass
 class Figures:
     gap: float           # s, largest magnitude of the first output's delay less the second's
     gap_step: Step       # the transition that sets the gap, the earlier on a tie
     jitter: float        # s, larger of the two outputs' spreads
     maxima: dict         # output: s
+    history: float = 0.0     # s, largest history spread of one transition and output
 
 
 def figures(table, first, second):
-    """Gap, jitter and largest delays of a two-output table (S and CO)."""
+    """Gap, jitter, largest delays and largest history spread of a two-output
+    table (S and CO), over every occurrence of every transition."""
     gap, gap_step = None, None
     for step in table.steps:
         if step.delays[first] is None or step.delays[second] is None:
@@ -162,11 +213,12 @@ def figures(table, first, second):
             gap, gap_step = size, step
     if gap is None:
         raise SizingError(f"{first} and {second} never count in the same transition")
-    spreads, maxima = [], {}
+    ranges, maxima = [], {}
     for output in (first, second):
         counted = table.counted(output)
         if not counted:
             raise SizingError(f"{output} counts in no transition")
-        spreads.append(max(counted) - min(counted))
+        ranges.append(max(counted) - min(counted))
         maxima[output] = max(counted)
-    return Figures(gap, gap_step, max(spreads), maxima)
+    history = largest_spreads(table, 1)[0].size
+    return Figures(gap, gap_step, max(ranges), maxima, history)

@@ -14,7 +14,10 @@ PATTERN_FIGURES = [("sum_max_ps", "Largest S delay", "ps"),
                    ("co_max_ps", "Largest CO delay", "ps"),
                    ("gap_ps", "Largest S-to-CO gap within one transition", "ps"),
                    ("jitter_ps", "Jitter, larger spread of one output", "ps"),
+                   ("history_ps", "Largest spread of one transition over its histories", "ps"),
                    ("power_uw", "Mean power, cell and last driver stages", "uW")]
+# history spreads that the datasheet lists, largest first
+SPREADS = 5
 
 
 def results(path):
@@ -78,6 +81,21 @@ def specification(cell, benches, found, names, area):
     return lines
 
 
+def _figure_table(cell, found, names, bench, kit_bench, history=True):
+    """The pattern figures of the cell and the kit adder; a pattern that
+    takes each transition once has no history spread."""
+    lines = ["| Figure | " + " | ".join(f"{cell.NAME}, {name}" for name in names)
+             + " | " + " | ".join(f"kit adder, {name}" for name in names) + " |",
+             "|---|" + "---|" * (2 * len(names))]
+    for key, label, unit in PATTERN_FIGURES:
+        if key == "history_ps" and not history:
+            continue
+        values = [f"{figure(found, bench, name, key):.1f}" for name in names]
+        values += [f"{figure(found, kit_bench, name, key):.1f}" for name in names]
+        lines.append(f"| {label} ({unit}) | " + " | ".join(values) + " |")
+    return lines
+
+
 def _slowest(library, cell, pin, output, table):
     return liberty.nominal(library, cell, pin, output, table, *NOMINAL) * 1000
 
@@ -118,18 +136,35 @@ def text(cell, libraries, found, command):
     bench = own_benches[0]
     lines += ["", "## Delays in context", "",
               "Each input is driven through two ember_inv_1, and each output drives the D "
-              "input of an ember_latp_1, held closed, and 2 fF of wiring. One pattern visits "
-              "all 64 input transitions. A delay runs from the 50 % crossing of a reference "
-              "copy of the last input's driver to the last 50 % crossing of the output, so "
-              "pulses count. "
-              "The kit adder netlist runs through the same bench.", "",
-              "| Figure | " + " | ".join(f"{cell.NAME}, {name}" for name in names)
-              + " | " + " | ".join(f"kit adder, {name}" for name in names) + " |",
-              "|---|" + "---|" * (2 * len(names))]
-    for key, label, unit in PATTERN_FIGURES:
-        values = [f"{figure(found, bench, name, key):.1f}" for name in names]
-        values += [f"{figure(found, 'fa64_kit', name, key):.1f}" for name in names]
-        lines.append(f"| {label} ({unit}) | " + " | ".join(values) + " |")
+              "input of an ember_latp_1, held closed, and 2 fF of wiring. A delay runs from "
+              "the 50 % crossing of a reference copy of the last input's driver to the last "
+              "50 % crossing of the output, so pulses count. The kit adder netlist runs "
+              "through the same bench.", "",
+              "Some internal nodes of the cell float, so the delay of a transition depends "
+              "on the states before it. The inputs therefore run through a sequence of "
+              f"{len(decks.decks()[bench].bench.walk)} states in which every run of three "
+              "states appears once, so that every transition follows every state, and each "
+              "figure is taken over every occurrence.", "",
+              *_figure_table(cell, found, names, bench, "fa64_kit"),
+              "", "The same figures over a pattern that takes each transition once, in one "
+              "order, show how much of them only the full history reveals.", "",
+              *_figure_table(cell, found, names, f"{bench}_walk", "fa64_kit_walk", history=False),
+              "", f"The largest history spreads of {cell.NAME}, {SPREADS} at each corner, each "
+              "with the state "
+              "before the transition that gives its smallest and its largest delay:", "",
+              "| Corner | Transition (A B CI) | Output | Smallest (ps), after | "
+              "Largest (ps), after | Spread (ps) |", "|---|---|---|---|---|---|"]
+    for name in names:
+        try:
+            rows = found[bench][name]["history"][:SPREADS]
+        except (KeyError, TypeError) as error:
+            raise CharError(f"the bench results lack the history table of {bench} at "
+                            f"{name}") from error
+        for row in rows:
+            lines.append(f"| {name} | {row['before']} to {row['after']} | {row['output']} | "
+                         f"{row['least_ps']:.1f}, {row['least_history']} | "
+                         f"{row['most_ps']:.1f}, {row['most_history']} | "
+                         f"{row['spread_ps']:.1f} |")
 
     lines += ["", "## Swing", "",
               "| Figure | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]

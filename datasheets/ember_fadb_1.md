@@ -45,7 +45,20 @@ The default arc of each pin is the slowest of its side states, at an input slew 
 
 ## Delays in context
 
-Each input is driven through two ember_inv_1, and each output drives the D input of an ember_latp_1, held closed, and 2 fF of wiring. One pattern visits all 64 input transitions. A delay runs from the 50 % crossing of a reference copy of the last input's driver to the last 50 % crossing of the output, so pulses count. The kit adder netlist runs through the same bench.
+Each input is driven through two ember_inv_1, and each output drives the D input of an ember_latp_1, held closed, and 2 fF of wiring. A delay runs from the 50 % crossing of a reference copy of the last input's driver to the last 50 % crossing of the output, so pulses count. The kit adder netlist runs through the same bench.
+
+Some internal nodes of the cell float, so the delay of a transition depends on the states before it. The inputs therefore run through a sequence of 514 states in which every run of three states appears once, so that every transition follows every state, and each figure is taken over every occurrence.
+
+| Figure | ember_fadb_1, tt | ember_fadb_1, ss | kit adder, tt | kit adder, ss |
+|---|---|---|---|---|
+| Largest S delay (ps) | 469.8 | 908.1 | 222.3 | 358.1 |
+| Largest CO delay (ps) | 376.3 | 625.2 | 193.6 | 306.7 |
+| Largest S-to-CO gap within one transition (ps) | 218.7 | 350.3 | 117.2 | 192.8 |
+| Jitter, larger spread of one output (ps) | 353.4 | 714.2 | 151.5 | 243.7 |
+| Largest spread of one transition over its histories (ps) | 202.7 | 464.1 | 19.8 | 42.0 |
+| Mean power, cell and last driver stages (uW) | 13.1 | 10.5 | 16.3 | 13.1 |
+
+The same figures over a pattern that takes each transition once, in one order, show how much of them only the full history reveals.
 
 | Figure | ember_fadb_1, tt | ember_fadb_1, ss | kit adder, tt | kit adder, ss |
 |---|---|---|---|---|
@@ -54,6 +67,21 @@ Each input is driven through two ember_inv_1, and each output drives the D input
 | Largest S-to-CO gap within one transition (ps) | 123.7 | 323.2 | 115.8 | 190.6 |
 | Jitter, larger spread of one output (ps) | 353.2 | 713.3 | 149.3 | 240.1 |
 | Mean power, cell and last driver stages (uW) | 12.9 | 10.3 | 16.4 | 13.1 |
+
+The largest history spreads of ember_fadb_1, 5 at each corner, each with the state before the transition that gives its smallest and its largest delay:
+
+| Corner | Transition (A B CI) | Output | Smallest (ps), after | Largest (ps), after | Spread (ps) |
+|---|---|---|---|---|---|
+| tt | 111 to 110 | S | 125.3, 000 | 327.9, 101 | 202.7 |
+| tt | 000 to 001 | S | 122.9, 111 | 275.3, 101 | 152.4 |
+| tt | 110 to 010 | CO | 172.7, 000 | 286.0, 110 | 113.2 |
+| tt | 000 to 100 | S | 340.7, 101 | 433.0, 111 | 92.3 |
+| tt | 001 to 101 | CO | 174.8, 111 | 254.8, 010 | 80.0 |
+| ss | 111 to 110 | S | 205.5, 000 | 669.6, 101 | 464.1 |
+| ss | 000 to 001 | S | 199.1, 111 | 557.6, 101 | 358.5 |
+| ss | 110 to 010 | CO | 292.3, 000 | 476.0, 110 | 183.7 |
+| ss | 000 to 100 | S | 558.2, 101 | 721.3, 111 | 163.1 |
+| ss | 001 to 101 | CO | 297.4, 111 | 433.8, 010 | 136.4 |
 
 ## Swing
 
@@ -84,12 +112,12 @@ A and CI reach source and drain terminals of the core, so a driver can send curr
 
 | Row | Figure | Corner | Limit | Measured | |
 |---|---|---|---|---|---|
-| fadb_gap_tt | fa64_fadb.gap_ps | tt | at most 60 ps | 123.7 | missed |
-| fadb_gap_ss | fa64_fadb.gap_ps | ss | at most 95 ps | 323.2 | missed |
-| fadb_jitter_tt | fa64_fadb.jitter_ps | tt | at most 75 ps | 353.2 | missed |
-| fadb_jitter_ss | fa64_fadb.jitter_ps | ss | at most 115 ps | 713.3 | missed |
-| fadb_gap_stretch | fa64_fadb.gap_ps | tt | at most 30 ps | 123.7 | stretch, missed |
-| fadb_jitter_stretch | fa64_fadb.jitter_ps | tt | at most 37 ps | 353.2 | stretch, missed |
+| fadb_gap_tt | fa64_fadb.gap_ps | tt | at most 60 ps | 218.7 | missed |
+| fadb_gap_ss | fa64_fadb.gap_ps | ss | at most 95 ps | 350.3 | missed |
+| fadb_jitter_tt | fa64_fadb.jitter_ps | tt | at most 75 ps | 353.4 | missed |
+| fadb_jitter_ss | fa64_fadb.jitter_ps | ss | at most 115 ps | 714.2 | missed |
+| fadb_gap_stretch | fa64_fadb.gap_ps | tt | at most 30 ps | 218.7 | stretch, missed |
+| fadb_jitter_stretch | fa64_fadb.jitter_ps | tt | at most 37 ps | 353.4 | stretch, missed |
 | xor4t_low_level | module1.h_low_pct | tt | at most 10 % of VDD | 35.7 | stretch, missed |
 | xor4t_low_level | module1.h_low_pct | ss | at most 10 % of VDD | 37.6 | stretch, missed |
 | xnor4t_high_level | module1.hb_high_pct | tt | at least 90 % of VDD | 65.4 | stretch, missed |
