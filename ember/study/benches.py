@@ -46,8 +46,8 @@ def core_bench(states=(), netlist=CORE_NETLIST):
                     core.NAME, list(core.PORTS), ["A", "B", "CI"],
                     {pin: pin for pin in ("A", "B", "CI")},
                     {"SI": fadb.FUNCTION["S"], "COI": CARRY}, core.devices(),
-                    {"H": "v(h)", "HB": "v(hb)"}, tuple(states),
-                    (INVERTER_NETLIST, Path(netlist)))
+                    {"H": "v(h)", "HB": "v(hb)"}, states=tuple(states),
+                    netlists=(INVERTER_NETLIST, Path(netlist)))
 
 
 def cell_bench(states=(), netlist=CELL_NETLIST):
@@ -80,8 +80,8 @@ def chain_bench(buffered, states=(), netlist=CORE_NETLIST):
     title = (f"ripple chain of four extracted cores"
              + (f", a buffer after cores {' and '.join(map(str, BUFFERED))}" if buffered else ""))
     return Sequence(name, title, str(netlist), name, ports, ["A", "B", "CI"], driven,
-                    chain_functions(), [], probes, tuple(states),
-                    (INVERTER_NETLIST, Path(netlist)))
+                    chain_functions(), [], probes, states=tuple(states),
+                    netlists=(INVERTER_NETLIST, Path(netlist)))
 
 
 def _instance(name, cell, netlist, nets):
