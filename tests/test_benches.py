@@ -350,6 +350,9 @@ def test_post_prints_figures_and_refuses_a_missing_run(tmp_path, monkeypatch, ca
     printed = capsys.readouterr().out
     print(printed)
     assert "gap_ps = 50" in printed and "jitter_ps = " in printed
+    assert "history_ps = " in printed
+    table = (tmp_path / figures.HISTORY).read_text().splitlines()
+    assert table[0].split(",") == figures.HISTORY_COLUMNS and len(table) == 65
 
     (tmp_path / WAVE).unlink()
     assert post.main(["fa64_fadb"]) == 1
