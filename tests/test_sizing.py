@@ -2,14 +2,18 @@
 
 from pathlib import Path
 
+import dataclasses
+import json
+
 import numpy as np
 import pytest
 
 from ember.cells import fadb, fadb_core as core
-from ember.char import corners
+from ember.char import CharError, corners
 from ember.char.measure import MeasureError, read_wrdata
 from ember.layout.primitives import SMALLEST_WIDTH
-from ember.sizing import SizingError, bench as benches, loop, paths, pattern, timing
+from ember.sizing import SizingError, bench as benches, cache as sizing_cache, loop, paths, \
+    pattern, timing
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -89,6 +93,174 @@ def test_benches_walk_16_and_64_transitions():
     print(found)
     assert found == {"fadb_module1": 16, "fadb_module2": 16, "fadb_module3": 64,
                      "fadb_cell": 64}
+
+
+# worst-history walk
+
+def every_change(count):
+    every = pattern.states(count)
+    return [(before, after) for before in every for after in every if before != after]
+
+
+def history_maps(count):
+    """Named history maps: every transition entered from the all-zero
+    state, from its own before state, from its after state, and from a
+    state that moves with the transition's place in binary order."""
+    every = pattern.states(count)
+    keys = every_change(count)
+    return {"zero": {key: every[0] for key in keys},
+            "before": {key: key[0] for key in keys},
+            "after": {key: key[1] for key in keys},
+            "turning": {key: every[(index * 3) % len(every)]
+                        for index, key in enumerate(keys)}}
+
+
+def check_entered(walk, histories):
+    found = set(pattern.words(walk))
+    missed = [(history, *key) for key, history in histories.items()
+              if (history, *key) not in found]
+    assert not missed, f"not entered from their history: {missed[:3]}"
+
+
+@pytest.mark.parametrize("count", [1, 2, 3])
+@pytest.mark.parametrize("name", ["zero", "before", "after", "turning"])
+def test_the_history_walk_enters_every_transition_from_its_history(count, name):
+    histories = history_maps(count)[name]
+    walk = pattern.history_walk(count, histories)
+    print(f"{count} inputs, histories {name}: {len(histories)} transitions in {len(walk)} "
+          "states")
+    check_entered(walk, histories)
+    assert walk[:2] == [(0,) * count] * 2
+    if count == 3:
+        assert len(histories) + 2 <= len(walk) <= 170
+
+
+def test_the_history_walk_never_changes_and_ignores_the_order_of_its_mapping():
+    histories = history_maps(3)["turning"]
+    walk = pattern.history_walk(3, histories)
+    reordered = dict(reversed(list(histories.items())))
+    listed = {key: list(history) for key, history in histories.items()}
+    assert pattern.history_walk(3, reordered) == walk
+    assert pattern.history_walk(3, listed) == walk
+    assert pattern.history_walk(3, histories) == walk
+
+
+def test_the_history_walk_takes_the_cheapest_transition_then_the_first_in_order():
+    every = pattern.states(2)
+    zero, low, high, both = every
+    far = {key: both for key in every_change(2)}
+
+    # cheaper and later in order: 10 to 11 after 00 goes first
+    histories = {**far, (high, both): zero}
+    walk = pattern.history_walk(2, histories)
+    print(f"cheaper, later: {walk[:5]}")
+    assert walk[:4] == [zero, zero, high, both]
+
+    # cheaper and first in order: 00 to 01 after 00 goes first
+    histories = {**far, (zero, low): zero}
+    walk = pattern.history_walk(2, histories)
+    print(f"cheaper, first: {walk[:5]}")
+    assert walk[:3] == [zero, zero, low]
+
+    # a tie of three added states goes to 00 to 01
+    walk = pattern.history_walk(2, far)
+    print(f"tie: {walk[:5]}")
+    assert walk[:5] == [zero, zero, both, zero, low]
+    check_entered(walk, far)
+
+
+def test_a_history_map_that_misses_a_transition_is_refused():
+    histories = history_maps(3)["zero"]
+    del histories[((1, 1, 0), (0, 1, 0))]
+    with pytest.raises(SizingError, match="no history for 1 transitions, the first 110 010") \
+            as error:
+        pattern.history_walk(3, histories)
+    print(error.value)
+    with pytest.raises(SizingError, match="no history for 56"):
+        pattern.history_walk(3, {})
+
+
+def test_a_history_map_with_a_transition_without_a_change_is_refused():
+    histories = {**history_maps(2)["zero"], ((0, 1), (0, 1)): (0, 0)}
+    with pytest.raises(SizingError, match="01 01 changes no input") as error:
+        pattern.history_walk(2, histories)
+    print(error.value)
+
+
+@pytest.mark.parametrize("key, history", [
+    (((0, 1), (1, 1)), (0, 0, 0)),
+    (((0, 1, 0), (1, 1)), (0, 0)),
+    (((0, 2), (1, 1)), (0, 0)),
+    (((0, 1),), (0, 0)),
+    ("01 11", (0, 0)),
+    (((0, 1), (1, 1)), None),
+])
+def test_a_garbled_history_map_is_refused(key, history):
+    histories = {**history_maps(2)["zero"], key: history}
+    with pytest.raises(SizingError) as error:
+        pattern.history_walk(2, histories)
+    print(error.value)
+
+
+def test_a_whole_run_gives_a_walk_that_enters_each_transition_from_its_worst():
+    sequence = pattern.de_bruijn(1)
+    steps, worst = [], {}
+    for number, (history, before, after) in enumerate(pattern.words(sequence), start=2):
+        if before == after:
+            continue
+        delay = 50.0 + 10 * history[0] + number
+        steps.append(timing.Step(number, before, after, 0.0, {"S": delay * 1e-12, "CO": None},
+                                 set(), history))
+        if (before, after) not in worst or delay > worst[(before, after)][1]:
+            worst[(before, after)] = (history, delay)
+    table = timing.Table(["A"], ["S", "CO"], steps, 1e-6)
+    histories = loop.worst_histories(table)
+    print(f"{len(steps)} occurrences, worst histories {histories}")
+    assert histories == {key: history for key, (history, _) in worst.items()}
+    check_entered(pattern.history_walk(1, histories), histories)
+
+
+def occurrences(rows):
+    """A Table of one input from (history, {output: delay in ps or None}),
+    every row a rise from 0 to 1."""
+    steps = [timing.Step(number, (0,), (1,), 0.0,
+                         {name: None if delay is None else delay * 1e-12
+                          for name, delay in delays.items()}, set(), history)
+             for number, (history, delays) in enumerate(rows, start=2)]
+    return timing.Table(["A"], ["S", "CO"], steps, 1e-6)
+
+
+def test_the_worst_history_has_the_largest_delay_of_either_output_in_either_order():
+    late_carry = ((1,), {"S": 90.0, "CO": 130.0})
+    late_sum = ((0,), {"S": 120.0, "CO": 40.0})
+    for rows in ([late_carry, late_sum], [late_sum, late_carry]):
+        found = loop.worst_histories(occurrences(rows))
+        print(f"histories {[row[0] for row in rows]}: worst {found}")
+        assert found == {((0,), (1,)): (1,)}
+
+
+def test_a_tie_of_worst_histories_goes_to_the_earlier_occurrence():
+    for first, second in (((0,), (1,)), ((1,), (0,))):
+        rows = [(first, {"S": 100.0, "CO": 70.0}), (second, {"S": 60.0, "CO": 100.0})]
+        found = loop.worst_histories(occurrences(rows))
+        print(f"tie between {first} and {second}: {found}")
+        assert found == {((0,), (1,)): first}
+
+
+def test_an_occurrence_without_a_crossing_ranks_below_every_crossing():
+    for rows in ([((0,), {"S": None, "CO": None}), ((1,), {"S": 5.0, "CO": None})],
+                 [((1,), {"S": 5.0, "CO": None}), ((0,), {"S": None, "CO": None})]):
+        assert loop.worst_histories(occurrences(rows)) == {((0,), (1,)): (1,)}
+    rows = [((1,), {"S": None, "CO": None}), ((0,), {"S": None, "CO": None})]
+    assert loop.worst_histories(occurrences(rows)) == {((0,), (1,)): (1,)}
+
+
+def test_worst_histories_refuse_a_run_without_history_or_transitions():
+    with pytest.raises(SizingError, match="has no state before it") as error:
+        loop.worst_histories(occurrences([(None, {"S": 50.0, "CO": 60.0})]))
+    print(error.value)
+    with pytest.raises(SizingError, match="holds no transition"):
+        loop.worst_histories(occurrences([]))
 
 
 # picking the worst transition
@@ -273,20 +445,133 @@ def test_stage_candidates_keep_within_the_caps():
     assert "MS5-" not in found and "MS1+" in found
 
 
-def test_two_iterations_of_the_module1_loop(tmp_path):
+# cache of runs
+
+def module1_deck(corner="tt", sequence=None, sizes=None):
+    bench = benches.benches()["fadb_module1"]
+    if sequence is not None:
+        bench = dataclasses.replace(bench, sequence=tuple(sequence))
+    return benches.deck(bench, corners.load(names=[corner])[0], sizes or benches.widths())
+
+
+def stored(tmp_path, deck):
+    cache = sizing_cache.Cache(tmp_path / "cache")
+    table = occurrences([((0,), {"S": 80.0, "CO": None}), ((1,), {"S": 95.5, "CO": 60.25})])
+    path = cache.store(deck, table)
+    print(f"stored {path.name}")
+    return cache, table, path
+
+
+def test_the_same_deck_hits_the_cache(tmp_path):
+    deck = module1_deck()
+    cache, table, _ = stored(tmp_path, deck)
+    again = sizing_cache.Cache(tmp_path / "cache")
+    assert again.load(deck) == table
+    assert (again.hits, again.runs, cache.runs) == (1, 0, 1)
+
+
+def test_a_changed_pattern_misses_the_cache(tmp_path):
+    cache, _, _ = stored(tmp_path, module1_deck())
+    complete = pattern.de_bruijn(2)
+    assert cache.load(module1_deck(sequence=complete)) is None
+    cache.store(module1_deck(sequence=complete), occurrences([]))
+    walk = pattern.history_walk(2, history_maps(2)["zero"])
+    assert cache.load(module1_deck(sequence=walk)) is None
+    assert cache.load(module1_deck(sequence=complete)) is not None
+
+
+def test_a_changed_corner_or_width_misses_the_cache(tmp_path):
+    cache, _, _ = stored(tmp_path, module1_deck())
+    assert cache.load(module1_deck(corner="ss")) is None
+    wider = {**benches.widths(), "MD3": round(benches.widths()["MD3"] + core.STEP, 2)}
+    assert cache.load(module1_deck(sizes=wider)) is None
+    assert cache.hits == 0
+
+
+def test_a_changed_tool_misses_the_cache(tmp_path, monkeypatch):
+    models = tmp_path / "models"
+    models.mkdir()
+    (models / "corner.lib").write_text(".lib mos_tt\n.include part.lib\n.endl mos_tt\n")
+    (models / "part.lib").write_text("* first\n")
+    deck = f"probe\n.lib {models / 'corner.lib'} mos_tt\n.end\n"
+    cache, _, _ = stored(tmp_path, deck)
+    assert cache.load(deck) is not None
+    (models / "part.lib").write_text("* second, longer\n")
+    assert cache.load(deck) is None
+    (models / "part.lib").write_text("* first\n")
+    assert cache.load(deck) is not None
+    monkeypatch.setattr(sizing_cache, "ngspice_version", lambda: "ngspice-0 : a stand-in")
+    assert cache.load(deck) is None
+
+
+def test_a_deck_whose_models_cannot_be_read_is_refused(tmp_path):
+    cache = sizing_cache.Cache(tmp_path / "cache")
+    for deck, reason in ((f"probe\n.lib {tmp_path / 'none.lib'} mos_tt\n.end\n", "none.lib"),
+                         ("probe\n.end\n", "no model library")):
+        with pytest.raises(SizingError, match=reason) as error:
+            cache.load(deck)
+        print(error.value)
+
+
+def test_a_garbled_cache_entry_stops_the_run(tmp_path):
+    deck = module1_deck()
+    cache, _, path = stored(tmp_path, deck)
+    text = path.read_text()
+
+    # a cut entry, an edited delay and an entry of another deck
+    entry = json.loads(text)
+    entry["table"]["steps"][1]["delays"]["S"] = 9.5e-11
+    other = json.loads(text)
+    other["key"]["deck"] = sizing_cache.digest("another deck")
+    for garbled, reason in ((text[:len(text) // 2], "garbled"),
+                            (json.dumps(entry), "check digest"),
+                            (json.dumps(other), "key does not match"),
+                            ("", "garbled")):
+        path.write_text(garbled)
+        with pytest.raises(SizingError, match=reason) as error:
+            cache.load(deck)
+        print(error.value)
+    assert cache.hits == 0
+
+
+# the loops
+
+@pytest.fixture(scope="module")
+def shared_cache(tmp_path_factory):
+    return sizing_cache.Cache(tmp_path_factory.mktemp("sizing") / "cache")
+
+
+def module1_start():
+    return {**{name: round(SMALLEST_WIDTH, 2) for name in loop.core_names()},
+            **loop.stage_start()}
+
+
+def test_two_iterations_of_the_module1_loop(tmp_path, shared_cache):
     typical = corners.load(names=["tt"])[0]
     bench = benches.benches()["fadb_module1"]
-    start = {**{name: round(SMALLEST_WIDTH, 2) for name in loop.core_names()},
-             **loop.stage_start()}
+    start = module1_start()
     sized = loop.core_names("module1")
-    _, found = loop.pdp_loop(bench, typical, start, sized, tmp_path, limit=2)
+    _, found = loop.pdp_loop(bench, typical, start, sized, tmp_path, limit=2,
+                             cache=shared_cache)
     for item in found[:2]:
+        # the walk enters every transition from the whole run's worst state
+        assert len(item.whole.steps) == 48
+        histories = loop.worst_histories(item.whole)
+        check_entered(list(item.walk), histories)
+        order = [(step.before, step.after) for step in item.table.steps]
+        assert [step.history for step in item.table.steps][1:] == \
+            [item.walk[step.number - 2] for step in item.table.steps][1:]
+        print(f"iteration {item.number}: whole run {len(pattern.de_bruijn(2))} states, "
+              f"walk {len(item.walk)} states")
+
         step, output, delay = item.worst
         every = [(value, step_.number, name) for step_ in item.table.steps
                  for name, value in step_.delays.items() if value is not None]
         assert delay == max(every)[0] == item.table.largest()
         assert step.delays[output] == delay
         assert item.trials, "the iteration measured no candidate"
+        for table in item.trials.values():
+            assert [(step_.before, step_.after) for step_ in table.steps] == order
         products = {name: loop.pdp(table) for name, table in item.trials.items()}
         print(f"iteration {item.number}: worst {output} {delay * 1e12:.1f} ps, "
               f"PDP {loop.pdp(item.table) * 1e15:.4f} fJ, candidates "
@@ -300,3 +585,32 @@ def test_two_iterations_of_the_module1_loop(tmp_path):
             assert products[lowest] >= loop.pdp(item.table)
     assert found[0].kept
     assert found[1].sizes[found[0].kept] == pytest.approx(start[found[0].kept] + core.STEP)
+
+    # a second run takes every result from the cache
+    again = sizing_cache.Cache(shared_cache.folder)
+    _, repeated = loop.pdp_loop(bench, typical, start, sized, tmp_path / "again", limit=2,
+                                cache=again)
+    print(f"second run: {again.runs} ngspice runs, {again.hits} from the cache")
+    assert again.runs == 0 and again.hits > 0
+    assert [(item.sizes, item.kept, item.walk) for item in repeated] == \
+        [(item.sizes, item.kept, item.walk) for item in found]
+    assert all(first.table == second.table for first, second in zip(found, repeated))
+
+
+def test_a_failed_candidate_stops_the_loop_and_names_itself(tmp_path, monkeypatch):
+    typical = corners.load(names=["tt"])[0]
+    bench = benches.benches()["fadb_module1"]
+    run_deck = loop.run_deck
+
+    def failing(bench_, corner, folder, deck):
+        if Path(folder).name == "MD4":
+            raise CharError(f"ngspice exited with 1; see {Path(folder) / 'run.log'}")
+        return run_deck(bench_, corner, folder, deck)
+
+    monkeypatch.setattr(loop, "run_deck", failing)
+    said = []
+    with pytest.raises(SizingError, match=r"iteration_01/MD4: ngspice exited") as error:
+        loop.pdp_loop(bench, typical, module1_start(), loop.core_names("module1"), tmp_path,
+                      limit=2, cache=sizing_cache.Cache(tmp_path / "cache"), say=said.append)
+    print(error.value)
+    assert len(said) == 1

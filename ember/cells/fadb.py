@@ -43,7 +43,8 @@ MS7 CO COB VSS nmos
 MS8 CO COB VDD pmos
 """
 
-# widths in um, from the restoring-stage step (reports/sizing_stage.csv)
+# widths in um, from the restoring-stage step on the one-order walk
+# (reports/sizing_stage.csv of commit 0ad2609)
 STAGE_WIDTHS = {
     "MS1": 0.40, "MS2": 0.50, "MS3": 0.50, "MS4": 0.70,
     "MS5": 0.31, "MS6": 0.31, "MS7": 0.70, "MS8": 0.90,

@@ -41,9 +41,9 @@ MM4 COI H A pmos
 """,
 }
 
-# widths in um, from the sizing loop (reports/sizing_module1.csv, then
-# reports/sizing_fadb.csv); every device starts at the template's smallest
-# contacted width
+# widths in um, from the sizing loop on the one-order walk (the reports
+# sizing_module1.csv and sizing_fadb.csv of commit 0ad2609); every device
+# starts at the template's smallest contacted width
 START = {name: SMALLEST_WIDTH for name in (
     "MD1 MD2 MD3 MD4 MD5 MD6 MD7 MD8 MB1 MB2 MB3 MB4 MM1 MM2 MM3 MM4".split())}
 WIDTHS = {

@@ -1,13 +1,14 @@
 """Size ember_fadb_1, or write its sizing benches"""
 
 import argparse
+import resource
 import sys
 import time
 from pathlib import Path
 
 from ember.char import CharError, corners as corner_list
 from ember.layout.primitives import SMALLEST_WIDTH
-from ember.sizing import bench as benches, loop, timing
+from ember.sizing import bench as benches, cache as sizing_cache, loop, timing
 
 
 def write_benches(folder):
@@ -43,53 +44,79 @@ def widths_text(sizes, names):
     return "{" + ", ".join(f'"{name}": {sizes[name]:.2f}' for name in names) + "}"
 
 
+def _pdp_text(table):
+    return (f"largest delay {table.largest() * 1e12:.1f} ps, {table.power * 1e6:.3f} uW, "
+            f"PDP {loop.pdp(table) * 1e15:.4f} fJ")
+
+
+def pdp_summary(name, bench, found):
+    first, last = found[0], found[-1]
+    print(f"size: {name} in {len(found)} iterations, walk PDP "
+          f"{loop.pdp(first.table) * 1e15:.4f} to {loop.pdp(last.table) * 1e15:.4f} fJ, "
+          f"whole PDP {loop.pdp(first.whole) * 1e15:.4f} to {loop.pdp(last.whole) * 1e15:.4f} fJ")
+    print(f"size: {name} at the end, whole run of {len(loop.whole(bench).walk)} states: "
+          f"{_pdp_text(last.whole)}")
+    print(f"size: {name} at the end, walk of {len(last.walk)} states: {_pdp_text(last.table)}")
+
+
+def _figures_text(figure, table):
+    return (f"gap {figure.gap * 1e12:.1f} ps, jitter {figure.jitter * 1e12:.1f} ps, S/CO "
+            f"{figure.maxima['S'] * 1e12:.1f}/{figure.maxima['CO'] * 1e12:.1f} ps, "
+            f"{table.power * 1e6:.3f} uW")
+
+
+def stage_summary(corners, found):
+    first, last = found[0][1], found[-1][1]
+    print(f"size: stage in {len(found)} iterations, walk objective {first.objective:.4f} to "
+          f"{last.objective:.4f}, whole objective {first.whole.objective:.4f} to "
+          f"{last.whole.objective:.4f}")
+    for corner in corners:
+        name = corner.name
+        for label, state in (("start", first), ("end", last)):
+            print(f"size: stage {label} at {name}, whole run: "
+                  f"{_figures_text(state.whole.figures[name], state.whole.tables[name])}")
+            print(f"size: stage {label} at {name}, walk of {len(state.walks[name])} states: "
+                  f"{_figures_text(state.figures[name], state.tables[name])}")
+
+
 def size_all(out, reports):
     every = benches.benches()
     typical = corner_list.load(names=["tt"])[0]
     both = corner_list.load(names=["tt", "ss"])
     folder = Path(out) / "sizing"
     reports = Path(reports)
+    cache = sizing_cache.Cache(folder / "cache")
     started = time.monotonic()
 
     # size module1 alone, from the smallest width
     stage = loop.stage_start()
     print(f"size: {loop.limits_text()}")
     print(f"size: the stage starts at {widths_text(stage, sorted(stage))}")
+    print(f"size: cache in {cache.folder}, {cache.describe()}")
     start = {**{name: round(SMALLEST_WIDTH, 2) for name in loop.core_names()}, **stage}
     sized = loop.core_names("module1")
     module1, found = loop.pdp_loop(every["fadb_module1"], typical, start, sized,
-                                   folder / "module1")
+                                   folder / "module1", cache=cache)
     loop.write_pdp_report(reports / "sizing_module1.csv", every["fadb_module1"], typical,
                           sized, found)
-    first, last = found[0], found[-1]
-    print(f"size: module1 in {len(found)} iterations, PDP {loop.pdp(first.table) * 1e15:.4f} "
-          f"to {loop.pdp(last.table) * 1e15:.4f} fJ, largest delay "
-          f"{first.table.largest() * 1e12:.1f} to {last.table.largest() * 1e12:.1f} ps")
+    pdp_summary("module1", every["fadb_module1"], found)
 
     # size the core devices in the whole cell, from the module1 result
     sized = loop.core_names()
-    cell, found = loop.pdp_loop(every["fadb_cell"], typical, module1, sized, folder / "fadb")
+    cell, found = loop.pdp_loop(every["fadb_cell"], typical, module1, sized, folder / "fadb",
+                                cache=cache)
     loop.write_pdp_report(reports / "sizing_fadb.csv", every["fadb_cell"], typical, sized, found)
-    first, last = found[0], found[-1]
-    print(f"size: fadb in {len(found)} iterations, PDP {loop.pdp(first.table) * 1e15:.4f} "
-          f"to {loop.pdp(last.table) * 1e15:.4f} fJ, largest delay "
-          f"{first.table.largest() * 1e12:.1f} to {last.table.largest() * 1e12:.1f} ps")
+    pdp_summary("fadb", every["fadb_cell"], found)
 
     # size the restoring stage against the gap rows
-    final, found = loop.stage_step(every["fadb_cell"], both, cell, folder / "stage")
+    final, found = loop.stage_step(every["fadb_cell"], both, cell, folder / "stage",
+                                   cache=cache)
     loop.write_stage_report(reports / "sizing_stage.csv", both, found)
-    first, last = found[0][1], found[-1][1]
-    print(f"size: stage in {len(found)} iterations, objective {first.objective:.4f} to "
-          f"{last.objective:.4f}")
-    for corner in both:
-        before, after = first.figures[corner.name], last.figures[corner.name]
-        print(f"size: stage at {corner.name}, gap "
-              f"{before.gap * 1e12:.1f} to {after.gap * 1e12:.1f} ps, jitter "
-              f"{before.jitter * 1e12:.1f} to {after.jitter * 1e12:.1f} ps, power "
-              f"{first.tables[corner.name].power * 1e6:.3f} to "
-              f"{last.tables[corner.name].power * 1e6:.3f} uW")
+    stage_summary(both, found)
 
-    print(f"size: {time.monotonic() - started:.0f} s")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"size: {time.monotonic() - started:.0f} s, {cache.runs} ngspice runs "
+          f"({usage.ru_utime + usage.ru_stime:.0f} CPU-s), {cache.hits} from the cache")
     print(f"WIDTHS = {widths_text(final, loop.core_names())}")
     stage = [entry[0] for entry in benches.fadb.stage_devices()]
     print(f"STAGE_WIDTHS = {widths_text(final, stage)}")
