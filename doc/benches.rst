@@ -9,9 +9,11 @@ and are held in the locked files ``signoff/central.limits.toml`` and
 ``signoff/ember.limits.toml``. They are not repeated here.
 
 The adder benches module1, fa64_fadb and chain4_fadb and the latch bench
-latch_latp run in both sign-off configurations. fa64_kit runs the kit adder netlist through the fa64 pattern
-in ``make benches`` only, because signoff runs only the benches that a
-specification row reads. The other benches are not built yet, and
+latch_latp run in both sign-off configurations. fa64_kit runs the kit adder
+netlist through the fa64 sequence in ``make benches`` only, because signoff
+runs only the benches that a specification row reads. So do fa64_fadb_walk
+and fa64_kit_walk, which run both adders through the older pattern that takes
+each transition once, for comparison in the datasheet. The other benches are not built yet, and
 each stands in ``signoff/pending`` as ``library:bench:NAME`` until it runs.
 When you write one, keep to the definitions on this page.
 
@@ -27,9 +29,8 @@ ember_latp_1 and 2 fF of wiring. The latch is the extracted cell, with GATE
 held low and Q on a net of its own, so it stays closed, as it is while a
 result settles in the array. It is fed from the bench supply rather than the
 supply whose power is measured, so that power_uw holds only the cell and its
-drivers. One pattern visits each of the 64 input-to-input transitions once.
-Each step must be long enough for both outputs to settle before the next
-input edge, and the bench stops with an error where one does not.
+drivers. Each step must be long enough for both outputs to settle before
+the next input edge, and the bench stops with an error where one does not.
 
 The latch and clock-cell figures are taken at the nominal point of the
 characterisation (0.0966 ns input slew, 5 fF on the output). The clock and
@@ -58,21 +59,27 @@ Figures
        probed on the labelled net HB inside the extracted ember_fadb_1
      - xnor4t_high_level (stretch)
    * - ``fa64_fadb.sum_max_ps``
-     - Largest delay of S over the transitions in which S counts (see
-       Transitions that count)
+     - Largest delay of S over every occurrence of every transition in which
+       S counts (see Transitions that count)
      - none
    * - ``fa64_fadb.co_max_ps``
-     - Largest delay of CO over the transitions in which CO counts
+     - Largest delay of CO over every occurrence in which CO counts
      - none
    * - ``fa64_fadb.gap_ps``
      - Largest magnitude of the S delay minus the CO delay, over the
-       transitions in which both outputs count
+       occurrences in which both outputs count
      - fadb_gap_tt, fadb_gap_ss, fadb_gap_stretch (stretch)
    * - ``fa64_fadb.jitter_ps``
      - Larger of the two outputs' spreads. The spread of an output is its
-       largest delay minus its smallest, over the transitions in which it
+       largest delay minus its smallest, over every occurrence in which it
        counts.
      - fadb_jitter_tt, fadb_jitter_ss, fadb_jitter_stretch (stretch)
+   * - ``fa64_fadb.history_ps``
+     - Largest history spread: the largest delay less the smallest of one
+       output in one transition, over the occurrences of that transition in
+       which the output counts, taken over every transition and output (see
+       History)
+     - none
    * - ``fa64_fadb.power_uw``
      - Mean power over the whole pattern, drawn from a supply that feeds the
        cell and the last inverter of each input driver (the library
@@ -83,9 +90,14 @@ Figures
      - As for fa64_fadb, on ember_famir_1
      - famir_gap_tt, famir_gap_ss, famir_jitter_tt, famir_jitter_ss
    * - ``fa64_kit.sum_max_ps``, ``co_max_ps``, ``gap_ps``, ``jitter_ps``,
-       ``power_uw``
+       ``history_ps``, ``power_uw``
      - As for fa64_fadb, on the kit adder netlist (sg13g2_inv_1,
        sg13g2_nand2_1, two sg13g2_xnor2_1 and sg13g2_o21ai_1, each extracted)
+     - none
+   * - ``fa64_fadb_walk``, ``fa64_kit_walk``, the same figures
+     - As for fa64_fadb and fa64_kit, over the walk that takes each
+       transition once. Its history_ps is 0, because no transition occurs
+       twice.
      - none
    * - ``chain4_fadb.s4_high_pct``
      - Lowest settled high of the fourth adder's sum in a ripple chain of
@@ -148,9 +160,12 @@ step.
 ``make benches`` runs the same decks with the characteriser's own model
 lines, at every corner, on the netlists that ``signoff extract`` wrote into
 ``build/extracted/``, and on the kit cells of the kit adder netlist and
-sg13g2_dlhq_1, which ``make extract`` writes into ``build/kitadder/``. It writes every figure, and
-the delays of every transition, to ``build/benches/figures.json``, from
-which ``make datasheets`` writes the adder datasheets. After sign-off, ``make
+sg13g2_dlhq_1, which ``make extract`` writes into ``build/kitadder/``. It
+writes every figure, the delays of every step and the history table of each
+fa64 bench to ``build/benches/figures.json``, from which ``make datasheets``
+writes the adder datasheets. Each fa64 run also leaves its history table as
+``history.csv`` in its run folder, under ``build/benches/`` for ``make
+benches`` and beside the waveform in signoff's runs. After sign-off, ``make
 check`` runs ``tests/after_signoff``, which requires the jitter of fa64_fadb
 from ``make benches`` to agree with the value in each sign-off report within
 5 % of the smaller value or 2 ps, whichever is larger.
@@ -166,23 +181,28 @@ from ``make benches`` to agree with the value in each sign-off report within
    * - fa64_fadb, fa64_kit
      - 2 ns
      - 5 ps
-     - the 64 transitions of A, B and CI
+     - the history-complete sequence of A, B and CI, 514 states (see
+       History)
+   * - fa64_fadb_walk, fa64_kit_walk
+     - 2 ns
+     - 5 ps
+     - the walk that takes each of the 64 transitions of A, B and CI once
    * - module1
      - 5 ns
      - 20 ps
-     - the same 64 transitions, with H and HB probed inside the cell and
-       read at the end of each step
+     - the same walk, with H and HB probed inside the cell and read at the
+       end of each step
    * - chain4_fadb
      - 3 ns
      - 10 ps
-     - the same 64 transitions on four ember_fadb_1 in a ripple chain. Each
+     - the same walk on four ember_fadb_1 in a ripple chain. Each
        stage has its own drivers on A and B from the shared sources, CI
        enters the first stage, and every sum and the last carry drive an
        ember_latp_1 and 2 fF
    * - cross_fadb
      - 5 ns
      - 5 ps
-     - the same 64 transitions, with each pin behind a 0 V source (``make
+     - the same walk, with each pin behind a 0 V source (``make
        benches`` only, see below)
    * - latch_latp
      - 9 ns in all
@@ -210,14 +230,46 @@ last input to switch, to the last 50 % crossing of the cell output. fa64_fadb,
 fa64_famir, chain4_fadb and the kit adder measured beside them all use this
 reference, so that their figures can be compared.
 
+History
+-------
+
+H, HB and COI of ember_fadb_1 float in some input states, so the delay of a
+transition depends on the states before it. A pattern that takes each
+transition once measures one sample of each. fa64_fadb and fa64_kit
+therefore drive a de Bruijn sequence of order 3 over the eight input states,
+written by ``ember/sizing/pattern.py``. Every run of three consecutive states
+(a word) appears in it exactly once, so each of the 56 transitions that
+change an input follows each of the eight states once. The 512 words take
+514 states. The sequence holds the all-zero state for its first three steps,
+so the first timed transition already has a whole word behind it. The
+sequence runs whole in one deck, because a floating node also remembers
+states further back than one word, and a deck split into parts would not
+agree with signoff's run of the whole.
+
+Each figure is taken over every occurrence of every transition. For each
+transition and output, the bench's history table gives the number of
+occurrences in which the output counts, the smallest and the largest delay,
+the state before the transition in each of those two occurrences, and their
+difference, the history spread. An occurrence in which the output does not
+count adds nothing to its row. A tie goes to the earlier occurrence.
+history_ps is the largest spread in the table. The bench refuses a sequence
+in which a word is missing or repeated.
+
+The walk of the other benches starts and ends with every input low and takes
+each of the 64 transitions, self-loops included, exactly once. module1 keeps
+it, because only stretch rows read it and it drives the whole cell, so its
+sequence would be 514 states at a 5 ns step. chain4_fadb and cross_fadb keep
+it too.
+
 Transitions that count
 ----------------------
 
 An output counts in a transition when it crosses 50 % at least once after the
 time reference. This includes a pulse that leaves the old value and returns to
 it, and the delay is then timed to the last crossing. A pulse that stays on
-one side of 50 % does not count. The eight steps of the pattern in which no
-input changes have no time reference and are left out.
+one side of 50 % does not count. The steps in which no input changes (65 of
+the sequence's 513, 8 of the walk's 64) have no time reference and are left
+out.
 
 The rule matters most for ember_fadb_1. Its sum is H xor CI, so in a
 transition in which H and CI both change, the sum ends at its old value but

@@ -508,4 +508,127 @@ sizing loop on extracted netlists) was made by reading.
      - Results are cached by widths, order and tool versions, a failed
        candidate stops the run, ties go by device name, and the run ends by
        simulating the final point and its one-step neighbours.
-     - Comes with the next issue, the sizing loop on extracted netlists.
+     - On schematics, ``make size`` caches its results (keyed as under
+       DR-32), resumes from the cache, stops on a failed run with the
+       candidate's folder in its message, and gives a tie to the device name
+       that sorts first (``tests/test_sizing.py``). The end check of the
+       final point's one-step neighbours, and the loop on extracted
+       netlists, come with the next issue.
+
+Findings of the review after the re-laid adder
+-----------------------------------------------
+
+The re-laid ember_fadb_1 (commit 6e45095) was simulated again on signoff's
+extracted netlist, with a deck of its own, in the project's order of the 64
+transitions, in another order, and in a sequence in which every transition
+follows every state. One reviewer then read the fix against the plan and the
+budgets (DR-29 to DR-33). Those runs were made outside this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-28
+     - high
+     - H, HB and COI float in some states, so a transition's delay depends
+       on the states before it. The gap of the same 64 transitions was
+       124 ps at tt in the project's order and 202 ps in another, so
+       fa64_fadb measured one sample of a history-dependent figure.
+     - The adder benches and the sizing runs drive a de Bruijn sequence of
+       order 3, take every figure over every occurrence, and report each
+       transition's history spread.
+     - fa64_fadb and fa64_kit run the sequence (514 states) since f78b95d,
+       and the failing case is confirmed: in the ``make benches`` run of
+       f78b95d the gap of ember_fadb_1 is 218.7 ps at tt and 350.3 ps at ss
+       over every history, against 123.7 ps and 323.2 ps in the one order,
+       and its largest history spread is 202.7 ps and 464.2 ps (111 to 110,
+       S). The kit adder netlist's figures moved by at most 4 ps, and its
+       largest spread is 19.8 ps and 42.0 ps, on a pulse of CO. The
+       figures and the
+       five largest spreads are on the ember_fadb_1 page and in its
+       datasheet. ``tests/test_pattern.py`` checks that every word appears
+       once and refuses a sequence with a word missing or repeated.
+       ``tests/test_benches.py`` tests the history spread in both orders, a
+       history without a crossing, a tie, and a garbled and a truncated
+       waveform. ``tests/test_bench_runs.py`` runs one occurrence (step 29,
+       S from 000 to 001 after 010, 275.1 ps against 146.4 ps in its first
+       occurrence) again as a short run of its own word from the same node
+       voltages, within 1 ps. The long random sequence that the plan runs
+       at each review as a score is not run by the project.
+   * - DR-29
+     - high
+     - A whole run of the sequence takes several CPU-minutes, so running it
+       for fa64_fadb, fa64_kit and module1 in ``make benches`` and in both
+       sign-off configurations would take CI past its budget.
+     - fa64_fadb runs the sequence in both sign-off configurations, fa64_kit
+       in ``make benches`` only, and module1 keeps its walk. The CI budget
+       is 40 minutes on 8 cores, never past 60.
+     - fa64_fadb runs the sequence in ``central.toml`` and
+       ``ember.toml``, fa64_kit and the two walk benches only in ``make
+       benches``, and module1, chain4_fadb and cross_fadb keep the walk. A
+       whole CI run of a clean clone of 9deacd0 under ``taskset -c 0,1``
+       passed in 2334 s (38.9 minutes): build 1136 s, of which ``make
+       benches`` took 514 s (16 runs, 1005 CPU-s), and tests and sign-off
+       1197 s, of which central took 514 s and ember 519 s. EIGHT_CORES
+   * - DR-30
+     - high
+     - Judging each sizing candidate on the whole sequence would take the
+       loop on extracted netlists to about 8 hours per adder.
+     - Candidates run a worst-history walk, each transition entered from the
+       state that was worst for it in the last whole run. The whole sequence
+       runs at the start, on every kept point and at the end.
+     - ``make size`` judges every candidate on a worst-history walk, built
+       by ``pattern.history_walk`` from the last whole run, and runs the whole
+       sequence at the start, on every kept point and at the end (see the
+       Sizing page). In the run that wrote ``reports/`` the cell's walks took
+       114 to 121 states against 514, the walk's largest delay stayed within
+       0.2 ps of the whole run's on every iteration, and the run took 2025 s
+       on four workers (131 ngspice runs, 4119 CPU-s in ngspice).
+       ``tests/test_sizing.py`` checks the walk (every transition entered
+       from its history, a missing or garbled mapping refused) and the
+       choice of the worst history in both orders and on a tie. The loop on
+       extracted netlists, where the saving matters most, comes with the
+       next issue.
+   * - DR-31
+     - high
+     - A sequence split into segments starts each from an operating point,
+       so its figures differ from signoff's run of the whole deck by the
+       deeper history, and the agreement test fails as the cell nears a
+       pass.
+     - The sequence always runs whole in one deck.
+     - fa64_fadb and fa64_kit are one deck each, and ``make benches`` runs
+       the same committed deck as signoff. The agreement test in
+       ``tests/after_signoff`` compares the jitter of the two runs at tt and
+       ss. In the 2-core CI run of 9deacd0 both agreement tests
+       passed, and signoff's spec check reported the same 218.65 ps gap and
+       353.37 ps jitter at tt as ``make benches`` in the run of f78b95d.
+   * - DR-32
+     - medium
+     - A sizing cache keyed by widths, order and tool versions would return
+       results of the old walk to a run on the new sequence, and could not
+       tell the corners apart.
+     - The cache is keyed by the text of the simulated deck and netlist and
+       by the tool versions.
+     - ``ember/sizing/cache.py`` keys each result by the text of the
+       deck (which carries the schematic, widths, pattern, step and corner),
+       the ``ngspice -v`` line, a digest of the kit model files, the
+       ``.spiceinit`` text and the measuring code. ``tests/test_sizing.py``
+       checks that the same deck hits, that a changed pattern, corner, width
+       or tool misses, and that a garbled entry stops the run.
+   * - DR-33
+     - medium
+     - module1 drives A, B and CI into the whole cell, so its
+       history-complete sequence would be 514 states at a 5 ns step, eight
+       times its cost in each of six runs a CI. Holding CI to shorten it
+       would remove the coupling into a floating H that h_low_pct is meant
+       to see.
+     - module1 keeps its walk. The 66-state sequence over A and B serves the
+       sizing bench of the first module.
+     - module1 runs the walk of 64 transitions (``benches/module1.sp``, 5 ns
+       a step). The sizing bench ``fadb_module1`` runs the 66-state
+       sequence over A and B in ``make size``.

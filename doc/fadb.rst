@@ -101,17 +101,18 @@ The loop stopped early. In the module1 loop, one widening lowered the
 power-delay product. In the loop on the whole cell, four widenings did. On
 the schematic, the stage step ended at a gap of 84.4 ps at tt and 134.0 ps at
 ss, which is above the rows fadb_gap_tt (60 ps) and fadb_gap_ss (95 ps).
-These are schematic figures from ``reports/sizing_stage.csv``. The rows are
-judged by the fa64_fadb bench on the extracted cell, with an extracted
-ember_latp_1 on each output. In the ``make benches`` run of the searched
-layout (cccd162), it gives a gap of 123.7 ps at tt and 323.2 ps at ss and a
-jitter of 353.2 ps and 713.3 ps. All four rows miss and stand on the pending
-list with these values. In the same run, the kit adder netlist gives
-115.8 ps and 190.6 ps of gap and 149.3 ps and 240.1 ps of jitter through the
-same bench, so the extracted cell has a larger gap at both corners and more
-than twice the jitter. The figures of the first layout are under Layout. The
-datasheet of
-ember_fadb_1 gives every figure beside the kit adder's.
+These are schematic figures from an earlier ``reports/sizing_stage.csv``,
+on a pattern that took each transition once. The rows are judged by the
+fa64_fadb bench on the extracted cell, with an extracted ember_latp_1 on each
+output, over every history of every transition (see Delays and history
+below). In the ``make benches`` run of commit f78b95d it gives a gap of
+218.7 ps at tt and 350.3 ps at ss and a jitter of 353.4 ps and 714.2 ps. All
+four rows miss and stand on the pending list with these values. In the same
+run, the kit adder netlist gives 117.2 ps and 192.8 ps of gap and 151.5 ps
+and 243.7 ps of jitter through the same bench, so the extracted cell has
+nearly twice the kit's gap at tt and more than twice its jitter. The figures
+of the first layout are under Layout. The datasheet of ember_fadb_1 gives
+every figure beside the kit adder's.
 
 Layout
 ------
@@ -319,6 +320,121 @@ any later layout. A finer grouping, with module1's pairs split so that the
 sum module shares their HB and H column, shortened the weak nets' Metal2 by
 5 %, but its extraction gave H 3.54 fF and HB 3.39 fF, no gain, and it was
 not kept.
+
+Delays and history
+------------------
+
+H, HB and COI float in some input states, so the delay of a transition
+depends on the states that came before it. Until commit f78b95d the fa64
+benches took each of the 64 transitions once, in one order, and so measured
+one sample of each. fa64_fadb and fa64_kit now run the sequence of the
+History section of the Benches page, in which every transition follows every
+state, and take each figure over every occurrence. The older pattern still
+runs in ``make benches`` as fa64_fadb_walk and fa64_kit_walk. Both columns
+of each pair below come from the ``make benches`` run of commit f78b95d. The
+one-order figures equal those of the searched layout above to within 0.5 ps,
+because neither the cell nor the walk changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Figure, tt / ss
+     - ember_fadb_1, one order
+     - ember_fadb_1, every history
+     - Kit adder, one order
+     - Kit adder, every history
+   * - Gap (ps)
+     - 123.7 / 323.2
+     - 218.7 / 350.3
+     - 115.8 / 190.6
+     - 117.2 / 192.8
+   * - Jitter (ps)
+     - 353.2 / 713.3
+     - 353.4 / 714.2
+     - 149.3 / 240.1
+     - 151.5 / 243.7
+   * - Largest sum delay (ps)
+     - 469.8 / 908.1
+     - 469.8 / 908.1
+     - 220.2 / 354.6
+     - 222.3 / 358.1
+   * - Largest carry delay (ps)
+     - 376.1 / 624.8
+     - 376.3 / 625.2
+     - 191.5 / 302.9
+     - 193.6 / 306.7
+   * - Largest history spread (ps)
+     - -
+     - 202.7 / 464.2
+     - -
+     - 19.8 / 42.0
+   * - Power (uW)
+     - 12.86 / 10.33
+     - 13.11 / 10.54
+     - 16.35 / 13.06
+     - 16.34 / 13.05
+
+The gap grew by 95 ps at tt. In the one order it was set by the step from
+A, B, CI = 1, 0, 0 to 1, 1, 0. Over every history it is set by the step from
+1, 1, 0 to 0, 1, 0 entered from 0, 0, 0, which gives S at 391.4 ps and CO at
+172.7 ps at tt (642.6 and 292.3 ps at ss). The largest
+delays and the jitter hardly moved, because the slowest and the fastest
+occurrences were already in the one order. The kit adder's figures moved by
+at most 4 ps.
+
+The largest history spreads of ember_fadb_1 in the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 24 24 20
+
+   * - Transition (A B CI), tt / ss
+     - Output
+     - Smallest delay (ps), state before
+     - Largest delay (ps), state before
+     - Spread (ps)
+   * - 111 to 110
+     - S
+     - 125.3 / 205.5, after 000
+     - 327.9 / 669.6, after 101
+     - 202.7 / 464.1
+   * - 000 to 001
+     - S
+     - 122.9 / 199.1, after 111
+     - 275.3 / 557.6, after 101
+     - 152.4 / 358.5
+   * - 110 to 010
+     - CO
+     - 172.7 / 292.3, after 000
+     - 286.0 / 476.0, after 110
+     - 113.2 / 183.7
+   * - 000 to 100
+     - S
+     - 340.7 / 558.2, after 101
+     - 433.0 / 721.3, after 111
+     - 92.3 / 163.1
+   * - 001 to 101
+     - CO
+     - 174.8 / 297.4, after 111
+     - 254.8 / 433.8, after 010
+     - 80.0 / 136.4
+
+Each of the five spreads is the largest at both corners, from the same
+states. The kit adder's largest spread (19.8 ps at tt, 42.0 ps at ss) is a
+pulse of CO in the step from 1, 1, 0 to 1, 0, 1, in which CO should stay
+high, and which crosses 50 % in only some of the histories at ss. Where a kit
+output changes value, its delay moves with the history by at most 6.7 ps at
+tt and 11.2 ps at ss.
+
+``tests/test_bench_runs.py`` checks one occurrence against a second
+simulation. It takes the earliest occurrence whose delay differs by more
+than 50 ps from the first occurrence of its transition, at tt: S in the step
+from 0, 0, 0 to 0, 0, 1 after 0, 1, 0 (step 29 of the sequence, 275.1 ps,
+against 146.4 ps in step 3). It runs the sequence up to 0.5 ns before the
+end of the state 0, 1, 0, carries every node voltage into a new deck as
+``.ic``, and runs the word's three states alone. The two delays agree within
+1 ps.
 
 Characterisation
 ----------------

@@ -28,7 +28,7 @@ Run `make` from the repository root. On a fresh checkout it first sets up its ow
 
 `make` then writes every view into `build/` and leaves the committed views alone. It draws the cells, extracts them with `signoff extract`, characterises them in ngspice at the tt and ss corners (`make lib`), characterises the nearest kit cells (sg13g2_inv_1, sg13g2_buf_1, sg13g2_mux2_1 and sg13g2_dlhq_1) with the same code (`make kitref`), runs the adder and latch benches on the extracted netlists (`make benches`), and writes the datasheets (`make datasheets`). Each stage prints its wall time, and characterisation also prints its run count and CPU time. A stage runs again only when its inputs change, and `make clean` starts over. The Characterisation page under `doc/` gives the tables and their definitions.
 
-`make size` runs the sizing loop of ember_fadb_1 on schematics and writes its trajectory to `reports/`. It takes about eight minutes, and neither `make`, `make check` nor CI runs it. The Sizing page under `doc/` says how to use its result.
+`make size` runs the sizing loop of ember_fadb_1 on schematics, judging each candidate on a worst-history walk, and writes its trajectory to `reports/`. It took 34 minutes on four workers in the run that wrote the reports, and it resumes from its cache in `build/sizing/cache/` after a stop. Neither `make`, `make check` nor CI runs it. The Sizing page under `doc/` says how to use its result.
 
 `.venv/bin/python -m ember.benches.latch_sizing` draws, extracts and measures the sizings of ember_latp_1 that the Sizing page lists and writes them to `reports/sizing_latp.csv`. It needs the extracted sg13g2_dlhq_1 that `make` writes, and neither `make`, `make check` nor CI runs it.
 
