@@ -574,7 +574,11 @@ budgets (DR-29 to DR-33). Those runs were made outside this project.
        whole CI run of a clean clone of 9deacd0 under ``taskset -c 0,1``
        passed in 2334 s (38.9 minutes): build 1136 s, of which ``make
        benches`` took 514 s (16 runs, 1005 CPU-s), and tests and sign-off
-       1197 s, of which central took 514 s and ember 519 s. EIGHT_CORES
+       1197 s, of which central took 514 s and ember 519 s. On all 8 cores a clean clone of 89dbff9
+       passed in 1089 s (18.2 minutes): build 425 s, of which ``make
+       benches`` took 192 s (1039 CPU-s), tests 216 s, central 207 s and
+       ember 235 s. Before the change, a clean clone of 6e45095 passed in
+       943 s.
    * - DR-30
      - high
      - Judging each sizing candidate on the whole sequence would take the
