@@ -265,7 +265,11 @@ contacted width of 0.31 um and a finger off the 5 nm grid. Each of these
 errors names the device, its width, the row's largest width and the number
 of slots that it needs. It also refuses a gate whose neighbouring nodes are
 not its drain and source, a gate column with a gate in one row only and a
-device in the other kind's row.
+device in the other kind's row. An uncontacted node (``-``) takes the net of
+the contacted node that its diffusion runs on to, or else the one terminal
+that the devices on both sides of it share. Such a net must reach no other
+device, since no contact joins it to anything. Both drawn cells,
+ember_fadb_1 and ember_latp_1, pass their devices through this check.
 
 A device that must be weaker than 0.31 um is drawn as two devices of 0.31 um
 in series, which conduct roughly as one of 0.31 um at twice the length, so
@@ -318,6 +322,47 @@ committed.
 
 The run did not extract parasitics, simulate the cell or characterise it, and
 no library cell uses fingers or series pairs yet.
+
+Changed netlists
+----------------
+
+The generators of ember_fadb_1 and ember_latp_1 draw the devices that the
+cell's netlist gives, in the cell's own rows and group order. A sizing
+candidate changes their widths, and a test may change their connections.
+``ember.cells.changed.netlist`` swaps device lines or widths for one block and
+restores the cell afterwards. ``changed.draw`` writes the changed cell's GDS,
+CDL and LEF into a folder of its own, beside the tap and the site, with a
+configuration that signoff can run, and ``changed.judge`` runs signoff's drc
+and lvs on that folder and returns every item that failed.
+
+A generator that cannot draw a netlist cleanly refuses it with a
+``ChannelError`` that names the cell, the devices and the nets. It refuses
+the following:
+
+* a row that does not fit the device list, as checked by ``slot_devices``
+  (see above)
+* in ember_fadb_1, a net that both the core and the restoring stage use
+  without a port of the core between them, because the rows would join what
+  the netlist keeps apart
+* a gate on a net that no other column reaches, such as a new net, a net of
+  uncontacted diffusion, or a pin that the cell draws on another column
+* a pin slot that does not hold its net in both rows. ember_fadb_1 draws
+  its pins on node columns only.
+* rows whose tracks take no heights. The error gives the smallest set of
+  nets that fail together, found by dropping one net at a time in name
+  order, with the gates on each.
+* two Via1 closer than V1.b (0.22 um). A gate on the same net as the node
+  beside it, a diode connection, puts two Via1 of one track 0.39 um apart,
+  which leaves 0.20 um between them.
+
+A gate input pin that also takes a track, as D of ember_latp_1 does when a
+second gate moves onto it, has its pin Metal1 reach the landing of that
+track's Via1, so that no Metal1 notch is left between them.
+
+``tests/test_changed.py`` runs the cases of
+``tests/cases/changed_netlists.toml``. Each case is either refused with a
+message that names the listed device and net, or drawn and then clean in
+signoff's drc and lvs.
 
 Taps
 ----

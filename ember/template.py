@@ -55,8 +55,10 @@ METAL1_SIDE = 0.11
 # the tap's ties keep Act.b from the sides whatever the neighbour draws there
 TIE_SIDE = 0.24
 
-# Via1 landing on a pin: V1.a via with V1.c on two sides and V1.c1 on the ends
+# Via1 landing on a pin: V1.a via with V1.c on two sides and V1.c1 on the
+# ends; V1.b between two vias
 VIA1_SIZE = 0.19
+VIA1_SPACE = 0.22
 VIA1_ENCLOSURE = 0.01
 VIA1_END_ENCLOSURE = 0.05
 PIN_CROSSINGS = 2

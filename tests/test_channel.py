@@ -108,3 +108,83 @@ def test_fixed_candidates_come_first():
     found = assign(columns, channel.heights(), {"A": [channel.HIGHEST_VIA]})
     print(found)
     assert found == {"A": channel.HIGHEST_VIA}
+
+
+@pytest.mark.parametrize("apart, legal", [(0.41, True), (0.405, False)])
+def test_via_gap_side_by_side(apart, legal):
+    print(f"two Via1 centres {apart} um apart in x")
+    gap = channel.via_gap(0.0, 1.0, apart, 1.0)
+    assert gap == pytest.approx(apart - 0.19)
+    assert (gap >= 0.22 - 1e-9) == legal
+
+
+def test_via_gap_is_corner_to_corner_and_symmetric():
+    print("diagonal Via1 squares: corner-to-corner distance, in both orders")
+    gap = channel.via_gap(0.0, 0.0, 0.35, 0.35)
+    assert gap == pytest.approx((2 * 0.16 ** 2) ** 0.5)
+    assert channel.via_gap(0.35, 0.35, 0.0, 0.0) == gap
+    assert channel.via_gap(0.0, 0.0, 0.1, 0.5) == pytest.approx(0.31)
+
+
+def crowded():
+    # A, B and C overlap in x and all reach 0.455 to 1.9; D lies apart
+    columns = []
+    for net in ("A", "B", "C"):
+        columns += [Column(0.1 * len(columns), "node", net, None, 0.455, 1.9),
+                    Column(2.0 + 0.1 * len(columns), "node", net, None, 0.455, 1.9)]
+    return columns + [node(6.0, "D", None), node(6.39, "D", None)]
+
+
+def test_conflict_names_the_nets_that_fail_together():
+    print("three overlapping nets, two heights: all three fail, D is left out")
+    assert channel.conflict(crowded(), [1.0, 1.41]) == (["A", "B", "C"], False)
+    assert channel.conflict(list(reversed(crowded())), [1.0, 1.41]) == (["A", "B", "C"], False)
+
+
+def test_conflict_is_empty_when_every_net_fits():
+    print("three overlapping nets, three heights a pitch apart")
+    assert channel.conflict(crowded(), [1.0, 1.41, 1.82]) == ([], False)
+
+
+def test_conflict_keeps_the_smallest_failing_set():
+    print("A and B both need 1.0; C fits anywhere")
+    columns = [Column(0.0, "node", "A", None, 0.455, 1.0), Column(1.0, "node", "A", None, 0.455, 1.0),
+               Column(0.2, "node", "B", None, 0.455, 1.0), Column(1.2, "node", "B", None, 0.455, 1.0),
+               node(0.4, "C", None), node(1.4, "C", None)]
+    assert channel.conflict(columns, [1.0, 1.5, 2.0]) == (["A", "B"], False)
+
+
+def gate_rows(nmos, pmos, devices):
+    from ember.netlist import Device
+    every = {name: Device(name, kind, drain, gate, source, "VSS", 0.5, 0.13)
+             for name, kind, drain, gate, source in devices}
+    slots = channel.parse_rows(nmos, pmos)
+    channel.place(slots, every, [])
+    return slots, every
+
+
+def test_a_gate_on_a_net_that_no_other_column_reaches_is_refused():
+    print("MN1's gate on Z, which nothing else holds")
+    slots, every = gate_rows("Y MN1 VSS MN2 Y", "Y MP1 VDD MP2 Y",
+                             [("MN1", "nmos", "Y", "Z", "VSS"), ("MP1", "pmos", "Y", "A", "VDD"),
+                              ("MN2", "nmos", "Y", "A", "VSS"), ("MP2", "pmos", "Y", "A", "VDD")])
+    rows = channel.draw_rows(channel.Plan(), slots, every)
+    columns = channel.columns(slots, every, rows)
+    with pytest.raises(ChannelError, match="MN1: its gate is on Z"):
+        channel.check_gates(slots, every, columns, {})
+
+
+def test_a_pin_net_on_its_own_gate_column_is_drawn_and_elsewhere_refused():
+    devices = [("MN1", "nmos", "Y", "A", "VSS"), ("MP1", "pmos", "Y", "A", "VDD"),
+               ("MN2", "nmos", "Y", "B", "VSS"), ("MP2", "pmos", "Y", "A", "VDD")]
+    slots, every = gate_rows("Y MN1 VSS MN2 Y", "Y MP1 VDD MP2 Y", devices)
+    rows = channel.draw_rows(channel.Plan(), slots, every)
+    columns = channel.columns(slots, every, rows)
+    print("pin B drawn over slot 3, where MN2 holds it under MP2's A")
+    with pytest.raises(ChannelError, match="MN2: its gate is on pin B"):
+        channel.check_gates(slots, every, columns, {"B": 1, "A": 1})
+    with pytest.raises(ChannelError, match="pin B is drawn over slot 3, where the gates of "
+                                           "MN2 and MP2 hold B and A"):
+        channel.check_pins(slots, every, {"B": 3})
+    print("pin A over slot 1, whose two gates hold it")
+    channel.check_pins(slots, every, {"A": 1})

@@ -82,6 +82,7 @@ def test_primitive_constants_match_the_kit(rules):
     assert p.M1_SPACE == rules["M1_b"]
     assert p.M1_END_ENCLOSURE == rules["M1_c1"]
     assert t.VIA1_SIZE == rules["V1_a"]
+    assert t.VIA1_SPACE == rules["V1_b"]
     assert t.VIA1_ENCLOSURE == rules["V1_c"]
     assert t.VIA1_END_ENCLOSURE == rules["V1_c1"]
 

@@ -7,20 +7,15 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import klayout.db as db
-
 from ember.benches import BenchError, decks, figures
 from ember.benches.__main__ import KIT_EXTRACTED
-from ember.cells import latp, tap
+from ember.cells import changed, latp
 from ember.char import CharError, corners as corner_list, spice
 from ember.char.corners import model_lines
-from ember.netlist import parse
 from ember.sizing.bench import DONE, WAVE
-from ember.views import cdl, gds
 
 COMMAND = "python -m ember.benches.latch_sizing"
 REPORT = Path("reports/sizing_latp.csv")
-LIMITS = "signoff/central.limits.toml"
 # ngspice processes at once, a share of the machine
 WORKERS = 4
 
@@ -62,33 +57,15 @@ def widths_of(changes):
 
 
 def draw(widths, folder):
-    """GDS and CDL of the latch at some widths, and of the tap that the
-    extraction needs beside it."""
-    saved = latp.WIDTHS, latp.NETLIST
-    latp.WIDTHS = widths
-    latp.NETLIST = parse(latp.NAME, latp.PORTS, latp.spice_lines(widths), latp.DIRECTIONS)
-    latp.layout_plan.cache_clear()
-    try:
-        for cell in (latp, tap):
-            layout = db.Layout()
-            layout.dbu = 0.001
-            canvas = gds.build(cell, layout)
-            layout.write(str(folder / f"{cell.NAME}.gds"), gds.options(canvas))
-            (folder / f"{cell.NAME}.cdl").write_text(cdl.text(cell))
-    finally:
-        latp.WIDTHS, latp.NETLIST = saved
-        latp.layout_plan.cache_clear()
+    """GDS, CDL and LEF of the latch at some widths, beside the tap that the
+    extraction needs, with a configuration of their own."""
+    return changed.draw(latp, folder, widths=widths)
 
 
 def extract(folder):
-    """The candidate's netlist from signoff's extraction, through a
-    configuration of its own that holds the project's corners."""
+    """The candidate's netlist from signoff's extraction, through the
+    configuration that draw wrote, which holds the project's corners."""
     config = folder / "config.toml"
-    config.write_text(f'include = ["{LIMITS}"]\n\n[library]\n'
-                      f'cells = ["{latp.NAME}", "{tap.NAME}"]\n'
-                      f'layout = "{folder}/{{cell}}.gds"\n'
-                      f'schematic = "{folder}/{{cell}}.cdl"\n'
-                      f'tap = "{tap.NAME}"\n')
     done = subprocess.run(["signoff", "extract", str(config), latp.NAME, "--to", str(folder),
                            "--out", str(folder / "extract")], capture_output=True, text=True)
     netlist = folder / f"{latp.NAME}.spice"
@@ -116,7 +93,7 @@ def simulate(netlist, corner, folder):
 
 
 def run(out):
-    every = corner_list.load(LIMITS)
+    every = corner_list.load(changed.LIMITS)
     base = Path(out) / "sizing_latp"
     jobs = []
     for number, (label, changes) in enumerate(SIZINGS):

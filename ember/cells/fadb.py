@@ -86,9 +86,29 @@ OUTPUTS = ("S", "CO")
 ROW_END = 0.18
 
 
+def _check_parts():
+    """Refuse a net that the core and the restoring stage both use without
+    a port of the core between them: the rows would join what the netlist
+    keeps apart."""
+    def users(devices):
+        found = {}
+        for device in devices:
+            for net in (device.drain, device.gate, device.source):
+                found.setdefault(net, set()).add(device.name)
+        return found
+
+    inner, outer = users(core.NETLIST.devices), users(NETLIST.devices)
+    for net in sorted((set(inner) & (set(outer) | set(PORTS))) - set(core.PORTS)):
+        stage = f" and on {', '.join(sorted(outer[net]))} of the restoring stage" \
+            if net in outer else ", a port of the cell"
+        raise channel.ChannelError(f"{net} is on {', '.join(sorted(inner[net]))} of the core"
+                                   f"{stage}, and no port of {core.NAME} joins them")
+
+
 def devices():
     """The device that each gate slot draws, by name: a device named in k
     slots of its group is drawn as k fingers (none is, at these widths)."""
+    _check_parts()
     nmos = " | ".join(" ".join(group.nmos) for group in GROUPS)
     pmos = " | ".join(" ".join(group.pmos) for group in GROUPS)
     return rows.slot_devices(core.NETLIST.devices + NETLIST.devices, nmos, pmos, LARGEST)
@@ -112,17 +132,32 @@ class Floorplan:
 @functools.cache
 def layout_plan():
     """Slots with their x, the pin slots, the core slots, the measured
-    rows, the track height of each net and the Via1 x of each net."""
-    every = devices()
-    result = placement.evaluate(placement_spec(), ORDER)
-    slots = result.slots
-    pins = placement.pin_slots(slots, every, INPUTS + OUTPUTS)
-    core_slots = [index for index, owner in enumerate(result.owners)
-                  if owner in {group.name for group in GROUPS if group.part == "core"}]
-    measured = channel.draw_rows(channel.Plan(), slots, every)
-    assignment = channel.assign(channel.columns(slots, every, measured), channel.heights(),
-                                weights={net: 1 for net in WEAK_NETS})
-    spans = channel.draw_routes(channel.Plan(), slots, every, measured, assignment)
+    rows, the track height of each net and the Via1 x of each net. A
+    netlist that the rows cannot draw is refused with the device and net
+    that stop them."""
+    try:
+        every = devices()
+        result = placement.evaluate(placement_spec(), ORDER)
+        slots = result.slots
+        pins = placement.pin_slots(slots, every, INPUTS + OUTPUTS)
+        for net, index in pins.items():
+            if slots[index].kind != "node":
+                raise channel.ChannelError(f"pin {net} lies on no node column that holds it "
+                                           f"in both rows")
+        core_slots = [index for index, owner in enumerate(result.owners)
+                      if owner in {group.name for group in GROUPS if group.part == "core"}]
+        measured = channel.draw_rows(channel.Plan(), slots, every)
+        columns = channel.columns(slots, every, measured)
+        channel.check_gates(slots, every, columns, pins)
+        try:
+            assignment = channel.assign(columns, channel.heights(),
+                                        weights={net: 1 for net in WEAK_NETS})
+        except channel.ChannelError:
+            raise channel.explain(slots, every, columns, channel.heights()) from None
+        spans = channel.draw_routes(channel.Plan(), slots, every, measured, assignment)
+    except (channel.ChannelError, placement.PlacementError) as error:
+        said = str(error) if str(error).startswith(NAME) else f"{NAME}: {error}"
+        raise type(error)(said) from error
     return Floorplan(slots, pins, core_slots, measured, assignment, spans)
 
 
@@ -134,8 +169,8 @@ def core_nets(plan):
 
 
 def draw_core(canvas):
-    every = devices()
     plan = layout_plan()
+    every = devices()
     channel.draw_rows(canvas, plan.slots, every, only=set(plan.core))
     channel.draw_routes(canvas, plan.slots, every, plan.rows, plan.assignment,
                         only=set(plan.core))
@@ -143,8 +178,8 @@ def draw_core(canvas):
 
 
 def draw(canvas, subcells):
-    every = devices()
     plan = layout_plan()
+    every = devices()
     slots, measured, assignment, spans = plan.slots, plan.rows, plan.assignment, plan.spans
     p.nwell(canvas)
     p.pmos_implant(canvas)

@@ -3,7 +3,7 @@
 import functools
 
 from ember import template as t
-from ember.layout import channel, primitives as p
+from ember.layout import channel, primitives as p, rows
 from ember.netlist import parse
 
 NAME = "ember_latp_1"
@@ -55,6 +55,8 @@ WIDTHS = {
     "MN8": 0.74, "MP8": 1.12,
 }
 LENGTH = 0.13
+# widest devices that the rows take, as drawn
+LARGEST = {"nmos": 0.82, "pmos": 1.12}
 
 
 def spice_lines(widths=WIDTHS):
@@ -93,26 +95,40 @@ def fixed_tracks():
 
 
 def devices():
-    return {device.name: device for device in NETLIST.devices}
+    """The device that each gate slot draws, by name, once the rows are
+    checked against the device list."""
+    return rows.slot_devices(NETLIST.devices, NMOS_ROW, PMOS_ROW, LARGEST)
 
 
 @functools.cache
 def layout_plan():
     """Slots with their x, the right Activ edge, the measured rows, the
-    height of each track and the Via1 x of each track."""
-    every = devices()
-    slots = channel.parse_rows(NMOS_ROW, PMOS_ROW)
-    right = channel.place(slots, every, [PIN_SLOTS["D"], PIN_SLOTS["GATE"]], left=ROW_END)
-    rows = channel.draw_rows(channel.Plan(), slots, every)
-    assignment = channel.assign(channel.columns(slots, every, rows), channel.heights(),
-                                fixed_tracks())
-    spans = channel.draw_routes(channel.Plan(), slots, every, rows, assignment)
+    height of each track and the Via1 x of each track. A netlist that the
+    rows cannot draw is refused with the device and net that stop them."""
+    try:
+        every = devices()
+        slots = channel.parse_rows(NMOS_ROW, PMOS_ROW)
+        right = channel.place(slots, every, [PIN_SLOTS["D"], PIN_SLOTS["GATE"]],
+                              left=ROW_END)
+        channel.check_pins(slots, every, PIN_SLOTS)
+        rows = channel.draw_rows(channel.Plan(), slots, every)
+        columns = channel.columns(slots, every, rows)
+        channel.check_gates(slots, every, columns, PIN_SLOTS)
+        try:
+            assignment = channel.assign(columns, channel.heights(), fixed_tracks())
+        except channel.ChannelError:
+            raise channel.explain(slots, every, columns, channel.heights(),
+                                  fixed_tracks()) from None
+        spans = channel.draw_routes(channel.Plan(), slots, every, rows, assignment)
+    except channel.ChannelError as error:
+        said = str(error) if str(error).startswith(NAME) else f"{NAME}: {error}"
+        raise type(error)(said) from error
     return slots, right, rows, assignment, spans
 
 
 def draw(canvas):
-    every = devices()
     slots, right, rows, assignment, spans = layout_plan()
+    every = devices()
     if right + ROW_END > WIDTH + 1e-9:
         raise ValueError(f"{NAME}: the rows need {right + ROW_END:.3f} um, "
                          f"the cell is {WIDTH:.3f} um wide")
@@ -135,5 +151,5 @@ def draw(canvas):
 
     # D and GATE over the poly contacts of their gate columns
     for net in ("D", "GATE"):
-        p.pin(canvas, net, channel.gate_pin_box(slots[PIN_SLOTS[net]].x))
+        p.pin(canvas, net, channel.gate_pin_box(slots[PIN_SLOTS[net]].x, assignment.get(net)))
     canvas.boundary()

@@ -129,10 +129,97 @@ def assign(columns, heights, fixed=None, weights=None):
         return False
 
     if not search(0):
-        raise ChannelError(f"no track height for each of {len(order)} nets")
+        raise ChannelError(f"no track height for each of {len(order)} nets: "
+                           f"{', '.join(order)}")
     if weights:
         spread(columns, spans, assignment, choices, weights)
     return assignment
+
+
+def conflict(columns, heights, fixed=None):
+    """A smallest set of tracks that take no heights together, found by
+    dropping one track at a time, in name order, while the rest still fail,
+    and whether that failure is undecided: a search that ran out of steps
+    counts as a failure, so that no undecided set passes."""
+    spans = routed_nets(columns)
+    kept = sorted(spans)
+
+    def outcome(tracks):
+        trial = [Column(column.x, column.kind,
+                        column.bottom if column.bottom in tracks else None,
+                        column.top if column.top in tracks else None,
+                        column.low, column.high) for column in columns]
+        try:
+            assign(trial, heights, fixed)
+        except ChannelError as error:
+            return "undecided" if "undecided" in str(error) else "fails"
+        return "fits"
+
+    last = outcome(kept)
+    if last == "fits":
+        return [], False
+    for track in sorted(spans):
+        trial = [name for name in kept if name != track]
+        found = outcome(trial)
+        if found != "fits":
+            kept, last = trial, found
+    return kept, last == "undecided"
+
+
+def gate_devices(slots, devices, track):
+    """Names of the devices whose gates a track reaches."""
+    return sorted(name for slot in slots if slot.kind == "gate"
+                  for name, side in zip((slot.bottom, slot.top), tracks_of(slot, devices))
+                  if side == track)
+
+
+def check_gates(slots, devices, columns, pins):
+    """Refuse a gate whose net the channel cannot bring to it: a net that no
+    other column holds, unless the cell draws that net's pin over a column
+    whose two gates share it."""
+    routed = routed_nets(columns)
+    for index, slot in enumerate(slots):
+        if slot.kind != "gate":
+            continue
+        sides = tracks_of(slot, devices)
+        for name, track in zip((slot.bottom, slot.top), sides):
+            net = net_of(track)
+            if track in routed or (sides[0] == sides[1] and pins.get(net) == index):
+                continue
+            if net in pins:
+                raise ChannelError(f"{name}: its gate is on pin {net}, which the cell draws "
+                                   f"at slot {pins[net]}, not over slot {index}")
+            raise ChannelError(f"{name}: its gate is on {net}, which no other column of "
+                               f"the rows reaches")
+
+
+def check_pins(slots, devices, pins):
+    """Refuse a pin slot that does not hold its net in both rows."""
+    for net, index in pins.items():
+        slot = slots[index]
+        held = gate_nets(slot, devices) if slot.kind == "gate" else (slot.bottom, slot.top)
+        if held != (net, net):
+            what = (f"the gates of {slot.bottom} and {slot.top}" if slot.kind == "gate"
+                    else "the nodes")
+            raise ChannelError(f"pin {net} is drawn over slot {index}, where {what} hold "
+                               f"{held[0] or '-'} and {held[1] or '-'}")
+
+
+def explain(slots, devices, columns, heights, fixed=None):
+    """A ChannelError for rows whose tracks take no heights, naming the
+    smallest set of nets that fail together and the gates on them."""
+    tracks, undecided = conflict(columns, heights, fixed)
+    if not tracks:
+        return ChannelError("the tracks failed once and then took their heights")
+    named = []
+    for track in tracks:
+        gates = gate_devices(slots, devices, track)
+        named.append(f"{track} (gates of {', '.join(gates)})" if gates else
+                     f"{track} (no gate)")
+    if undecided:
+        return ChannelError(f"no track heights found for {', '.join(named)} together "
+                            f"within {ASSIGN_STEPS} steps; undecided")
+    return ChannelError(f"no track heights for {', '.join(named)} together")
 
 
 # Spreading: two Metal2 tracks that run side by side couple about as the
@@ -392,13 +479,28 @@ def heights():
     return [round(LOWEST_VIA + HEIGHT_STEP * step, 3) for step in range(count + 1)]
 
 
+def via_gap(x0, y0, x1, y1):
+    """Space between the Via1 squares centred at two points, corner to
+    corner where they overlap in neither axis."""
+    return math.hypot(max(0.0, abs(x0 - x1) - t.VIA1_SIZE),
+                      max(0.0, abs(y0 - y1) - t.VIA1_SIZE))
+
+
 def draw_routes(canvas, slots, devices, rows, assignment, only=None):
     """Gate poly and pads, Metal1 stubs and Via1 of the slots; returns the
     x of every Via1 by net."""
     half = STUB / 2
     spans = {}
+    placed = []
 
-    def via(track, x, y):
+    def via(track, x, y, owner):
+        for other_x, other_y, other in placed:
+            gap = via_gap(x, y, other_x, other_y)
+            if gap < t.VIA1_SPACE - 1e-9:
+                raise ChannelError(f"the Via1 of {owner} on {track} at x = {x:.3f}, "
+                                   f"y = {y:.3f} stands {gap:.3f} um from that of {other}, "
+                                   f"under V1.b's {t.VIA1_SPACE} um")
+        placed.append((x, y, owner))
         half_via = t.VIA1_SIZE / 2
         canvas.box("Via1", x - half_via, y - half_via, x + half_via, y + half_via)
         p.metal(canvas, net_of(track), p.via1_landing(x, y))
@@ -430,12 +532,14 @@ def draw_routes(canvas, slots, devices, rows, assignment, only=None):
                     end = m1 if row == 0 else m0
                     stub(net, slot.x, end, y)
                     if not (row == 1 and sides[0] == track):
-                        via(track, slot.x, y)
-            if slot.bottom and slot.bottom == slot.top and slot.bottom not in assignment:
-                stub(slot.bottom, slot.x, low[1], high[0])
-            elif slot.bottom and slot.bottom == slot.top and sides[0] != sides[1]:
-                # join the net's two tracks
-                stub(slot.bottom, slot.x, assignment[sides[0]], assignment[sides[1]])
+                        via(track, slot.x, y, f"the {net} node at x = {slot.x:.3f}")
+            if slot.bottom and slot.bottom == slot.top:
+                ends = [assignment[side] for side in sides if side in assignment]
+                if len(ends) == 2 and sides[0] != sides[1]:
+                    # join the net's two tracks
+                    stub(slot.bottom, slot.x, *ends)
+                elif len(ends) < 2:
+                    stub(slot.bottom, slot.x, low[1], high[0])
             continue
         # gate poly, one pad per net, a stub to its track
         bottom, top = tracks_of(slot, devices)
@@ -457,20 +561,23 @@ def draw_routes(canvas, slots, devices, rows, assignment, only=None):
             reach = p.CONT / 2 + p.M1_END_ENCLOSURE
             stub(net_of(bottom), slot.x, pad + reach - PAD_METAL, pad + reach)
             stub(net_of(bottom), slot.x, pad, y)
-            via(bottom, slot.x, y)
+            via(bottom, slot.x, y, f"the gates of {slot.bottom} and {slot.top}")
             continue
         if pad_high - pad_low < PAD_CLEARANCE - 1e-9:
-            raise ChannelError(f"{canvas.name}: the gap at x = {slot.x} holds no two poly pads")
+            raise ChannelError(f"the gap at x = {slot.x:.3f} holds no two poly pads, for "
+                               f"{slot.bottom} on {net_of(bottom)} and {slot.top} on "
+                               f"{net_of(top)}")
         canvas.box("GatPoly", x0, n_low - p.END_CAP, x1, pad_low)
         canvas.box("GatPoly", x0, pad_high, x1, p_high + p.END_CAP)
         reach = p.CONT / 2 + p.M1_END_ENCLOSURE
-        for track, pad, sense in ((bottom, pad_low, -1), (top, pad_high, 1)):
+        for track, pad, sense, name in ((bottom, pad_low, -1, slot.bottom),
+                                        (top, pad_high, 1, slot.top)):
             y = assignment[track]
             net = net_of(track)
             p.poly_contact(canvas, slot.x, pad)
             stub(net, slot.x, pad - sense * reach, pad - sense * reach + sense * PAD_METAL)
             stub(net, slot.x, pad, y)
-            via(track, slot.x, y)
+            via(track, slot.x, y, f"the gate of {name}")
 
     return spans
 
@@ -485,11 +592,15 @@ def draw_tracks(canvas, spans, assignment, tracks):
         canvas.metal2.setdefault(net_of(track), []).append(box)
 
 
-def gate_pin_box(x):
-    """Metal1 of an input pin on a gate column with no track: a Via1
-    landing wide, over every Metal1 track crossing that a Via1 may take
-    between the rails, so it covers the column's poly contact."""
+def gate_pin_box(x, track=None):
+    """Metal1 of an input pin on a gate column: a Via1 landing wide, over
+    every Metal1 track crossing that a Via1 may take between the rails, so
+    it covers the column's poly contact. Where the net also has a track at
+    y = track, the box reaches that Via1's landing, to leave no notch."""
     usable = [t.m1_track_y(k) for k in t.SIGNAL_TRACKS
               if LOWEST_VIA <= t.m1_track_y(k) <= HIGHEST_VIA]
-    return p.landing_column(x, p.via1_landing(x, usable[0])[1],
-                            p.via1_landing(x, usable[-1])[3])
+    low, high = p.via1_landing(x, usable[0])[1], p.via1_landing(x, usable[-1])[3]
+    if track is not None:
+        low = min(low, p.via1_landing(x, track)[1])
+        high = max(high, p.via1_landing(x, track)[3])
+    return p.landing_column(x, low, high)

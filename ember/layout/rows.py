@@ -17,10 +17,93 @@ TIE_SUFFIX = "tie"
 
 def _beside(device, left, right):
     """Whether the nodes on both sides of a gate are its drain and its
-    source, in either order; '-' (None) may stand for either."""
-    return any(left in (None, first) and right in (None, second)
-               for first, second in ((device.drain, device.source),
-                                     (device.source, device.drain)))
+    source, in either order."""
+    return (left, right) in ((device.drain, device.source), (device.source, device.drain))
+
+
+def _runs(slots, row):
+    """Runs of node slots that one row's diffusion joins without a gate
+    between them ('='), as lists of slot indices."""
+    found, run = [], []
+    for index, slot in enumerate(slots):
+        if slot.kind != "node":
+            run = []
+            continue
+        if not run:
+            found.append(run)
+        run.append(index)
+        if not slot.joins[row]:
+            run = []
+    return found
+
+
+def _hidden_terminals(device, other):
+    """The terminals of a gate's device that may lie on its uncontacted
+    side, given the net on its other side (None where that is unknown)."""
+    terminals = [device.drain, device.source]
+    if other in terminals and terminals.count(other) == 1:
+        terminals.remove(other)
+    return set(terminals)
+
+
+def node_nets(slots, row, every):
+    """The net of every node slot of one row. A contacted node has its
+    token's net. An uncontacted one ('-') has the net of a contacted node
+    that its diffusion runs on to, else the one terminal that the devices
+    of the gates beside it can share there. Uncontacted nodes of the second
+    kind are returned apart, as hidden, with the devices beside them."""
+    names = [slot.top if row else slot.bottom for slot in slots]
+    nets, hidden = {}, {}
+    for run in _runs(slots, row):
+        contacted = {names[index] for index in run if names[index] is not None}
+        if len(contacted) > 1:
+            raise ChannelError(f"the {KINDS[row]} diffusion through slots {run[0]} to "
+                               f"{run[-1]} joins {', '.join(sorted(contacted))}")
+        for index in run:
+            nets[index] = next(iter(contacted)) if contacted else None
+    for index, net in list(nets.items()):
+        if net is not None:
+            continue
+        beside = [gate for gate in (index - 1, index + 1)
+                  if 0 <= gate < len(slots) and names[gate] in every]
+        if not beside:
+            raise ChannelError(f"the uncontacted node at slot {index} of the {KINDS[row]} "
+                               f"row has no gate beside it")
+        shared = None
+        for gate in beside:
+            other = gate + (gate - index)
+            terminals = _hidden_terminals(every[names[gate]], nets.get(other))
+            shared = terminals if shared is None else shared & terminals
+        devices = sorted({names[gate] for gate in beside})
+        if len(shared) != 1:
+            terminals = [f"{name} ({every[name].drain}, {every[name].source})"
+                         for name in devices]
+            raise ChannelError(f"the uncontacted node at slot {index} of the {KINDS[row]} "
+                               f"row joins {' and '.join(terminals)}, which share "
+                               f"{'no' if not shared else 'more than one'} terminal there")
+        nets[index] = shared.pop()
+        hidden[index] = (nets[index], devices)
+    return nets, hidden
+
+
+def _check_hidden(hidden, every, row):
+    """A net on an uncontacted node reaches nothing but the devices beside it."""
+    places = {}
+    for index, (net, devices) in hidden.items():
+        places.setdefault(net, []).append(index)
+        users = sorted(name for name, device in every.items()
+                       if net in (device.drain, device.gate, device.source))
+        strangers = [name if name not in devices else f"the gate of {name}"
+                     for name in users if name not in devices or every[name].gate == net]
+        if strangers:
+            raise ChannelError(f"{net} lies on the uncontacted node at slot {index} of the "
+                               f"{KINDS[row]} row, between {' and '.join(devices)}, which "
+                               f"no contact joins to {', '.join(strangers)}")
+    for net, indices in places.items():
+        if len(indices) > 1:
+            raise ChannelError(f"{net} lies on uncontacted nodes at slots "
+                               f"{', '.join(map(str, indices))} of the {KINDS[row]} row, "
+                               f"which no contact joins")
 
 
 def _summary(device, largest):
@@ -42,6 +125,7 @@ def slot_devices(devices, nmos_row, pmos_row, largest):
     for index, slot in enumerate(slots):
         if (slot.bottom in every) != (slot.top in every):
             raise ChannelError(f"slot {index} holds a gate in one row only")
+        slot.kind = "gate" if slot.bottom in every else "node"
     for row, kind in enumerate(KINDS):
         names = [slot.top if row else slot.bottom for slot in slots]
         for index, name in enumerate(names):
@@ -52,15 +136,23 @@ def slot_devices(devices, nmos_row, pmos_row, largest):
                 raise ChannelError(f"{name} is a {device.kind} in the {kind} row")
             if index == 0 or index == len(names) - 1:
                 raise ChannelError(f"{name} ends the {kind} row at slot {index}")
-            left, right = names[index - 1], names[index + 1]
-            if left in every or right in every:
+            if names[index - 1] in every or names[index + 1] in every:
                 raise ChannelError(f"{name} at slot {index} of the {kind} row has a "
                                    f"gate beside it where a node must be")
+        nets, hidden = node_nets(slots, row, every)
+        for index, name in enumerate(names):
+            if name not in every:
+                continue
+            device = every[name]
+            left, right = nets[index - 1], nets[index + 1]
             if not _beside(device, left, right):
+                shown = [net if names[place] is not None else f"{net} (uncontacted)"
+                         for net, place in ((left, index - 1), (right, index + 1))]
                 raise ChannelError(f"{name} at slot {index} of the {kind} row lies between "
-                                   f"{left or '-'} and {right or '-'}, not between its "
+                                   f"{shown[0]} and {shown[1]}, not between its "
                                    f"drain {device.drain} and source {device.source}")
             counts[name] += 1
+        _check_hidden(hidden, every, row)
 
     # check that every tied gate reaches its supply on a track
     nodes = {(slot.top if row else slot.bottom, slot.suffixes[row])
