@@ -23,7 +23,7 @@ CONFIGS = signoff/central.toml signoff/ember.toml signoff/kitref.toml
 timed = @start=$$(date +%s); $(1); status=$$?; \
 	echo "== $(2): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
-.PHONY: all venv place views extract wiring lib kitref benches datasheets pictures update-views test agreement signoff check clean size study
+.PHONY: all venv place views extract wiring lib kitref grid benches datasheets pictures update-views test agreement signoff check clean size study
 
 all: datasheets
 
@@ -91,6 +91,15 @@ $(STAGES)/kitref: $(STAMP) $(SOURCES) signoff/kitref.toml
 	  $(PYTHON) -m ember.char --kitref signoff/kitref.toml,kitref)
 	@mkdir -p $(STAGES) && touch $@
 
+# the latch deck at the slew and load where Liberty's GATE-to-Q rise and fall
+# differ most, for ember_latp_1 and the kit twin's latch at each corner; it
+# fails when the deck and Liberty differ by more than 1 ps
+grid: $(STAGES)/grid
+$(STAGES)/grid: $(STAGES)/lib $(STAGES)/kitref
+	@echo "== grid"
+	$(call timed,$(PYTHON) -m ember.benches.grid --out build,grid)
+	@touch $@
+
 # the adder and latch benches of the specification, run by the project on
 # the extracted netlists for the datasheets
 benches: $(STAGES)/benches
@@ -100,7 +109,7 @@ $(STAGES)/benches: $(STAGES)/extract
 	@touch $@
 
 datasheets: $(STAGES)/datasheets
-$(STAGES)/datasheets: $(STAGES)/lib $(STAGES)/kitref $(STAGES)/benches
+$(STAGES)/datasheets: $(STAGES)/lib $(STAGES)/kitref $(STAGES)/grid $(STAGES)/benches
 	@echo "== datasheets"
 	$(call timed,$(PYTHON) -m ember.views.datasheet --out build,datasheets)
 	@touch $@

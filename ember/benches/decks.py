@@ -3,7 +3,8 @@
 from dataclasses import dataclass, field, replace
 
 from ember.cells import fadb, inv, latp
-from ember.char import logic
+from ember.char import grid, logic
+from ember.char.measure import SLEW_HIGH, SLEW_LOW
 from ember.char.spice import net
 from ember.sizing import pattern
 from ember.sizing.bench import Bench, DONE, OUTPUT_WIRE, RAMP, WAVE
@@ -50,6 +51,7 @@ class Deck:
     kit: tuple = ()          # kit cells that the deck instantiates
     columns: list = None     # vectors of the waveform, when not the timed ones
     length: float = None     # s, run time of a deck without a pattern
+    windows: dict = None     # (start, end) in s of the pulses that a latch deck measures
 
     def __post_init__(self):
         if self.columns is None:
@@ -220,7 +222,9 @@ def cross():
 # Latch bench at the nominal point: GATE ramps with the characterisation's
 # 20-80 % slew, Q carries 5 fF. Times in s of the GATE pulses and D changes:
 # the first pulse clears both latches, the second captures D = 1 and the
-# third D = 0. D moves 1.5 ns before each capturing GATE rise.
+# third D = 0. D moves 1.5 ns before each capturing GATE rise. At another
+# slew and load, latch_scale stretches all of these times, and the largest
+# time step stays 1 ps.
 LATCH_SLEW = 0.0966e-9
 LATCH_LOAD = 5e-15
 LATCH_PULSES = [(1e-9, 2e-9), (4e-9, 5e-9), (7e-9, 8e-9)]
@@ -240,32 +244,61 @@ def ramp_pwl(edges, ramp):
     return "pwl(" + "\n+ ".join(rows) + ")"
 
 
-def latch_windows():
+def _latch_span(slew, load):
+    """ns: a GATE ramp and the settling that the characteriser allows after it."""
+    ramp = slew * 1e9 / (SLEW_HIGH - SLEW_LOW)
+    return grid.SETTLE_BASE + ramp + grid.SETTLE_PER_PF * load * 1e12
+
+
+def latch_scale(slew=LATCH_SLEW, load=LATCH_LOAD):
+    """Factor on every time of the latch deck: 1 at the nominal point, larger
+    for a slower GATE or a heavier Q, so that Q settles in each pulse."""
+    # round it, so that the deck prints every time exactly
+    return round(_latch_span(slew, load) / _latch_span(LATCH_SLEW, LATCH_LOAD), 3)
+
+
+def latch_windows(scale=1.0):
     """(start, end) of the capturing pulses that Q rises and falls in."""
-    return {"rise": LATCH_PULSES[1], "fall": LATCH_PULSES[2]}
+    rise, fall = LATCH_PULSES[1], LATCH_PULSES[2]
+    return {"rise": (rise[0] * scale, rise[1] * scale), "fall": (fall[0] * scale, fall[1] * scale)}
 
 
-def latch_latp(subckt=latp.NAME):
-    """ember_latp_1 and the kit latch on the same ideal GATE and D."""
-    ramp = LATCH_SLEW / 0.6
-    gate = [(moment, level) for start, end in LATCH_PULSES
+def latch_latp(subckt=latp.NAME, slew=LATCH_SLEW, load=LATCH_LOAD):
+    """ember_latp_1 and the kit latch on the same ideal GATE and D, at the
+    nominal point or at another GATE slew and Q load."""
+    nominal = (slew, load) == (LATCH_SLEW, LATCH_LOAD)
+    scale = latch_scale(slew, load)
+    gate = [(moment * scale, level) for start, end in LATCH_PULSES
             for moment, level in ((start, 1), (end, 0))]
-    lines = ["vsupply vdd 0 {vdd}", "",
-             "* GATE with the nominal 20-80 % slew, D settled before every rise",
-             f"vgate gate 0 {ramp_pwl(gate, ramp)}",
-             f"vd d 0 {ramp_pwl(LATCH_DATA, ramp)}", "",
-             "* both latches, each Q with the nominal load",
-             f"xlatp d gate q vdd 0 {subckt}",
-             f"xkit kit_q d gate vdd 0 {KIT_LATCH}",
-             f"cload_q q 0 {LATCH_LOAD * 1e15:g}f",
-             f"cload_kit_q kit_q 0 {LATCH_LOAD * 1e15:g}f"]
+    data = [(moment * scale, level) for moment, level in LATCH_DATA]
+    stop = LATCH_STOP * scale
+    where = "the nominal point" if nominal else \
+        f"a GATE slew of {slew * 1e12:g} ps and {load * 1e15:g} fF on Q"
+
+    lines = ["vsupply vdd 0 {vdd}", ""]
+    if nominal:
+        lines.append("* GATE with the nominal 20-80 % slew, D settled before every rise")
+    else:
+        lines.append(f"* GATE with a {slew * 1e12:g} ps 20-80 % slew and every time "
+                     f"stretched {scale:.4g} times, D settled before every rise")
+
+    # D keeps the nominal slew, as in characterisation
+    lines += [f"vgate gate 0 {ramp_pwl(gate, slew / (SLEW_HIGH - SLEW_LOW))}",
+              f"vd d 0 {ramp_pwl(data, LATCH_SLEW / (SLEW_HIGH - SLEW_LOW))}", "",
+              "* both latches, each Q with the nominal load" if nominal else
+              f"* both latches, each Q with {load * 1e15:g} fF",
+              f"xlatp d gate q vdd 0 {subckt}",
+              f"xkit kit_q d gate vdd 0 {KIT_LATCH}",
+              f"cload_q q 0 {load * 1e15:g}f",
+              f"cload_kit_q kit_q 0 {load * 1e15:g}f"]
     every = ["v(gate)", "v(d)", "v(q)", "v(kit_q)"]
     control = ["set wr_singlescale", "set wr_vecnames",
-               f"tran {LATCH_STEP * 1e12:g}p {LATCH_STOP * 1e9:g}n 0 {LATCH_STEP * 1e12:g}p",
+               f"tran {LATCH_STEP * 1e12:g}p {stop * 1e9:g}n 0 {LATCH_STEP * 1e12:g}p",
                f"wrdata {WAVE} {' '.join(every)}",
                f"echo \"{DONE}\""]
-    return Deck("latch_latp", "GATE to Q of ember_latp_1 and sg13g2_dlhq_1 at the nominal point",
-                None, 0.0, [latp.NAME], lines, control, (KIT_LATCH,), every, LATCH_STOP)
+    return Deck("latch_latp", f"GATE to Q of ember_latp_1 and sg13g2_dlhq_1 at {where}",
+                None, 0.0, [latp.NAME], lines, control, (KIT_LATCH,), every, stop,
+                latch_windows(scale))
 
 
 def decks():

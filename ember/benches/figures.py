@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ember.benches import BenchError, decks
+from ember.benches import BenchError
 from ember.char import CharError
 from ember.char.measure import DELAY_LEVEL, SETTLED, crossing, integral, read_wrdata
 from ember.sizing import pattern, timing
@@ -208,7 +208,7 @@ def mismatch(rise, fall):
 
 def latch(wave, deck, vdd):
     """Clock to Q of both latches for rising and falling data, in ps."""
-    windows = decks.latch_windows()
+    windows = deck.windows
     found = {}
     for prefix, vector in (("", "v(q)"), ("kit_", "v(kit_q)")):
         rise = clock_to_q(wave, vector, windows["rise"], True, vdd) * 1e12

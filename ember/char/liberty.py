@@ -333,16 +333,20 @@ def numbers(value, where):
         raise CharError(f"{where}: cannot read the numbers {value!r}") from error
 
 
-def nominal(library, cell, pin, output, table, slew, load):
-    """A table's value at one grid point of the default arc, in ns or pJ."""
-    where = f"{library.arguments[0]}, {cell} {pin} to {output}, {table}"
+def _default_arc(library, cell, pin, output, table, where):
     group = library.one("cell", cell).one("pin", output)
-    kinds = ("timing",) if table in TIMING_TABLES else ("internal_power",)
-    matches = [timing for timing in group.find(kinds[0])
+    kind = "timing" if table in TIMING_TABLES else "internal_power"
+    matches = [timing for timing in group.find(kind)
                if timing.attributes.get("related_pin") == pin and "when" not in timing.attributes]
     if len(matches) != 1:
         raise CharError(f"{where}: {len(matches)} default arcs, not one")
-    found = matches[0].one(table)
+    return matches[0].one(table)
+
+
+def nominal(library, cell, pin, output, table, slew, load):
+    """A table's value at one grid point of the default arc, in ns or pJ."""
+    where = f"{library.arguments[0]}, {cell} {pin} to {output}, {table}"
+    found = _default_arc(library, cell, pin, output, table, where)
     slews = numbers(found.attributes["index_1"], where)[0]
     loads = numbers(found.attributes["index_2"], where)[0]
     rows = numbers(found.attributes["values"], where)
@@ -351,3 +355,59 @@ def nominal(library, cell, pin, output, table, slew, load):
     except ValueError as error:
         raise CharError(f"{where}: ({slew}, {load}) is not on the grid") from error
     return rows[row][column]
+
+
+def table(library, cell, pin, output, name):
+    """A whole slew-by-load table of the default arc: (slews, loads, rows),
+    in ns, pF and ns or pJ."""
+    where = f"{library.arguments[0]}, {cell} {pin} to {output}, {name}"
+    found = _default_arc(library, cell, pin, output, name, where)
+    missing = [key for key in ("index_1", "index_2", "values") if key not in found.attributes]
+    if missing:
+        raise CharError(f"{where}: the table has no {' or '.join(missing)}")
+    slews = numbers(found.attributes["index_1"], where)
+    loads = numbers(found.attributes["index_2"], where)
+    rows = numbers(found.attributes["values"], where)
+    if len(slews) != 1 or len(loads) != 1:
+        raise CharError(f"{where}: an index holds {len(slews)} and {len(loads)} lists, not one")
+    slews, loads = slews[0], loads[0]
+    shape = [len(row) for row in rows]
+    if len(rows) != len(slews) or any(length != len(loads) for length in shape):
+        raise CharError(f"{where}: rows of {shape} values for a {len(slews)} x {len(loads)} index")
+    return slews, loads, rows
+
+
+@dataclass(frozen=True)
+class Mismatch:
+    slew: float         # ns
+    load: float         # pF
+    rise: float         # ns, cell_rise
+    fall: float         # ns, cell_fall
+
+    @property
+    def difference(self):
+        """ns, rise minus fall"""
+        return self.rise - self.fall
+
+
+# Magnitudes within a femtosecond of each other are a tie, because Liberty
+# keeps no finer digit of a delay below 1 ns. A tie goes to the point that
+# comes first in the table: the smaller slew, then the smaller load.
+TIE = 1e-6
+
+
+def largest_mismatch(library, cell, pin, output):
+    """The grid point of the default arc with the largest magnitude of
+    cell_rise minus cell_fall."""
+    slews, loads, rises = table(library, cell, pin, output, "cell_rise")
+    fall_slews, fall_loads, falls = table(library, cell, pin, output, "cell_fall")
+    if (slews, loads) != (fall_slews, fall_loads):
+        raise CharError(f"{library.arguments[0]}, {cell} {pin} to {output}: cell_rise and "
+                        "cell_fall have different indices")
+    worst = None
+    for row, slew in enumerate(slews):
+        for column, load in enumerate(loads):
+            found = Mismatch(slew, load, rises[row][column], falls[row][column])
+            if worst is None or abs(found.difference) > abs(worst.difference) + TIE:
+                worst = found
+    return worst

@@ -159,17 +159,22 @@ def main(argv=None):
         every = corners.load()
         libraries = {corner.name: liberty.read(out / "lib" / Path(corner.liberty).name)
                      for corner in every}
-        twin_corner = corners.load(KITREF)[0]
-        twin = liberty.read(twin_corner.liberty)
+        twin_corners = corners.load(KITREF)
+        twins = {corner.name: liberty.read(corner.liberty) for corner in twin_corners}
+        twin_corner = twin_corners[0]
+        twin = twins[twin_corner.name]
         folder = out / "datasheets"
         folder.mkdir(parents=True, exist_ok=True)
+        from ember.benches import grid
         from ember.views import adder_sheet, latch_sheet
         found = adder_sheet.results(out / "benches" / "figures.json")
         for cell in cells.ROW_CELLS:
             kind = getattr(cell, "KIND", "")
             path = folder / f"{cell.NAME}.md"
             if kind == "latch":
-                path.write_text(latch_sheet.text(cell, libraries, found, COMMAND))
+                result = grid.read(out / "benches" / grid.RESULT, list(libraries),
+                                   [cell.NAME, cell.KIT_TWIN])
+                path.write_text(latch_sheet.text(cell, libraries, found, COMMAND, twins, result))
             elif hasattr(cell, "KIT_TWIN"):
                 path.write_text(text(cell, libraries, twin, twin_corner.name))
             # the adders compare with the kit adder netlist through their benches

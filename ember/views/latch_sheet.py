@@ -1,8 +1,9 @@
 """Datasheet page of a latch"""
 
 from ember import kit, template as t
+from ember.benches import grid as grid_bench
 from ember.char import CharError, liberty
-from ember.char.grid import NOMINAL
+from ember.char.grid import LOADS, NOMINAL, SLEWS
 from ember.views.adder_sheet import KIT_LIBERTY, figure, specification
 from ember.views.datasheet import pins
 
@@ -46,12 +47,33 @@ def kit_area(name):
     return float(liberty.read(kit.root() / KIT_LIBERTY).one("cell", name).attributes["area"])
 
 
-def text(cell, libraries, found, command):
+def grid_rows(cell, libraries, twins, result):
+    """Rows of the largest GATE-to-Q rise minus fall over the Liberty grid,
+    of the cell and then its kit twin at every corner, each beside the
+    deck's figure at that point."""
+    enable = cell.LATCH["enable"]
+    rows = []
+    for name, sources in ((cell.NAME, libraries), (cell.KIT_TWIN, twins)):
+        for corner in libraries:
+            if corner not in sources:
+                raise CharError(f"no Liberty of {name} at {corner}")
+            worst = liberty.largest_mismatch(sources[corner], name, enable, "Q")
+            run = result["corners"][corner][name]
+            same = (run["slew_ns"], run["load_pf"]) == (worst.slew, worst.load) and \
+                abs(run["liberty"]["difference_ps"] - worst.difference * 1000) < 1e-6
+            if not same:
+                raise CharError(f"the grid result of {name} at {corner} was run on other "
+                                "Liberty; run make grid")
+            rows.append((name, corner, worst, run["deck"]["difference_ps"]))
+    return rows
+
+
+def text(cell, libraries, found, command, twins, result):
     names = list(libraries)
     bench = f"latch_{cell.NAME.split('_')[1]}"
     enable, data = cell.LATCH["enable"], cell.LATCH["data_in"]
-    lines = [f"<!-- Written by `{command}` from the Liberty of `make lib` and the runs of "
-             "`make benches`; do not edit. -->", "",
+    lines = [f"<!-- Written by `{command}` from the Liberty of `make lib` and `make kitref`, "
+             "and the runs of `make benches` and `make grid`; do not edit. -->", "",
              f"# {cell.NAME}", "",
              f"{cell.TITLE}. Q follows {data} while {enable} is high and holds its value while "
              f"{enable} is low. {data} drives only the gates of a clocked inverter, so a "
@@ -94,6 +116,26 @@ def text(cell, libraries, found, command):
         values += [f"{figure(found, bench, name, 'kit_' + key):.1f}" for name in names]
         lines.append(f"| {label} | " + " | ".join(values) + " |")
 
+    lines += ["", "## Rise and fall mismatch over the Liberty grid", "",
+              "The mismatch in the bench above is taken at the nominal point only. If you size "
+              "a pipeline whose latches drive heavier loads, use the figures below instead. At "
+              f"each corner, the table gives the point of the Liberty grid ({enable} slews of "
+              f"{SLEWS[0] * 1000:g} to {SLEWS[-1] * 1000:g} ps and loads of {LOADS[0] * 1000:g} "
+              f"to {LOADS[-1] * 1000:g} fF on Q) where cell_rise minus cell_fall of {enable} "
+              "to Q has its largest magnitude. On a tie, the point with the smaller slew, and "
+              f"then the smaller load, is given. The {cell.KIT_TWIN} rows come from the kit "
+              "twin, which is characterised by the same code on the kit's extracted layout.", "",
+              "The bench column is the latch deck run at that slew and load, with every time "
+              "of the deck stretched so that Q settles in each pulse. It must agree with "
+              f"Liberty within {grid_bench.AGREEMENT_PS:g} ps.", "",
+              "| Cell | Corner | Largest magnitude (ps) | Rise minus fall (ps) | "
+              f"{enable} slew (ps) | Load on Q (fF) | Bench, rise minus fall (ps) |",
+              "|---|---|---|---|---|---|---|"]
+    for name, corner, worst, deck in grid_rows(cell, libraries, twins, result):
+        lines.append(f"| {name} | {corner} | {abs(worst.difference) * 1000:.1f} | "
+                     f"{worst.difference * 1000:+.1f} | {worst.slew * 1000:g} | "
+                     f"{worst.load * 1000:g} | {deck:+.1f} |")
+
     lines += ["", "## Setup, hold and pulse width", "",
               "Each value is the middle point of its Liberty table, at the slews given (the "
               f"constrained pin first, then {enable}). A negative setup means that {data} may "
@@ -113,5 +155,7 @@ def text(cell, libraries, found, command):
               "Pin capacitances, delays and constraints come from the Liberty files that "
               "`make lib` writes. The clock-to-Q figures come from `make benches`, which runs "
               f"the committed deck benches/{bench}.sp in ngspice on the netlists of "
-              "`signoff extract`. signoff's spec check runs the same deck again.", ""]
+              "`signoff extract`. signoff's spec check runs the same deck again. The mismatch "
+              "over the grid comes from the Liberty of `make lib` and the kit twin of "
+              "`make kitref`, and `make grid` runs the same deck at each of its points.", ""]
     return "\n".join(lines)

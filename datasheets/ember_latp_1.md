@@ -1,4 +1,4 @@
-<!-- Written by `python -m ember.views.datasheet` from the Liberty of `make lib` and the runs of `make benches`; do not edit. -->
+<!-- Written by `python -m ember.views.datasheet` from the Liberty of `make lib` and `make kitref`, and the runs of `make benches` and `make grid`; do not edit. -->
 
 # ember_latp_1
 
@@ -48,6 +48,19 @@ Both latches run in one bench on the netlists of `signoff extract`. GATE is an i
 | GATE to Q, Q falling | 210.4 | 320.2 | 217.2 | 330.3 |
 | Magnitude of rise minus fall | 0.8 | 0.3 | 12.4 | 21.1 |
 
+## Rise and fall mismatch over the Liberty grid
+
+The mismatch in the bench above is taken at the nominal point only. If you size a pipeline whose latches drive heavier loads, use the figures below instead. At each corner, the table gives the point of the Liberty grid (GATE slews of 40 to 800 ps and loads of 1 to 75 fF on Q) where cell_rise minus cell_fall of GATE to Q has its largest magnitude. On a tie, the point with the smaller slew, and then the smaller load, is given. The sg13g2_dlhq_1 rows come from the kit twin, which is characterised by the same code on the kit's extracted layout.
+
+The bench column is the latch deck run at that slew and load, with every time of the deck stretched so that Q settles in each pulse. It must agree with Liberty within 1 ps.
+
+| Cell | Corner | Largest magnitude (ps) | Rise minus fall (ps) | GATE slew (ps) | Load on Q (fF) | Bench, rise minus fall (ps) |
+|---|---|---|---|---|---|---|
+| ember_latp_1 | tt | 25.7 | +25.7 | 200 | 75 | +25.7 |
+| ember_latp_1 | ss | 28.3 | +28.3 | 400 | 75 | +28.5 |
+| sg13g2_dlhq_1 | tt | 33.1 | +33.1 | 800 | 75 | +33.1 |
+| sg13g2_dlhq_1 | ss | 26.1 | +26.1 | 800 | 75 | +26.0 |
+
 ## Setup, hold and pulse width
 
 Each value is the middle point of its Liberty table, at the slews given (the constrained pin first, then GATE). A negative setup means that D may still change after GATE has fallen.
@@ -70,4 +83,4 @@ Each value is the middle point of its Liberty table, at the slews given (the con
 
 ## Source of the figures
 
-Pin capacitances, delays and constraints come from the Liberty files that `make lib` writes. The clock-to-Q figures come from `make benches`, which runs the committed deck benches/latch_latp.sp in ngspice on the netlists of `signoff extract`. signoff's spec check runs the same deck again.
+Pin capacitances, delays and constraints come from the Liberty files that `make lib` writes. The clock-to-Q figures come from `make benches`, which runs the committed deck benches/latch_latp.sp in ngspice on the netlists of `signoff extract`. signoff's spec check runs the same deck again. The mismatch over the grid comes from the Liberty of `make lib` and the kit twin of `make kitref`, and `make grid` runs the same deck at each of its points.
