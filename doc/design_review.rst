@@ -636,3 +636,77 @@ budgets (DR-29 to DR-33). Those runs were made outside this project.
      - module1 runs the walk of 64 transitions (``benches/module1.sp``, 5 ns
        a step). The sizing bench ``fadb_module1`` runs the 66-state
        sequence over A and B in ``make size``.
+
+Findings of the review after the latch
+--------------------------------------
+
+After ember_latp_1 landed (commit 6e45095), an independent latch bench was
+run beside latch_latp, and a random draw of changed netlists was fed to the
+generators. Those runs were made outside this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-34
+     - medium
+     - ember_latp_1 matches GATE to Q within 0.8 / 0.3 ps at the nominal
+       point (96.6 ps ideal ramp, 5 fF), and an independent bench agrees
+       within 0.2 ps. Driven through two inverters and loaded with four
+       inverter gates and 2 fF, it gave 2.7 / 2.85 ps against the 3 ps row.
+       In the array the latch drives adder inputs, which are heavier than
+       5 fF.
+     - The row stays at the nominal point. The datasheet gives the largest
+       clock-to-Q mismatch over the Liberty grid of slews and loads, with
+       the point where it occurs, beside the kit latch's.
+     - The section Rise and fall mismatch over the Liberty grid of the
+       ember_latp_1 datasheet, read from the Liberty of ``make lib`` and
+       of ``make kitref``, which now characterises the kit twin at tt and
+       ss. In the build of 0c4ceec the largest rise minus fall was +25.7 ps
+       at tt (200 ps, 75 fF) and +28.3 ps at ss (400 ps, 75 fF), against
+       +33.1 / +26.1 ps for sg13g2_dlhq_1 (800 ps, 75 fF), so the latch is
+       far past 3 ps at heavy loads, as the kit latch is (see the
+       ember_latp_1 page). ``make grid`` runs the latch_latp deck at each
+       worst point and fails past 1 ps; the two differed by at most
+       0.13 ps. ``tests/test_latch_grid.py`` checks the worst point in both
+       orders of two unequal entries and on a tie, refuses a missing,
+       short or garbled row, and checks the 1 ps agreement just inside and
+       just past its limit.
+   * - DR-35
+     - medium
+     - Of 15 changed netlists that the generators accepted, four of
+       ember_fadb_1 were drawn with Via1 spacing errors (V1.b) instead of
+       being refused, and others stopped the generators with a bare
+       KeyError. ember_latp_1's rows were not checked against its device
+       list. A sizing candidate drawn with a rule error would be extracted
+       and simulated without notice.
+     - A generator refuses, with a message that names the device and net,
+       every netlist it cannot draw cleanly, and every cell's rows are
+       checked against its device list.
+     - Both generators check their rows against the device list, and
+       refuse a gate that no track reaches, a net shared by the adder's
+       core and stage without a core port, a pin slot that does not hold
+       its pin, rows whose tracks take no heights and two Via1 closer than
+       V1.b (the section Changed netlists of the Row template page). The
+       four V1.b cases were diode connections: a gate on the net of the
+       node beside it, whose two Via1 on one track stood 0.20 um apart.
+       ``tests/test_changed.py`` runs the four gate moves, the changes that
+       ended in a KeyError at 9e98930, one that was drawn failing lvs, and
+       three drawn changes, each either refused by name or clean in
+       signoff's drc and lvs. It lists no miss. MM2's gate is HB already,
+       so its move is tried both ways, as its gate moved to CI and as its
+       CI terminal moved to HB. At 9e98930 no change of MB2's source ended
+       in a KeyError, so the MB2 case moves its gate to n1, which did. ``python -m
+       ember.cells.changed`` at f768dab tried every change of one drain,
+       gate or source (``reports/changed_netlists.csv``): of 624 changes of
+       ember_latp_1, 603 were refused and 21 drawn, and of 1,080 of
+       ember_fadb_1, 1,002 were refused and 78 drawn, and every drawn one
+       passed signoff's drc and lvs. One signoff drc of ember_fadb_1 with
+       its tap took 5.7 to 7.3 s of wall time (12 to 14 CPU-s) on the
+       8-core machine. The sizing loop on extracted netlists, which will
+       judge each candidate so, comes with the next issue.

@@ -109,6 +109,19 @@ latch_latp bench of ``make benches``, GATE to Q differs by 0.8 ps between
 rising and falling data at tt and by 0.3 ps at ss, against 12.4 ps and
 21.1 ps for sg13g2_dlhq_1 in the same run. The specification allows 3 ps.
 
+The balance holds near the nominal point only. Over the Liberty grid of GATE
+slews and loads, the largest rise minus fall of ember_latp_1 is +25.7 ps at
+tt (200 ps, 75 fF) and +28.3 ps at ss (400 ps, 75 fF), against +33.1 ps and
++26.1 ps for sg13g2_dlhq_1 of the kit twin (800 ps, 75 fF), in the Liberty of
+the build at commit 0c4ceec. Most of it comes between 30 fF and 75 fF, where
+the rise of Q through MP8 slows more than the fall through MN8 (310 ps
+against 237 ps transition at 75 fF and tt). If your latch drives more than
+about 30 fF, take the mismatch from the datasheet's table over the grid, not
+from the nominal row. ``make grid`` runs the latch_latp deck at each of these
+points, stretched in time so that Q settles, and fails when the deck and
+Liberty differ by more than 1 ps. In that build they differed by at most
+0.13 ps.
+
 The setup of rising D is negative (-33.8 ps in the typical Liberty of
 ``make lib``, for 0.2 ns slews on both pins). MN3 turns off only when G falls, two inverter delays after
 GATE, so a rising D that arrives just after GATE falls still pulls X down.

@@ -26,11 +26,13 @@ Python 3.12.1 must be installed with pyenv under `$PYENV_ROOT`. You can point `P
 
 Run `make` from the repository root. On a fresh checkout it first sets up its own environment. It creates `.venv` with Python 3.12.1 from pyenv, installs uv into it, installs the pinned packages of `requirements.lock` with uv, and then installs ihp-gdsfactory 2.0.1 with `--no-deps`. The set-up is repeated only when `requirements.lock` changes. Tool caches are kept under `build/`, so the build also works with an empty home folder.
 
-`make` then writes every view into `build/` and leaves the committed views alone. It draws the cells, extracts them with `signoff extract`, characterises them in ngspice at the tt and ss corners (`make lib`), characterises the nearest kit cells (sg13g2_inv_1, sg13g2_buf_1, sg13g2_mux2_1 and sg13g2_dlhq_1) with the same code (`make kitref`), runs the adder and latch benches on the extracted netlists (`make benches`), and writes the datasheets (`make datasheets`). Each stage prints its wall time, and characterisation also prints its run count and CPU time. A stage runs again only when its inputs change, and `make clean` starts over. The Characterisation page under `doc/` gives the tables and their definitions.
+`make` then writes every view into `build/` and leaves the committed views alone. It draws the cells, extracts them with `signoff extract`, characterises them in ngspice at the tt and ss corners (`make lib`), characterises the nearest kit cells (sg13g2_inv_1, sg13g2_buf_1, sg13g2_mux2_1 and sg13g2_dlhq_1) with the same code at both corners (`make kitref`), runs the latch bench at the slew and load where each latch's Liberty gives its largest clock-to-Q mismatch (`make grid`), runs the adder and latch benches on the extracted netlists (`make benches`), and writes the datasheets (`make datasheets`). Each stage prints its wall time, and characterisation also prints its run count and CPU time. A stage runs again only when its inputs change, and `make clean` starts over. The Characterisation page under `doc/` gives the tables and their definitions.
 
 `make size` runs the sizing loop of ember_fadb_1 on schematics, judging each candidate on a worst-history walk, and writes its trajectory to `reports/`. It took 34 minutes on four workers in the run that wrote the reports, and it resumes from its cache in `build/sizing/cache/` after a stop. Neither `make`, `make check` nor CI runs it. The Sizing page under `doc/` says how to use its result.
 
 `.venv/bin/python -m ember.benches.latch_sizing` draws, extracts and measures the sizings of ember_latp_1 that the Sizing page lists and writes them to `reports/sizing_latp.csv`. It needs the extracted sg13g2_dlhq_1 that `make` writes, and neither `make`, `make check` nor CI runs it.
+
+`.venv/bin/python -m ember.cells.changed` draws every change of one drain, gate or source of ember_latp_1 and ember_fadb_1, runs signoff's drc and lvs on each change that the generators draw, and writes the counts and the drawn changes to `reports/changed_netlists.csv`. It took about three minutes on four workers, and neither `make`, `make check` nor CI runs it. The section Changed netlists of the Row template page under `doc/` describes what the generators refuse.
 
 `make place` runs the placement search for short nets of ember_fadb_1 and writes its order of device groups to `ember/cells/fadb_order.py`, which the cell then draws. It takes about a minute, and neither `make`, `make check` nor CI runs it, so a rebuild always draws the committed order. The section Device groups and the placement search of the Row template page under `doc/` describes it.
 
@@ -58,7 +60,7 @@ CI runs `bash .ci/run` from the repository root. The script installs any missing
 |---|---|
 | `ember/` | Python sources: cell template, layer map, layout primitives and the channel router (`ember/layout/`), one module per cell, view writers, the characteriser with its constraint search for latches (`ember/char/`), the adder and latch benches and their figures (`ember/benches/`), the sizing loop (`ember/sizing/`) and the wiring report (`ember/wiring.py`) |
 | `benches/` | ngspice benches: the tap's rail bench, the adder and latch benches of the specification (written by `python -m ember.benches --write benches`) and the sizing benches of ember_fadb_1 |
-| `reports/` | trajectories of the sizing loop, written by `make size`, the figures of `make study` and the per-net loads of `make wiring` |
+| `reports/` | trajectories of the sizing loop, written by `make size`, the figures of `make study`, the per-net loads of `make wiring` and the changed-netlist probe |
 | `cdl/` | committed CDL netlists |
 | `lef/` | committed LEF abstracts |
 | `verilog/` | committed Verilog models, with path delays from the typical Liberty |
