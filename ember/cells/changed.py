@@ -12,7 +12,6 @@ from pathlib import Path
 import klayout.db as db
 
 from ember.cells import fadb, fadb_core, latp, tap
-from ember.netlist import parse
 from ember.views import cdl, gds, lef
 
 LIMITS = "signoff/central.limits.toml"
@@ -66,25 +65,17 @@ def netlist(cell, lines=None, widths=None):
         if cell is latp:
             latp.DEVICES = _replace(latp.DEVICES, lines)
             latp.WIDTHS = {**latp.WIDTHS, **widths}
-            latp.NETLIST = parse(latp.NAME, latp.PORTS, latp.spice_lines(latp.WIDTHS),
-                                 latp.DIRECTIONS)
+            latp.NETLIST = latp.netlist()
         else:
             fadb_core.MODULES = {module: _replace(text, lines)
                                  for module, text in fadb_core.MODULES.items()}
             fadb_core.WIDTHS = {name: widths.get(name, width)
                                 for name, width in fadb_core.WIDTHS.items()}
-            fadb_core.NETLIST = parse(fadb_core.NAME, fadb_core.PORTS,
-                                      fadb_core.spice_lines(fadb_core.devices(),
-                                                            fadb_core.WIDTHS),
-                                      fadb_core.DIRECTIONS)
+            fadb_core.NETLIST = fadb_core.netlist()
             fadb.STAGE = _replace(fadb.STAGE, lines)
             fadb.STAGE_WIDTHS = {name: widths.get(name, width)
                                  for name, width in fadb.STAGE_WIDTHS.items()}
-            fadb.NETLIST = parse(fadb.NAME, fadb.PORTS,
-                                 f"XCORE A B CI H HB SI COI VDD VSS {fadb_core.NAME}\n"
-                                 + fadb_core.spice_lines(fadb.stage_devices(),
-                                                         fadb.STAGE_WIDTHS),
-                                 fadb.DIRECTIONS)
+            fadb.NETLIST = fadb.netlist()
         cell.layout_plan.cache_clear()
         yield cell
     finally:

@@ -57,10 +57,13 @@ def stage_devices():
     return [tuple(line.split()) for line in STAGE.strip().splitlines()]
 
 
-NETLIST = parse(NAME, PORTS,
-                f"XCORE A B CI H HB SI COI VDD VSS {core.NAME}\n"
-                + core.spice_lines(stage_devices(), STAGE_WIDTHS),
-                DIRECTIONS)
+def netlist():
+    """The cell's netlist, from STAGE and STAGE_WIDTHS as they stand."""
+    return parse(NAME, PORTS, f"XCORE A B CI H HB SI COI VDD VSS {core.NAME}\n"
+                 + core.spice_lines(stage_devices(), STAGE_WIDTHS), DIRECTIONS)
+
+
+NETLIST = netlist()
 
 
 # Device groups of both rows. Each is a piece of the NMOS and the PMOS row
@@ -148,12 +151,8 @@ def layout_plan():
                       if owner in {group.name for group in GROUPS if group.part == "core"}]
         measured = channel.draw_rows(channel.Plan(), slots, every)
         columns = channel.columns(slots, every, measured)
-        channel.check_gates(slots, every, columns, pins)
-        try:
-            assignment = channel.assign(columns, channel.heights(),
-                                        weights={net: 1 for net in WEAK_NETS})
-        except channel.ChannelError:
-            raise channel.explain(slots, every, columns, channel.heights()) from None
+        assignment = channel.route(slots, every, columns, pins,
+                                   weights={net: 1 for net in WEAK_NETS})
         spans = channel.draw_routes(channel.Plan(), slots, every, measured, assignment)
     except (channel.ChannelError, placement.PlacementError) as error:
         said = str(error) if str(error).startswith(NAME) else f"{NAME}: {error}"

@@ -80,7 +80,12 @@ def spice_lines(entries, widths):
     return "\n".join(lines) + "\n"
 
 
-NETLIST = parse(NAME, PORTS, spice_lines(devices(), WIDTHS), DIRECTIONS)
+def netlist():
+    """The core's netlist, from MODULES and WIDTHS as they stand."""
+    return parse(NAME, PORTS, spice_lines(devices(), WIDTHS), DIRECTIONS)
+
+
+NETLIST = netlist()
 
 
 def draw(canvas):

@@ -69,7 +69,12 @@ def spice_lines(widths=WIDTHS):
     return "\n".join(lines) + "\n"
 
 
-NETLIST = parse(NAME, PORTS, spice_lines(), DIRECTIONS)
+def netlist():
+    """The cell's netlist, from DEVICES and WIDTHS as they stand."""
+    return parse(NAME, PORTS, spice_lines(WIDTHS), DIRECTIONS)
+
+
+NETLIST = netlist()
 
 
 # Columns of both device rows, left to right: the output inverter, the
@@ -113,12 +118,7 @@ def layout_plan():
         channel.check_pins(slots, every, PIN_SLOTS)
         rows = channel.draw_rows(channel.Plan(), slots, every)
         columns = channel.columns(slots, every, rows)
-        channel.check_gates(slots, every, columns, PIN_SLOTS)
-        try:
-            assignment = channel.assign(columns, channel.heights(), fixed_tracks())
-        except channel.ChannelError:
-            raise channel.explain(slots, every, columns, channel.heights(),
-                                  fixed_tracks()) from None
+        assignment = channel.route(slots, every, columns, PIN_SLOTS, fixed_tracks())
         spans = channel.draw_routes(channel.Plan(), slots, every, rows, assignment)
     except channel.ChannelError as error:
         said = str(error) if str(error).startswith(NAME) else f"{NAME}: {error}"

@@ -346,10 +346,7 @@ def _default_arc(library, cell, pin, output, table, where):
 def nominal(library, cell, pin, output, table, slew, load):
     """A table's value at one grid point of the default arc, in ns or pJ."""
     where = f"{library.arguments[0]}, {cell} {pin} to {output}, {table}"
-    found = _default_arc(library, cell, pin, output, table, where)
-    slews = numbers(found.attributes["index_1"], where)[0]
-    loads = numbers(found.attributes["index_2"], where)[0]
-    rows = numbers(found.attributes["values"], where)
+    slews, loads, rows = arc_table(library, cell, pin, output, table)
     try:
         row, column = slews.index(slew), loads.index(load)
     except ValueError as error:
@@ -357,7 +354,7 @@ def nominal(library, cell, pin, output, table, slew, load):
     return rows[row][column]
 
 
-def table(library, cell, pin, output, name):
+def arc_table(library, cell, pin, output, name):
     """A whole slew-by-load table of the default arc: (slews, loads, rows),
     in ns, pF and ns or pJ."""
     where = f"{library.arguments[0]}, {cell} {pin} to {output}, {name}"
@@ -399,8 +396,8 @@ TIE = 1e-6
 def largest_mismatch(library, cell, pin, output):
     """The grid point of the default arc with the largest magnitude of
     cell_rise minus cell_fall."""
-    slews, loads, rises = table(library, cell, pin, output, "cell_rise")
-    fall_slews, fall_loads, falls = table(library, cell, pin, output, "cell_fall")
+    slews, loads, rises = arc_table(library, cell, pin, output, "cell_rise")
+    fall_slews, fall_loads, falls = arc_table(library, cell, pin, output, "cell_fall")
     if (slews, loads) != (fall_slews, fall_loads):
         raise CharError(f"{library.arguments[0]}, {cell} {pin} to {output}: cell_rise and "
                         "cell_fall have different indices")

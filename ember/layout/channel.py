@@ -205,6 +205,16 @@ def check_pins(slots, devices, pins):
                                f"{held[0] or '-'} and {held[1] or '-'}")
 
 
+def route(slots, devices, columns, pins, fixed=None, weights=None):
+    """Track heights of the rows' nets, after check_gates; rows whose tracks
+    take no heights are refused as explain words it."""
+    check_gates(slots, devices, columns, pins)
+    try:
+        return assign(columns, heights(), fixed, weights)
+    except ChannelError:
+        raise explain(slots, devices, columns, heights(), fixed) from None
+
+
 def explain(slots, devices, columns, heights, fixed=None):
     """A ChannelError for rows whose tracks take no heights, naming the
     smallest set of nets that fail together and the gates on them."""
