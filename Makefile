@@ -119,11 +119,14 @@ pictures: $(STAGES)/views
 	@echo "== pictures"
 	$(call timed,$(PYTHON) -m ember.views.pictures --out build,pictures)
 
-# the sizing loops of ember_fadb_1 on schematics, into reports/; it takes
-# minutes, so it runs only when asked for, never from all, check or CI
+# the sizing loops of ember_fadb_1 on the extracted layout of each candidate,
+# into reports/ and ember/cells/fadb_widths.py; SIZE=--schematic sizes on the
+# schematic instead. It takes hours, so it runs only when asked for, never
+# from all, check or CI, and it resumes from build/sizing/cache after a stop.
+SIZE ?=
 size: $(STAMP)
 	@echo "== size"
-	$(call timed,$(PYTHON) -m ember.sizing --out build --reports reports,size)
+	$(call timed,$(PYTHON) -m ember.sizing --out build --reports reports $(SIZE),size)
 
 update-views: all
 	mkdir -p cdl lef verilog lib datasheets

@@ -9,16 +9,16 @@ XMN0 Y A VSS VSS sg13_lv_nmos w=0.80u l=0.13u
 XMP0 Y A VDD VDD sg13_lv_pmos w=1.20u l=0.13u
 .ends
 .subckt ember_fadb_core A B CI H HB SI COI VDD VSS
-XMD1 H A n1 VSS sg13_lv_nmos w=0.31u l=0.13u
+XMD1 H A n1 VSS sg13_lv_nmos w=0.41u l=0.13u
 XMD2 n1 B VSS VSS sg13_lv_nmos w=0.31u l=0.13u
-XMD3 H A B VDD sg13_lv_pmos w=0.41u l=0.13u
-XMD4 H B A VDD sg13_lv_pmos w=0.31u l=0.13u
+XMD3 H A B VDD sg13_lv_pmos w=0.31u l=0.13u
+XMD4 H B A VDD sg13_lv_pmos w=0.51u l=0.13u
 XMD5 HB A B VSS sg13_lv_nmos w=0.31u l=0.13u
-XMD6 HB B A VSS sg13_lv_nmos w=0.31u l=0.13u
+XMD6 HB B A VSS sg13_lv_nmos w=0.41u l=0.13u
 XMD7 p1 A VDD VDD sg13_lv_pmos w=0.41u l=0.13u
 XMD8 HB B p1 VDD sg13_lv_pmos w=0.41u l=0.13u
 XMB1 SI HB CI VSS sg13_lv_nmos w=0.31u l=0.13u
-XMB2 SI H CI VDD sg13_lv_pmos w=0.51u l=0.13u
+XMB2 SI H CI VDD sg13_lv_pmos w=0.41u l=0.13u
 XMB3 SI CI H VDD sg13_lv_pmos w=0.31u l=0.13u
 XMB4 SI CI HB VSS sg13_lv_nmos w=0.31u l=0.13u
 XMM1 COI H CI VSS sg13_lv_nmos w=0.31u l=0.13u
@@ -33,11 +33,11 @@ CW_n1 n1 VSS 0.3f
 CW_p1 p1 VSS 0.3f
 .ends
 .subckt ember_fadb_1 A B CI S CO VDD VSS
-XMS1 SB SI VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XMS1 SB SI VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 XMS2 SB SI VDD VDD sg13_lv_pmos w=0.50u l=0.13u
-XMS3 S SB VSS VSS sg13_lv_nmos w=0.50u l=0.13u
-XMS4 S SB VDD VDD sg13_lv_pmos w=0.70u l=0.13u
-XMS5 COB COI VSS VSS sg13_lv_nmos w=0.31u l=0.13u
+XMS3 S SB VSS VSS sg13_lv_nmos w=0.70u l=0.13u
+XMS4 S SB VDD VDD sg13_lv_pmos w=0.90u l=0.13u
+XMS5 COB COI VSS VSS sg13_lv_nmos w=0.51u l=0.13u
 XMS6 COB COI VDD VDD sg13_lv_pmos w=0.31u l=0.13u
 XMS7 CO COB VSS VSS sg13_lv_nmos w=0.70u l=0.13u
 XMS8 CO COB VDD VDD sg13_lv_pmos w=0.90u l=0.13u

@@ -9,12 +9,12 @@ XMN0 Y A VSS VSS sg13_lv_nmos w=0.80u l=0.13u
 XMP0 Y A VDD VDD sg13_lv_pmos w=1.20u l=0.13u
 .ends
 .subckt fadb_module1 A B H HB VDD VSS
-XMD1 H A n1 VSS sg13_lv_nmos w=0.31u l=0.13u
+XMD1 H A n1 VSS sg13_lv_nmos w=0.41u l=0.13u
 XMD2 n1 B VSS VSS sg13_lv_nmos w=0.31u l=0.13u
-XMD3 H A B VDD sg13_lv_pmos w=0.41u l=0.13u
-XMD4 H B A VDD sg13_lv_pmos w=0.31u l=0.13u
+XMD3 H A B VDD sg13_lv_pmos w=0.31u l=0.13u
+XMD4 H B A VDD sg13_lv_pmos w=0.51u l=0.13u
 XMD5 HB A B VSS sg13_lv_nmos w=0.31u l=0.13u
-XMD6 HB B A VSS sg13_lv_nmos w=0.31u l=0.13u
+XMD6 HB B A VSS sg13_lv_nmos w=0.41u l=0.13u
 XMD7 p1 A VDD VDD sg13_lv_pmos w=0.41u l=0.13u
 XMD8 HB B p1 VDD sg13_lv_pmos w=0.41u l=0.13u
 CW_H H VSS 0.3f

@@ -10,7 +10,7 @@ XMP0 Y A VDD VDD sg13_lv_pmos w=1.20u l=0.13u
 .ends
 .subckt fadb_module2 H HB CI SI VDD VSS
 XMB1 SI HB CI VSS sg13_lv_nmos w=0.31u l=0.13u
-XMB2 SI H CI VDD sg13_lv_pmos w=0.51u l=0.13u
+XMB2 SI H CI VDD sg13_lv_pmos w=0.41u l=0.13u
 XMB3 SI CI H VDD sg13_lv_pmos w=0.31u l=0.13u
 XMB4 SI CI HB VSS sg13_lv_nmos w=0.31u l=0.13u
 CW_H H VSS 0.3f

@@ -437,8 +437,16 @@ sizing loop on extracted netlists) was made by reading.
        4.69 to 3.59 fF and HB's from 4.03 to 3.27 fF. fa64_fadb at tt and ss
        before and after is in the Layout section of the ember_fadb_1 page:
        the jitter fell from 368.8 to 353.2 ps at tt and the largest sum delay
-       from 476.0 to 469.8 ps, so the failing case still stands. The sizing
-       loop on extracted netlists, its other half, comes with the next issue.
+       from 476.0 to 469.8 ps. The sizing loop on extracted netlists, its
+       other half, then re-sized the cell (Results on the Sizing page):
+       fa64_fadb went from 218.7 / 350.3 ps of gap and 353.4 / 714.2 ps of
+       jitter at tt / ss to 223.5 / 353.8 ps and 354.5 / 708.9 ps, and the
+       largest sum delay from 469.8 / 908.1 to 465.9 / 894.7 ps, against
+       222.3 / 358.1 ps for the kit adder netlist (Re-sized on extracted
+       netlists on the ember_fadb_1 page). The failing case still stands:
+       the history spread of the floating nets holds the jitter, and no
+       width step within the rows lowered it. ``make wiring`` rewrote
+       ``reports/wiring_ember_fadb_1.csv`` for the re-sized cell.
    * - DR-22
      - medium
      - In a routed block, ember_tap as the only filler leaves a one-site gap
@@ -455,9 +463,19 @@ sizing loop on extracted netlists) was made by reading.
        can be matched against the committed CDL.
      - Each candidate is extracted from its own GDS and CDL into its own run
        folder, and the loop checks the extracted widths.
-     - Comes with the next issue, the sizing loop on extracted netlists.
-       ``make size`` still sizes on schematics, one candidate at a time on
-       no extraction.
+     - ``make size`` draws each candidate into a folder of its own under
+       ``build/sizing/extracted/layouts/`` and runs signoff's drc and
+       ``signoff extract`` there through ``signoff/candidate.toml``, the
+       folder and cell named with ``-D``, with ``--to``, ``--out`` and
+       ``-j 1`` (the section Candidates on extracted netlists of the
+       Sizing page). The width check matches each extracted device to the
+       candidate's CDL by kind, gate and drain-source pair, and stops the
+       run on any difference. ``tests/test_sizing_extracted.py`` refuses a
+       hand-written netlist one step wider, one with a narrower finger, a
+       longer gate, a moved gate and a width without its unit, and a real
+       extraction of a candidate one step wider at MD3 than the cell
+       against the cell's own CDL, the failing case of this row. Every row
+       of the trajectories names the netlist it was simulated on.
    * - DR-24
      - high
      - A kept widening can need 29 or 30 sites where the goal is 28.
@@ -469,8 +487,12 @@ sizing loop on extracted netlists) was made by reading.
        13.5 to 13.9 um refused at 28 sites and drawn at 29; the adder refuses
        the same order). Fingers of a device wider than its row are drawn
        where the slots are given (``tests/test_rows.py``, and the finger
-       kit run on the Row template page). Recording "no fit" in a sizing
-       trajectory comes with the next issue.
+       kit run on the Row template page). In a sizing trajectory a candidate
+       that the generator refuses is recorded as ``no fit`` with the
+       generator's message and not simulated, and one that fails signoff's
+       drc as ``no draw`` (``tests/test_sizing_extracted.py`` draws MM1 past
+       its row). Every device up to its largest width fits the 28 sites,
+       so the sizing run recorded no ``no fit``.
    * - DR-25
      - high
      - A placement search run afresh for every candidate, or run again in CI
@@ -485,8 +507,12 @@ sizing loop on extracted netlists) was made by reading.
        ``tests/test_placement.py`` holds a tie, a better order found second,
        the same result on two runs and a build that fails if it searches.
        signoff's rebuilt check compares the LEF built in CI with the
-       committed one. Candidates that take their parent's order come with
-       the next issue.
+       committed one. Sizing candidates take their parent's order; after a
+       kept step the search runs from the present order at the new widths,
+       with the same seed and limit, and its order is kept only if it
+       lowers the product further (the ``order`` column of the
+       trajectories; the section Candidates on extracted netlists of the
+       Sizing page).
    * - DR-26
      - medium
      - A weak device drawn with a longer gate loads the net before it more
@@ -498,8 +524,9 @@ sizing loop on extracted netlists) was made by reading.
        ``tests/test_rows.py`` tests it. A scratch cell with a weak inverter
        of series pairs passed signoff's drc and lvs (the kit run on the Row
        template page). ember_fadb_1 has no device below 0.31 um at its
-       present widths, so its wiring report holds no series pair; the sizing
-       of the next issue may make one.
+       present widths, so its wiring report holds no series pair. The
+       sizing loop starts every device at 0.31 um and never narrows below
+       it, so the re-sized cell holds none either.
    * - DR-27
      - medium
      - A loop of 60 iterations on extracted netlists takes hours, and a
@@ -508,12 +535,24 @@ sizing loop on extracted netlists) was made by reading.
      - Results are cached by widths, order and tool versions, a failed
        candidate stops the run, ties go by device name, and the run ends by
        simulating the final point and its one-step neighbours.
-     - On schematics, ``make size`` caches its results (keyed as under
-       DR-32), resumes from the cache, stops on a failed run with the
-       candidate's folder in its message, and gives a tie to the device name
-       that sorts first (``tests/test_sizing.py``). The end check of the
-       final point's one-step neighbours, and the loop on extracted
-       netlists, come with the next issue.
+     - ``make size`` caches every run on an extracted netlist by its deck,
+       the candidate's widths and order, the digests of its drawn files and
+       the versions of ngspice, Magic and signoff, and keeps each drc
+       verdict the same way, so a stopped run resumes
+       (``tests/test_sizing_extracted.py``: a stored candidate is found
+       again, and another width, another order, another Magic or signoff
+       version misses). A failed drc report, extraction, width check or
+       simulation stops the run with the candidate's folder. A tie goes to
+       the device name that sorts first, tested with two equal candidates
+       in both orders. Each loop and the stage step end by running the final
+       point again, without the cache, and every one-step neighbour; the run
+       fails if one lowers the figure or if the final figure is more than
+       1 % from the trajectory's, tested with a neighbour just lower and a
+       figure 1.02 % off in either sense (the section End check of the
+       Sizing page). The run that wrote the reports took 2493 s on the 8-core
+       machine, with 89 of its runs from the cache of two stopped attempts
+       (about 95 minutes of wall time in all, Results on the Sizing page);
+       its three end checks found no lower neighbour.
 
 Findings of the review after the re-laid adder
 -----------------------------------------------
@@ -589,15 +628,16 @@ budgets (DR-29 to DR-33). Those runs were made outside this project.
      - ``make size`` judges every candidate on a worst-history walk, built
        by ``pattern.history_walk`` from the last whole run, and runs the whole
        sequence at the start, on every kept point and at the end (see the
-       Sizing page). In the run that wrote ``reports/`` the cell's walks took
-       114 to 121 states against 514, the walk's largest delay stayed within
-       0.2 ps of the whole run's on every iteration, and the run took 2025 s
-       on four workers (131 ngspice runs, 4119 CPU-s in ngspice).
+       Sizing page). On extracted netlists, in the run that wrote
+       ``reports/``, the cell's walks took 113 to 119 states against 514 and
+       the walk's largest delay stayed within 0.01 ps of the whole run's on
+       every iteration of both loops. The walk missed the whole run's gap,
+       so the restoring-stage step judges its candidates on whole runs
+       (S-1 below), and the run took 2493 s on 8 workers with 89 runs from
+       the cache of two stopped attempts (Results on the Sizing page).
        ``tests/test_sizing.py`` checks the walk (every transition entered
        from its history, a missing or garbled mapping refused) and the
-       choice of the worst history in both orders and on a tie. The loop on
-       extracted netlists, where the saving matters most, comes with the
-       next issue.
+       choice of the worst history in both orders and on a tie.
    * - DR-31
      - high
      - A sequence split into segments starts each from an operating point,
@@ -708,5 +748,41 @@ generators. Those runs were made outside this project.
        ember_fadb_1, 1,002 were refused and 78 drawn, and every drawn one
        passed signoff's drc and lvs. One signoff drc of ember_fadb_1 with
        its tap took 5.7 to 7.3 s of wall time (12 to 14 CPU-s) on the
-       8-core machine. The sizing loop on extracted netlists, which will
-       judge each candidate so, comes with the next issue.
+       8-core machine. The sizing loop on extracted netlists now judges
+       each candidate so before it is extracted (see DR-23); with ``-j 1``
+       one such drc took about 17 s.
+
+Findings of the sizing run on extracted netlists
+------------------------------------------------
+
+This finding came from the project's own ``make size`` run of the change
+that closed the loop on extracted netlists, not from a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S-1
+     - medium
+     - The restoring-stage step judged candidates on the worst-history
+       walk, which on schematics gave the whole run's gap within 0.1 ps. On
+       the extracted cell, at the stage's first point, the whole run gave a
+       gap of 244.9 ps at tt and 387.3 ps at ss, the walk 184.8 ps and
+       332.2 ps, and a walk that entered each transition from the state of
+       its largest gap also 184.8 ps at tt. The step kept a change that
+       lowered the walk's gap while the whole run's grew, from 244.9 to
+       249.2 ps at tt. The floating nets remember more than the one state
+       before a transition that the walk reproduces.
+     - The stage step and its end check judge every candidate on the whole
+       history-complete sequence at tt and ss. The loops keep the walk for
+       the power-delay product, whose largest delay the walk gave within
+       0.01 ps of the whole run on every iteration of the run.
+     - ``tests/test_sizing_extracted.py`` checks that the stage step runs
+       every candidate on the whole sequence. The two stopped attempts are
+       described under Restoring stage on the Sizing page; the committed
+       ``reports/sizing_stage.csv`` comes from whole runs only.

@@ -69,8 +69,10 @@ the top cell, so that benches can probe them after extraction.
 Sizes
 -----
 
-The widths come from ``make size`` (see the Sizing page). The reports in
-``reports/`` were written by the run committed in 0ad2609.
+The widths come from ``make size``, the sizing loop on the extracted netlist
+of each candidate's own layout (see the Sizing page), which writes them into
+``ember/cells/fadb_widths.py``. The reports in ``reports/`` come from the
+run described under Results on that page.
 
 .. list-table::
    :header-rows: 1
@@ -78,41 +80,105 @@ The widths come from ``make size`` (see the Sizing page). The reports in
 
    * - Devices
      - Width
-   * - MD3, MD7, MD8
-     - 0.41 um
-   * - MB2
+   * - MD4
      - 0.51 um
+   * - MD1, MD6, MD7, MD8, MB2
+     - 0.41 um
    * - the other core devices
      - 0.31 um, the smallest contacted width
    * - MS1 / MS2 (first S inverter)
-     - 0.40 / 0.50 um
+     - 0.50 / 0.50 um
    * - MS3 / MS4 (S output inverter)
-     - 0.50 / 0.70 um
+     - 0.70 / 0.90 um
    * - MS5 / MS6 (first CO inverter)
-     - 0.31 / 0.31 um
+     - 0.51 / 0.31 um
    * - MS7 / MS8 (CO output inverter)
      - 0.70 / 0.90 um
 
 Every gate is 0.13 um long. The widest core device is 0.70 um and the widest
 stage pMOS 0.90 um, because wider devices would close the gap between the
-device rows that the routing needs (see Layout).
+device rows that the routing needs (see Layout). The cell stays 28 sites
+wide and keeps its order of device groups: the placement search, run again
+after each kept step, found the same order every time.
 
-The loop stopped early. In the module1 loop, one widening lowered the
-power-delay product. In the loop on the whole cell, four widenings did. On
-the schematic, the stage step ended at a gap of 84.4 ps at tt and 134.0 ps at
-ss, which is above the rows fadb_gap_tt (60 ps) and fadb_gap_ss (95 ps).
-These are schematic figures from an earlier ``reports/sizing_stage.csv``,
-on a pattern that took each transition once. The rows are judged by the
+The loops on extracted netlists widened MD4, MD7 and MD8 in module1, then
+MB2, MD6, MD4 and MD1 in the whole cell, and the stage step widened MS5
+twice. None of the neighbours of the final point lowered its figure. The
+stage step stopped with both output inverters at their largest widths, at a
+gap of 223.1 ps at tt and 354.2 ps at ss on the sizing bench, far above the
+rows fadb_gap_tt (60 ps) and fadb_gap_ss (95 ps). The rows are judged by the
 fa64_fadb bench on the extracted cell, with an extracted ember_latp_1 on each
 output, over every history of every transition (see Delays and history
-below). In the ``make benches`` run of commit f78b95d it gives a gap of
-218.7 ps at tt and 350.3 ps at ss and a jitter of 353.4 ps and 714.2 ps. All
-four rows miss and stand on the pending list with these values. In the same
-run, the kit adder netlist gives 117.2 ps and 192.8 ps of gap and 151.5 ps
-and 243.7 ps of jitter through the same bench, so the extracted cell has
-nearly twice the kit's gap at tt and more than twice its jitter. The figures
-of the first layout are under Layout. The datasheet of ember_fadb_1 gives
-every figure beside the kit adder's.
+below). Re-sized on extracted netlists below gives its figures before and
+after the re-size, beside the kit adder netlist. All four rows still miss
+and stand on the pending list with the new values. The datasheet of
+ember_fadb_1 gives every figure beside the kit adder's, and the figures
+before the re-size beside those of its build.
+
+Re-sized on extracted netlists
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures are from ``make benches``: the re-laid cell at the widths of the
+schematic loop at commit f78b95d, and the re-sized cell in the run of the
+change that added ``ember/cells/fadb_widths.py``. The kit adder netlist runs
+in the same bench (fa64_kit) and did not change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure, tt / ss
+     - Re-laid
+     - Re-sized
+     - Kit adder netlist
+   * - fa64 gap (ps)
+     - 218.7 / 350.3
+     - 223.5 / 353.8
+     - 117.2 / 192.8
+   * - fa64 jitter (ps)
+     - 353.4 / 714.2
+     - 354.5 / 708.9
+     - 151.5 / 243.7
+   * - fa64 largest sum delay (ps)
+     - 469.8 / 908.1
+     - 465.9 / 894.7
+     - 222.3 / 358.1
+   * - fa64 largest carry delay (ps)
+     - 376.3 / 625.2
+     - 388.9 / 646.5
+     - 193.6 / 306.7
+   * - fa64 largest history spread (ps)
+     - 202.7 / 464.1
+     - 213.9 / 483.7
+     - 19.8 / 42.0
+   * - fa64 power (uW)
+     - 13.1 / 10.5
+     - 13.46 / 10.84
+     - 16.34 / 13.05
+   * - module1 H low (% of VDD)
+     - 35.7 / 37.6
+     - 35.2 / 36.9
+     - -
+   * - module1 HB high (% of VDD)
+     - 65.4 / 63.0
+     - 65.9 / 63.8
+     - -
+   * - chain4_fadb ripple (ps)
+     - 931.4 / 1553.4
+     - 929.7 / 1554.3
+     - -
+
+The re-size took 4 ps off the largest sum delay at tt and 13 ps at ss, and
+made CO later by 13 and 21 ps, so the gap grew by 4.8 ps at tt and 3.5 ps at
+ss, and the jitter moved by about 1 ps at tt and fell by 5 ps at ss. The cell
+is still about twice as slow as the kit adder netlist, with twice its gap and
+more than twice its jitter, so the failing case of DR-21 still stands: what
+holds the jitter is the history spread of the floating nets, which no width
+step within the rows reduced. The sizing bench, with the latch's two input
+gates on each output in place of the extracted latch, gave the final cell a
+gap of 223.1 / 354.2 ps, a jitter of 354.9 / 709.8 ps and a largest sum delay
+of 466.7 / 895.8 ps (``reports/sizing_stage.csv``), within 1 ps of fa64_fadb,
+a second simulation of the same netlist by another deck.
 
 Layout
 ------
@@ -273,7 +339,7 @@ with spreading 464.3 / 893.7 ps, 97.4 / 259.5 ps and 353.9 / 709.3 ps; the
 committed order is the search's, with its objective as specified. The
 layout alone moves fa64_fadb only a little towards the figures without
 wiring (222 ps of largest sum delay at tt). The sizing loop on extracted
-netlists, which comes next, sizes on this wiring.
+netlists then sized the cell on this wiring (see Sizes).
 
 How much each net's wiring costs was measured once, outside the make
 targets: fa64_fadb at tt ran through the project's bench code on the

@@ -3,69 +3,76 @@ Sizing
 
 The widths of ember_fadb_1 come from the iterative loop of *Performance
 Analysis of Low-Power 1-Bit CMOS Full Adder Cells* (Shams, Darwish and
-Bayoumi, Sections IV-A-2 and VI-A), run in ngspice on the schematics of the
-cell sources, followed by a step of the project's own that sizes the restoring
-stage for the gap rows. Every candidate is judged on a worst-history walk,
-which enters each transition from the state that was worst for it in the last
-run of the history-complete sequence. ``make size`` runs the loops and writes
-their trajectories to ``reports/``. The final widths are then copied into
-``WIDTHS`` in ``ember/cells/fadb_core.py`` and ``STAGE_WIDTHS`` in
-``ember/cells/fadb.py``, and extraction confirms the result.
-
-The widths that the cell sources hold now come from an earlier run, which
-judged every candidate on a walk that took each transition once. They are not
-the widths with which the run under Results ends (see Final widths). They are
-kept until the loop runs on extracted netlists.
+Bayoumi, Sections IV-A-2 and VI-A), followed by a step of the project's own
+that sizes the restoring stage for the gap rows. The paper ran its loop on
+schematics, which carry no wiring. On the pass-transistor nets of cell DB the
+wiring more than doubled the data-dependent jitter (DR-21), so ``make size``
+now runs the loop on the netlist that ``signoff extract`` writes from each
+candidate's own layout: the loop sizes the very netlist that sign-off
+judges. The run ends with a check that its end point is a local optimum, and
+writes the final widths into ``ember/cells/fadb_widths.py``, a generated file
+that ``ember/cells/fadb_core.py`` and ``ember/cells/fadb.py`` read, so that
+no width is copied by hand.
 
 Running it
 ----------
 
 ``make size`` runs ``python -m ember.sizing`` and is never run by ``make``,
-``make check`` or CI. It sizes module1 alone, then the whole cell from the
-module1 result, then the restoring stage. Each iteration prints one line with
-the figures of the whole run and of the walk, each loop ends with the two at
-its final widths, and the run ends with its cost and the two width
-dictionaries in the form that the cell sources take.
+``make check`` or CI. ``make size SIZE=--schematic`` runs the same loops on
+the schematic with a fixed wire on every net, as the paper did, and writes
+``reports/sizing_schematic_*.csv`` instead; it writes no widths. It was not
+run whole for this change; ``tests/test_sizing.py`` runs two iterations of
+its module1 loop. The loops
+take the cell, its benches, the devices that they may size and the bounds
+from the cell's own module (``sizing()`` in ``ember/cells/fadb.py``, which
+returns an ``ember.sizing.plan.Plan``), so another adder needs a plan of its
+own and no change to the loop. ``--cell`` names the cell (ember_fadb_1 by
+default).
 
-Every ngspice process runs in its own folder under ``build/sizing/``, with the
-characteriser's ``.spiceinit`` (one thread), and the pool is as wide as the
-processor affinity allows. The candidates of an iteration run side by side.
-A waveform is deleted once it is measured, and the deck and log stay.
+The run sizes module1 alone from the smallest width, then the whole core from
+the module1 result, then the restoring stage. Each iteration prints one line,
+each loop ends with its end check, and the run ends with its cost and the
+final widths. It stops on the first error and resumes from its cache (see
+Cache) when it is started again.
 
-The run that wrote the reports in ``reports/`` was started as
-``taskset -c 4-7 make size``, so its pool had four workers. It cost:
+Candidates on extracted netlists
+--------------------------------
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 60
+Each distinct candidate (its widths and its order of device groups) is drawn
+once by the cell's generator, through ``ember.cells.changed.netlist``, into a
+folder of its own under ``build/sizing/extracted/layouts/``. The folder holds
+the cell's GDS, CDL and LEF, those of ember_tap and the site, and
+``candidate.json`` with the widths and order. Candidates take their parent's
+order. A candidate that the generator refuses is recorded as ``no fit`` with
+the generator's message, and is not simulated. Then, in that folder:
 
-   * - Quantity
-     - Value
-   * - Wall time
-     - 2025 s
-   * - CPU time
-     - 4178 s, of which 4119 s in ngspice
-   * - ngspice runs
-     - 131, and 2 results from the cache
-   * - module1
-     - 8 runs: 2 whole, 2 walks, 4 candidates
-   * - whole cell
-     - 49 runs: 6 whole, 6 walks, 37 candidates
-   * - restoring stage
-     - 74 runs and 2 cache hits: 6 whole, 6 walks and 64 candidates, over
-       both corners
+1. signoff's drc runs on the candidate and the tap, through
+   ``signoff/candidate.toml`` with ``-D run=FOLDER -D cell=NAME``, ``--out``
+   in the folder and ``-j 1``. A candidate that fails is recorded as
+   ``no draw`` with the failed rules, and is not simulated (DR-35: the
+   generator has drawn changed netlists with rule errors).
+2. ``signoff extract`` writes its netlist with ``--to`` and ``--out`` in the
+   folder and ``-j 1``, its files named through the same ``-D`` entries, so
+   that candidates run side by side never share a file (DR-23).
+3. The width check compares every device of the extracted netlist with the
+   candidate's CDL and stops the run on a difference. Extraction renumbers
+   the devices, so each is matched by its kind, its gate net and the pair of
+   its drain and source nets; the total width of every match, fingers
+   summed, and its length must agree within 0.5 nm.
+4. The bench deck includes the extracted netlist. The drivers' ember_inv_1
+   stays a schematic, as in the schematic benches.
 
-The two cache hits are the whole run and the walk of the stage's first point
-at tt, which the cell loop had already run at the same widths.
+The devices of the worst path are listed from the candidate's own CDL,
+flattened, because the extracted netlist numbers them anew. Nets inside the
+core subcell are named as Magic names them (``xcore_n1``).
 
-Two options help between runs:
-
-- ``python -m ember.sizing --write benches`` writes the four benches at the
-  widths that the cell sources hold now. The committed copies in
-  ``benches/`` must equal what it writes, and a test checks this, so run it
-  after you change a width.
-- ``python -m ember.sizing --measure fadb_cell --corner ss`` runs one bench at
-  the present widths and prints the delay of every transition.
+After a kept step the placement search (see Device groups and the placement
+search on the Row template page) runs again at the new widths, from the
+present order, with its fixed seed, limit and tie rule. If it finds another
+order, that order is drawn at the new widths and kept only if it lowers the
+product below that of the kept step; the report's ``order`` column says
+which. A kept order would be written to ``ember/cells/fadb_order.py`` with a
+first line that names the sizing run.
 
 Benches
 -------
@@ -108,23 +115,46 @@ drives one ember_inv_1 gate and gives the time reference of the Benches page.
      - S and CO: gates of a 1.00 um pMOS and a 0.82 um nMOS (the C2MOS input
        of the latch) and 2 fF of wiring
 
+These are the schematic benches, which ``--schematic`` runs. On extracted
+netlists the loops run two benches of the same kind on the whole extracted
+cell (``sizing()`` in ``ember/cells/fadb.py``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 12 42
+
+   * - Bench
+     - Driven nets
+     - Transitions
+     - Outputs and loads
+   * - ``fadb_module1_extracted``
+     - A, B; CI held low through its drivers
+     - 16
+     - H and HB, probed inside the cell (the labels of the top cell), with
+       the loads that the cell gives them. S and CO take the latch input
+       and 2 fF of wiring, as in ``fadb_cell``.
+   * - ``fadb_cell_extracted``
+     - A, B, CI
+     - 64
+     - S and CO: as ``fadb_cell``
+
 The committed decks in ``benches/`` and ``--measure`` take each transition
-once, in the walk described under Patterns. The loops run ``fadb_module1``
-and ``fadb_cell`` on the history-complete sequence and on the worst-history
-walks instead.
+once, in the walk described under Patterns. The loops run their benches on
+the history-complete sequence and on the worst-history walks instead.
 
 The adder benches of Benches and figures load S and CO with the extracted
 ember_latp_1 instead. fadb_cell keeps the two gates, because the sizing
 reports in ``reports/`` and the Study of the unbuffered DB core, which runs
 fadb_cell on extracted netlists, were made with them.
 
-The module loads copy what each net drives inside the cell. H drives the gates
+In the schematic module benches, the module loads copy what each net drives
+inside the cell. H drives the gates
 of MB2, MM1 and MM4 and the source of MB3, and HB drives the gates of MB1, MM2
 and MM3 and the source of MB4. Load devices have the smallest width. Every net
 that the cell keeps inside (H, HB, SI, COI, the XOR and XNOR stack nodes, SB
 and COB) carries 0.3 fF of wiring.
 
-Two supplies feed each bench. One feeds the schematic and the last inverter
+Two supplies feed each bench. One feeds the cell and the last inverter
 of each driver, and the power is the mean power drawn from it over the
 transitions, so that the charge that the pass devices take through A and CI is
 counted. The other feeds the first inverters, the reference drivers and the
@@ -156,8 +186,7 @@ otherwise. A tie goes to the transition that sorts first by before and after
 state in binary order, so the walk never changes for the same histories. A
 mapping that misses a transition, names one in which no input changes or
 holds a state of another width is refused. In the run below the walks took
-114 to 121 states for the cell at tt, 115 to 117 at ss, and 24 and 25 for
-module1.
+113 to 119 states for the cell and 24 for module1.
 
 The committed decks and ``--measure`` use the older walk, an Eulerian circuit
 of all input-to-input transitions, self-loops included. It starts and ends
@@ -166,7 +195,8 @@ with every input low and takes each transition exactly once.
 Each step lasts 2 ns at both corners, and the sources ramp in 100 ps at its
 start. At the end of every step each output must lie on the side of 50 % that
 its function gives, or the run stops with an error that names the step. The
-largest delay in the stage report, 531.2 ps for S at ss, leaves a wide margin.
+largest delay in the stage report, 895.8 ps for S at ss, leaves a margin of
+more than half the step.
 
 Delays follow the Time reference and Transitions that count sections of the
 Benches page. A transition is timed from the 50 % crossing of the last
@@ -196,10 +226,10 @@ The candidates are the listed devices that the loop may size and that are
 still below their largest width. Each is widened by one step in its own run
 on the walk, and the widening that lowers the power-delay product (mean power
 times the largest delay of the walk) most is kept. A tie goes to the device
-name that sorts first. The loop stops when no widening lowers the product, or
-after 60 iterations. The kept point starts the next iteration, so the whole
-sequence runs at the start and on every kept point, and the final point's
-whole run is the end check reported against its walk.
+name that sorts first, and a candidate that is ``no fit`` or ``no draw``
+takes no part. The loop stops when no widening lowers the product, or after
+60 iterations. The kept point starts the next iteration, so the whole
+sequence runs at the start and on every kept point.
 
 .. list-table::
    :header-rows: 1
@@ -216,6 +246,9 @@ whole run is the end check reported against its walk.
      - ``LARGEST`` of ``ember/cells/fadb_core.py`` (0.70 and 0.70 um)
    * - Largest stage width, nMOS and pMOS
      - ``LARGEST`` of ``ember/cells/fadb.py`` (0.70 and 0.90 um)
+   * - Sites
+     - 28, ``SITES`` of ``ember/cells/fadb.py``; the generator never widens
+       the cell
    * - Iterations
      - 60 for each loop, 30 for the restoring stage
 
@@ -224,20 +257,41 @@ The module1 loop sizes MD1 to MD8 on ``fadb_module1``. The cell loop sizes the
 other core devices at the smallest width. The stage is held at its start
 widths during both loops.
 
+Every device up to its largest width fits in the 28 sites: a candidate with
+every device at its largest width was drawn and simulated in a test. So in
+this cell ``no fit`` only stands for a width past the row, which the loop
+never proposes; ``tests/test_sizing_extracted.py`` checks that such a
+candidate (MM1 at 0.81 um, past the 0.70 um of the NMOS row) is recorded as
+``no fit`` and not simulated.
+
 Restoring stage
 ---------------
 
 The restoring stage is not part of the paper, and it is sized for the gap rows
 fadb_gap_tt and fadb_gap_ss, read from ``signoff/central.limits.toml``. The
 gap is the largest magnitude of the S delay minus the CO delay within a
-transition in which both outputs count. Each iteration runs ``fadb_cell`` on
-the whole sequence at tt and ss, builds each corner's walk from that corner's
-whole run, and judges the present widths and every candidate on the two
-walks. The objective is the larger of the two gaps, each divided by its row's
-limit. Each candidate moves one stage device one step up or down, within the
+transition in which both outputs count. Each iteration runs the cell bench
+on the whole sequence at tt and ss, and judges the present widths and every
+candidate on those whole runs. The objective is the larger of the two gaps,
+each divided by its row's limit.
+
+Each candidate moves one stage device one step up or down, within the
 smallest and largest widths. The best candidate is kept while it improves the
-objective, for at most 30 iterations, and a tie goes to the candidate listed
+objective, for at most 30 iterations, and a tie goes to the label that sorts
 first (stage device order, wider before narrower).
+
+In the schematic run of commit 0ad2609 the stage was judged on the walks,
+and the walks gave the whole run's gap within 0.1 ps. On the extracted cell
+they do not: at the stage's first point the whole run gave a gap of 244.9 ps
+at tt and 387.3 ps at ss, and the worst-history walk 184.8 ps and 332.2 ps.
+A walk that entered each transition from the state of its largest gap, tried
+with code that has since been removed, gave the same 184.8 and 332.2 ps. The
+first two attempts of the run below judged the stage on these walks and were
+stopped after two iterations: the step had kept a change that lowered the
+walk's gap while the whole run's grew, from 244.9 to 249.2 ps at tt. The
+floating nets remember more than the one state before a transition that the
+walk reproduces, so the stage is judged on whole runs, at about four times
+the cost of a walk (S-1 on the Design review page).
 
 The stage starts from the best sizes of the schematic probe in the library
 architecture (0.50/0.50 um first S inverter, 0.20/0.20 um first CO inverter,
@@ -245,18 +299,43 @@ architecture (0.50/0.50 um first S inverter, 0.20/0.20 um first CO inverter,
 The probe found that a small first CO inverter centres the gap and that every
 keeper made the gap and the jitter worse, so the stage has no keeper.
 
+End check
+---------
+
+Each loop and the stage step end by running their final point again, and
+each of its one-step neighbours: every device that the loop sizes one step
+wider and one step narrower, within its bounds. These runs take nothing from
+the cache. On extracted netlists each of them is drawn, checked in drc,
+extracted and width-checked anew in ``build/sizing/extracted/end/``. A loop's
+final point runs its whole sequence again, and the neighbours run on the
+walk built from it; the stage's final point and neighbours run whole.
+
+The run fails, and writes no widths, when a neighbour lowers the figure (the
+product for a loop, the objective for the stage), when the final point's
+figure run again differs from the trajectory's by more than 1 %, or when a
+loop's walk built again is not the trajectory's. A neighbour that is
+``no fit`` or ``no draw`` lowers nothing. The end check of each part is the
+last row (``end``) of its trajectory, and ``reports/sizing_end.csv`` lists
+every neighbour with its figure.
+
 Cache
 -----
 
 Every finished run is kept under ``build/sizing/cache/``, one file per run
 holding its measured delays and power, not its waveform. The key is the text
-of the simulated deck, which carries the schematic netlist, the widths, the
-pattern, the step and the corner, together with the tool versions: the
-``ngspice -v`` version line, a digest of the kit model files that the deck's
-``.lib`` lines name and of every file that they include, the ``.spiceinit``
-text with the compact models that it loads, and the code that measures a
-waveform. A changed bench, pattern, corner, model or measurement therefore
-misses the cache and runs again.
+of the simulated deck, which carries the pattern, the step, the corner and
+the widths, together with the tool versions: the ``ngspice -v`` version
+line, a digest of the kit model files that the deck's ``.lib`` lines name and
+of every file that they include, the ``.spiceinit`` text with the compact
+models that it loads, and the code that measures a waveform. A run on an
+extracted netlist is keyed by its deck without the netlist's path, and also
+by the candidate's widths and order, the digests of the files that the
+generator drew (GDS, CDL and LEF of the cell and of the tap), ``magic
+--version`` and ``signoff --version``. A changed bench, pattern, corner,
+model, measurement, width, order, drawing or tool therefore misses the
+cache and runs again. The drc verdict of each drawn candidate is kept the
+same way, so a resumed run draws every candidate again (about 0.05 s each)
+but runs no drc, extraction or simulation that it has already run.
 
 An entry is written to a temporary name and renamed, so that a stopped run
 leaves no part of one. Run ``make size`` again to resume: every finished run
@@ -267,16 +346,24 @@ the run with its path. Delete it to run that deck again.
 
 A run that fails stops the loop. The error names the bench, the corner and
 the run folder, which carries the candidate's name (for example
-``build/sizing/fadb/iteration_03/MD4``), and the runs of its batch that have
-not started are cancelled.
+``build/sizing/extracted/fadb/iteration_03/MD4``), and the runs of its batch
+that have not started are cancelled. A failed drc report, a failed
+extraction and a netlist that fails the width check stop the run too, with
+the candidate's folder under ``layouts/``.
 
 Reports
 -------
 
 Each report starts with the command that wrote it and the width limits of the
-run. Each iteration has two rows: the whole run of the present widths
-(``whole``) and the walk (``walk``), with the candidates measured on that
-walk and the change that was kept (``none`` on the last iteration).
+run. In a loop's trajectory each iteration has two rows: the whole run of the
+present widths (``whole``) and the walk (``walk``), with the candidates
+measured on that walk and the change that was kept (``none`` on the last
+iteration). The stage's trajectory has one ``whole`` row an iteration. The
+last row of each trajectory, ``end``, is the end check's run of the final
+point, restoring stage included. Every row gives the width of every device
+of the cell, because every candidate is the whole cell, and the netlist it
+was simulated on: ``extracted`` and the first 12 hex digits of the digest of
+the candidate's GDS, or ``schematic``.
 
 .. list-table::
    :header-rows: 1
@@ -285,25 +372,38 @@ walk and the change that was kept (``none`` on the last iteration).
    * - Report
      - Columns
    * - ``reports/sizing_module1.csv``, ``reports/sizing_fadb.csv``
-     - iteration, run (``whole`` or ``walk``), states of the pattern, worst
-       transition (``history_``, ``from_`` and ``to_`` states), output, its
-       delay (the largest of the pattern), the path devices, each candidate's
-       PDP, the widened device, power, PDP and the width of every device
-       sized
+     - iteration, run (``whole`` or ``walk``), netlist, states of the
+       pattern, worst transition (``history_``, ``from_`` and ``to_``
+       states), output, its delay (the largest of the pattern), the path
+       devices, each candidate's PDP in fJ (or ``no fit``, ``no draw``), the
+       widened device, what the placement search after the step gave,
+       power, PDP and the width of every device
    * - ``reports/sizing_stage.csv``
-     - iteration, run, objective, and at each corner the states of the
-       pattern, the gap and its transition, jitter, largest S and CO delays,
-       power and largest history spread, then each candidate's objective, the
-       change kept and the stage widths
+     - iteration, run, netlist, objective, and at each corner the states of
+       the pattern, the gap and its transition, jitter, largest S and CO
+       delays, power and largest history spread, then each candidate's
+       objective, the change kept and the width of every device
+   * - ``reports/sizing_end.csv``
+     - part, point (``final`` or a neighbour such as ``MD3+``), netlist, its
+       figure, the final point's figure, and whether it is lower
 
-The path, the candidates and the change are empty on the ``whole`` rows.
+The path, the candidates and the change are empty on a loop's ``whole``
+rows.
 
 Results
 -------
 
 These figures are from the ``make size`` run that wrote the reports in
-``reports/``, on schematics at tt unless a corner is given. Each loop row
-gives the largest delay, the power and the PDP.
+``reports/`` and ``ember/cells/fadb_widths.py``, on the extracted netlists
+of signoff 1.6c with Magic 8.3.629 and ngspice-45, at tt unless a corner is
+given. It ran on the 8-core machine with 8 workers. It took 2493 s of wall
+time and 13,296 CPU-s in ngspice, Magic and signoff, and stored 119 ngspice
+runs; 89 of its runs (module1, the cell loop and the stage's first point)
+came from the cache of two earlier attempts, which were stopped in the stage
+step after 40 and 13 minutes (see Restoring stage). Those attempts ran the
+two loops whole: the loops with their end checks took about 33 minutes, and
+the stage step with its end check about 33 minutes more. Each loop row gives
+the largest delay, the power and the PDP.
 
 .. list-table::
    :header-rows: 1
@@ -313,24 +413,24 @@ gives the largest delay, the power and the PDP.
      - Start, whole run
      - End, whole run
      - End, walk
-   * - module1, 2 iterations
-     - 108.0 ps, 2.835 uW, 0.3061 fJ
-     - 93.0 ps, 2.892 uW, 0.2691 fJ
-     - 93.0 ps, 3.306 uW, 0.3076 fJ (25 states)
-   * - whole cell, 6 iterations
-     - 320.9 ps, 9.418 uW, 3.0223 fJ
-     - 282.2 ps, 9.686 uW, 2.7338 fJ
-     - 282.1 ps, 10.008 uW, 2.8231 fJ (121 states)
+   * - module1, 4 iterations
+     - 289.2 ps, 10.487 uW, 3.0325 fJ
+     - 247.1 ps, 10.526 uW, 2.6008 fJ
+     - 247.1 ps, 11.881 uW, 2.9355 fJ (24 states)
+   * - whole cell, 5 iterations
+     - 505.9 ps, 13.252 uW, 6.7048 fJ
+     - 465.8 ps, 13.447 uW, 6.2634 fJ
+     - 465.8 ps, 14.954 uW, 6.9654 fJ (119 states)
 
-The module1 loop widened MD3 once. The cell loop widened MB2, MD7, MD8, MD4
-and MD7 again. Both stopped because no single widening lowered the product on
-the walk. At the end of the cell loop the worst transition is S from A, B, CI
-= 1, 0, 0 to 1, 1, 0, after 1, 0, 0. On every iteration the walk's largest
-delay was within 0.2 ps of the whole run's, and the walk named the same worst
-transition and history. The walk's power was 3 to 8 % higher than the whole
-run's for the cell and 14 to 19 % for module1, because fewer of its steps
-hold the inputs, so a PDP on a walk is compared only with another on the
-same walk.
+The module1 loop widened MD4, MD7 and MD8, and stopped because neither MD5
+nor MD6 lowered the product. The cell loop widened MB2, MD6, MD4 (to
+0.51 um) and MD1, and stopped when no device of the worst path, S from A, B,
+CI = 0, 1, 0 to 1, 1, 0, lowered it. That path runs through the restoring
+stage, which the loops do not size. On every iteration the walk's largest
+delay was within 0.01 ps of the whole run's and named the same transition.
+The placement search after each kept step found the present order again
+every time, so the cell keeps the order of ``ember/cells/fadb_order.py``.
+No candidate was ``no fit`` or ``no draw``.
 
 .. list-table::
    :header-rows: 1
@@ -342,67 +442,39 @@ same walk.
      - Start, ss
      - End, ss
    * - Gap
-     - 100.2 ps
-     - 95.6 ps
-     - 161.3 ps
-     - 155.4 ps
+     - 244.9 ps
+     - 223.1 ps
+     - 387.3 ps
+     - 354.2 ps
    * - Jitter
-     - 193.2 ps
-     - 200.5 ps
-     - 379.7 ps
-     - 391.7 ps
+     - 354.1 ps
+     - 354.9 ps
+     - 709.4 ps
+     - 709.8 ps
    * - Largest S and CO delay
-     - 282.2, 254.7 ps
-     - 285.7, 254.7 ps
-     - 525.3, 414.7 ps
-     - 531.2, 414.8 ps
+     - 465.8, 381.8 ps
+     - 466.7, 390.2 ps
+     - 895.2, 634.2 ps
+     - 895.8, 648.0 ps
    * - Largest history spread
-     - 154.8 ps
-     - 153.8 ps
-     - 348.6 ps
-     - 347.2 ps
+     - 214.6 ps
+     - 214.6 ps
+     - 485.0 ps
+     - 485.1 ps
    * - Power
-     - 9.686 uW
-     - 9.563 uW
-     - 7.698 uW
-     - 7.602 uW
+     - 13.447 uW
+     - 13.557 uW
+     - 10.803 uW
+     - 10.890 uW
 
-The step narrowed MS3 twice, and the objective fell from 1.6978 to 1.6355 on
-the whole runs (1.6997 to 1.6355 on the walks). At its final widths the whole
-runs and the walks compare as follows.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 18 18 18 18
-
-   * - End of the stage
-     - Whole, tt
-     - Walk, tt (121 states)
-     - Whole, ss
-     - Walk, ss (115 states)
-   * - Gap
-     - 95.6 ps
-     - 95.7 ps
-     - 155.4 ps
-     - 155.4 ps
-   * - Jitter
-     - 200.5 ps
-     - 200.3 ps
-     - 391.7 ps
-     - 391.1 ps
-   * - Largest S delay
-     - 285.7 ps
-     - 285.4 ps
-     - 531.2 ps
-     - 530.6 ps
-   * - Power
-     - 9.563 uW
-     - 9.786 uW
-     - 7.602 uW
-     - 8.174 uW
-
-The walk holds each transition's worst history only, so its largest history
-spread (104.7 ps at tt, 161.6 ps at ss) is no measure of the cell's.
+The step widened MS5, the nMOS of the first CO inverter, twice, which moved
+CO's largest delay from 381.8 to 390.2 ps at tt, towards S; the objective fell
+from 4.0821 to 3.7283. It
+stopped because the output inverters already stand at their largest widths
+(MS3 and MS7 0.70 um, MS4 and MS8 0.90 um), so no candidate could widen them,
+and no other change lowered the objective. Each end check ran its final
+point again within 0.001 % of the trajectory, and none of the 11, 22 and 11
+neighbours lowered the figure (``reports/sizing_end.csv``).
 
 Final widths
 ------------
@@ -412,16 +484,22 @@ Final widths
    :widths: 40 30 30
 
    * - Devices
-     - End of the run (um)
-     - Cell sources (um)
-   * - MD3, MD8
-     - 0.41
-     - 0.41
-   * - MD4
+     - Loop on extracted netlists (um)
+     - Schematic loop, before (um)
+   * - MD1
      - 0.41
      - 0.31
-   * - MD7
+   * - MD3
+     - 0.31
+     - 0.41
+   * - MD4
      - 0.51
+     - 0.31
+   * - MD6
+     - 0.41
+     - 0.31
+   * - MD7, MD8
+     - 0.41
      - 0.41
    * - MB2
      - 0.41
@@ -433,20 +511,22 @@ Final widths
      - 0.50 and 0.50
      - 0.40 and 0.50
    * - MS3 and MS4, S output inverter
-     - 0.50 and 0.90
+     - 0.70 and 0.90
      - 0.50 and 0.70
    * - MS5 and MS6, first CO inverter
-     - 0.31 and 0.31
+     - 0.51 and 0.31
      - 0.31 and 0.31
    * - MS7 and MS8, CO output inverter
      - 0.70 and 0.90
      - 0.70 and 0.90
 
-Note that the gap misses both rows (95.6 ps against 60 ps at tt, 155.4 ps
-against 95 ps at ss). The loop sizes the core for the power-delay product, not
-for the gap, and the core's largest width of 0.70 um and smallest of 0.31 um
-keep out the 0.8 um XOR devices and the 0.2 um first CO inverter with which
-the schematic probe reached 52.4 ps and 85.2 ps.
+Note that the gap still misses both rows by far (223.1 ps against 60 ps at
+tt, 354.2 ps against 95 ps at ss, on the sizing bench). The loop sizes the
+core for the power-delay product, and the largest widths that the rows take
+bound the stage. The history spread, about 215 ps at tt, is left to the
+floating nets of the core and is what the jitter rows measure; the stage
+step moved it by less than 0.1 ps. The rows are judged by fa64_fadb (see the
+ember_fadb_1 page).
 
 Latch
 -----

@@ -21,15 +21,15 @@ MACRO ember_fadb_1
         RECT 4.480 0.310 4.640 0.880 ;
         RECT 4.480 0.880 4.640 2.455 ;
         RECT 4.455 2.310 4.665 2.600 ;
-        RECT 4.480 2.465 4.640 3.035 ;
-        RECT 4.480 2.455 4.640 2.465 ;
-        RECT 5.650 1.990 5.810 2.560 ;
-        RECT 5.650 2.430 5.810 2.455 ;
+        RECT 4.480 2.365 4.640 2.935 ;
+        RECT 4.480 2.365 4.640 2.455 ;
+        RECT 5.650 1.890 5.810 2.460 ;
+        RECT 5.650 2.330 5.810 2.455 ;
         RECT 5.625 2.310 5.835 2.600 ;
         RECT 7.300 1.990 7.460 2.560 ;
         RECT 7.300 2.430 7.460 2.455 ;
         RECT 7.275 2.310 7.485 2.600 ;
-        RECT 4.455 0.310 4.665 3.035 ;
+        RECT 4.455 0.310 4.665 2.935 ;
       LAYER Metal2 ;
         RECT 2.255 2.355 7.525 2.555 ;
     END
@@ -39,18 +39,18 @@ MACRO ember_fadb_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.870 1.990 5.030 2.560 ;
-        RECT 4.870 2.430 5.030 2.905 ;
+        RECT 4.870 1.890 5.030 2.460 ;
+        RECT 4.870 2.330 5.030 2.905 ;
         RECT 4.845 2.760 5.055 3.050 ;
         RECT 6.400 0.310 6.560 0.880 ;
         RECT 6.400 0.880 6.560 2.905 ;
         RECT 6.375 2.760 6.585 3.050 ;
-        RECT 6.400 2.415 6.560 2.985 ;
-        RECT 6.400 2.415 6.560 2.905 ;
+        RECT 6.400 2.465 6.560 3.035 ;
+        RECT 6.400 2.465 6.560 2.905 ;
         RECT 8.080 1.990 8.240 2.560 ;
         RECT 8.080 2.430 8.240 2.905 ;
         RECT 8.055 2.760 8.265 3.050 ;
-        RECT 6.375 0.310 6.585 2.985 ;
+        RECT 6.375 0.310 6.585 3.035 ;
       LAYER Metal2 ;
         RECT 4.805 2.805 8.305 3.005 ;
     END
@@ -72,9 +72,9 @@ MACRO ember_fadb_1
         RECT 10.720 0.310 10.880 0.880 ;
         RECT 10.720 0.455 10.880 0.880 ;
         RECT 10.695 0.310 10.905 0.600 ;
-        RECT 10.720 2.365 10.880 2.935 ;
-        RECT 10.720 0.455 10.880 2.365 ;
-        RECT 10.695 0.310 10.905 2.935 ;
+        RECT 10.720 2.415 10.880 2.985 ;
+        RECT 10.720 0.455 10.880 2.415 ;
+        RECT 10.695 0.310 10.905 2.985 ;
       LAYER Metal2 ;
         RECT 2.255 0.355 10.945 0.555 ;
     END
@@ -84,10 +84,10 @@ MACRO ember_fadb_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 12.790 0.405 12.950 0.975 ;
-        RECT 12.790 2.410 12.950 3.010 ;
-        RECT 12.790 0.975 12.950 2.410 ;
-        RECT 12.790 0.405 13.305 3.010 ;
+        RECT 12.790 0.335 12.950 0.935 ;
+        RECT 12.790 2.310 12.950 2.910 ;
+        RECT 12.790 0.935 12.950 2.310 ;
+        RECT 12.790 0.335 13.305 2.910 ;
     END
   END S
   PIN CO
@@ -125,10 +125,10 @@ MACRO ember_fadb_1
         RECT 0.000 -0.130 13.440 0.130 ;
         RECT 8.470 0.305 8.630 0.875 ;
         RECT 8.470 0.000 8.630 0.875 ;
-        RECT 1.030 0.305 1.190 0.875 ;
-        RECT 1.030 0.000 1.190 0.875 ;
-        RECT 12.010 0.350 12.170 0.920 ;
-        RECT 12.010 0.000 12.170 0.920 ;
+        RECT 1.030 0.405 1.190 0.975 ;
+        RECT 1.030 0.000 1.190 0.975 ;
+        RECT 12.010 0.400 12.170 0.970 ;
+        RECT 12.010 0.000 12.170 0.970 ;
     END
   END VSS
   OBS
@@ -138,14 +138,14 @@ MACRO ember_fadb_1
       RECT 5.260 2.465 5.420 3.035 ;
       RECT 5.260 1.905 5.420 2.465 ;
       RECT 5.235 1.760 5.445 2.050 ;
-      RECT 6.910 0.310 7.070 0.880 ;
-      RECT 6.910 0.880 7.070 1.905 ;
+      RECT 6.910 0.360 7.070 0.930 ;
+      RECT 6.910 0.930 7.070 1.905 ;
       RECT 6.885 1.760 7.095 2.050 ;
       RECT 8.980 2.465 9.140 3.035 ;
       RECT 8.980 1.905 9.140 2.465 ;
       RECT 8.955 1.760 9.165 2.050 ;
-      RECT 10.150 2.200 10.310 2.770 ;
-      RECT 10.150 1.905 10.310 2.330 ;
+      RECT 10.150 2.300 10.310 2.870 ;
+      RECT 10.150 1.905 10.310 2.430 ;
       RECT 10.125 1.760 10.335 2.050 ;
       RECT 3.100 0.310 3.260 0.880 ;
       RECT 3.100 0.880 3.260 2.905 ;
@@ -174,24 +174,24 @@ MACRO ember_fadb_1
       RECT 9.735 2.760 9.945 3.050 ;
       RECT 9.760 2.465 9.920 3.035 ;
       RECT 9.760 2.465 9.920 2.905 ;
-      RECT 11.620 1.700 11.780 2.270 ;
-      RECT 11.620 2.140 11.780 2.905 ;
+      RECT 11.620 1.500 11.780 2.070 ;
+      RECT 11.620 1.940 11.780 2.905 ;
       RECT 11.595 2.760 11.805 3.050 ;
       RECT 0.640 0.760 0.800 1.330 ;
       RECT 0.640 0.455 0.800 1.200 ;
       RECT 0.615 0.310 0.825 0.600 ;
-      RECT 1.810 0.310 1.970 0.880 ;
-      RECT 1.810 0.455 1.970 0.880 ;
+      RECT 1.810 0.410 1.970 0.980 ;
+      RECT 1.810 0.455 1.970 0.980 ;
       RECT 1.785 0.310 1.995 0.600 ;
       RECT 1.810 2.465 1.970 3.035 ;
       RECT 1.810 0.455 1.970 2.465 ;
-      RECT 11.230 0.355 11.390 0.925 ;
-      RECT 11.230 0.455 11.390 0.925 ;
+      RECT 11.230 0.405 11.390 0.975 ;
+      RECT 11.230 0.455 11.390 0.975 ;
       RECT 11.205 0.310 11.415 0.600 ;
       RECT 11.230 2.370 11.390 2.940 ;
       RECT 11.230 0.455 11.390 2.370 ;
-      RECT 12.400 0.560 12.560 1.130 ;
-      RECT 12.400 0.455 12.560 1.000 ;
+      RECT 12.400 0.760 12.560 1.330 ;
+      RECT 12.400 0.455 12.560 1.200 ;
       RECT 12.375 0.310 12.585 0.600 ;
     LAYER Metal2 ;
       RECT 2.645 1.805 10.375 2.005 ;

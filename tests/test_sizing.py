@@ -13,7 +13,7 @@ from ember.char import CharError, corners
 from ember.char.measure import MeasureError, read_wrdata
 from ember.layout.primitives import SMALLEST_WIDTH
 from ember.sizing import SizingError, bench as benches, cache as sizing_cache, loop, paths, \
-    pattern, timing
+    pattern, runs, timing
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -424,15 +424,18 @@ def test_committed_benches_match_the_generator():
             f"{path.name} is stale; run {benches.COMMAND}"
 
 
+PLAN = fadb.sizing()
+
+
 def test_the_gap_rows_come_from_the_locked_limits():
-    limits = loop.gap_limits()
+    limits = loop.gap_limits(PLAN.stage.rows)
     print({name: value * 1e12 for name, value in limits.items()})
     assert limits == pytest.approx({"tt": 60e-12, "ss": 95e-12})
 
 
 def test_stage_candidates_keep_within_the_caps():
-    sizes = {**core.WIDTHS, **loop.stage_start()}
-    found = dict(loop.stage_candidates(sizes))
+    sizes = {**core.WIDTHS, **{name: PLAN.start[name] for name in PLAN.stage.sized}}
+    found = dict(loop.stage_candidates(PLAN, PLAN.stage, sizes))
     print(sorted(found))
     kinds = {entry[0]: entry[4] for entry in fadb.stage_devices()}
     for label, widths in found.items():
@@ -542,17 +545,19 @@ def shared_cache(tmp_path_factory):
 
 
 def module1_start():
-    return {**{name: round(SMALLEST_WIDTH, 2) for name in loop.core_names()},
-            **loop.stage_start()}
+    return dict(PLAN.start)
+
+
+def core_names(module=None):
+    return [entry[0] for entry in core.devices(module)]
 
 
 def test_two_iterations_of_the_module1_loop(tmp_path, shared_cache):
     typical = corners.load(names=["tt"])[0]
-    bench = benches.benches()["fadb_module1"]
     start = module1_start()
-    sized = loop.core_names("module1")
-    _, found = loop.pdp_loop(bench, typical, start, sized, tmp_path, limit=2,
-                             cache=shared_cache)
+    part = PLAN.loops[0]
+    runner = runs.Schematic(PLAN, shared_cache)
+    _, _, found = loop.pdp_loop(PLAN, part, runner, typical, start, (), tmp_path, limit=2)
     for item in found[:2]:
         # the walk enters every transition from the whole run's worst state
         assert len(item.whole.steps) == 48
@@ -570,6 +575,7 @@ def test_two_iterations_of_the_module1_loop(tmp_path, shared_cache):
         assert delay == max(every)[0] == item.table.largest()
         assert step.delays[output] == delay
         assert item.trials, "the iteration measured no candidate"
+        assert all(loop.simulated(table) for table in item.trials.values())
         for table in item.trials.values():
             assert [(step_.before, step_.after) for step_ in table.steps] == order
         products = {name: loop.pdp(table) for name, table in item.trials.items()}
@@ -588,8 +594,8 @@ def test_two_iterations_of_the_module1_loop(tmp_path, shared_cache):
 
     # a second run takes every result from the cache
     again = sizing_cache.Cache(shared_cache.folder)
-    _, repeated = loop.pdp_loop(bench, typical, start, sized, tmp_path / "again", limit=2,
-                                cache=again)
+    _, _, repeated = loop.pdp_loop(PLAN, part, runs.Schematic(PLAN, again), typical, start, (),
+                                   tmp_path / "again", limit=2)
     print(f"second run: {again.runs} ngspice runs, {again.hits} from the cache")
     assert again.runs == 0 and again.hits > 0
     assert [(item.sizes, item.kept, item.walk) for item in repeated] == \
@@ -599,18 +605,18 @@ def test_two_iterations_of_the_module1_loop(tmp_path, shared_cache):
 
 def test_a_failed_candidate_stops_the_loop_and_names_itself(tmp_path, monkeypatch):
     typical = corners.load(names=["tt"])[0]
-    bench = benches.benches()["fadb_module1"]
-    run_deck = loop.run_deck
+    run_deck = runs.run_deck
 
     def failing(bench_, corner, folder, deck):
         if Path(folder).name == "MD4":
             raise CharError(f"ngspice exited with 1; see {Path(folder) / 'run.log'}")
         return run_deck(bench_, corner, folder, deck)
 
-    monkeypatch.setattr(loop, "run_deck", failing)
+    monkeypatch.setattr(runs, "run_deck", failing)
     said = []
+    runner = runs.Schematic(PLAN, sizing_cache.Cache(tmp_path / "cache"))
     with pytest.raises(SizingError, match=r"iteration_01/MD4: ngspice exited") as error:
-        loop.pdp_loop(bench, typical, module1_start(), loop.core_names("module1"), tmp_path,
-                      limit=2, cache=sizing_cache.Cache(tmp_path / "cache"), say=said.append)
+        loop.pdp_loop(PLAN, PLAN.loops[0], runner, typical, module1_start(), (), tmp_path,
+                      limit=2, say=said.append)
     print(error.value)
     assert len(said) == 1

@@ -37,14 +37,17 @@ def _names(text):
 
 
 @contextlib.contextmanager
-def netlist(cell, lines=None, widths=None):
+def netlist(cell, lines=None, widths=None, order=None):
     """Within the block, a drawn cell's generator draws a changed netlist.
     lines maps device names to new lines 'name drain gate source kind';
-    widths maps device names to new widths in um. The cell's own netlist
-    comes back afterwards, also after an error."""
+    widths maps device names to new widths in um; order, for a cell placed
+    by the placement search, is its device-group order. The cell's own
+    netlist comes back afterwards, also after an error."""
     if cell not in DRAWN.values():
         raise ChangeError(f"{getattr(cell, 'NAME', cell)} is not a drawn cell whose "
                           f"netlist can change")
+    if order is not None and not hasattr(cell, "ORDER"):
+        raise ChangeError(f"{cell.NAME} has no device-group order to change")
     lines, widths = dict(lines or {}), dict(widths or {})
     for name, line in lines.items():
         words = line.split()
@@ -61,7 +64,10 @@ def netlist(cell, lines=None, widths=None):
     if unknown:
         raise ChangeError(f"{cell.NAME} has no device {', '.join(unknown)}")
 
+    kept_order = getattr(cell, "ORDER", None)
     try:
+        if order is not None:
+            cell.ORDER = [tuple(entry) for entry in order]
         if cell is latp:
             latp.DEVICES = _replace(latp.DEVICES, lines)
             latp.WIDTHS = {**latp.WIDTHS, **widths}
@@ -79,6 +85,8 @@ def netlist(cell, lines=None, widths=None):
         cell.layout_plan.cache_clear()
         yield cell
     finally:
+        if order is not None:
+            cell.ORDER = kept_order
         if cell is latp:
             latp.DEVICES, latp.WIDTHS, latp.NETLIST = saved
         else:
@@ -96,17 +104,20 @@ def _write(cell, folder):
     (folder / f"{cell.NAME}.lef").write_text(lef.text(cell, canvas))
 
 
-def draw(cell, folder, lines=None, widths=None):
+def draw(cell, folder, lines=None, widths=None, order=None, config=True):
     """GDS, CDL and LEF of a changed cell in a folder of its own, beside the
-    tap and site that signoff needs, with a configuration that judges them.
-    The generator's refusal passes on as its ChannelError."""
+    tap and site that signoff needs, with a configuration that judges them
+    unless config is false. The generator's refusal passes on as its
+    ChannelError."""
     folder = Path(folder)
-    with netlist(cell, lines, widths):
+    with netlist(cell, lines, widths, order):
         cell.layout_plan()
         folder.mkdir(parents=True, exist_ok=True)
         _write(cell, folder)
     _write(tap, folder)
     (folder / "ember_site.lef").write_text(lef.site_text())
+    if not config:
+        return None
     config = folder / "config.toml"
     config.write_text(f'include = ["{LIMITS}"]\nname = "changed-{folder.name}"\n\n'
                       f'[library]\ncells = ["{cell.NAME}", "{tap.NAME}"]\n'

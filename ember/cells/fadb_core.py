@@ -1,5 +1,6 @@
 """ember_fadb_core, the 16-transistor DB core of ember_fadb_1"""
 
+from ember.cells.fadb_widths import CORE
 from ember.layout.primitives import SMALLEST_WIDTH
 from ember.netlist import parse
 
@@ -41,17 +42,12 @@ MM4 COI H A pmos
 """,
 }
 
-# widths in um, from the sizing loop on the one-order walk (the reports
-# sizing_module1.csv and sizing_fadb.csv of commit 0ad2609); every device
-# starts at the template's smallest contacted width
+# every device starts at the template's smallest contacted width; the
+# widths come from the sizing loop (make size), which writes them into
+# ember/cells/fadb_widths.py
 START = {name: SMALLEST_WIDTH for name in (
     "MD1 MD2 MD3 MD4 MD5 MD6 MD7 MD8 MB1 MB2 MB3 MB4 MM1 MM2 MM3 MM4".split())}
-WIDTHS = {
-    "MD1": 0.31, "MD2": 0.31, "MD3": 0.41, "MD4": 0.31,
-    "MD5": 0.31, "MD6": 0.31, "MD7": 0.41, "MD8": 0.41,
-    "MB1": 0.31, "MB2": 0.51, "MB3": 0.31, "MB4": 0.31,
-    "MM1": 0.31, "MM2": 0.31, "MM3": 0.31, "MM4": 0.31,
-}
+WIDTHS = dict(CORE)
 
 # widest devices that the layout's device rows take, leaving the gap
 # between them for the gate pads and the Metal1 stubs to the Metal2 tracks

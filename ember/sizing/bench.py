@@ -1,5 +1,6 @@
 """Sizing benches on the schematics of ember_fadb_1"""
 
+import textwrap
 from dataclasses import dataclass, field
 
 from ember.cells import fadb, fadb_core as core, inv
@@ -57,6 +58,9 @@ class Bench:
     devices: list                # (name, drain, gate, source, kind), flattened
     probes: dict = field(default_factory=dict)   # internal gate net: vector
     sequence: tuple = None       # states of the pattern, when not the walk
+    held: dict = field(default_factory=dict)     # net driven at a fixed level: 0 or 1
+    inside: dict = field(default_factory=dict)   # output inside the cell: its vector
+    loaded: tuple = None         # nets that take a latch input, when not by the bench's name
 
     @property
     def walk(self):
@@ -67,7 +71,7 @@ class Bench:
     def values(self, state):
         """Logic level of every input, driven net and output in a state."""
         given = dict(zip(self.inputs, (bool(level) for level in state)))
-        found = dict(given)
+        found = {**given, **{name: bool(level) for name, level in self.held.items()}}
         for name, text in {**self.driven, **self.outputs}.items():
             found[name] = logic.Function(text, self.inputs)(given)
         return found
@@ -105,15 +109,6 @@ def benches():
 def widths():
     """The widths that the cell sources hold now, core and stage together."""
     return {**core.WIDTHS, **fadb.STAGE_WIDTHS}
-
-
-def largest(name):
-    """Widest device that the layout takes, for a core or stage device."""
-    stage = {entry[0]: entry[4] for entry in fadb.stage_devices()}
-    if name in stage:
-        return fadb.LARGEST[stage[name]]
-    kind = next(entry[4] for entry in core.devices() if entry[0] == name)
-    return core.LARGEST[kind]
 
 
 def _um(value):
@@ -177,9 +172,9 @@ def _pwl(levels, vdd):
 def _loads(bench):
     """Load devices and wiring on each output, on the bench supply."""
     lines = []
-    for output in bench.outputs:
+    for output in bench.loaded if bench.loaded is not None else bench.outputs:
         node = net(output)
-        if bench.name == "fadb_cell":
+        if bench.loaded is not None or bench.name == "fadb_cell":
             gates = [("pmos", LATCH_INPUT["pmos"]), ("nmos", LATCH_INPUT["nmos"])]
             held_off = None
             lines.append(f"cwire_{node} {node} 0 {OUTPUT_WIRE * 1e15:g}f")
@@ -200,7 +195,8 @@ def _loads(bench):
 def vectors(bench):
     """Vector names of the bench's waveform, by role and net."""
     return {"reference": {pin: f"v(ref_{net(pin)})" for pin in bench.driven},
-            "output": {output: f"v({net(output)})" for output in bench.outputs},
+            "output": {output: bench.inside.get(output, f"v({net(output)})")
+                       for output in bench.outputs},
             "probe": dict(bench.probes),
             "supply": "i(vdut)"}
 
@@ -215,19 +211,39 @@ def stop_time(bench):
     return len(bench.walk) * STEP_TIME
 
 
-def deck(bench, corner, sizes, command=COMMAND, portable=False):
+# the line of a deck on an extracted netlist that names the netlist; the
+# run puts the netlist's path in place of the mark
+INCLUDE = ".include {netlist}"
+
+
+def deck(bench, corner, sizes, command=COMMAND, portable=False, extracted=False):
     """The ngspice deck of a bench at a corner and widths; a portable one,
-    as committed, finds the models through $PDK_ROOT."""
+    as committed, finds the models through $PDK_ROOT. An extracted deck
+    takes the cell from the netlist that INCLUDE names, and the widths only
+    in its comment; ember_inv_1 of the drivers stays a schematic."""
     walk = bench.walk
     vdd = corner.vdd
     lines = [f"{bench.name}: {bench.title}, {len(walk) - 1} transitions, {corner.name}",
              f"* Written by `{command}` from {bench.source}; do not edit.",
-             *model_lines(corner, portable), "",
-             "* schematics at the widths of the cell sources",
-             *schematic(bench, sizes), "",
-             "* vdut feeds the cell and the last inverter of each driver; the power is "
-             "taken from it",
-             f"vdut vdut 0 {vdd:g}", f"vbench vbench 0 {vdd:g}"]
+             *model_lines(corner, portable), ""]
+    if extracted:
+        words = " ".join(f"{name}={sizes[name]:.2f}" for name in sorted(sizes))
+        lines += ["* the drivers' schematic, and the cell extracted from its layout at",
+                  *[f"* {row}" for row in textwrap.wrap(words, 90)],
+                  *_subckt(inv.NAME, inv.PORTS, inv.NETLIST, wired=False), INCLUDE, ""]
+    else:
+        lines += ["* schematics at the widths of the cell sources", *schematic(bench, sizes), ""]
+    lines += ["* vdut feeds the cell and the last inverter of each driver; the power is "
+              "taken from it",
+              f"vdut vdut 0 {vdd:g}", f"vbench vbench 0 {vdd:g}"]
+
+    # a held net takes its drivers at a fixed level, and times nothing
+    for pin, level in bench.held.items():
+        node = net(pin)
+        lines += ["", f"* {pin}: driver held at {level}",
+                  f"vsource_{node} source_{node} 0 {level * vdd:g}",
+                  f"xdrive1_{node} source_{node} middle_{node} vbench 0 {inv.NAME}",
+                  f"xdrive2_{node} middle_{node} {node} vdut 0 {inv.NAME}"]
 
     # drive each net twice: once into the cell, once into the reference
     for pin, text in bench.driven.items():

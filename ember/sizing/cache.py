@@ -46,6 +46,31 @@ def ngspice_version():
     return found[0]
 
 
+def _version(command, pattern, name):
+    """The first line of a tool's version output that matches pattern."""
+    if shutil.which(command[0]) is None:
+        raise SizingError(f"{name} is not on PATH")
+    result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    found = [line.strip() for line in (result.stdout + result.stderr).splitlines()
+             if re.fullmatch(pattern, line.strip())]
+    if result.returncode != 0 or not found:
+        raise SizingError(f"{' '.join(command)} gave no version line (exit {result.returncode})")
+    return found[0]
+
+
+@functools.cache
+def magic_version():
+    """The version of the Magic on PATH (magic --version), which signoff
+    extract runs."""
+    return _version(["magic", "--version"], r"[0-9]+\.[0-9]+\.[0-9]+", "magic")
+
+
+@functools.cache
+def signoff_version():
+    """The version line of the signoff on PATH (signoff --version)."""
+    return _version(["signoff", "--version"], r"signoff \S+", "signoff")
+
+
 def file_digest(path):
     try:
         status = Path(path).stat()
@@ -158,21 +183,40 @@ class Cache:
         return (f"{len(list(self.folder.glob(ENTRY.format(key='*'))))} entries, "
                 f"{ngspice_version()}, measuring code {measuring_digest()[:12]}")
 
-    def key(self, deck):
-        init = spiceinit()
-        parts = {"format": FORMAT, "deck": digest(deck), "ngspice": ngspice_version(),
-                 "models": models_digest(deck, init), "spiceinit": digest(init),
-                 "measuring": measuring_digest()}
+    def key(self, deck, extra=None):
+        """The entry's name and what it is keyed by. extra holds what the
+        deck does not: for a deck on an extracted netlist, the candidate's
+        widths, order and drawn files and the versions of Magic and signoff.
+        A deck of no simulation (a check of a drawn layout) names no models
+        and is keyed by extra and its text alone."""
+        parts = {"format": FORMAT, "deck": digest(deck)}
+        if extra is not None:
+            parts["extra"] = extra
+        if extra is None or any(map(LIB_FILE.match, deck.splitlines())):
+            init = spiceinit()
+            parts.update({"ngspice": ngspice_version(), "models": models_digest(deck, init),
+                          "spiceinit": digest(init), "measuring": measuring_digest()})
         return digest(json.dumps(parts, sort_keys=True)), parts
 
     def path(self, key):
         return self.folder / ENTRY.format(key=key)
 
-    def load(self, deck):
+    def load(self, deck, extra=None):
         """The Table of an earlier run of deck, or None. A garbled entry
         stops the run, because a run must never go on from a result that
         cannot be trusted."""
-        key, parts = self.key(deck)
+        data = self.load_data(deck, extra)
+        if data is None:
+            return None
+        try:
+            return table_from(data)
+        except (ValueError, KeyError, TypeError, AttributeError) as error:
+            raise SizingError(f"the cache entry {self.path(self.key(deck, extra)[0])} is "
+                              f"garbled ({error}); delete it to run the deck again") from error
+
+    def load_data(self, deck, extra=None):
+        """The data stored for deck, or None."""
+        key, parts = self.key(deck, extra)
         path = self.path(key)
         if not path.exists():
             return None
@@ -182,25 +226,28 @@ class Cache:
                 raise ValueError("its key does not match the deck")
             if entry["check"] != digest(json.dumps(entry["table"], sort_keys=True)):
                 raise ValueError("its check digest does not match its table")
-            table = table_from(entry["table"])
+            data = entry["table"]
         except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
             raise SizingError(f"the cache entry {path} is garbled ({error}); delete it to run "
                               "the deck again") from error
         with self.lock:
             self.hits += 1
-        return table
+        return data
 
-    def store(self, deck, table):
+    def store(self, deck, table, extra=None):
         """Keep the Table of a finished run; the entry appears whole or not
         at all, so a stopped run leaves no part of one."""
-        key, parts = self.key(deck)
-        data = table_data(table)
+        path = self.store_data(deck, table_data(table), extra)
+        with self.lock:
+            self.runs += 1
+        return path
+
+    def store_data(self, deck, data, extra=None):
+        key, parts = self.key(deck, extra)
         entry = {"key": parts, "table": data, "check": digest(json.dumps(data, sort_keys=True))}
         self.folder.mkdir(parents=True, exist_ok=True)
         path = self.path(key)
         partial = path.with_name(f"{path.name}.{threading.get_ident()}.part")
         partial.write_text(json.dumps(entry, sort_keys=True) + "\n")
         os.replace(partial, path)
-        with self.lock:
-            self.runs += 1
         return path

@@ -9,7 +9,7 @@ import numpy as np
 from ember.cells import fadb, fadb_core as core, inv
 from ember.char import CharError, spice
 from ember.char.run import subckt_ports
-from ember.sizing import bench as benches, loop, pattern, timing
+from ember.sizing import bench as benches, pattern, runs, timing
 from ember.study import StudyError
 
 COMMAND = "python -m ember.study --out build"
@@ -208,7 +208,7 @@ class Run:
 def simulate(bench, corner, folder):
     """Run a bench at a corner in its own folder."""
     try:
-        table, wave = loop.run_deck(bench, corner, folder, deck(bench, corner))
+        table, wave = runs.run_deck(bench, corner, folder, deck(bench, corner))
     except CharError as error:
         raise StudyError(f"{bench.name} at {corner.name} in {folder}: {error}") from error
     return Run(bench, corner, table, wave)

@@ -19,6 +19,22 @@ PATTERN_FIGURES = [("sum_max_ps", "Largest S delay", "ps"),
 # history spreads that the datasheet lists, largest first
 SPREADS = 5
 
+# fa64_fadb on the layout with short internal nets at the widths of the
+# schematic loop, before the loop on extracted netlists re-sized the cell:
+# the `make benches` run of commit f78b95d
+EARLIER = {
+    "ember_fadb_1": {
+        "run": "the `make benches` run of commit f78b95d, on the re-laid layout at the widths "
+               "of the schematic sizing loop",
+        "tt": {"sum_max_ps": 469.8, "co_max_ps": 376.3, "gap_ps": 218.7, "jitter_ps": 353.4,
+               "history_ps": 202.7, "power_uw": 13.1, "h_low_pct": 35.7, "hb_high_pct": 65.4,
+               "s4_high_pct": 100.0, "s4_low_pct": 0.0, "chain_ps": 931.4},
+        "ss": {"sum_max_ps": 908.1, "co_max_ps": 625.2, "gap_ps": 350.3, "jitter_ps": 714.2,
+               "history_ps": 464.1, "power_uw": 10.5, "h_low_pct": 37.6, "hb_high_pct": 63.0,
+               "s4_high_pct": 100.0, "s4_low_pct": 0.0, "chain_ps": 1553.4},
+    },
+}
+
 
 def results(path):
     """The figures of `make benches`, by bench and corner."""
@@ -96,6 +112,21 @@ def _figure_table(cell, found, names, bench, kit_bench, history=True):
     return lines
 
 
+def _earlier_table(cell, found, names, bench):
+    """The pattern figures before the re-size beside those of this build."""
+    earlier = EARLIER[cell.NAME]
+    lines = ["| Figure | " + " | ".join(f"re-laid, {name} | re-sized, {name}" for name in names)
+             + " |", "|---|" + "---|" * (2 * len(names))]
+    for key, label, unit in PATTERN_FIGURES:
+        values = []
+        for name in names:
+            if name not in earlier or key not in earlier[name]:
+                raise CharError(f"no figure {key} at {name} before the re-size of {cell.NAME}")
+            values += [f"{earlier[name][key]:.1f}", f"{figure(found, bench, name, key):.1f}"]
+        lines.append(f"| {label} ({unit}) | " + " | ".join(values) + " |")
+    return lines
+
+
 def _slowest(library, cell, pin, output, table):
     return liberty.nominal(library, cell, pin, output, table, *NOMINAL) * 1000
 
@@ -145,8 +176,13 @@ def text(cell, libraries, found, command):
               f"{len(decks.decks()[bench].bench.walk)} states in which every run of three "
               "states appears once, so that every transition follows every state, and each "
               "figure is taken over every occurrence.", "",
-              *_figure_table(cell, found, names, bench, "fa64_kit"),
-              "", "The same figures over a pattern that takes each transition once, in one "
+              *_figure_table(cell, found, names, bench, "fa64_kit")]
+    if cell.NAME in EARLIER:
+        lines += ["", "The same figures before the re-size, from "
+                  f"{EARLIER[cell.NAME]['run']}, beside those of this build (re-sized by the "
+                  "sizing loop on extracted netlists):", "",
+                  *_earlier_table(cell, found, names, bench)]
+    lines += ["", "The same figures over a pattern that takes each transition once, in one "
               "order, show how much of them only the full history reveals.", "",
               *_figure_table(cell, found, names, f"{bench}_walk", "fa64_kit_walk", history=False),
               "", f"The largest history spreads of {cell.NAME}, {SPREADS} at each corner, each "
@@ -166,8 +202,12 @@ def text(cell, libraries, found, command):
                          f"{row['most_ps']:.1f}, {row['most_history']} | "
                          f"{row['spread_ps']:.1f} |")
 
-    lines += ["", "## Swing", "",
-              "| Figure | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+    earlier = EARLIER.get(cell.NAME)
+    lines += ["", "## Swing", ""]
+    if earlier:
+        lines += [f"The columns before the re-size come from {earlier['run']}.", ""]
+    heads = names + ([f"{name}, before the re-size" for name in names] if earlier else [])
+    lines += ["| Figure | " + " | ".join(heads) + " |", "|---|" + "---|" * len(heads)]
     for bench_name, key, label in [
             ("module1", "h_low_pct", "Highest settled H with A and B low (% of VDD)"),
             ("module1", "hb_high_pct", "Lowest settled HB with A and B high (% of VDD)"),
@@ -177,6 +217,8 @@ def text(cell, libraries, found, command):
                                           "(% of VDD)"),
             ("chain4_fadb", "chain_ps", "Largest delay to the fourth sum of a chain (ps)")]:
         values = [f"{figure(found, bench_name, name, key):.1f}" for name in names]
+        if earlier:
+            values += [f"{earlier[name][key]:.1f}" for name in names]
         lines.append(f"| {label} | " + " | ".join(values) + " |")
 
     lines += ["", "## Current between the input drivers", "",

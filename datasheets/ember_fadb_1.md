@@ -15,9 +15,9 @@ Full adder, cell DB with a restoring output stage. It replaces the kit adder net
 
 | Pin | Direction | Capacitance tt, rise / fall (fF) | Capacitance ss, rise / fall (fF) |
 |---|---|---|---|
-| A | input | 16.03 / 8.37 | 15.34 / 8.05 |
-| B | input | 14.80 / 8.69 | 14.27 / 8.36 |
-| CI | input | 8.90 / 8.90 | 8.96 / 8.95 |
+| A | input | 16.61 / 9.44 | 16.05 / 9.20 |
+| B | input | 15.10 / 8.25 | 14.55 / 7.80 |
+| CI | input | 9.01 / 9.01 | 9.05 / 9.03 |
 | S | output |  |  |
 | CO | output |  |  |
 | VDD | inout |  |  |
@@ -36,12 +36,12 @@ The default arc of each pin is the slowest of its side states, at an input slew 
 
 | Arc | tt, rise / fall (ps) | ss, rise / fall (ps) |
 |---|---|---|
-| A to S | 442.3 / 438.8 | 838.3 / 843.3 |
-| A to CO | 321.1 / 368.0 | 528.8 / 600.1 |
-| B to S | 443.2 / 436.7 | 835.8 / 841.7 |
-| B to CO | 319.4 / 367.4 | 527.6 / 595.0 |
-| CI to S | 247.3 / 193.0 | 390.5 / 301.5 |
-| CI to CO | 167.2 / 174.0 | 258.6 / 265.0 |
+| A to S | 447.5 / 432.5 | 850.6 / 827.2 |
+| A to CO | 296.5 / 375.9 | 483.5 / 615.5 |
+| B to S | 457.6 / 434.6 | 857.0 / 830.6 |
+| B to CO | 298.3 / 381.2 | 486.7 / 615.2 |
+| CI to S | 241.4 / 195.0 | 379.5 / 303.8 |
+| CI to CO | 154.9 / 180.8 | 236.8 / 276.6 |
 
 ## Delays in context
 
@@ -51,47 +51,60 @@ Some internal nodes of the cell float, so the delay of a transition depends on t
 
 | Figure | ember_fadb_1, tt | ember_fadb_1, ss | kit adder, tt | kit adder, ss |
 |---|---|---|---|---|
-| Largest S delay (ps) | 469.8 | 908.1 | 222.3 | 358.1 |
-| Largest CO delay (ps) | 376.3 | 625.2 | 193.6 | 306.7 |
-| Largest S-to-CO gap within one transition (ps) | 218.7 | 350.3 | 117.2 | 192.8 |
-| Jitter, larger spread of one output (ps) | 353.4 | 714.2 | 151.5 | 243.7 |
-| Largest spread of one transition over its histories (ps) | 202.7 | 464.1 | 19.8 | 42.0 |
-| Mean power, cell and last driver stages (uW) | 13.1 | 10.5 | 16.3 | 13.1 |
+| Largest S delay (ps) | 465.9 | 894.7 | 222.3 | 358.1 |
+| Largest CO delay (ps) | 388.9 | 646.5 | 193.6 | 306.7 |
+| Largest S-to-CO gap within one transition (ps) | 223.5 | 353.8 | 117.2 | 192.8 |
+| Jitter, larger spread of one output (ps) | 354.5 | 708.9 | 151.5 | 243.7 |
+| Largest spread of one transition over its histories (ps) | 213.9 | 483.7 | 19.8 | 42.0 |
+| Mean power, cell and last driver stages (uW) | 13.5 | 10.8 | 16.3 | 13.1 |
+
+The same figures before the re-size, from the `make benches` run of commit f78b95d, on the re-laid layout at the widths of the schematic sizing loop, beside those of this build (re-sized by the sizing loop on extracted netlists):
+
+| Figure | re-laid, tt | re-sized, tt | re-laid, ss | re-sized, ss |
+|---|---|---|---|---|
+| Largest S delay (ps) | 469.8 | 465.9 | 908.1 | 894.7 |
+| Largest CO delay (ps) | 376.3 | 388.9 | 625.2 | 646.5 |
+| Largest S-to-CO gap within one transition (ps) | 218.7 | 223.5 | 350.3 | 353.8 |
+| Jitter, larger spread of one output (ps) | 353.4 | 354.5 | 714.2 | 708.9 |
+| Largest spread of one transition over its histories (ps) | 202.7 | 213.9 | 464.1 | 483.7 |
+| Mean power, cell and last driver stages (uW) | 13.1 | 13.5 | 10.5 | 10.8 |
 
 The same figures over a pattern that takes each transition once, in one order, show how much of them only the full history reveals.
 
 | Figure | ember_fadb_1, tt | ember_fadb_1, ss | kit adder, tt | kit adder, ss |
 |---|---|---|---|---|
-| Largest S delay (ps) | 469.8 | 908.1 | 220.2 | 354.6 |
-| Largest CO delay (ps) | 376.1 | 624.8 | 191.5 | 302.9 |
-| Largest S-to-CO gap within one transition (ps) | 123.7 | 323.2 | 115.8 | 190.6 |
-| Jitter, larger spread of one output (ps) | 353.2 | 713.3 | 149.3 | 240.1 |
-| Mean power, cell and last driver stages (uW) | 12.9 | 10.3 | 16.4 | 13.1 |
+| Largest S delay (ps) | 465.9 | 894.6 | 220.2 | 354.6 |
+| Largest CO delay (ps) | 388.7 | 646.0 | 191.5 | 302.9 |
+| Largest S-to-CO gap within one transition (ps) | 143.5 | 353.8 | 115.8 | 190.6 |
+| Jitter, larger spread of one output (ps) | 354.4 | 708.2 | 149.3 | 240.1 |
+| Mean power, cell and last driver stages (uW) | 13.3 | 10.7 | 16.4 | 13.1 |
 
 The largest history spreads of ember_fadb_1, 5 at each corner, each with the state before the transition that gives its smallest and its largest delay:
 
 | Corner | Transition (A B CI) | Output | Smallest (ps), after | Largest (ps), after | Spread (ps) |
 |---|---|---|---|---|---|
-| tt | 111 to 110 | S | 125.3, 000 | 327.9, 101 | 202.7 |
-| tt | 000 to 001 | S | 122.9, 111 | 275.3, 101 | 152.4 |
-| tt | 110 to 010 | CO | 172.7, 000 | 286.0, 110 | 113.2 |
-| tt | 000 to 100 | S | 340.7, 101 | 433.0, 111 | 92.3 |
-| tt | 001 to 101 | CO | 174.8, 111 | 254.8, 010 | 80.0 |
-| ss | 111 to 110 | S | 205.5, 000 | 669.6, 101 | 464.1 |
-| ss | 000 to 001 | S | 199.1, 111 | 557.6, 101 | 358.5 |
-| ss | 110 to 010 | CO | 292.3, 000 | 476.0, 110 | 183.7 |
-| ss | 000 to 100 | S | 558.2, 101 | 721.3, 111 | 163.1 |
-| ss | 001 to 101 | CO | 297.4, 111 | 433.8, 010 | 136.4 |
+| tt | 111 to 110 | S | 127.0, 000 | 340.9, 101 | 213.9 |
+| tt | 000 to 001 | S | 119.8, 111 | 275.2, 101 | 155.4 |
+| tt | 110 to 010 | CO | 212.2, 000 | 324.4, 001 | 112.1 |
+| tt | 000 to 010 | S | 335.0, 011 | 415.1, 111 | 80.1 |
+| tt | 000 to 100 | S | 299.9, 101 | 361.7, 111 | 61.8 |
+| ss | 111 to 110 | S | 207.0, 000 | 690.7, 101 | 483.7 |
+| ss | 000 to 001 | S | 193.3, 111 | 558.0, 101 | 364.7 |
+| ss | 110 to 010 | CO | 373.1, 000 | 548.1, 001 | 175.0 |
+| ss | 000 to 010 | S | 548.5, 011 | 689.6, 111 | 141.1 |
+| ss | 111 to 000 | CO | 249.8, 110 | 359.1, 101 | 109.3 |
 
 ## Swing
 
-| Figure | tt | ss |
-|---|---|---|
-| Highest settled H with A and B low (% of VDD) | 35.7 | 37.6 |
-| Lowest settled HB with A and B high (% of VDD) | 65.4 | 63.0 |
-| Lowest high of the fourth sum of a chain (% of VDD) | 100.0 | 100.0 |
-| Highest low of the fourth sum of a chain (% of VDD) | 0.0 | 0.0 |
-| Largest delay to the fourth sum of a chain (ps) | 931.4 | 1553.4 |
+The columns before the re-size come from the `make benches` run of commit f78b95d, on the re-laid layout at the widths of the schematic sizing loop.
+
+| Figure | tt | ss | tt, before the re-size | ss, before the re-size |
+|---|---|---|---|---|
+| Highest settled H with A and B low (% of VDD) | 35.2 | 36.9 | 35.7 | 37.6 |
+| Lowest settled HB with A and B high (% of VDD) | 65.9 | 63.8 | 65.4 | 63.0 |
+| Lowest high of the fourth sum of a chain (% of VDD) | 100.0 | 100.0 | 100.0 | 100.0 |
+| Highest low of the fourth sum of a chain (% of VDD) | 0.0 | 0.0 | 0.0 | 0.0 |
+| Largest delay to the fourth sum of a chain (ps) | 929.7 | 1554.3 | 931.4 | 1553.4 |
 
 ## Current between the input drivers
 
@@ -99,29 +112,29 @@ A and CI reach source and drain terminals of the core, so a driver can send curr
 
 | A B CI | tt: between drivers (uA), H and HB (% of VDD) | ss: between drivers (uA), H and HB (% of VDD) |
 |---|---|---|
-| 0 0 0 | 0.000, 34.5, 100.0 | 0.000, 35.8, 100.0 |
-| 0 0 1 | 0.543, 35.7, 100.0 | 0.364, 37.6, 100.0 |
+| 0 0 0 | 0.000, -28.1, 100.0 | 0.000, -30.4, 100.0 |
+| 0 0 1 | 0.483, 35.2, 100.0 | 0.319, 36.9, 100.0 |
 | 0 1 0 | 0.000, 100.0, 0.0 | 0.000, 100.0, 0.0 |
 | 0 1 1 | 0.000, 100.0, 0.0 | 0.001, 100.0, 0.0 |
-| 1 0 0 | 0.004, 100.0, 0.0 | 0.005, 100.0, 0.0 |
+| 1 0 0 | 0.004, 100.0, 0.0 | 0.006, 100.0, 0.0 |
 | 1 0 1 | 0.004, 100.0, 0.0 | 0.005, 100.0, 0.0 |
-| 1 1 0 | 0.358, 0.0, 65.4 | 0.273, 0.0, 63.0 |
-| 1 1 1 | 0.000, 0.0, 100.0 | 0.000, 0.0, 97.4 |
+| 1 1 0 | 0.319, 0.0, 65.9 | 0.237, 0.0, 63.8 |
+| 1 1 1 | 0.002, 0.0, 67.0 | 0.002, 0.0, 65.4 |
 
 ## Specification
 
 | Row | Figure | Corner | Limit | Measured | |
 |---|---|---|---|---|---|
-| fadb_gap_tt | fa64_fadb.gap_ps | tt | at most 60 ps | 218.7 | missed |
-| fadb_gap_ss | fa64_fadb.gap_ps | ss | at most 95 ps | 350.3 | missed |
-| fadb_jitter_tt | fa64_fadb.jitter_ps | tt | at most 75 ps | 353.4 | missed |
-| fadb_jitter_ss | fa64_fadb.jitter_ps | ss | at most 115 ps | 714.2 | missed |
-| fadb_gap_stretch | fa64_fadb.gap_ps | tt | at most 30 ps | 218.7 | stretch, missed |
-| fadb_jitter_stretch | fa64_fadb.jitter_ps | tt | at most 37 ps | 353.4 | stretch, missed |
-| xor4t_low_level | module1.h_low_pct | tt | at most 10 % of VDD | 35.7 | stretch, missed |
-| xor4t_low_level | module1.h_low_pct | ss | at most 10 % of VDD | 37.6 | stretch, missed |
-| xnor4t_high_level | module1.hb_high_pct | tt | at least 90 % of VDD | 65.4 | stretch, missed |
-| xnor4t_high_level | module1.hb_high_pct | ss | at least 90 % of VDD | 63.0 | stretch, missed |
+| fadb_gap_tt | fa64_fadb.gap_ps | tt | at most 60 ps | 223.5 | missed |
+| fadb_gap_ss | fa64_fadb.gap_ps | ss | at most 95 ps | 353.8 | missed |
+| fadb_jitter_tt | fa64_fadb.jitter_ps | tt | at most 75 ps | 354.5 | missed |
+| fadb_jitter_ss | fa64_fadb.jitter_ps | ss | at most 115 ps | 708.9 | missed |
+| fadb_gap_stretch | fa64_fadb.gap_ps | tt | at most 30 ps | 223.5 | stretch, missed |
+| fadb_jitter_stretch | fa64_fadb.jitter_ps | tt | at most 37 ps | 354.5 | stretch, missed |
+| xor4t_low_level | module1.h_low_pct | tt | at most 10 % of VDD | 35.2 | stretch, missed |
+| xor4t_low_level | module1.h_low_pct | ss | at most 10 % of VDD | 36.9 | stretch, missed |
+| xnor4t_high_level | module1.hb_high_pct | tt | at least 90 % of VDD | 65.9 | stretch, missed |
+| xnor4t_high_level | module1.hb_high_pct | ss | at least 90 % of VDD | 63.8 | stretch, missed |
 | chain_sum_high | chain4_fadb.s4_high_pct | tt | at least 90 % of VDD | 100.0 | met |
 | chain_sum_high | chain4_fadb.s4_high_pct | ss | at least 90 % of VDD | 100.0 | met |
 | chain_sum_low | chain4_fadb.s4_low_pct | tt | at most 10 % of VDD | 0.0 | met |
