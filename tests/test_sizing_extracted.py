@@ -1,5 +1,4 @@
-"""The sizing loop on extracted netlists: width check, cache, tie rule, refused
-candidates and the end check"""
+"""Sizing on extracted netlists"""
 
 import dataclasses
 import shutil
@@ -88,8 +87,10 @@ def test_the_width_check_on_a_drawn_and_extracted_candidate(tmp_path):
     print(f"extracted {netlist}")
     parent = runner.layout(dict(PLAN.schematic_widths), ORDER)
     other = (parent.folder / f"{fadb.NAME}.cdl").read_text()
-    with pytest.raises(SizingError, match=r"pmos with gate a between b and h is 0.410 um wide "
-                                          r"in the candidate and 0.510 um") as error:
+    width = PLAN.schematic_widths["MD3"]
+    with pytest.raises(SizingError, match=rf"pmos with gate a between b and h is {width:.3f} um "
+                                          rf"wide in the candidate and {width + 0.1:.3f} um") \
+            as error:
         candidate.check_widths(netlist.read_text(), other, fadb.NAME, str(netlist))
     print(error.value)
 

@@ -6,14 +6,25 @@ import klayout.db as db
 import pytest
 
 from ember import tech
-from ember.cells import fadb
+from ember.cells import fadb, fadb_core as core
 from ember.char import corners
 from ember.sizing import timing
 from ember.study import StudyError, benches, extract, figures, layout
+from ember.netlist import parse
 from ember.views import gds
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
+# the core widths at which the study cases were written, those of the
+# schematic sizing loop before the re-size on extracted netlists
+CASE_WIDTHS = {
+    "MD1": 0.31, "MD2": 0.31, "MD3": 0.41, "MD4": 0.31,
+    "MD5": 0.31, "MD6": 0.31, "MD7": 0.41, "MD8": 0.41,
+    "MB1": 0.31, "MB2": 0.51, "MB3": 0.31, "MB4": 0.31,
+    "MM1": 0.31, "MM2": 0.31, "MM3": 0.31, "MM4": 0.31,
+}
+CASE_CORE = parse(core.NAME, core.PORTS, core.spice_lines(core.devices(), CASE_WIDTHS),
+                  core.DIRECTIONS)
 INVERTER = ROOT / benches.INVERTER_NETLIST
 CELL = ROOT / benches.CELL_NETLIST
 
@@ -94,7 +105,7 @@ def read_case(name):
 
 def test_good_case_passes():
     found = read_case("study_core_good.spice")
-    names = extract.check(found)
+    names = extract.check(found, CASE_CORE)
     print(f"internal nets {names}")
     assert len(found.netlist.devices) == 16
 
@@ -104,7 +115,7 @@ def test_good_case_passes():
 def test_device_missing_or_wrong_width_is_refused(name, device):
     found = read_case(name)
     with pytest.raises(StudyError, match=rf"device {device} ") as error:
-        extract.check(found)
+        extract.check(found, CASE_CORE)
     print(error.value)
 
 

@@ -1,5 +1,4 @@
-"""Size an adder on its extracted layouts, or on its schematic; or write its
-schematic sizing benches"""
+"""Size an adder on its extracted layouts, or on its schematic"""
 
 import argparse
 import resource

@@ -1,9 +1,4 @@
-"""A candidate's devices, from its CDL and from its extracted netlist
-
-Extraction renumbers the devices, so the loop lists the devices of a path
-from the candidate's own CDL, and matches each extracted device to the
-CDL's by its kind, gate net and the pair of its drain and source nets. The
-width check then compares the total width and the length of every match."""
+"""Devices of a sizing candidate"""
 
 from ember import extracted
 from ember.netlist import MODELS
@@ -172,7 +167,9 @@ def extracted_devices(text, source):
 def check_widths(netlist_text, cdl_text, cell, source):
     """Stop on any device whose width or length in the extracted netlist is
     not the candidate's, and on a device that either holds and the other
-    does not. Returns the number of devices compared."""
+    does not. Extraction renumbers the devices, so each is matched by its
+    kind, its gate net and the pair of its drain and source nets, fingers
+    summed. Returns the number of devices compared."""
     cards, found = extracted_devices(netlist_text, source)
     if cards.cell != cell:
         raise SizingError(f"{source}: the netlist is of {cards.cell}, not {cell}")

@@ -1,4 +1,4 @@
-"""What a cell gives the sizing loop: its benches, devices, bounds and widths file"""
+"""Sizing plan of a cell"""
 
 from dataclasses import dataclass, field
 from pathlib import Path

@@ -1,7 +1,5 @@
-"""Runs of sizing candidates: on schematics, or on each candidate's own
-extracted layout"""
+"""Runs of sizing candidates"""
 
-import dataclasses
 import hashlib
 import json
 import os
@@ -195,7 +193,7 @@ class Extracted:
                          for kind in ("gds", "cdl", "lef")] + ["ember_site.lef"]
                 found.files = {name: sizing_cache.digest((folder / name).read_bytes())
                                for name in names}
-            (folder / "candidate.json").parent.mkdir(parents=True, exist_ok=True)
+            folder.mkdir(parents=True, exist_ok=True)
             (folder / "candidate.json").write_text(json.dumps(
                 {"cell": self.cell.NAME, "sizes": sizes, "order": order,
                  "refused": found.refused.text() if found.refused else None},
@@ -217,8 +215,9 @@ class Extracted:
                 "signoff": sizing_cache.signoff_version()}
 
     def _signoff(self, layout, command, *words):
-        return subprocess.run(["signoff", command, str(CONFIG), *words, "-D", f"run={layout.folder}",
-                               "-D", f"cell={self.cell.NAME}", "-j", "1"],
+        return subprocess.run(["signoff", command, str(CONFIG), *words,
+                               "-D", f"run={layout.folder}", "-D", f"cell={self.cell.NAME}",
+                               "-j", "1"],
                               capture_output=True, text=True, stdin=subprocess.DEVNULL)
 
     def drc(self, layout):
@@ -316,7 +315,3 @@ class Extracted:
         with self.drawing, changed.netlist(self.cell, widths=sizes, order=order):
             found = placement.search(self.cell.placement_spec(), start=order)
         return tuple(tuple(entry) for entry in found.best.order)
-
-
-def replace_sequence(bench, sequence):
-    return dataclasses.replace(bench, sequence=tuple(sequence))
