@@ -169,8 +169,9 @@ measure each point on the de Bruijn sequence of order 3 over the inputs that
 the bench drives, in which every transition follows every state once. It
 takes 514 states for ``fadb_cell`` and 66 states over A and B for
 ``fadb_module1``, and it always runs whole, in one deck. A whole run of the
-cell is about four times as long as a walk, so the candidates are judged on
-a walk built from it.
+cell is about four times as long as a walk, so the candidates of the two
+loops are judged on a walk built from it (the restoring stage is judged on
+whole runs, see Restoring stage).
 
 For each transition that changes an input, the worst history is the state
 before its occurrence with the largest delay of either output in the last
