@@ -54,8 +54,9 @@ the generator's message, and is not simulated. Then, in that folder:
 2. ``signoff extract`` writes its netlist with ``--to`` and ``--out`` in the
    folder and ``-j 1``, its files named through the same ``-D`` entries, so
    that candidates run side by side never share a file (DR-23).
-3. The width check compares every device of the extracted netlist with the
-   candidate's CDL and stops the run on a difference. Extraction renumbers
+3. The width check compares the ports and every device of the extracted
+   netlist with the candidate's CDL and stops the run on a difference. The
+   ports must come in the CDL's order, in which the bench joins them. Extraction renumbers
    the devices, so each is matched by its kind, its gate net and the pair of
    its drain and source nets; the total width of every match, fingers
    summed, and its length must agree within 0.5 nm.

@@ -48,6 +48,7 @@ def test_an_extracted_netlist_with_the_candidates_widths_passes():
     ("sizing_widths_gate.spice", r"gate a between m and xi_n1 is in the candidate's CDL only; "
                                  r"nmos with gate y between m and xi_n1 is in the extracted"),
     ("sizing_widths_unit.spice", r"410000.000 um in the extracted"),
+    ("sizing_widths_ports.spice", r"the ports Y A VDD VSS are not the candidate's A Y VDD VSS"),
 ])
 def test_a_netlist_whose_devices_differ_from_the_candidate_stops(name, said):
     with pytest.raises(SizingError, match=said) as error:
@@ -322,3 +323,25 @@ def test_the_stage_step_judges_every_candidate_on_the_whole_sequence(tmp_path):
     assert sizes["MS3"] == pytest.approx(narrowest)
     assert [state.kept for _, state in found][:-1] == ["MS3-"] * (len(found) - 1)
     assert found[-1][1].kept == ""
+
+
+def test_a_kept_order_is_written_and_reads_back(tmp_path, monkeypatch):
+    from ember.sizing import __main__ as command
+
+    path = tmp_path / "order.py"
+    monkeypatch.setattr(placement, "order_path", lambda cell: path)
+    mirrored = tuple(tuple(entry) for entry in placement.mirror(list(ORDER)))
+    command.write_order(PLAN, FINAL, mirrored)
+    text = path.read_text()
+    print(text)
+    assert text.splitlines()[0] == "# Written by `python -m ember.sizing` (make size); do not edit."
+    found = {}
+    exec(compile(text, "order", "exec"), found)
+    assert tuple(tuple(entry) for entry in found["ORDER"]) == mirrored
+
+
+def test_measure_refuses_a_bench_the_plan_lacks(tmp_path):
+    from ember.sizing import __main__ as command
+
+    with pytest.raises(SizingError, match="no bench fadb_module9"):
+        command.measure_one(PLAN, "fadb_module9", "tt", tmp_path)

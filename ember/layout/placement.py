@@ -349,20 +349,24 @@ def search(spec, start=None, seed=SEED, evaluations=EVALUATIONS):
 HEADER = "# Written by `python -m ember.layout.placement {cell}` (make place); do not edit."
 
 
-def module_text(spec, found):
-    best = found.best
-    weak, inputs, every = (value * GRID for value in best.objective)
-    lines = [HEADER.format(cell=spec.cell),
-             f'"""Device-group order of {spec.cell}, from the placement search"""',
-             "",
-             f"# seed {SEED}, {found.evaluations} looks at an order, the best found at "
-             f"look {found.found_at}, {found.refused} orders refused",
+def order_text(cell, header, title, notes, result):
+    """A generated order module: its header line, title and notes, the
+    Metal2 spans of the result and its order."""
+    weak, inputs, every = (value * GRID for value in result.objective)
+    lines = [header, f'"""{title}"""', "", *[f"# {note}" for note in notes],
              f"# Metal2 spans: weak nets {weak:.3f} um, inputs {inputs:.3f} um, "
              f"every net {every:.3f} um",
              "ORDER = ["]
-    lines += [f'    ("{name}", {low}, {high}),' for name, low, high in best.order]
+    lines += [f'    ("{name}", {low}, {high}),' for name, low, high in result.order]
     lines += ["]", ""]
     return "\n".join(lines)
+
+
+def module_text(spec, found):
+    return order_text(spec.cell, HEADER.format(cell=spec.cell),
+                      f"Device-group order of {spec.cell}, from the placement search",
+                      [f"seed {SEED}, {found.evaluations} looks at an order, the best found at "
+                       f"look {found.found_at}, {found.refused} orders refused"], found.best)
 
 
 def write(spec, found, path):

@@ -46,6 +46,9 @@ def show(bench, table):
 
 
 def measure_one(found, name, corner_name, out):
+    if name not in found.benches:
+        raise SizingError(f"no bench {name}; {found.cell.NAME} has "
+                          f"{', '.join(sorted(found.benches))}")
     bench = found.benches[name]
     corner = corner_list.load(names=[corner_name])[0]
     runner = runs.Schematic(found)
@@ -177,16 +180,12 @@ def write_order(found, sizes, order):
     cell = found.cell
     with changed.netlist(cell, widths=sizes, order=order):
         result = placement.evaluate(cell.placement_spec(), list(order))
-    weak, inputs, every = (value * placement.GRID for value in result.objective)
-    lines = [f"# Written by `{runs.COMMAND}` (make size); do not edit.",
-             f'"""Device-group order of {cell.NAME}, kept by the sizing loop"""', "",
-             "# the placement search from the order before, after a kept step of the loop",
-             f"# Metal2 spans: weak nets {weak:.3f} um, inputs {inputs:.3f} um, "
-             f"every net {every:.3f} um",
-             "ORDER = ["]
-    lines += [f'    ("{name}", {low}, {high}),' for name, low, high in order]
     path = placement.order_path(cell)
-    path.write_text("\n".join(lines + ["]", ""]))
+    path.write_text(placement.order_text(
+        cell.NAME, f"# Written by `{runs.COMMAND}` (make size); do not edit.",
+        f"Device-group order of {cell.NAME}, kept by the sizing loop",
+        ["the placement search from the order before, after a kept step of the loop"],
+        result))
     print(f"size: wrote {path}")
 
 

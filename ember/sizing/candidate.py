@@ -52,14 +52,18 @@ def _subckts(text, source):
     return found
 
 
-def _parameters(words, where):
-    found = {}
-    for word in words:
-        key, equals, value = word.partition("=")
-        if not equals or not value or key.lower() in found:
-            raise SizingError(f"{where}: cannot read {word!r}")
-        found[key.lower()] = value
-    return found
+def _sizes(card, where):
+    """Width and length in um of a device of the cell."""
+    if card.model not in KINDS:
+        raise SizingError(f"{where}: {card.model} is no device of the cell")
+    try:
+        width = extracted.number(card.parameters["w"], where, "width") * 1e6
+        length = extracted.number(card.parameters["l"], where, "length") * 1e6
+    except KeyError as error:
+        raise SizingError(f"{where}: the device has no {error.args[0]}=") from error
+    except extracted.ExtractedError as error:
+        raise SizingError(str(error)) from error
+    return width, length
 
 
 def cdl_devices(text, cell, source):
@@ -84,22 +88,16 @@ def cdl_devices(text, cell, source):
                 return nets.get(word, f"{prefix}{word}")
 
             if head == "M":
-                if len(words) < 6 or words[5] not in KINDS:
-                    raise SizingError(f"{where}: cannot read the device line")
-                values = _parameters(words[6:], where)
                 try:
-                    width = extracted.number(values["w"], where, "width") * 1e6
-                    length = extracted.number(values["l"], where, "length") * 1e6
-                except KeyError as error:
-                    raise SizingError(f"{where}: the device has no {error.args[0]}=") from error
+                    card = extracted.device(words, where)
                 except extracted.ExtractedError as error:
                     raise SizingError(str(error)) from error
-                device = words[0]
-                if device in names:
-                    raise SizingError(f"{where}: a second device {device}")
-                names.add(device)
-                found.append((device, net(words[1]), net(words[2]), net(words[3]),
-                              KINDS[words[5]], width, length))
+                width, length = _sizes(card, where)
+                if card.name in names:
+                    raise SizingError(f"{where}: a second device {card.name}")
+                names.add(card.name)
+                found.append((card.name, net(card.drain), net(card.gate), net(card.source),
+                              KINDS[card.model], width, length))
             elif head == "X":
                 inner = words[-1]
                 if inner not in subckts:
@@ -145,14 +143,9 @@ def extracted_devices(text, source):
         raise SizingError(str(error)) from error
     found = []
     for where, card in cards.devices:
-        if card.model not in KINDS:
-            raise SizingError(f"{where}: {card.model} is no device of the cell")
+        width, length = _sizes(card, where)
         try:
-            width = extracted.number(card.parameters["w"], where, "width") * 1e6
-            length = extracted.number(card.parameters["l"], where, "length") * 1e6
             times = extracted.number(card.parameters.get("m", "1"), where, "multiplier")
-        except KeyError as error:
-            raise SizingError(f"{where}: the device has no {error.args[0]}=") from error
         except extracted.ExtractedError as error:
             raise SizingError(str(error)) from error
         if "nf" in card.parameters or "ng" in card.parameters:
@@ -165,17 +158,21 @@ def extracted_devices(text, source):
 
 
 def check_widths(netlist_text, cdl_text, cell, source):
-    """Stop on any device whose width or length in the extracted netlist is
-    not the candidate's, and on a device that either holds and the other
-    does not. Extraction renumbers the devices, so each is matched by its
+    """Stop on ports that are not the candidate's in its order, on any
+    device whose width or length in the extracted netlist is not the
+    candidate's, and on a device that either holds and the other does not. Extraction renumbers the devices, so each is matched by its
     kind, its gate net and the pair of its drain and source nets, fingers
     summed. Returns the number of devices compared."""
     cards, found = extracted_devices(netlist_text, source)
     if cards.cell != cell:
         raise SizingError(f"{source}: the netlist is of {cards.cell}, not {cell}")
+    devices = cdl_devices(cdl_text, cell, f"the CDL of {source}")
+    ports = _subckts(cdl_text, f"the CDL of {source}")[cell][0]
+    if [port.lower() for port in cards.ports] != [port.lower() for port in ports]:
+        raise SizingError(f"{source}: the ports {' '.join(cards.ports)} are not the "
+                          f"candidate's {' '.join(ports)}, in which order the bench joins them")
     wanted = _totals([(kind, gate, drain, other, width, length)
-                      for _, drain, gate, other, kind, width, length
-                      in cdl_devices(cdl_text, cell, f"the CDL of {source}")])
+                      for _, drain, gate, other, kind, width, length in devices])
     got = _totals(found)
     problems = []
     for key in sorted(set(wanted) | set(got)):

@@ -1,6 +1,5 @@
 """Runs of sizing candidates"""
 
-import hashlib
 import json
 import os
 import shutil
@@ -123,10 +122,6 @@ class Schematic:
         return order
 
 
-def _digest(data):
-    return hashlib.sha256(json.dumps(data, sort_keys=True).encode()).hexdigest()
-
-
 def _said(done):
     lines = (done.stdout + done.stderr).strip().splitlines()
     return lines[-1] if lines else f"no output, exit {done.returncode}"
@@ -152,13 +147,12 @@ class Extracted:
     layout of another runner, for the end check."""
     netlist = "extracted"
 
-    def __init__(self, plan, folder, cache, fresh=False, say=print):
+    def __init__(self, plan, folder, cache, fresh=False):
         self.plan = plan
         self.cell = plan.cell
         self.folder = Path(folder) / LAYOUTS
         self.cache = cache
         self.fresh = fresh
-        self.say = say
         self.drawing = threading.Lock()
         self.locks = {}
         self.layouts = {}
@@ -175,8 +169,9 @@ class Extracted:
     def layout(self, sizes, order):
         """The candidate drawn in its own folder, once; a candidate that the
         generator refuses is 'no fit'."""
-        key = _digest({"cell": self.cell.NAME, "sizes": sizes,
-                       "order": [list(entry) for entry in order]})
+        key = sizing_cache.digest(json.dumps({"cell": self.cell.NAME, "sizes": sizes,
+                                              "order": [list(entry) for entry in order]},
+                                             sort_keys=True))
         with self.drawing:
             if key in self.layouts:
                 return self.layouts[key]
