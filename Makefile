@@ -23,7 +23,7 @@ CONFIGS = signoff/central.toml signoff/ember.toml signoff/kitref.toml
 timed = @start=$$(date +%s); $(1); status=$$?; \
 	echo "== $(2): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
-.PHONY: all venv place views extract wiring lib kitref grid benches datasheets pictures update-views test agreement signoff check clean size study
+.PHONY: all venv place views extract wiring lib kitref grid benches history datasheets pictures update-views test agreement signoff check clean size study
 
 all: datasheets
 
@@ -107,6 +107,13 @@ $(STAGES)/benches: $(STAGES)/extract
 	@echo "== benches"
 	$(call timed,$(PYTHON) -m ember.benches --out build,benches)
 	@touch $@
+
+# every adder bench over every two-state history, one whole run per bench
+# and corner, into reports/history_*.csv; it takes about an hour on 8 cores,
+# so it runs only when asked for, never from all, check or CI
+history: $(STAGES)/benches
+	@echo "== history"
+	$(call timed,$(PYTHON) -m ember.benches.history --out build --reports reports,history)
 
 datasheets: $(STAGES)/datasheets
 $(STAGES)/datasheets: $(STAGES)/lib $(STAGES)/kitref $(STAGES)/grid $(STAGES)/benches

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from ember.benches import decks, figures
-from ember.benches.__main__ import EXTRACTED, netlists
+from ember.benches.runs import EXTRACTED, netlists
 from ember.cells import inv
 from ember.char import corners, liberty, spice
 from ember.char.measure import read_wrdata

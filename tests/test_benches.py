@@ -210,10 +210,12 @@ def test_a_sum_pulse_in_the_carry_step_sets_the_gap():
     found, table = figures.fa64(synthetic(pulses={number: pulse_case()}), DECK, VDD)
     step = next(step for step in table.steps if step.number == number)
     print(f"step {number}: S {step.delays['S'] * 1e12:.1f} ps, CO {step.delays['CO'] * 1e12:.1f} ps, "
-          f"gap {found['gap_ps']:.1f} ps")
+          f"gap {found['gap_ps']:.1f} ps, seen {found['gap_seen_ps']:.1f} ps")
     assert step.delays["S"] == pytest.approx(345e-12, abs=0.5e-12)
     assert step.delays["CO"] == pytest.approx(155e-12, abs=0.5e-12)
-    assert found["gap_ps"] == pytest.approx(190.0, abs=0.5)
+    assert found["gap_seen_ps"] == pytest.approx(190.0, abs=0.5)
+    # the bound pairs the pulse with CO of the other occurrences, at 150 ps
+    assert found["gap_ps"] == pytest.approx(195.0, abs=0.5)
     assert found["sum_max_ps"] == pytest.approx(345.0, abs=0.5)
 
 
@@ -479,7 +481,7 @@ def test_bench_results_refuse_a_missing_or_garbled_file(tmp_path):
 
 def test_the_runner_needs_extracted_netlists(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
-    from ember.benches import __main__ as runner
+    from ember.benches import runs as runner
     with pytest.raises(BenchError, match="no extracted netlist"):
         runner.netlists(DECK)
 
@@ -502,3 +504,47 @@ def test_committed_benches_reach_the_kit_through_pdk_root():
             assert str(os.environ.get("PDK_ROOT", "/opt/pdk")) not in line, f"{path.name}: {line}"
     # the sizing benches name the models; the sign-off benches leave them to signoff
     assert "fadb_cell.sp" in decks_with_models
+
+
+# saved vectors
+
+def saving_problem(text):
+    """What is wrong with a deck's save line, or None: one save before the
+    one tran, naming exactly the vectors that wrdata writes."""
+    lines = text.splitlines()
+    control = lines[lines.index(".control") + 1:lines.index(".endc")]
+    saves = [number for number, line in enumerate(control) if line.startswith("save ")]
+    written = [line.split()[2:] for line in control if line.startswith("wrdata ")]
+    runs = [number for number, line in enumerate(control) if line.startswith("tran ")]
+    if len(saves) != 1 or len(written) != 1 or len(runs) != 1:
+        return f"{len(saves)} save, {len(written)} wrdata and {len(runs)} tran lines"
+    if control[saves[0]].split()[1:] != written[0]:
+        return f"saves {control[saves[0]].split()[1:]} but writes {written[0]}"
+    if saves[0] > runs[0]:
+        return "the save line follows tran"
+    return None
+
+
+def test_pattern_decks_save_only_the_vectors_they_write():
+    every = {name: decks.text(deck) for name, deck in decks.decks().items() if deck.bench}
+    every.update({f"{name}, two-state": decks.text(decks.two_state(name))
+                  for name in decks.TWO_STATE})
+    every["fa64_fadb, committed"] = (ROOT / "benches" / "fa64_fadb.sp").read_text()
+    for name, text in every.items():
+        problem = saving_problem(text)
+        print(f"{name}: {problem or 'saves what it writes'}")
+        assert problem is None
+
+
+def test_a_deck_that_saves_more_or_late_is_caught():
+    text = decks.text(DECK)
+    saved = next(line for line in text.splitlines() if line.startswith("save "))
+    run = next(line for line in text.splitlines() if line.startswith("tran "))
+    cases = {"every node": text.replace(saved, "save all"),
+             "one more": text.replace(saved, saved + " v(xdut.h)"),
+             "no save": text.replace(saved + "\n", ""),
+             "after tran": text.replace(saved + "\n" + run, run + "\n" + saved)}
+    for name, changed in cases.items():
+        problem = saving_problem(changed)
+        print(f"{name}: {problem}")
+        assert problem is not None

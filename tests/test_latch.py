@@ -8,7 +8,7 @@ import pytest
 
 from ember import template as t
 from ember.benches import BenchError, decks, figures, latch_sizing, post
-from ember.benches import __main__ as runner
+from ember.benches import runs as runner
 from ember.cells import latp
 from ember.layout import channel
 from ember.sizing.bench import WAVE

@@ -8,50 +8,19 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ember.benches import BenchError, decks, figures
+from ember.benches import BenchError, decks, figures, runs
 from ember.char import CharError, corners as corner_list, spice
-from ember.char.corners import model_lines
 from ember.char.run import workers
 from ember.sizing.bench import DONE, WAVE
 
-EXTRACTED = Path("build/extracted")
-KIT_EXTRACTED = Path("build/kitadder")
 RESULTS = "figures.json"
-
-
-def write(folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for deck in decks.decks().values():
-        path = folder / f"{deck.name}.sp"
-        path.write_text(decks.text(deck))
-        print(f"benches: {path}")
-
-
-def netlists(deck):
-    """Extracted netlists of the cells that a deck instantiates."""
-    found = [EXTRACTED / f"{cell}.spice" for cell in deck.cells]
-    found += [KIT_EXTRACTED / f"{cell}.spice" for cell in deck.kit]
-    missing = [str(path) for path in found if not path.is_file()]
-    if missing:
-        raise BenchError(f"{deck.name}: no extracted netlist {', '.join(missing)}; run make "
-                         "extract first")
-    return found
-
-
-def own_deck(deck, corner):
-    """The committed deck with the characteriser's models, corner and cells."""
-    lines = decks.text(deck).splitlines()
-    header = [*model_lines(corner), f".param vdd={corner.vdd:g}"]
-    header += [f".include {path.resolve()}" for path in netlists(deck)]
-    return "\n".join([lines[0], *header, *lines[1:]]) + "\n"
 
 
 def run_one(deck, corner, out):
     folder = Path(out) / "benches" / deck.name / corner.name
     where = f"{deck.name} at {corner.name}"
     try:
-        log = spice.run(folder, own_deck(deck, corner))
+        log, usage = spice.run_measured(folder, runs.own_deck(deck, corner))
         spice.check_log(log, [DONE])
         wave = figures.wave_of(folder / WAVE, deck)
         found, table = figures.MEASURES[deck.name](wave, deck, corner.vdd)
@@ -59,7 +28,7 @@ def run_one(deck, corner, out):
         raise BenchError(f"{where}: {error}") from error
     if deck.name == "cross_fadb":
         return found
-    result = {"figures": found}
+    result = {"figures": found, "peak_mb": usage.peak_mb, "cpu_s": usage.cpu_s}
     if table is not None:
         result["steps"] = [{"number": step.number,
                             "history": None if step.history is None else list(step.history),
@@ -68,7 +37,9 @@ def run_one(deck, corner, out):
                            for step in table.steps]
     if deck.name in figures.HISTORY_BENCHES:
         result["history"] = figures.history_rows(table)
+        result["gaps"] = figures.gap_rows(table)
         figures.write_history(folder / figures.HISTORY, result["history"])
+        figures.write_gaps(folder / figures.GAPS, result["gaps"])
     return result
 
 
@@ -115,7 +86,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.write:
-            write(args.write)
+            runs.write(args.write)
         else:
             run_all(args.out, args.only, args.corner)
     except CharError as error:

@@ -52,6 +52,7 @@ class Deck:
     columns: list = None     # vectors of the waveform, when not the timed ones
     length: float = None     # s, run time of a deck without a pattern
     windows: dict = None     # (start, end) in s of the pulses that a latch deck measures
+    order: int = None        # states in a word of the pattern's de Bruijn sequence, if it has one
 
     def __post_init__(self):
         if self.columns is None:
@@ -135,8 +136,11 @@ def pattern_body(bench, step, subckt, nodes, extra=()):
 
 
 def transient(bench, columns, step, max_step):
+    """Control lines of a pattern run. Only the written vectors are saved,
+    because a long sequence with every node kept runs out of memory."""
     stop = len(bench.walk) * step
     return ["set wr_singlescale", "set wr_vecnames",
+            f"save {' '.join(columns)}",
             f"tran {max_step * 1e12:g}p {stop * 1e9:g}n 0 {max_step * 1e12:g}p",
             f"wrdata {WAVE} {' '.join(columns)}",
             f"echo \"{DONE}\""]
@@ -149,18 +153,37 @@ def columns(bench):
     return found + ["i(vdut)"]
 
 
-def fa64(name, subckt, title, kit=(), history=True):
-    """An adder through the history-complete sequence, or through the walk
-    that takes each transition once."""
+def fa64(name, subckt, title, kit=(), history=True, order=pattern.ORDER):
+    """An adder through the history-complete sequence of order states a
+    word, or through the walk that takes each transition once."""
     step = 2e-9
     bench = adder_bench(name, title, subckt)
     if history:
-        bench = replace(bench, sequence=tuple(pattern.de_bruijn(len(INPUTS))))
+        bench = replace(bench, sequence=tuple(pattern.de_bruijn(len(INPUTS), order)))
     extra = ["", *KIT_ADDER_LINES] if subckt == KIT_ADDER else []
     body = pattern_body(bench, step, subckt, "a b ci s co vdut 0", extra)
     cells = [inv.NAME, latp.NAME] if subckt == KIT_ADDER else [inv.NAME, subckt, latp.NAME]
     return Deck(name, title, bench, step, cells, body,
-                transient(bench, columns(bench), step, MAX_STEP), kit)
+                transient(bench, columns(bench), step, MAX_STEP), kit,
+                order=order if history else None)
+
+
+# adder benches by name: the adder, the kit cells it needs and what it runs
+ADDERS = {
+    "fa64_fadb": (fadb.NAME, (), "ember_fadb_1"),
+    "fa64_kit": (KIT_ADDER, KIT_CELLS, "the kit adder netlist"),
+}
+# the adder benches that `make history` runs over every two-state history
+TWO_STATE = ("fa64_fadb", "fa64_kit")
+TWO_STATE_ORDER = 4
+
+
+def two_state(name):
+    """An adder bench over a sequence in which every four-state word appears
+    once, so that every transition follows every pair of states."""
+    subckt, kit, what = ADDERS[name]
+    return fa64(name, subckt, f"{what} over every input transition after every two input "
+                f"states", kit, order=TWO_STATE_ORDER)
 
 
 def module1():

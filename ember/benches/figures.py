@@ -36,7 +36,7 @@ def fa64(wave, deck, vdd):
     """Figures over every occurrence of every transition in the pattern."""
     try:
         if deck.bench.sequence is not None:
-            pattern.check_complete(deck.bench.walk, len(deck.bench.inputs))
+            pattern.check_complete(deck.bench.walk, len(deck.bench.inputs), deck.order)
         found = table(wave, deck, vdd)
         result = timing.figures(found, "S", "CO")
     except CharError as error:
@@ -44,6 +44,7 @@ def fa64(wave, deck, vdd):
     return {"sum_max_ps": result.maxima["S"] * 1e12,
             "co_max_ps": result.maxima["CO"] * 1e12,
             "gap_ps": result.gap * 1e12,
+            "gap_seen_ps": result.seen * 1e12,
             "jitter_ps": result.jitter * 1e12,
             "history_ps": result.history * 1e12,
             "power_uw": found.power * 1e6}, found
@@ -53,36 +54,77 @@ def state_text(state):
     return "-" if state is None else "".join(map(str, state))
 
 
-# benches whose output lists each transition's history spread, and its file
+def past_text(step, depth=1):
+    """The states before a step's transition, the oldest first: one state,
+    or two where depth is 2."""
+    states = [step.history] if depth == 1 else [step.earlier, step.history]
+    return " ".join(state_text(state) for state in states)
+
+
+# benches whose output lists each transition's history spread and gap, and their files
 HISTORY_BENCHES = ("fa64_fadb", "fa64_kit", "fa64_fadb_walk", "fa64_kit_walk")
 HISTORY = "history.csv"
 HISTORY_COLUMNS = ["before", "after", "output", "occurrences", "least_ps", "least_history",
                    "most_ps", "most_history", "spread_ps"]
+GAPS = "gaps.csv"
+GAP_COLUMNS = ["before", "after", "bound_ps", "late", "late_ps", "late_step", "late_history",
+               "early", "early_ps", "early_step", "early_history", "seen_ps", "seen_step",
+               "seen_history"]
 
 
-def history_rows(found):
+def history_rows(found, depth=1):
     """Per transition and output, the smallest and largest delay over its
-    occurrences and the state before each, largest spread first."""
+    occurrences and the states before each, largest spread first."""
     rows = []
     for spread in timing.largest_spreads(found):
         output = spread.output
         rows.append({"before": state_text(spread.before), "after": state_text(spread.after),
                      "output": output, "occurrences": spread.counted,
                      "least_ps": spread.least.delays[output] * 1e12,
-                     "least_history": state_text(spread.least.history),
+                     "least_history": past_text(spread.least, depth),
                      "most_ps": spread.most.delays[output] * 1e12,
-                     "most_history": state_text(spread.most.history),
+                     "most_history": past_text(spread.most, depth),
                      "spread_ps": spread.size * 1e12})
     return rows
 
 
+def gap_rows(found, depth=1):
+    """Per transition, the one-state bound of S and CO with the occurrences
+    that set it, and the largest gap seen within one occurrence, largest
+    bound first."""
+    rows = []
+    for gap in timing.gaps(found, "S", "CO"):
+        seen = gap.seen
+        rows.append({"before": state_text(gap.before), "after": state_text(gap.after),
+                     "bound_ps": gap.size * 1e12,
+                     "late": gap.late, "late_ps": gap.most.delays[gap.late] * 1e12,
+                     "late_step": gap.most.number, "late_history": past_text(gap.most, depth),
+                     "early": gap.early, "early_ps": gap.least.delays[gap.early] * 1e12,
+                     "early_step": gap.least.number,
+                     "early_history": past_text(gap.least, depth),
+                     "seen_ps": None if seen is None else gap.seen_size * 1e12,
+                     "seen_step": None if seen is None else seen.number,
+                     "seen_history": "" if seen is None else past_text(seen, depth)})
+    return rows
+
+
+def csv_text(rows, columns):
+    lines = [",".join(columns)]
+    for row in rows:
+        lines.append(",".join("" if row[name] is None else f"{row[name]:.2f}"
+                              if isinstance(row[name], float) else str(row[name])
+                              for name in columns))
+    return "\n".join(lines) + "\n"
+
+
 def write_history(path, rows):
     """The history table as CSV."""
-    lines = [",".join(HISTORY_COLUMNS)]
-    for row in rows:
-        lines.append(",".join(f"{row[name]:.2f}" if isinstance(row[name], float)
-                              else str(row[name]) for name in HISTORY_COLUMNS))
-    Path(path).write_text("\n".join(lines) + "\n")
+    Path(path).write_text(csv_text(rows, HISTORY_COLUMNS))
+
+
+def write_gaps(path, rows):
+    """The gap table as CSV."""
+    Path(path).write_text(csv_text(rows, GAP_COLUMNS))
 
 
 def chain(wave, deck, vdd):

@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ember.benches import BenchError, decks, figures
-from ember.benches.__main__ import own_deck
+from ember.benches.runs import own_deck
 from ember.cells import latp
 from ember.char import CharError, corners as corner_list, liberty, spice
 from ember.char.run import workers

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ember.benches import BenchError, decks, figures
-from ember.benches.__main__ import KIT_EXTRACTED
+from ember.benches.runs import KIT_EXTRACTED
 from ember.cells import changed, latp
 from ember.char import CharError, corners as corner_list, spice
 from ember.char.corners import model_lines

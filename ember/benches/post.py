@@ -30,6 +30,7 @@ def main(argv=None):
         found, table = figures.MEASURES[name](wave, deck, vdd)
         if name in figures.HISTORY_BENCHES:
             figures.write_history(folder / figures.HISTORY, figures.history_rows(table))
+            figures.write_gaps(folder / figures.GAPS, figures.gap_rows(table))
     except BenchError as error:
         print(f"post {name}: {error}", file=sys.stderr)
         return 1

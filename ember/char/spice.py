@@ -1,7 +1,9 @@
 """ngspice decks and runs"""
 
+import os
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 from ember.char import CharError
@@ -83,9 +85,21 @@ def leakage_deck(target, corner, states):
     return "\n".join(lines) + "\n"
 
 
+@dataclass
+class Usage:
+    peak_mb: float       # largest resident set of the ngspice process
+    cpu_s: float         # user and system time of the process
+
+
 def run(folder, deck):
     """Run one deck in its own folder with the characteriser's spiceinit;
     returns the log."""
+    return run_measured(folder, deck)[0]
+
+
+def run_measured(folder, deck):
+    """run(), and the Usage of the ngspice process. A process that the
+    kernel kills, for memory or otherwise, is an error."""
     if shutil.which("ngspice") is None:
         raise CharError("ngspice is not on PATH")
     folder = Path(folder)
@@ -95,15 +109,22 @@ def run(folder, deck):
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "deck.sp").write_text(deck)
     with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        # reap it here, so that the usage is this process's own
+        _, code, usage = os.wait4(process.pid, 0)
+        status = os.waitstatus_to_exitcode(code)
+        process.returncode = status
     text = (folder / "run.log").read_text(errors="replace")
+    if status < 0:
+        raise CharError(f"ngspice was killed by signal {-status}; see {folder / 'run.log'}")
     if status != 0:
         fatal = [line.strip() for line in text.splitlines()
                  if any(word in line.lower() for word in FATAL)]
         said = f" ({fatal[0]})" if fatal else ""
         raise CharError(f"ngspice exited with {status}{said}; see {folder / 'run.log'}")
-    return text
+    # ru_maxrss is in KiB on Linux
+    return text, Usage(usage.ru_maxrss / 1024, usage.ru_utime + usage.ru_stime)
 
 
 def check_log(text, markers):

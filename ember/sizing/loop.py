@@ -383,9 +383,9 @@ def write_stage_report(path, plan, stage, corners, found, end=None):
         row = [number, run, state.netlist, f"{judged.objective:.4f}"]
         for name in names:
             figure = judged.figures[name]
-            step = figure.gap_step
+            bound = figure.bound
             row += [len(judged.walks[name]),
-                    f"{figure.gap * 1e12:.2f}", f"{_state(step.before)} {_state(step.after)}",
+                    f"{figure.gap * 1e12:.2f}", f"{_state(bound.before)} {_state(bound.after)}",
                     f"{figure.jitter * 1e12:.2f}",
                     f"{figure.maxima[stage.first] * 1e12:.2f}",
                     f"{figure.maxima[stage.second] * 1e12:.2f}",

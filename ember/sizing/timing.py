@@ -21,6 +21,7 @@ class Step:
     delays: dict         # output: s to its last 50 % crossing, None when it does not count
     moved: set           # probed internal nets that cross 50 % within the step
     history: tuple = None    # state before `before`, None for the pattern's first step
+    earlier: tuple = None    # state before `history`, None near the pattern's start
 
     def label(self, inputs):
         return (f"step {self.number} ({', '.join(inputs)} from "
@@ -128,7 +129,8 @@ def measure(wave, bench, vdd, step_time=STEP_TIME):
         moved = {net for net, vector in names["probe"].items()
                  if crossings(time, wave[vector], level, start, end)}
         history = walk[number - 2] if number >= 2 else None
-        steps.append(Step(number, before, after, reference, delays, moved, history))
+        earlier = walk[number - 3] if number >= 3 else None
+        steps.append(Step(number, before, after, reference, delays, moved, history, earlier))
 
     supply = -wave[names["supply"]]
     power = vdd * integral(time, supply, step_time, stop) / (stop - step_time)
@@ -193,26 +195,95 @@ def largest_spreads(table, count=None):
 
 
 @dataclass
+class Gap:
+    """The one-state bound of one transition: the later output's largest
+    delay less the other output's smallest, over the occurrences."""
+    before: tuple
+    after: tuple
+    late: str            # output whose largest delay sets the bound
+    early: str
+    most: Step           # occurrence of the late output's largest delay, the earlier on a tie
+    least: Step          # occurrence of the early output's smallest delay, the earlier on a tie
+    seen: Step           # occurrence of the largest gap within one occurrence, or None
+
+    @property
+    def size(self):
+        return self.most.delays[self.late] - self.least.delays[self.early]
+
+    @property
+    def seen_size(self):
+        if self.seen is None:
+            return None
+        return abs(self.seen.delays[self.late] - self.seen.delays[self.early])
+
+
+def gaps(table, first, second):
+    """The one-state bound of each transition in which both outputs cross
+    50 %, each in at least one of its occurrences, largest first; a tie keeps
+    the order of first occurrence. Either output may be the later one: the
+    bound takes the larger of the two ways, the first output on a tie."""
+    for output in (first, second):
+        lacking = [step.number for step in table.steps if output not in step.delays]
+        if output not in table.outputs or lacking:
+            where = f", step {lacking[0]} among others" if lacking else ""
+            raise SizingError(f"the delay table has no output {output}{where}")
+    extremes = {}
+    for step in table.steps:
+        key = (step.before, step.after)
+        entry = extremes.setdefault(key, {"most": {}, "least": {}, "seen": None})
+        for output in (first, second):
+            delay = step.delays[output]
+            if delay is None:
+                continue
+            most, least = entry["most"].get(output), entry["least"].get(output)
+            if most is None or delay > most.delays[output]:
+                entry["most"][output] = step
+            if least is None or delay < least.delays[output]:
+                entry["least"][output] = step
+        if step.delays[first] is not None and step.delays[second] is not None:
+            seen = entry["seen"]
+            size = abs(step.delays[first] - step.delays[second])
+            if seen is None or size > abs(seen.delays[first] - seen.delays[second]):
+                entry["seen"] = step
+
+    found = []
+    for (before, after), entry in extremes.items():
+        if len(entry["most"]) < 2:
+            continue
+        ways = [Gap(before, after, late, early, entry["most"][late], entry["least"][early],
+                    entry["seen"])
+                for late, early in ((first, second), (second, first))]
+        found.append(max(ways, key=lambda way: way.size))
+    return sorted(found, key=lambda gap: -gap.size)
+
+
+@dataclass
 class Figures:
-    gap: float           # s, largest magnitude of the first output's delay less the second's
-    gap_step: Step       # the transition that sets the gap, the earlier on a tie
+    gap: float           # s, the one-state bound over every transition
+    bound: Gap           # the transition that sets it, the earlier on a tie
+    seen: float          # s, the largest gap within one occurrence
+    seen_step: Step      # the occurrence that sets it, the earlier on a tie
     jitter: float        # s, larger of the two outputs' spreads
     maxima: dict         # output: s
     history: float = 0.0     # s, largest history spread of one transition and output
 
 
 def figures(table, first, second):
-    """Gap, jitter, largest delays and largest history spread of a two-output
-    table (S and CO), over every occurrence of every transition."""
-    gap, gap_step = None, None
+    """Gap bound, seen gap, jitter, largest delays and largest history
+    spread of a two-output table (S and CO), over every occurrence of every
+    transition."""
+    bounds = gaps(table, first, second)
+    if not bounds:
+        raise SizingError(f"{first} and {second} never both count in one transition")
+    seen, seen_step = None, None
     for step in table.steps:
         if step.delays[first] is None or step.delays[second] is None:
             continue
         size = abs(step.delays[first] - step.delays[second])
-        if gap is None or size > gap:
-            gap, gap_step = size, step
-    if gap is None:
-        raise SizingError(f"{first} and {second} never count in the same transition")
+        if seen is None or size > seen:
+            seen, seen_step = size, step
+    if seen is None:
+        raise SizingError(f"{first} and {second} never count in the same occurrence")
     ranges, maxima = [], {}
     for output in (first, second):
         counted = table.counted(output)
@@ -221,4 +292,4 @@ def figures(table, first, second):
         ranges.append(max(counted) - min(counted))
         maxima[output] = max(counted)
     history = largest_spreads(table, 1)[0].size
-    return Figures(gap, gap_step, max(ranges), maxima, history)
+    return Figures(bounds[0].size, bounds[0], seen, seen_step, max(ranges), maxima, history)

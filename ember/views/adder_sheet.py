@@ -2,9 +2,10 @@
 
 import json
 import tomllib
+from pathlib import Path
 
 from ember import kit, template as t
-from ember.benches import decks
+from ember.benches import decks, history
 from ember.char import CharError, liberty
 from ember.char.grid import NOMINAL
 from ember.views.datasheet import LIMITS, function_and_pins, goals
@@ -12,12 +13,15 @@ from ember.views.datasheet import LIMITS, function_and_pins, goals
 KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 PATTERN_FIGURES = [("sum_max_ps", "Largest S delay", "ps"),
                    ("co_max_ps", "Largest CO delay", "ps"),
-                   ("gap_ps", "Largest S-to-CO gap within one transition", "ps"),
+                   ("gap_ps", "S-to-CO gap, one-state bound", "ps"),
+                   ("gap_seen_ps", "Largest S-to-CO gap seen within one occurrence", "ps"),
                    ("jitter_ps", "Jitter, larger spread of one output", "ps"),
                    ("history_ps", "Largest spread of one transition over its histories", "ps"),
                    ("power_uw", "Mean power, cell and last driver stages", "uW")]
-# history spreads that the datasheet lists, largest first
+# history spreads and gap bounds that the datasheet lists, largest first
 SPREADS = 5
+GAP_ROWS = 3
+REPORTS = Path("reports")
 
 # fa64_fadb on the layout with short internal nets at the widths of the
 # schematic loop, before the loop on extracted netlists re-sized the cell:
@@ -26,10 +30,10 @@ EARLIER = {
     "ember_fadb_1": {
         "run": "the `make benches` run of commit f78b95d, on the re-laid layout at the widths "
                "of the schematic sizing loop",
-        "tt": {"sum_max_ps": 469.8, "co_max_ps": 376.3, "gap_ps": 218.7, "jitter_ps": 353.4,
+        "tt": {"sum_max_ps": 469.8, "co_max_ps": 376.3, "gap_seen_ps": 218.7, "jitter_ps": 353.4,
                "history_ps": 202.7, "power_uw": 13.1, "h_low_pct": 35.7, "hb_high_pct": 65.4,
                "s4_high_pct": 100.0, "s4_low_pct": 0.0, "chain_ps": 931.4},
-        "ss": {"sum_max_ps": 908.1, "co_max_ps": 625.2, "gap_ps": 350.3, "jitter_ps": 714.2,
+        "ss": {"sum_max_ps": 908.1, "co_max_ps": 625.2, "gap_seen_ps": 350.3, "jitter_ps": 714.2,
                "history_ps": 464.1, "power_uw": 10.5, "h_low_pct": 37.6, "hb_high_pct": 63.0,
                "s4_high_pct": 100.0, "s4_low_pct": 0.0, "chain_ps": 1553.4},
     },
@@ -76,9 +80,10 @@ def verdict(row, value):
     return "met" if met else "missed"
 
 
-def specification(cell, benches, found, names, area):
+def specification(cell, benches, found, names, area, two_state=None):
     """The Specification section: each row that the benches measure, at its
-    corners, and the cell's area goals."""
+    corners, and the cell's area goals. two_state holds the reports of
+    make history by corner, whose gap is judged by the gap rows too."""
     lines = ["## Specification", "",
              "| Row | Figure | Corner | Limit | Measured | |", "|---|---|---|---|---|---|"]
     for row in spec_rows(benches):
@@ -91,6 +96,11 @@ def specification(cell, benches, found, names, area):
             kind = "stretch, " if row.get("stretch") else ""
             lines.append(f"| {row['name']} | {row['figure']} | {name} | {limit} "
                          f"{row.get('unit', '')} | {value:.1f} | {kind}{verdict(row, value)} |")
+            if two_state and key == "gap_ps":
+                value = two_state[name].figures[key]
+                lines.append(f"| {row['name']}, two-state bound | {row['figure']} of "
+                             f"`make history` | {name} | {limit} {row.get('unit', '')} | "
+                             f"{value:.1f} | {kind}{verdict(row, value)} |")
     for figure_name, (low, high) in sorted(goals(cell.NAME).items()):
         lines.append(f"| goal | {cell.NAME}.{figure_name} | all | at most {high} | "
                      f"{area:.2f} | {verdict({'min': low, 'max': high}, area)} |")
@@ -113,17 +123,74 @@ def _figure_table(cell, found, names, bench, kit_bench, history=True):
 
 
 def _earlier_table(cell, found, names, bench):
-    """The pattern figures before the re-size beside those of this build."""
+    """The pattern figures before the re-size beside those of this build;
+    the earlier run did not take the one-state bound of the gap."""
     earlier = EARLIER[cell.NAME]
     lines = ["| Figure | " + " | ".join(f"re-laid, {name} | re-sized, {name}" for name in names)
              + " |", "|---|" + "---|" * (2 * len(names))]
     for key, label, unit in PATTERN_FIGURES:
+        if key == "gap_ps":
+            continue
         values = []
         for name in names:
             if name not in earlier or key not in earlier[name]:
                 raise CharError(f"no figure {key} at {name} before the re-size of {cell.NAME}")
             values += [f"{earlier[name][key]:.1f}", f"{figure(found, bench, name, key):.1f}"]
         lines.append(f"| {label} ({unit}) | " + " | ".join(values) + " |")
+    return lines
+
+
+def _gap_section(cell, found, names, bench, two_state, kit_two_state):
+    """The gap as a bound over one and two states of history, beside the
+    gap seen within one occurrence, and the transitions that set it."""
+    lines = ["### Gap over the histories", "",
+             "The gap that the specification rows judge is the one-state bound. For each "
+             "transition it is the later output's largest delay less the other output's "
+             "smallest, over every occurrence in the sequence, and the bound is the largest "
+             "of these over the transitions. It covers every pairing of S and CO that one "
+             "state of history can give, so it is never below the gap seen within one "
+             "occurrence. Both outputs also depend on the state two steps back, so `make "
+             "history` runs the same bench over a sequence of "
+             f"{len(decks.two_state(bench).bench.walk)} states in which every run of four "
+             "states appears once, and takes the same bound there.", "",
+             "| Figure | " + " | ".join(f"{cell.NAME}, {name}" for name in names)
+             + " | " + " | ".join(f"kit adder, {name}" for name in names) + " | Run |",
+             "|---|" + "---|" * (2 * len(names) + 1)]
+    for key, label in (("gap_ps", "One-state bound (ps)"),
+                       ("gap_seen_ps", "Largest gap seen within one occurrence (ps)")):
+        values = [f"{figure(found, bench, name, key):.1f}" for name in names]
+        values += [f"{figure(found, 'fa64_kit', name, key):.1f}" for name in names]
+        lines.append(f"| {label} | " + " | ".join(values) + " | `make benches` of this "
+                     "build |")
+    for key, label in (("gap_ps", "Two-state bound (ps)"),
+                       ("gap_seen_ps", "Largest gap seen within one occurrence, two-state "
+                                       "sequence (ps)")):
+        values = [f"{two_state[name].figures[key]:.1f}" for name in names]
+        values += [f"{kit_two_state[name].figures[key]:.1f}" for name in names]
+        runs = sorted({report.run.split(",")[0] for report in
+                       [*two_state.values(), *kit_two_state.values()]})
+        lines.append(f"| {label} | " + " | ".join(values) + f" | `make history`, "
+                     f"{' and '.join(runs)} |")
+
+    lines += ["", f"The transitions of {cell.NAME} with the largest one-state bound, "
+              f"{GAP_ROWS} at each corner. Each names the step of the sequence and the state "
+              "before it for the occurrence of the later output's largest delay and for that "
+              "of the other output's smallest:", "",
+              "| Corner | Transition (A B CI) | Bound (ps) | Later output (ps), step, after | "
+              "Other output (ps), step, after | Seen (ps) |", "|---|---|---|---|---|---|"]
+    for name in names:
+        try:
+            rows = found[bench][name]["gaps"][:GAP_ROWS]
+        except (KeyError, TypeError) as error:
+            raise CharError(f"the bench results lack the gap table of {bench} at "
+                            f"{name}") from error
+        for row in rows:
+            seen = "" if row["seen_ps"] is None else f"{row['seen_ps']:.1f}"
+            lines.append(f"| {name} | {row['before']} to {row['after']} | "
+                         f"{row['bound_ps']:.1f} | {row['late']} {row['late_ps']:.1f}, "
+                         f"{row['late_step']}, {row['late_history']} | {row['early']} "
+                         f"{row['early_ps']:.1f}, {row['early_step']}, {row['early_history']} | "
+                         f"{seen} |")
     return lines
 
 
@@ -177,6 +244,11 @@ def text(cell, libraries, found, command):
               "states appears once, so that every transition follows every state, and each "
               "figure is taken over every occurrence.", "",
               *_figure_table(cell, found, names, bench, "fa64_kit")]
+    two_state = {name: history.read_report(history.report_path(REPORTS, bench, name))
+                 for name in names}
+    kit_two_state = {name: history.read_report(history.report_path(REPORTS, "fa64_kit", name))
+                     for name in names}
+    lines += ["", *_gap_section(cell, found, names, bench, two_state, kit_two_state)]
     if cell.NAME in EARLIER:
         lines += ["", "The same figures before the re-size, from "
                   f"{EARLIER[cell.NAME]['run']}, beside those of this build (re-sized by the "
@@ -242,7 +314,7 @@ def text(cell, libraries, found, command):
                   f"{states[name][number]['hb_pct']:.1f}" for name in names]
         lines.append(f"| {' '.join(entry['state'])} | " + " | ".join(values) + " |")
 
-    lines += ["", *specification(cell, own_benches, found, names, area)]
+    lines += ["", *specification(cell, own_benches, found, names, area, two_state)]
     lines += ["", "## Source of the figures", "",
               "The pin capacitances and the delays from Liberty come from the files that "
               "`make lib` writes. Every other figure comes from `make benches`, which runs the "
