@@ -66,9 +66,16 @@ Figures
      - Largest delay of CO over every occurrence in which CO counts
      - none
    * - ``fa64_fadb.gap_ps``
-     - Largest magnitude of the S delay minus the CO delay, over the
-       occurrences in which both outputs count
+     - One-state bound of the gap. For each transition in which both outputs
+       count, each in at least one occurrence, the larger of its largest S
+       delay less its smallest CO delay and its largest CO delay less its
+       smallest S delay, over its occurrences, then the largest over the
+       transitions (see The gap over the histories)
      - fadb_gap_tt, fadb_gap_ss, fadb_gap_stretch (stretch)
+   * - ``fa64_fadb.gap_seen_ps``
+     - Largest magnitude of the S delay minus the CO delay within one
+       occurrence, over the occurrences in which both outputs count
+     - none
    * - ``fa64_fadb.jitter_ps``
      - Larger of the two outputs' spreads. The spread of an output is its
        largest delay minus its smallest, over every occurrence in which it
@@ -85,12 +92,12 @@ Figures
        cell and the last inverter of each input driver (the library
        architecture, section Sizing)
      - none
-   * - ``fa64_famir.sum_max_ps``, ``co_max_ps``, ``gap_ps``, ``jitter_ps``,
-       ``power_uw``
+   * - ``fa64_famir.sum_max_ps``, ``co_max_ps``, ``gap_ps``, ``gap_seen_ps``,
+       ``jitter_ps``, ``power_uw``
      - As for fa64_fadb, on ember_famir_1
      - famir_gap_tt, famir_gap_ss, famir_jitter_tt, famir_jitter_ss
-   * - ``fa64_kit.sum_max_ps``, ``co_max_ps``, ``gap_ps``, ``jitter_ps``,
-       ``history_ps``, ``power_uw``
+   * - ``fa64_kit.sum_max_ps``, ``co_max_ps``, ``gap_ps``, ``gap_seen_ps``,
+       ``jitter_ps``, ``history_ps``, ``power_uw``
      - As for fa64_fadb, on the kit adder netlist (sg13g2_inv_1,
        sg13g2_nand2_1, two sg13g2_xnor2_1 and sg13g2_o21ai_1, each extracted)
      - none
@@ -164,8 +171,11 @@ sg13g2_dlhq_1, which ``make extract`` writes into ``build/kitadder/``. It
 writes every figure, the delays of every step and the history table of each
 fa64 bench to ``build/benches/figures.json``, from which ``make datasheets``
 writes the adder datasheets. Each fa64 run also leaves its history table as
-``history.csv`` in its run folder, under ``build/benches/`` for ``make
-benches`` and beside the waveform in signoff's runs. After sign-off, ``make
+``history.csv`` and its gap table as ``gaps.csv`` in its run folder, under
+``build/benches/`` for ``make benches`` and beside the waveform in signoff's
+runs. A pattern deck saves only the vectors that it writes (a ``save`` line
+before ``tran``), because an ngspice run that keeps every node of a long
+sequence runs out of memory. After sign-off, ``make
 check`` runs ``tests/after_signoff``, which requires the jitter of fa64_fadb
 from ``make benches`` to agree with the value in each sign-off report within
 5 % of the smaller value or 2 ps, whichever is larger.
@@ -254,6 +264,53 @@ difference, the history spread. An occurrence in which the output does not
 count adds nothing to its row. A tie goes to the earlier occurrence.
 history_ps is the largest spread in the table. The bench refuses a sequence
 in which a word is missing or repeated.
+
+The gap over the histories
+--------------------------
+
+The gap that the specification rows judge must cover every history that the
+array can give, but S and CO of one occurrence depend on the states two and
+more steps back as well, and which of those the order-3 sequence pairs with
+each transition is an accident of its order. gap_ps is therefore a bound
+rather than a gap that was seen. For each transition in which both outputs
+count, each in at least one occurrence, it takes the largest delay of one
+output less the smallest delay of the other over the occurrences, in both
+ways, and the larger of the two. gap_ps is the largest such bound over the
+transitions. It pairs S and CO from different histories, so it covers every
+pairing that one state of history can give, and it is never smaller than
+gap_seen_ps, the largest gap within one occurrence. A tie goes to the
+transition that occurs first, and within a transition to the earlier
+occurrence and to S as the later output. The gap table of each run lists, for
+every transition, its bound, the step and the state before it of the two
+occurrences that set the bound, and the largest gap seen in one occurrence.
+
+``make history`` runs the same benches over a de Bruijn sequence of order 4,
+in which every run of four states appears once (4,096 words in 4,099
+states), so that every transition follows every pair of states. It runs
+every bench of ``TWO_STATE`` in ``ember/benches/decks.py`` (fa64_fadb and
+fa64_kit, and each later adder bench) at every corner, one whole run each,
+side by side, and writes ``reports/history_BENCH_CORNER.csv``. The bound
+that it takes there is the two-state bound. Each report names the extracted
+netlists and the deck it ran on by their SHA-256 digests, with the commit,
+the run time and the peak memory of the run, and holds the fa64 figures, the
+20 largest history spreads and the 10 largest gap bounds, each with the two
+states before its occurrences. A test fails when a committed report names
+another netlist or deck than the build's, so a change of a cell or of the
+bench must be followed by a new ``make history``.
+
+The runs go side by side only as far as memory allows. Each run's peak is
+taken as the peak of the same bench in ``make benches``, measured by the
+kernel for that ngspice process, times the ratio of the two sequences'
+states. This errs high, because the fixed part of the memory is scaled too.
+As many runs start at once as fit in 75 % of the available memory, at most
+one a core. A run that ngspice does not finish, or that the kernel kills,
+fails the command, and its report is not written.
+
+Where the two-state bound of a library adder exceeds the gap_ps of ``make
+benches``, a row ``library:history:CELL`` of ``signoff/pending`` says by how
+much at each corner, and the datasheet judges the gap rows by the two-state
+bound as well. ``make history`` takes about an hour on 8 cores and runs
+outside ``make``, ``make check`` and CI.
 
 The walk of the other benches starts and ends with every input low and takes
 each of the 64 transitions, self-loops included, exactly once. module1 keeps

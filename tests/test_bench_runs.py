@@ -1,17 +1,18 @@
 """Bench figures against second simulations and hand calculations"""
 
 import json
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from ember.benches import decks, figures
-from ember.benches.runs import EXTRACTED, netlists
+from ember.benches import decks, figures, history
+from ember.benches.runs import EXTRACTED, netlists, own_deck
 from ember.cells import inv
 from ember.char import corners, liberty, spice
 from ember.char.measure import read_wrdata
 from ember.netlist import MODELS
-from ember.sizing.bench import RAMP
+from ember.sizing.bench import DONE, RAMP, WAVE
 from ember.sizing.timing import crossings
 
 ROOT = Path(__file__).parent.parent
@@ -301,3 +302,43 @@ def test_one_occurrence_against_a_short_run_of_its_word(tmp_path):
           f"{step['delays_s'][output] * 1e12:.2f} ps")
     assert delay == pytest.approx(step["delays_s"][output], abs=1e-12)
     assert abs(delay - other["delays_s"][output]) > HISTORY_SPREAD - 1e-12
+
+
+# the two-state bound of make history against short runs of its occurrences
+
+# states run before the transition of an occurrence, from the operating point
+# of the first; deeper history is taken to have faded by then
+LEAD = 8
+# allowed difference of one delay, well below a factor of two or the gap
+# between the two edges of an output
+SHORT_RUN_PS = 5.0
+
+
+def short_run(folder, deck, number):
+    """The delays of step number of a pattern deck, from a run of the
+    LEAD + 2 states that end with its transition."""
+    states = deck.bench.walk[number - 1 - LEAD:number + 1]
+    bench = replace(deck.bench, sequence=tuple(states))
+    body = decks.pattern_body(bench, deck.step, decks.fadb.NAME, "a b ci s co vdut 0")
+    short = decks.Deck(f"{deck.name}_short", f"steps {number - LEAD} to {number} of "
+                       f"{deck.name}", bench, deck.step, deck.cells, body,
+                       decks.transient(bench, decks.columns(bench), deck.step, decks.MAX_STEP),
+                       deck.kit)
+    spice.check_log(spice.run(folder, own_deck(short, TYPICAL)), [DONE])
+    table = figures.table(figures.wave_of(folder / WAVE, short), short, TYPICAL.vdd)
+    return next(step for step in table.steps if step.number == LEAD + 1).delays
+
+
+def test_the_two_state_bound_against_short_runs_of_its_occurrences(tmp_path):
+    report = history.read_report(history.report_path(ROOT / "reports", "fa64_fadb", "tt"))
+    top = report.gaps[0]
+    deck = decks.two_state("fa64_fadb")
+    late = short_run(tmp_path / "late", deck, int(top["late_step"]))[top["late"]] * 1e12
+    early = short_run(tmp_path / "early", deck, int(top["early_step"]))[top["early"]] * 1e12
+    print(f"{top['before']} to {top['after']}: {top['late']} {late:.2f} ps short, "
+          f"{top['late_ps']} ps in the sequence; {top['early']} {early:.2f} ps short, "
+          f"{top['early_ps']} ps in the sequence; bound {late - early:.2f} ps short, "
+          f"{top['bound_ps']} ps reported")
+    assert late == pytest.approx(float(top["late_ps"]), abs=SHORT_RUN_PS)
+    assert early == pytest.approx(float(top["early_ps"]), abs=SHORT_RUN_PS)
+    assert late - early == pytest.approx(float(top["bound_ps"]), abs=2 * SHORT_RUN_PS)

@@ -299,8 +299,11 @@ def test_gap_and_jitter_use_only_the_transitions_that_count():
     table = table_of([(1, {"S": 100.0, "CO": 70.0}), (2, {"S": 150.0, "CO": None}),
                       (3, {"S": 90.0, "CO": 110.0})])
     figures = timing.figures(table, "S", "CO")
-    print(f"gap {figures.gap * 1e12:.1f} ps, jitter {figures.jitter * 1e12:.1f} ps")
-    assert figures.gap == pytest.approx(30e-12)
+    print(f"gap {figures.gap * 1e12:.1f} ps, seen {figures.seen * 1e12:.1f} ps, "
+          f"jitter {figures.jitter * 1e12:.1f} ps")
+    # the bound pairs S of step 2, where CO does not count, with CO of step 1
+    assert figures.gap == pytest.approx(80e-12)
+    assert figures.seen == pytest.approx(30e-12)
     assert figures.jitter == pytest.approx(60e-12)
     assert figures.maxima == pytest.approx({"S": 150e-12, "CO": 110e-12})
 

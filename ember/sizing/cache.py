@@ -138,7 +138,7 @@ def table_data(table):
             "power": table.power,
             "steps": [{"number": step.number, "before": state(step.before),
                        "after": state(step.after), "history": state(step.history),
-                       "reference": step.reference, "delays": dict(step.delays),
+                       "earlier": state(step.earlier), "reference": step.reference, "delays": dict(step.delays),
                        "moved": sorted(step.moved)} for step in table.steps]}
 
 
@@ -164,7 +164,8 @@ def table_from(data):
             raise ValueError(f"step {entry['number']} times {sorted(entry['delays'])}")
         steps.append(timing.Step(int(entry["number"]), state(entry["before"]),
                                  state(entry["after"]), number(entry["reference"]), delays,
-                                 set(entry["moved"]), state(entry["history"])))
+                                 set(entry["moved"]), state(entry["history"]),
+                                 state(entry["earlier"])))
     return timing.Table(list(data["inputs"]), outputs, steps, number(data["power"]))
 
 

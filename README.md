@@ -36,6 +36,8 @@ Run `make` from the repository root. On a fresh checkout it first sets up its ow
 
 `make place` runs the placement search for short nets of ember_fadb_1 and writes its order of device groups to `ember/cells/fadb_order.py`, which the cell then draws. It takes about a minute, and neither `make`, `make check` nor CI runs it, so a rebuild always draws the committed order. The section Device groups and the placement search of the Row template page under `doc/` describes it.
 
+`make history` runs the adder benches fa64_fadb and fa64_kit over a sequence of 4,099 states in which every run of four input states appears once, so that every transition follows every pair of states, at tt and ss. Each run goes whole in one ngspice process, and as many run side by side as the available memory holds by the peak of the same bench in `make benches`. It writes `reports/history_BENCH_CORNER.csv`, which names the digests of the extracted netlists and the deck it ran on, and a test fails when those differ from the build's, so you must run it again after you change an adder or its bench. It takes about an hour on 8 cores, and neither `make`, `make check` nor CI runs it. The section The gap over the histories of the Benches and figures page under `doc/` describes it.
+
 `make wiring` reads the extracted netlist of each logic and latch cell and writes `reports/wiring_CELL.csv`, with the wiring capacitance, the zero-bias junction capacitance and the gate count of each net. It runs in about a second after the extraction, and neither `make`, `make check` nor CI runs it. The page Wiring and junction load under `doc/` gives the formula and its check against ngspice.
 
 `make study` extracts the bare 16-transistor core of ember_fadb_1 with Magic and measures it as the paper does: the swing of its 4T XOR and XNOR, a four-stage chain with and without buffers, the parts of the slowest step of the whole cell and the history of H and HB. It writes `reports/study_db.csv` in about two minutes, and neither `make`, `make check` nor CI runs it. The page Study of the unbuffered DB core under `doc/` gives its figures.
@@ -60,7 +62,7 @@ CI runs `bash .ci/run` from the repository root. The script installs any missing
 |---|---|
 | `ember/` | Python sources: cell template, layer map, layout primitives and the channel router (`ember/layout/`), one module per cell, view writers, the characteriser with its constraint search for latches (`ember/char/`), the adder and latch benches and their figures (`ember/benches/`), the sizing loop (`ember/sizing/`) and the wiring report (`ember/wiring.py`) |
 | `benches/` | ngspice benches: the tap's rail bench, the adder and latch benches of the specification (written by `python -m ember.benches --write benches`) and the sizing benches of ember_fadb_1 |
-| `reports/` | trajectories of the sizing loop, written by `make size`, the figures of `make study`, the per-net loads of `make wiring` and the changed-netlist probe |
+| `reports/` | trajectories of the sizing loop, written by `make size`, the two-state history runs of `make history`, the figures of `make study`, the per-net loads of `make wiring` and the changed-netlist probe |
 | `cdl/` | committed CDL netlists |
 | `lef/` | committed LEF abstracts |
 | `verilog/` | committed Verilog models, with path delays from the typical Liberty |
