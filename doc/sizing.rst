@@ -24,10 +24,12 @@ the schematic with a fixed wire on every net, as the paper did, and writes
 run whole for this change; ``tests/test_sizing.py`` runs two iterations of
 its module1 loop. The loops
 take the cell, its benches, the devices that they may size and the bounds
-from the cell's own module (``sizing()`` in ``ember/cells/fadb.py``, which
-returns an ``ember.sizing.plan.Plan``), so another adder needs a plan of its
-own and no change to the loop. ``--cell`` names the cell (ember_fadb_1 by
-default).
+from the cell's sizing plan (``plan()`` in ``ember/sizing/plans/fadb.py``,
+which returns an ``ember.sizing.plan.Plan``). The plan module is found by the
+name of the cell's source (``fadb`` for ``ember/cells/fadb.py``). It imports
+the cell, and the cell imports nothing of the sizing, so another adder needs a
+plan module of its own and no change to its cell or to the loop. ``--cell``
+names the cell (ember_fadb_1 by default).
 
 The run sizes module1 alone from the smallest width, then the whole core from
 the module1 result, then the restoring stage. Each iteration prints one line,
@@ -118,7 +120,7 @@ drives one ember_inv_1 gate and gives the time reference of the Benches page.
 
 These are the schematic benches, which ``--schematic`` runs. On extracted
 netlists the loops run two benches of the same kind on the whole extracted
-cell (``sizing()`` in ``ember/cells/fadb.py``):
+cell (``ember/sizing/plans/fadb.py``):
 
 .. list-table::
    :header-rows: 1

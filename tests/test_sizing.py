@@ -14,6 +14,7 @@ from ember.char.measure import MeasureError, read_wrdata
 from ember.layout.primitives import SMALLEST_WIDTH
 from ember.sizing import SizingError, bench as benches, cache as sizing_cache, loop, paths, \
     pattern, runs, timing
+from ember.sizing.plans import fadb as fadb_plan
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -424,7 +425,7 @@ def test_committed_benches_match_the_generator():
             f"{path.name} is stale; run {benches.COMMAND}"
 
 
-PLAN = fadb.sizing()
+PLAN = fadb_plan.plan()
 
 
 def test_the_gap_rows_come_from_the_locked_limits():

@@ -11,10 +11,11 @@ from ember.char import corners
 from ember.layout import placement
 from ember.sizing import SizingError, cache as sizing_cache, candidate, loop, plan, runs, \
     timing
+from ember.sizing.plans import fadb as fadb_plan
 
 CASES = Path(__file__).parent / "cases"
 CDL = (CASES / "sizing_widths.cdl").read_text()
-PLAN = fadb.sizing()
+PLAN = fadb_plan.plan()
 ORDER = tuple(tuple(entry) for entry in fadb.ORDER)
 
 

@@ -1,4 +1,4 @@
-"""Transistor sizing of the adders on schematics"""
+"""Transistor sizing of the adders on their extracted layouts"""
 
 from ember.char import CharError
 

@@ -9,8 +9,8 @@ from pathlib import Path
 from ember.cells import by_name
 from ember.char import CharError, corners as corner_list
 from ember.layout import placement
-from ember.sizing import SizingError, bench as benches, cache as sizing_cache, loop, plan, runs, \
-    timing
+from ember.sizing import SizingError, bench as benches, cache as sizing_cache, loop, plan, plans, \
+    runs, timing
 
 CELL = "ember_fadb_1"
 
@@ -20,9 +20,7 @@ def cell_plan(name):
         cell = by_name(name)
     except KeyError as error:
         raise SizingError(str(error.args[0])) from error
-    if not hasattr(cell, "sizing"):
-        raise SizingError(f"{name} has no sizing plan")
-    return cell.sizing()
+    return plans.find(cell)
 
 
 def write_benches(found, folder):
