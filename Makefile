@@ -48,7 +48,7 @@ STAGES = build/stages
 PLACED = ember_fadb_1
 place: $(STAMP)
 	@echo "== place"
-	$(call timed,$(PYTHON) -m ember.layout.placement $(PLACED),place)
+	$(call timed,$(PYTHON) -m ember.place $(PLACED),place)
 
 # write every view into build/; the committed copies are refreshed by update-views
 views: $(STAGES)/views

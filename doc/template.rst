@@ -215,8 +215,9 @@ stay side by side. Each input pin takes the first node column that holds its
 net in both rows, or, for a net on no such column, the first gate column
 whose two gates are on it.
 
-``make place`` runs the search (``ember/layout/placement.py``) and writes the
-order module, whose first line names its generator. The objective is the
+``make place`` runs the search (``python -m ember.place``, with the search
+itself in ``ember/layout/placement.py``) and writes the order module, whose
+first line names its generator. The objective is the
 Metal2 span of the nets, from the x of their columns: first the sum over the
 weak internal nets that the cell names (H, HB, SI and COI in ember_fadb_1),
 then the sum over the inputs, then the sum over every net, each on the

@@ -258,3 +258,14 @@ def test_the_track_search_stops_undecided_past_its_count(monkeypatch, steps, dec
     else:
         with pytest.raises(channel.ChannelError, match="undecided"):
             channel.assign(columns, [1.0])
+
+
+def test_the_command_refuses_a_cell_without_groups(capsys):
+    from ember import place
+
+    assert place.main(["ember_inv_1"]) == 1
+    assert place.main(["nokit_fa_1"]) == 1
+    said = capsys.readouterr().err
+    print(said)
+    assert "ember_inv_1 has no device groups to place" in said
+    assert "no cell named 'nokit_fa_1'" in said

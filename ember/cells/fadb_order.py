@@ -1,4 +1,4 @@
-# Written by `python -m ember.layout.placement ember_fadb_1` (make place); do not edit.
+# Written by `python -m ember.place ember_fadb_1` (make place); do not edit.
 """Device-group order of ember_fadb_1, from the placement search"""
 
 # seed 1, 20000 looks at an order, the best found at look 584, 7670 orders refused

@@ -346,7 +346,7 @@ def search(spec, start=None, seed=SEED, evaluations=EVALUATIONS):
     return state
 
 
-HEADER = "# Written by `python -m ember.layout.placement {cell}` (make place); do not edit."
+HEADER = "# Written by `python -m ember.place {cell}` (make place); do not edit."
 
 
 def order_text(cell, header, title, notes, result):
@@ -377,29 +377,3 @@ def order_path(cell):
     """The generated module that holds a cell's order, beside its source."""
     module = cell.__name__.rsplit(".", 1)[1]
     return Path(cell.__file__).with_name(f"{module}_order.py")
-
-
-def main(argv=None):
-    import argparse
-
-    from ember.cells import by_name
-
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("cells", nargs="+", help="cells whose device groups are searched")
-    args = parser.parse_args(argv)
-    for name in args.cells:
-        cell = by_name(name)
-        if not hasattr(cell, "placement_spec"):
-            raise PlacementError(f"{name} has no device groups to place")
-        spec = cell.placement_spec()
-        found = search(spec)
-        path = order_path(cell)
-        write(spec, found, path)
-        best = found.best
-        print(f"place: {name}, {found.evaluations} orders, best at {found.found_at}, "
-              f"spans {best.spans}, into {path}")
-    return 0
-
-
-if __name__ == "__main__":
-    raise SystemExit(main())

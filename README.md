@@ -34,7 +34,7 @@ Run `make` from the repository root. On a fresh checkout it first sets up its ow
 
 `.venv/bin/python -m ember.cells.changed` draws every change of one drain, gate or source of ember_latp_1 and ember_fadb_1, runs signoff's drc and lvs on each change that the generators draw, and writes the counts and the drawn changes to `reports/changed_netlists.csv`. It took about three minutes on four workers, and neither `make`, `make check` nor CI runs it. The section Changed netlists of the Row template page under `doc/` describes what the generators refuse.
 
-`make place` runs the placement search for short nets of ember_fadb_1 and writes its order of device groups to `ember/cells/fadb_order.py`, which the cell then draws. It takes about a minute, and neither `make`, `make check` nor CI runs it, so a rebuild always draws the committed order. The section Device groups and the placement search of the Row template page under `doc/` describes it.
+`make place` runs the placement search for short nets of ember_fadb_1 (`python -m ember.place ember_fadb_1`, which takes the cell from the library and the search from `ember/layout/placement.py`) and writes its order of device groups to `ember/cells/fadb_order.py`, which the cell then draws. It takes about a minute, and neither `make`, `make check` nor CI runs it, so a rebuild always draws the committed order. The section Device groups and the placement search of the Row template page under `doc/` describes it.
 
 `make wiring` reads the extracted netlist of each logic and latch cell and writes `reports/wiring_CELL.csv`, with the wiring capacitance, the zero-bias junction capacitance and the gate count of each net. It runs in about a second after the extraction, and neither `make`, `make check` nor CI runs it. The page Wiring and junction load under `doc/` gives the formula and its check against ngspice.
 
