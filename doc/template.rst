@@ -389,7 +389,7 @@ Each cell's recipe in ``ember/cells/`` draws on a canvas in micrometres. Where
 ihp-gdsfactory imports and serves every layer the cells use, the canvas holds a
 gdsfactory component and draws on the layers of the ihp-gdsfactory PDK, which
 it makes the active PDK. Each cell then has a ``@gf.cell`` function in
-``ember/layout/components.py``, with its pins as electrical ports on the
+``ember/views/components.py``, with its pins as electrical ports on the
 Metal1 pin layer, and in a gdsfactory session you get a cell with::
 
     import ember

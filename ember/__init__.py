@@ -9,6 +9,6 @@ def component(name):
     if tech.SOURCE != "ihp-gdsfactory":
         raise RuntimeError("ember.component needs ihp-gdsfactory, which is not usable here "
                            "(see the message of ember.tech)")
-    from ember.layout.components import component as factory
+    from ember.views.components import component as factory
 
     return factory(name)

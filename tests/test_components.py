@@ -80,7 +80,7 @@ def test_lef_reader_finds_a_pin_on_another_layer(tmp_path):
 
 
 def test_every_cell_has_a_component_named_as_the_cell():
-    from ember.layout import components
+    from ember.views import components
 
     assert sorted(components.FACTORIES) == sorted(cell.NAME for cell in cells.ALL + cells.PARTS)
     for cell in cells.ALL + cells.PARTS:

@@ -83,8 +83,5 @@ def netlist():
 
 NETLIST = netlist()
 
-
-def draw(canvas):
-    from ember.cells import fadb
-
-    fadb.draw_core(canvas)
+# The core has no recipe of its own: its rows are slots of the floorplan of
+# ember_fadb_1, whose draw_core draws it (PART_RECIPES of ember.cells).

@@ -1,0 +1,1 @@
+"""Layout primitives, device rows, channel router and placement search"""

@@ -1,4 +1,4 @@
-"""View writers"""
+"""View writers, datasheets and gdsfactory components of the cells"""
 
 COMMAND = "python -m ember.views"
 

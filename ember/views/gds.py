@@ -2,41 +2,23 @@
 
 import klayout.db as db
 
-from ember import tech
+from ember import cells, tech
 from ember.layout.canvas import Canvas
-
-
-def members(cell):
-    """Names of the cells that a cell places."""
-    return sorted({instance.cell for instance in cell.NETLIST.instances})
 
 
 def placed(cell):
     """Names of every cell below a cell, at any depth."""
-    from ember.cells import by_name
-
     found = set()
-    for name in members(cell):
-        found |= {name, *placed(by_name(name))}
+    for name in cells.members(cell):
+        found |= {name, *placed(cells.by_name(name))}
     return sorted(found)
-
-
-def draw(cell, canvas, subcell):
-    """Run a cell's recipe on a canvas; subcell(name) gives a placed cell's canvas."""
-    if not cell.NETLIST.instances:
-        cell.draw(canvas)
-    else:
-        cell.draw(canvas, {name: subcell(name) for name in members(cell)})
-    return canvas
 
 
 def build(cell, layout=None, subcells=None):
     """Draw a cell and the cells it places: as its gdsfactory component where
     ihp-gdsfactory serves the layers, else into one klayout.db layout."""
-    from ember.cells import by_name
-
     if layout is None and tech.SOURCE == "ihp-gdsfactory":
-        from ember.layout import components
+        from ember.views import components
 
         return components.canvas_of(cell.NAME)
     if layout is None:
@@ -46,10 +28,10 @@ def build(cell, layout=None, subcells=None):
 
     def subcell(name):
         if name not in subcells:
-            subcells[name] = build(by_name(name), layout, subcells)
+            subcells[name] = build(cells.by_name(name), layout, subcells)
         return subcells[name]
 
-    return draw(cell, Canvas(layout, cell.NAME, getattr(cell, "WIDTH", None)), subcell)
+    return cells.draw(cell, Canvas(layout, cell.NAME, getattr(cell, "WIDTH", None)), subcell)
 
 
 def options(canvas):

@@ -5,7 +5,6 @@ import gdsfactory as gf
 from ember import cells, tech
 from ember.layout import primitives as p
 from ember.layout.canvas import ComponentCanvas
-from ember.views import gds
 
 # the canvas of each component that a factory below drew, for its pins
 _canvases = {}
@@ -14,7 +13,7 @@ _canvases = {}
 def _draw(name):
     """Draw a cell as a component with a port on each pin."""
     cell = cells.by_name(name)
-    canvas = gds.draw(cell, ComponentCanvas(cell.NAME, getattr(cell, "WIDTH", None)), canvas_of)
+    canvas = cells.draw(cell, ComponentCanvas(cell.NAME, getattr(cell, "WIDTH", None)), canvas_of)
     for pin, boxes in canvas.pins.items():
         x0, y0, x1, y1 = boxes[0]
         # kfactory takes only port widths of a whole number of 2 nm
