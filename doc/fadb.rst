@@ -113,7 +113,9 @@ below). Re-sized on extracted netlists below gives its figures before and
 after the re-size, beside the kit adder netlist. All four rows still miss
 and stand on the pending list with the new values. The datasheet of
 ember_fadb_1 gives every figure beside the kit adder's, and the figures
-before the re-size beside those of its build.
+before the re-size beside those of its build. It reads the figures before the
+re-size from ``reports/fa64_before_resize.csv``, whose first line names the
+run that gave them, and fails when the report is missing or lacks a figure.
 
 Re-sized on extracted netlists
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -13,7 +13,7 @@ from ember.cells import latp
 from ember.layout import channel
 from ember.sizing.bench import WAVE
 from ember.views import gds
-from ember.views.datasheet import goals
+from ember.views.sheet import goals
 
 from test_pin_access import free_crossings
 

@@ -5,7 +5,7 @@ import pytest
 from ember import kit
 from ember.char import CharError, liberty
 from ember.views import latch_sheet
-from ember.views.adder_sheet import KIT_LIBERTY
+from ember.views.sheet import KIT_LIBERTY
 
 
 def library(timing):

@@ -1,15 +1,15 @@
 """Datasheet page of a full adder"""
 
-import json
-import tomllib
+import csv
+from dataclasses import dataclass
+from pathlib import Path
 
-from ember import kit, template as t
+from ember import template as t
 from ember.benches import decks
 from ember.char import CharError, liberty
 from ember.char.grid import NOMINAL
-from ember.views.datasheet import LIMITS, function_and_pins, goals
+from ember.views.sheet import figure, function_and_pins, kit_area, specification
 
-KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 PATTERN_FIGURES = [("sum_max_ps", "Largest S delay", "ps"),
                    ("co_max_ps", "Largest CO delay", "ps"),
                    ("gap_ps", "Largest S-to-CO gap within one transition", "ps"),
@@ -19,82 +19,62 @@ PATTERN_FIGURES = [("sum_max_ps", "Largest S delay", "ps"),
 # history spreads that the datasheet lists, largest first
 SPREADS = 5
 
-# fa64_fadb on the layout with short internal nets at the widths of the
-# schematic loop, before the loop on extracted netlists re-sized the cell:
-# the `make benches` run of commit f78b95d
-EARLIER = {
-    "ember_fadb_1": {
-        "run": "the `make benches` run of commit f78b95d, on the re-laid layout at the widths "
-               "of the schematic sizing loop",
-        "tt": {"sum_max_ps": 469.8, "co_max_ps": 376.3, "gap_ps": 218.7, "jitter_ps": 353.4,
-               "history_ps": 202.7, "power_uw": 13.1, "h_low_pct": 35.7, "hb_high_pct": 65.4,
-               "s4_high_pct": 100.0, "s4_low_pct": 0.0, "chain_ps": 931.4},
-        "ss": {"sum_max_ps": 908.1, "co_max_ps": 625.2, "gap_ps": 350.3, "jitter_ps": 714.2,
-               "history_ps": 464.1, "power_uw": 10.5, "h_low_pct": 37.6, "hb_high_pct": 63.0,
-               "s4_high_pct": 100.0, "s4_low_pct": 0.0, "chain_ps": 1553.4},
-    },
-}
+# the figures of the adders before the loop on extracted netlists re-sized
+# them, whose first line names the run that gave them
+BEFORE_RESIZE = Path("reports/fa64_before_resize.csv")
+RUN_LINE = "# From "
+BEFORE_COLUMNS = ["cell", "corner", "bench", "figure", "value"]
+# the rows of the sheet whose figure the report names otherwise
+BEFORE_NAMES = {"gap_ps": "gap_seen_ps"}
 
 
-def results(path):
-    """The figures of `make benches`, by bench and corner."""
+@dataclass
+class Before:
+    """Figures of one cell before the re-size, from one named run."""
+    cell: str
+    run: str
+    figures: dict        # (bench, corner, figure): value
+
+    def value(self, bench, corner, key):
+        name = BEFORE_NAMES.get(key, key)
+        if (bench, corner, name) not in self.figures:
+            raise CharError(f"no figure {bench}.{name} at {corner} before the re-size of "
+                            f"{self.cell}")
+        return self.figures[bench, corner, name]
+
+
+def before_resize(path=BEFORE_RESIZE):
+    """The figures before the re-size, by cell, from the committed report."""
     try:
-        return json.loads(path.read_text())
+        lines = Path(path).read_text().splitlines()
     except OSError as error:
-        raise CharError(f"no bench results at {path}; run make benches ({error.strerror})") \
-            from error
-    except ValueError as error:
-        raise CharError(f"cannot read the bench results {path}: {error}") from error
+        raise CharError(f"no report of the figures before the re-size at {path} "
+                        f"({error.strerror})") from error
+    if not lines or not lines[0].startswith(RUN_LINE):
+        raise CharError(f"{path}:1: the first line must name the run, as '{RUN_LINE}...'")
+    run = lines[0][len(RUN_LINE):].strip()
+    rows = [(number, line) for number, line in enumerate(lines, start=1)
+            if line.strip() and not line.startswith("#")]
+    if not rows or next(csv.reader([rows[0][1]])) != BEFORE_COLUMNS:
+        raise CharError(f"{path}: the header must be {','.join(BEFORE_COLUMNS)}")
 
-
-def figure(found, bench, corner, name):
-    try:
-        return found[bench][corner]["figures"][name]
-    except KeyError as error:
-        raise CharError(f"the bench results lack {bench}.{name} at {corner}") from error
-
-
-def kit_area():
-    library = liberty.read(kit.root() / KIT_LIBERTY)
-    cells = [*decks.KIT_CELLS, "sg13g2_xnor2_1"]
-    return sum(float(library.one("cell", name).attributes["area"]) for name in cells)
-
-
-def spec_rows(benches):
-    """Specification rows whose figure one of the benches measures."""
-    rows = []
-    for path in LIMITS:
-        for row in tomllib.loads(path.read_text()).get("spec", []):
-            if row["figure"].split(".")[0] in benches:
-                rows.append(row)
-    return rows
-
-
-def verdict(row, value):
-    low, high = row.get("min"), row.get("max")
-    met = (low is None or value >= low) and (high is None or value <= high)
-    return "met" if met else "missed"
-
-
-def specification(cell, benches, found, names, area):
-    """The Specification section: each row that the benches measure, at its
-    corners, and the cell's area goals."""
-    lines = ["## Specification", "",
-             "| Row | Figure | Corner | Limit | Measured | |", "|---|---|---|---|---|---|"]
-    for row in spec_rows(benches):
-        bench_name, key = row["figure"].split(".")
-        limit = " and ".join(part for part in (
-            f"at least {row['min']}" if "min" in row else "",
-            f"at most {row['max']}" if "max" in row else "") if part)
-        for name in row.get("corners", names):
-            value = figure(found, bench_name, name, key)
-            kind = "stretch, " if row.get("stretch") else ""
-            lines.append(f"| {row['name']} | {row['figure']} | {name} | {limit} "
-                         f"{row.get('unit', '')} | {value:.1f} | {kind}{verdict(row, value)} |")
-    for figure_name, (low, high) in sorted(goals(cell.NAME).items()):
-        lines.append(f"| goal | {cell.NAME}.{figure_name} | all | at most {high} | "
-                     f"{area:.2f} | {verdict({'min': low, 'max': high}, area)} |")
-    return lines
+    # one value for each cell, corner, bench and figure
+    found = {}
+    for number, line in rows[1:]:
+        fields = next(csv.reader([line]))
+        if len(fields) != len(BEFORE_COLUMNS) or not all(fields):
+            raise CharError(f"{path}:{number}: {line!r} is not {','.join(BEFORE_COLUMNS)}")
+        cell, corner, bench, name, text = fields
+        try:
+            value = float(text)
+        except ValueError:
+            raise CharError(f"{path}:{number}: {text!r} is not a number") from None
+        before = found.setdefault(cell, Before(cell, run, {}))
+        if (bench, corner, name) in before.figures:
+            raise CharError(f"{path}:{number}: {bench}.{name} of {cell} at {corner} is "
+                            f"given twice")
+        before.figures[bench, corner, name] = value
+    return found
 
 
 def _figure_table(cell, found, names, bench, kit_bench, history=True):
@@ -112,17 +92,15 @@ def _figure_table(cell, found, names, bench, kit_bench, history=True):
     return lines
 
 
-def _earlier_table(cell, found, names, bench):
+def _earlier_table(earlier, found, names, bench):
     """The pattern figures before the re-size beside those of this build."""
-    earlier = EARLIER[cell.NAME]
     lines = ["| Figure | " + " | ".join(f"re-laid, {name} | re-sized, {name}" for name in names)
              + " |", "|---|" + "---|" * (2 * len(names))]
     for key, label, unit in PATTERN_FIGURES:
         values = []
         for name in names:
-            if name not in earlier or key not in earlier[name]:
-                raise CharError(f"no figure {key} at {name} before the re-size of {cell.NAME}")
-            values += [f"{earlier[name][key]:.1f}", f"{figure(found, bench, name, key):.1f}"]
+            values += [f"{earlier.value(bench, name, key):.1f}",
+                       f"{figure(found, bench, name, key):.1f}"]
         lines.append(f"| {label} ({unit}) | " + " | ".join(values) + " |")
     return lines
 
@@ -136,6 +114,7 @@ def text(cell, libraries, found, command):
     inputs = [port for port in cell.PORTS if cell.DIRECTIONS[port] == "input"]
     outputs = [port for port in cell.PORTS if cell.DIRECTIONS[port] == "output"]
     own_benches = [f"fa64_{cell.NAME.split('_')[1]}", "module1", "chain4_fadb"]
+    earlier = before_resize().get(cell.NAME)
     lines = [f"<!-- Written by `{command}` from the Liberty of `make lib` and the runs of "
              "`make benches`; do not edit. -->", "",
              f"# {cell.NAME}", "",
@@ -149,7 +128,8 @@ def text(cell, libraries, found, command):
     lines += ["", "## Area", "",
               "| Cell | Sites | Area (um2) |", "|---|---|---|",
               f"| {cell.NAME} | {t.sites(cell.WIDTH)} | {area:.2f} |",
-              f"| kit adder netlist, five kit cells | | {kit_area():.2f} |", ""]
+              f"| kit adder netlist, five kit cells | | "
+              f"{kit_area(*decks.KIT_CELLS, 'sg13g2_xnor2_1'):.2f} |", ""]
 
     lines += ["## Delays from Liberty", "",
               f"The default arc of each pin is the slowest of its side states, at an input "
@@ -177,11 +157,11 @@ def text(cell, libraries, found, command):
               "states appears once, so that every transition follows every state, and each "
               "figure is taken over every occurrence.", "",
               *_figure_table(cell, found, names, bench, "fa64_kit")]
-    if cell.NAME in EARLIER:
+    if earlier:
         lines += ["", "The same figures before the re-size, from "
-                  f"{EARLIER[cell.NAME]['run']}, beside those of this build (re-sized by the "
+                  f"{earlier.run}, beside those of this build (re-sized by the "
                   "sizing loop on extracted netlists):", "",
-                  *_earlier_table(cell, found, names, bench)]
+                  *_earlier_table(earlier, found, names, bench)]
     lines += ["", "The same figures over a pattern that takes each transition once, in one "
               "order, show how much of them only the full history reveals.", "",
               *_figure_table(cell, found, names, f"{bench}_walk", "fa64_kit_walk", history=False),
@@ -202,10 +182,9 @@ def text(cell, libraries, found, command):
                          f"{row['most_ps']:.1f}, {row['most_history']} | "
                          f"{row['spread_ps']:.1f} |")
 
-    earlier = EARLIER.get(cell.NAME)
     lines += ["", "## Swing", ""]
     if earlier:
-        lines += [f"The columns before the re-size come from {earlier['run']}.", ""]
+        lines += [f"The columns before the re-size come from {earlier.run}.", ""]
     heads = names + ([f"{name}, before the re-size" for name in names] if earlier else [])
     lines += ["| Figure | " + " | ".join(heads) + " |", "|---|" + "---|" * len(heads)]
     for bench_name, key, label in [
@@ -218,7 +197,7 @@ def text(cell, libraries, found, command):
             ("chain4_fadb", "chain_ps", "Largest delay to the fourth sum of a chain (ps)")]:
         values = [f"{figure(found, bench_name, name, key):.1f}" for name in names]
         if earlier:
-            values += [f"{earlier[name][key]:.1f}" for name in names]
+            values += [f"{earlier.value(bench_name, name, key):.1f}" for name in names]
         lines.append(f"| {label} | " + " | ".join(values) + " |")
 
     lines += ["", "## Current between the input drivers", "",

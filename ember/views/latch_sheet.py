@@ -1,11 +1,10 @@
 """Datasheet page of a latch"""
 
-from ember import kit, template as t
+from ember import template as t
 from ember.benches import grid as grid_bench
 from ember.char import CharError, liberty
 from ember.char.grid import LOADS, NOMINAL, SLEWS
-from ember.views.adder_sheet import KIT_LIBERTY, figure, specification
-from ember.views.datasheet import pins
+from ember.views.sheet import figure, kit_area, pins, specification
 
 BENCH_FIGURES = [("cq_rise_ps", "GATE to Q, Q rising"),
                  ("cq_fall_ps", "GATE to Q, Q falling"),
@@ -41,10 +40,6 @@ def middle(library, cell, pin, timing_type, table):
     row, column = shape[0] // 2, shape[1] // 2
     point = [indices[0][row]] + ([indices[1][column]] if len(indices) == 2 else [])
     return rows[row][column], point
-
-
-def kit_area(name):
-    return float(liberty.read(kit.root() / KIT_LIBERTY).one("cell", name).attributes["area"])
 
 
 def grid_rows(cell, libraries, twins, result):

@@ -58,9 +58,9 @@ CI runs `bash .ci/run` from the repository root. The script installs any missing
 
 | Folder | Contents |
 |---|---|
-| `ember/` | Python sources: cell template, layer map, layout primitives and the channel router (`ember/layout/`), one module per cell, view writers, the characteriser with its constraint search for latches (`ember/char/`), the adder and latch benches and their figures (`ember/benches/`), the sizing loop (`ember/sizing/`) and the wiring report (`ember/wiring.py`) |
+| `ember/` | Python sources: cell template, layer map, layout primitives, the channel router and the placement search (`ember/layout/`), one module per cell (`ember/cells/`), view writers, datasheets and gdsfactory components (`ember/views/`), the characteriser with its constraint search for latches (`ember/char/`), the adder and latch benches and their figures (`ember/benches/`), the sizing loop with a plan for each sized cell (`ember/sizing/`) and the wiring report (`ember/wiring.py`) |
 | `benches/` | ngspice benches: the tap's rail bench, the adder and latch benches of the specification (written by `python -m ember.benches --write benches`) and the sizing benches of ember_fadb_1 |
-| `reports/` | trajectories of the sizing loop, written by `make size`, the figures of `make study`, the per-net loads of `make wiring` and the changed-netlist probe |
+| `reports/` | trajectories of the sizing loop, written by `make size`, the figures of `make study`, the per-net loads of `make wiring`, the changed-netlist probe and the figures of ember_fadb_1 before the re-size, which its datasheet reads |
 | `cdl/` | committed CDL netlists |
 | `lef/` | committed LEF abstracts |
 | `verilog/` | committed Verilog models, with path delays from the typical Liberty |
