@@ -1,0 +1,1 @@
+"""Three modules in a chain, the last one below the other two"""

@@ -1,0 +1,3 @@
+"""Bottom of the chain"""
+
+VALUE = 3

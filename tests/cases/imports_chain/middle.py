@@ -1,0 +1,7 @@
+"""Middle of the chain"""
+
+from . import bottom
+
+
+def twice():
+    return 2 * bottom.VALUE

@@ -1,0 +1,1 @@
+"""A package with a module that does not parse"""

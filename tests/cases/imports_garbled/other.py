@@ -1,0 +1,5 @@
+"""The module that the broken one imports"""
+
+
+def width(value):
+    return value
