@@ -215,8 +215,9 @@ stay side by side. Each input pin takes the first node column that holds its
 net in both rows, or, for a net on no such column, the first gate column
 whose two gates are on it.
 
-``make place`` runs the search (``ember/layout/placement.py``) and writes the
-order module, whose first line names its generator. The objective is the
+``make place`` runs the search (``python -m ember.place``, with the search
+itself in ``ember/layout/placement.py``) and writes the order module, whose
+first line names its generator. The objective is the
 Metal2 span of the nets, from the x of their columns: first the sum over the
 weak internal nets that the cell names (H, HB, SI and COI in ember_fadb_1),
 then the sum over the inputs, then the sum over every net, each on the
@@ -388,7 +389,7 @@ Each cell's recipe in ``ember/cells/`` draws on a canvas in micrometres. Where
 ihp-gdsfactory imports and serves every layer the cells use, the canvas holds a
 gdsfactory component and draws on the layers of the ihp-gdsfactory PDK, which
 it makes the active PDK. Each cell then has a ``@gf.cell`` function in
-``ember/layout/components.py``, with its pins as electrical ports on the
+``ember/views/components.py``, with its pins as electrical ports on the
 Metal1 pin layer, and in a gdsfactory session you get a cell with::
 
     import ember

@@ -34,7 +34,7 @@ Run `make` from the repository root. On a fresh checkout it first sets up its ow
 
 `.venv/bin/python -m ember.cells.changed` draws every change of one drain, gate or source of ember_latp_1 and ember_fadb_1, runs signoff's drc and lvs on each change that the generators draw, and writes the counts and the drawn changes to `reports/changed_netlists.csv`. It took about three minutes on four workers, and neither `make`, `make check` nor CI runs it. The section Changed netlists of the Row template page under `doc/` describes what the generators refuse.
 
-`make place` runs the placement search for short nets of ember_fadb_1 and writes its order of device groups to `ember/cells/fadb_order.py`, which the cell then draws. It takes about a minute, and neither `make`, `make check` nor CI runs it, so a rebuild always draws the committed order. The section Device groups and the placement search of the Row template page under `doc/` describes it.
+`make place` runs the placement search for short nets of ember_fadb_1 (`python -m ember.place ember_fadb_1`, which takes the cell from the library and the search from `ember/layout/placement.py`) and writes its order of device groups to `ember/cells/fadb_order.py`, which the cell then draws. It takes about a minute, and neither `make`, `make check` nor CI runs it, so a rebuild always draws the committed order. The section Device groups and the placement search of the Row template page under `doc/` describes it.
 
 `make history` runs the adder benches fa64_fadb and fa64_kit over a sequence of 4,099 states in which every run of four input states appears once, so that every transition follows every pair of states, at tt and ss. Each run goes whole in one ngspice process, and as many run side by side as the available memory holds by the peak of the same bench in `make benches`. It writes `reports/history_BENCH_CORNER.csv`, which names the digests of the extracted netlists and the deck it ran on, and a test fails when those differ from the build's, so you must run it again after you change an adder or its bench. It takes about an hour on 8 cores, and neither `make`, `make check` nor CI runs it. The section The gap over the histories of the Benches and figures page under `doc/` describes it.
 
@@ -60,9 +60,9 @@ CI runs `bash .ci/run` from the repository root. The script installs any missing
 
 | Folder | Contents |
 |---|---|
-| `ember/` | Python sources: cell template, layer map, layout primitives and the channel router (`ember/layout/`), one module per cell, view writers, the characteriser with its constraint search for latches (`ember/char/`), the adder and latch benches and their figures (`ember/benches/`), the sizing loop (`ember/sizing/`) and the wiring report (`ember/wiring.py`) |
+| `ember/` | Python sources: cell template, layer map, layout primitives, the channel router and the placement search (`ember/layout/`), one module per cell (`ember/cells/`), view writers, datasheets and gdsfactory components (`ember/views/`), the characteriser with its constraint search for latches (`ember/char/`), the adder and latch benches and their figures (`ember/benches/`), the sizing loop with a plan for each sized cell (`ember/sizing/`) and the wiring report (`ember/wiring.py`) |
 | `benches/` | ngspice benches: the tap's rail bench, the adder and latch benches of the specification (written by `python -m ember.benches --write benches`) and the sizing benches of ember_fadb_1 |
-| `reports/` | trajectories of the sizing loop, written by `make size`, the two-state history runs of `make history`, the figures of `make study`, the per-net loads of `make wiring` and the changed-netlist probe |
+| `reports/` | trajectories of the sizing loop, written by `make size`, the two-state history runs of `make history`, the figures of `make study`, the per-net loads of `make wiring`, the changed-netlist probe and the figures of ember_fadb_1 before the re-size, which its datasheet reads |
 | `cdl/` | committed CDL netlists |
 | `lef/` | committed LEF abstracts |
 | `verilog/` | committed Verilog models, with path delays from the typical Liberty |
