@@ -6,49 +6,49 @@ vdut vdut 0 {vdd}
 vbench vbench 0 {vdd}
 
 * A: source and reference driver
-vsource_a source_a 0 pwl(0n 0 24n 0 24.1n {vdd} 27n {vdd} 27.1n 0 30n 0
-+ 30.1n {vdd} 33n {vdd} 33.1n 0 36n 0 36.1n {vdd} 39n {vdd}
-+ 39.1n 0 42n 0 42.1n {vdd} 45n {vdd} 45.1n 0 63n 0
-+ 63.1n {vdd} 66n {vdd} 66.1n 0 69n 0 69.1n {vdd} 72n {vdd}
-+ 72.1n 0 75n 0 75.1n {vdd} 78n {vdd} 78.1n 0 81n 0
-+ 81.1n {vdd} 84n {vdd} 84.1n 0 96n 0 96.1n {vdd} 99n {vdd}
-+ 99.1n 0 102n 0 102.1n {vdd} 105n {vdd} 105.1n 0 108n 0
-+ 108.1n {vdd} 111n {vdd} 111.1n 0 114n 0 114.1n {vdd} 117n {vdd}
-+ 117.1n 0 123n 0 123.1n {vdd} 126n {vdd} 126.1n 0 129n 0
-+ 129.1n {vdd} 132n {vdd} 132.1n 0 135n 0 135.1n {vdd} 138n {vdd}
-+ 138.1n 0 141n 0 141.1n {vdd} 192n {vdd} 192.1n 0)
+vsource_a source_a 0 pwl(0p 0 24000p 0 24100p {vdd} 27000p {vdd} 27100p 0 30000p 0
++ 30100p {vdd} 33000p {vdd} 33100p 0 36000p 0 36100p {vdd} 39000p {vdd}
++ 39100p 0 42000p 0 42100p {vdd} 45000p {vdd} 45100p 0 63000p 0
++ 63100p {vdd} 66000p {vdd} 66100p 0 69000p 0 69100p {vdd} 72000p {vdd}
++ 72100p 0 75000p 0 75100p {vdd} 78000p {vdd} 78100p 0 81000p 0
++ 81100p {vdd} 84000p {vdd} 84100p 0 96000p 0 96100p {vdd} 99000p {vdd}
++ 99100p 0 102000p 0 102100p {vdd} 105000p {vdd} 105100p 0 108000p 0
++ 108100p {vdd} 111000p {vdd} 111100p 0 114000p 0 114100p {vdd} 117000p {vdd}
++ 117100p 0 123000p 0 123100p {vdd} 126000p {vdd} 126100p 0 129000p 0
++ 129100p {vdd} 132000p {vdd} 132100p 0 135000p 0 135100p {vdd} 138000p {vdd}
++ 138100p 0 141000p 0 141100p {vdd} 192000p {vdd} 192100p 0)
 xrefer1_a source_a refmiddle_a vbench 0 ember_inv_1
 xrefer2_a refmiddle_a ref_a vbench 0 ember_inv_1
 xrefload_a ref_a refload_a vbench 0 ember_inv_1
 
 * B: source and reference driver
-vsource_b source_b 0 pwl(0n 0 12n 0 12.1n {vdd} 15n {vdd} 15.1n 0 18n 0
-+ 18.1n {vdd} 21n {vdd} 21.1n 0 36n 0 36.1n {vdd} 39n {vdd}
-+ 39.1n 0 42n 0 42.1n {vdd} 45n {vdd} 45.1n 0 51n 0
-+ 51.1n {vdd} 54n {vdd} 54.1n 0 57n 0 57.1n {vdd} 60n {vdd}
-+ 60.1n 0 75n 0 75.1n {vdd} 78n {vdd} 78.1n 0 81n 0
-+ 81.1n {vdd} 96n {vdd} 96.1n 0 99n 0 99.1n {vdd} 102n {vdd}
-+ 102.1n 0 105n 0 105.1n {vdd} 123n {vdd} 123.1n 0 126n 0
-+ 126.1n {vdd} 129n {vdd} 129.1n 0 132n 0 132.1n {vdd} 144n {vdd}
-+ 144.1n 0 156n 0 156.1n {vdd} 159n {vdd} 159.1n 0 162n 0
-+ 162.1n {vdd} 165n {vdd} 165.1n 0 171n 0 171.1n {vdd} 174n {vdd}
-+ 174.1n 0 177n 0 177.1n {vdd} 192n {vdd} 192.1n 0)
+vsource_b source_b 0 pwl(0p 0 12000.001p 0 12100.001p {vdd} 15000.001p {vdd} 15100.001p 0 18000.001p 0
++ 18100.001p {vdd} 21000.001p {vdd} 21100.001p 0 36000.001p 0 36100.001p {vdd} 39000.001p {vdd}
++ 39100.001p 0 42000.001p 0 42100.001p {vdd} 45000.001p {vdd} 45100.001p 0 51000.001p 0
++ 51100.001p {vdd} 54000.001p {vdd} 54100.001p 0 57000.001p 0 57100.001p {vdd} 60000.001p {vdd}
++ 60100.001p 0 75000.001p 0 75100.001p {vdd} 78000.001p {vdd} 78100.001p 0 81000.001p 0
++ 81100.001p {vdd} 96000.001p {vdd} 96100.001p 0 99000.001p 0 99100.001p {vdd} 102000.001p {vdd}
++ 102100.001p 0 105000.001p 0 105100.001p {vdd} 123000.001p {vdd} 123100.001p 0 126000.001p 0
++ 126100.001p {vdd} 129000.001p {vdd} 129100.001p 0 132000.001p 0 132100.001p {vdd} 144000.001p {vdd}
++ 144100.001p 0 156000.001p 0 156100.001p {vdd} 159000.001p {vdd} 159100.001p 0 162000.001p 0
++ 162100.001p {vdd} 165000.001p {vdd} 165100.001p 0 171000.001p 0 171100.001p {vdd} 174000.001p {vdd}
++ 174100.001p 0 177000.001p 0 177100.001p {vdd} 192000.001p {vdd} 192100.001p 0)
 xrefer1_b source_b refmiddle_b vbench 0 ember_inv_1
 xrefer2_b refmiddle_b ref_b vbench 0 ember_inv_1
 xrefload_b ref_b refload_b vbench 0 ember_inv_1
 
 * CI: source and reference driver
-vsource_ci source_ci 0 pwl(0n 0 6n 0 6.1n {vdd} 9n {vdd} 9.1n 0 18n 0
-+ 18.1n {vdd} 21n {vdd} 21.1n 0 30n 0 30.1n {vdd} 33n {vdd}
-+ 33.1n 0 42n 0 42.1n {vdd} 51n {vdd} 51.1n 0 54n 0
-+ 54.1n {vdd} 63n {vdd} 63.1n 0 66n 0 66.1n {vdd} 75n {vdd}
-+ 75.1n 0 78n 0 78.1n {vdd} 84n {vdd} 84.1n 0 90n 0
-+ 90.1n {vdd} 93n {vdd} 93.1n 0 102n 0 102.1n {vdd} 105n {vdd}
-+ 105.1n 0 114n 0 114.1n {vdd} 123n {vdd} 123.1n 0 126n 0
-+ 126.1n {vdd} 135n {vdd} 135.1n 0 138n 0 138.1n {vdd} 144n {vdd}
-+ 144.1n 0 150n 0 150.1n {vdd} 153n {vdd} 153.1n 0 162n 0
-+ 162.1n {vdd} 171n {vdd} 171.1n 0 174n 0 174.1n {vdd} 180n {vdd}
-+ 180.1n 0 186n 0 186.1n {vdd} 192n {vdd} 192.1n 0)
+vsource_ci source_ci 0 pwl(0p 0 6000.002p 0 6100.002p {vdd} 9000.002p {vdd} 9100.002p 0 18000.002p 0
++ 18100.002p {vdd} 21000.002p {vdd} 21100.002p 0 30000.002p 0 30100.002p {vdd} 33000.002p {vdd}
++ 33100.002p 0 42000.002p 0 42100.002p {vdd} 51000.002p {vdd} 51100.002p 0 54000.002p 0
++ 54100.002p {vdd} 63000.002p {vdd} 63100.002p 0 66000.002p 0 66100.002p {vdd} 75000.002p {vdd}
++ 75100.002p 0 78000.002p 0 78100.002p {vdd} 84000.002p {vdd} 84100.002p 0 90000.002p 0
++ 90100.002p {vdd} 93000.002p {vdd} 93100.002p 0 102000.002p 0 102100.002p {vdd} 105000.002p {vdd}
++ 105100.002p 0 114000.002p 0 114100.002p {vdd} 123000.002p {vdd} 123100.002p 0 126000.002p 0
++ 126100.002p {vdd} 135000.002p {vdd} 135100.002p 0 138000.002p 0 138100.002p {vdd} 144000.002p {vdd}
++ 144100.002p 0 150000.002p 0 150100.002p {vdd} 153000.002p {vdd} 153100.002p 0 162000.002p 0
++ 162100.002p {vdd} 171000.002p {vdd} 171100.002p 0 174000.002p 0 174100.002p {vdd} 180000.002p {vdd}
++ 180100.002p 0 186000.002p 0 186100.002p {vdd} 192000.002p {vdd} 192100.002p 0)
 xrefer1_ci source_ci refmiddle_ci vbench 0 ember_inv_1
 xrefer2_ci refmiddle_ci ref_ci vbench 0 ember_inv_1
 xrefload_ci ref_ci refload_ci vbench 0 ember_inv_1

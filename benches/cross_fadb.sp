@@ -6,49 +6,49 @@ vcell vcell 0 {vdd}
 vbench vbench 0 {vdd}
 
 * A: driver and the pin current
-vsource_a source_a 0 pwl(0n 0 40n 0 40.1n {vdd} 45n {vdd} 45.1n 0 50n 0
-+ 50.1n {vdd} 55n {vdd} 55.1n 0 60n 0 60.1n {vdd} 65n {vdd}
-+ 65.1n 0 70n 0 70.1n {vdd} 75n {vdd} 75.1n 0 105n 0
-+ 105.1n {vdd} 110n {vdd} 110.1n 0 115n 0 115.1n {vdd} 120n {vdd}
-+ 120.1n 0 125n 0 125.1n {vdd} 130n {vdd} 130.1n 0 135n 0
-+ 135.1n {vdd} 140n {vdd} 140.1n 0 160n 0 160.1n {vdd} 165n {vdd}
-+ 165.1n 0 170n 0 170.1n {vdd} 175n {vdd} 175.1n 0 180n 0
-+ 180.1n {vdd} 185n {vdd} 185.1n 0 190n 0 190.1n {vdd} 195n {vdd}
-+ 195.1n 0 205n 0 205.1n {vdd} 210n {vdd} 210.1n 0 215n 0
-+ 215.1n {vdd} 220n {vdd} 220.1n 0 225n 0 225.1n {vdd} 230n {vdd}
-+ 230.1n 0 235n 0 235.1n {vdd} 320n {vdd} 320.1n 0)
+vsource_a source_a 0 pwl(0p 0 40000p 0 40100p {vdd} 45000p {vdd} 45100p 0 50000p 0
++ 50100p {vdd} 55000p {vdd} 55100p 0 60000p 0 60100p {vdd} 65000p {vdd}
++ 65100p 0 70000p 0 70100p {vdd} 75000p {vdd} 75100p 0 105000p 0
++ 105100p {vdd} 110000p {vdd} 110100p 0 115000p 0 115100p {vdd} 120000p {vdd}
++ 120100p 0 125000p 0 125100p {vdd} 130000p {vdd} 130100p 0 135000p 0
++ 135100p {vdd} 140000p {vdd} 140100p 0 160000p 0 160100p {vdd} 165000p {vdd}
++ 165100p 0 170000p 0 170100p {vdd} 175000p {vdd} 175100p 0 180000p 0
++ 180100p {vdd} 185000p {vdd} 185100p 0 190000p 0 190100p {vdd} 195000p {vdd}
++ 195100p 0 205000p 0 205100p {vdd} 210000p {vdd} 210100p 0 215000p 0
++ 215100p {vdd} 220000p {vdd} 220100p 0 225000p 0 225100p {vdd} 230000p {vdd}
++ 230100p 0 235000p 0 235100p {vdd} 320000p {vdd} 320100p 0)
 xdrive1_drive_a source_a middle_drive_a vbench 0 ember_inv_1
 xdrive2_drive_a middle_drive_a drive_a vbench 0 ember_inv_1
 vpin_a drive_a a 0
 
 * B: driver and the pin current
-vsource_b source_b 0 pwl(0n 0 20n 0 20.1n {vdd} 25n {vdd} 25.1n 0 30n 0
-+ 30.1n {vdd} 35n {vdd} 35.1n 0 60n 0 60.1n {vdd} 65n {vdd}
-+ 65.1n 0 70n 0 70.1n {vdd} 75n {vdd} 75.1n 0 85n 0
-+ 85.1n {vdd} 90n {vdd} 90.1n 0 95n 0 95.1n {vdd} 100n {vdd}
-+ 100.1n 0 125n 0 125.1n {vdd} 130n {vdd} 130.1n 0 135n 0
-+ 135.1n {vdd} 160n {vdd} 160.1n 0 165n 0 165.1n {vdd} 170n {vdd}
-+ 170.1n 0 175n 0 175.1n {vdd} 205n {vdd} 205.1n 0 210n 0
-+ 210.1n {vdd} 215n {vdd} 215.1n 0 220n 0 220.1n {vdd} 240n {vdd}
-+ 240.1n 0 260n 0 260.1n {vdd} 265n {vdd} 265.1n 0 270n 0
-+ 270.1n {vdd} 275n {vdd} 275.1n 0 285n 0 285.1n {vdd} 290n {vdd}
-+ 290.1n 0 295n 0 295.1n {vdd} 320n {vdd} 320.1n 0)
+vsource_b source_b 0 pwl(0p 0 20000.001p 0 20100.001p {vdd} 25000.001p {vdd} 25100.001p 0 30000.001p 0
++ 30100.001p {vdd} 35000.001p {vdd} 35100.001p 0 60000.001p 0 60100.001p {vdd} 65000.001p {vdd}
++ 65100.001p 0 70000.001p 0 70100.001p {vdd} 75000.001p {vdd} 75100.001p 0 85000.001p 0
++ 85100.001p {vdd} 90000.001p {vdd} 90100.001p 0 95000.001p 0 95100.001p {vdd} 100000.001p {vdd}
++ 100100.001p 0 125000.001p 0 125100.001p {vdd} 130000.001p {vdd} 130100.001p 0 135000.001p 0
++ 135100.001p {vdd} 160000.001p {vdd} 160100.001p 0 165000.001p 0 165100.001p {vdd} 170000.001p {vdd}
++ 170100.001p 0 175000.001p 0 175100.001p {vdd} 205000.001p {vdd} 205100.001p 0 210000.001p 0
++ 210100.001p {vdd} 215000.001p {vdd} 215100.001p 0 220000.001p 0 220100.001p {vdd} 240000.001p {vdd}
++ 240100.001p 0 260000.001p 0 260100.001p {vdd} 265000.001p {vdd} 265100.001p 0 270000.001p 0
++ 270100.001p {vdd} 275000.001p {vdd} 275100.001p 0 285000.001p 0 285100.001p {vdd} 290000.001p {vdd}
++ 290100.001p 0 295000.001p 0 295100.001p {vdd} 320000.001p {vdd} 320100.001p 0)
 xdrive1_drive_b source_b middle_drive_b vbench 0 ember_inv_1
 xdrive2_drive_b middle_drive_b drive_b vbench 0 ember_inv_1
 vpin_b drive_b b 0
 
 * CI: driver and the pin current
-vsource_ci source_ci 0 pwl(0n 0 10n 0 10.1n {vdd} 15n {vdd} 15.1n 0 30n 0
-+ 30.1n {vdd} 35n {vdd} 35.1n 0 50n 0 50.1n {vdd} 55n {vdd}
-+ 55.1n 0 70n 0 70.1n {vdd} 85n {vdd} 85.1n 0 90n 0
-+ 90.1n {vdd} 105n {vdd} 105.1n 0 110n 0 110.1n {vdd} 125n {vdd}
-+ 125.1n 0 130n 0 130.1n {vdd} 140n {vdd} 140.1n 0 150n 0
-+ 150.1n {vdd} 155n {vdd} 155.1n 0 170n 0 170.1n {vdd} 175n {vdd}
-+ 175.1n 0 190n 0 190.1n {vdd} 205n {vdd} 205.1n 0 210n 0
-+ 210.1n {vdd} 225n {vdd} 225.1n 0 230n 0 230.1n {vdd} 240n {vdd}
-+ 240.1n 0 250n 0 250.1n {vdd} 255n {vdd} 255.1n 0 270n 0
-+ 270.1n {vdd} 285n {vdd} 285.1n 0 290n 0 290.1n {vdd} 300n {vdd}
-+ 300.1n 0 310n 0 310.1n {vdd} 320n {vdd} 320.1n 0)
+vsource_ci source_ci 0 pwl(0p 0 10000.002p 0 10100.002p {vdd} 15000.002p {vdd} 15100.002p 0 30000.002p 0
++ 30100.002p {vdd} 35000.002p {vdd} 35100.002p 0 50000.002p 0 50100.002p {vdd} 55000.002p {vdd}
++ 55100.002p 0 70000.002p 0 70100.002p {vdd} 85000.002p {vdd} 85100.002p 0 90000.002p 0
++ 90100.002p {vdd} 105000.002p {vdd} 105100.002p 0 110000.002p 0 110100.002p {vdd} 125000.002p {vdd}
++ 125100.002p 0 130000.002p 0 130100.002p {vdd} 140000.002p {vdd} 140100.002p 0 150000.002p 0
++ 150100.002p {vdd} 155000.002p {vdd} 155100.002p 0 170000.002p 0 170100.002p {vdd} 175000.002p {vdd}
++ 175100.002p 0 190000.002p 0 190100.002p {vdd} 205000.002p {vdd} 205100.002p 0 210000.002p 0
++ 210100.002p {vdd} 225000.002p {vdd} 225100.002p 0 230000.002p 0 230100.002p {vdd} 240000.002p {vdd}
++ 240100.002p 0 250000.002p 0 250100.002p {vdd} 255000.002p {vdd} 255100.002p 0 270000.002p 0
++ 270100.002p {vdd} 285000.002p {vdd} 285100.002p 0 290000.002p 0 290100.002p {vdd} 300000.002p {vdd}
++ 300100.002p 0 310000.002p 0 310100.002p {vdd} 320000.002p {vdd} 320100.002p 0)
 xdrive1_drive_ci source_ci middle_drive_ci vbench 0 ember_inv_1
 xdrive2_drive_ci middle_drive_ci drive_ci vbench 0 ember_inv_1
 vpin_ci drive_ci ci 0

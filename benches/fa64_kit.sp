@@ -14,92 +14,92 @@ xcarry3 co xn1 cin_n n1 vdd vss sg13g2_o21ai_1
 .ends
 
 * A: driver and reference driver
-vsource_a source_a 0 pwl(0n 0 24n 0 24.1n {vdd} 26n {vdd} 26.1n 0 30n 0
-+ 30.1n {vdd} 32n {vdd} 32.1n 0 36n 0 36.1n {vdd} 38n {vdd}
-+ 38.1n 0 42n 0 42.1n {vdd} 44n {vdd} 44.1n 0 66n 0
-+ 66.1n {vdd} 68n {vdd} 68.1n 0 72n 0 72.1n {vdd} 74n {vdd}
-+ 74.1n 0 78n 0 78.1n {vdd} 80n {vdd} 80.1n 0 84n 0
-+ 84.1n {vdd} 86n {vdd} 86.1n 0 108n 0 108.1n {vdd} 110n {vdd}
-+ 110.1n 0 114n 0 114.1n {vdd} 116n {vdd} 116.1n 0 120n 0
-+ 120.1n {vdd} 122n {vdd} 122.1n 0 126n 0 126.1n {vdd} 128n {vdd}
-+ 128.1n 0 150n 0 150.1n {vdd} 152n {vdd} 152.1n 0 156n 0
-+ 156.1n {vdd} 158n {vdd} 158.1n 0 162n 0 162.1n {vdd} 164n {vdd}
-+ 164.1n 0 168n 0 168.1n {vdd} 170n {vdd} 170.1n 0 172n 0
-+ 172.1n {vdd} 174n {vdd} 174.1n 0 178n 0 178.1n {vdd} 180n {vdd}
-+ 180.1n 0 184n 0 184.1n {vdd} 186n {vdd} 186.1n 0 190n 0
-+ 190.1n {vdd} 194n {vdd} 194.1n 0 196n 0 196.1n {vdd} 200n {vdd}
-+ 200.1n 0 202n 0 202.1n {vdd} 206n {vdd} 206.1n 0 208n 0
-+ 208.1n {vdd} 212n {vdd} 212.1n 0 214n 0 214.1n {vdd} 216n {vdd}
-+ 216.1n 0 220n 0 220.1n {vdd} 222n {vdd} 222.1n 0 226n 0
-+ 226.1n {vdd} 228n {vdd} 228.1n 0 232n 0 232.1n {vdd} 236n {vdd}
-+ 236.1n 0 238n 0 238.1n {vdd} 242n {vdd} 242.1n 0 244n 0
-+ 244.1n {vdd} 248n {vdd} 248.1n 0 250n 0 250.1n {vdd} 254n {vdd}
-+ 254.1n 0 256n 0 256.1n {vdd} 258n {vdd} 258.1n 0 262n 0
-+ 262.1n {vdd} 264n {vdd} 264.1n 0 268n 0 268.1n {vdd} 270n {vdd}
-+ 270.1n 0 274n 0 274.1n {vdd} 278n {vdd} 278.1n 0 280n 0
-+ 280.1n {vdd} 284n {vdd} 284.1n 0 286n 0 286.1n {vdd} 290n {vdd}
-+ 290.1n 0 292n 0 292.1n {vdd} 296n {vdd} 296.1n 0 298n 0
-+ 298.1n {vdd} 300n {vdd} 300.1n 0 304n 0 304.1n {vdd} 306n {vdd}
-+ 306.1n 0 310n 0 310.1n {vdd} 312n {vdd} 312.1n 0 316n 0
-+ 316.1n {vdd} 320n {vdd} 320.1n 0 322n 0 322.1n {vdd} 326n {vdd}
-+ 326.1n 0 328n 0 328.1n {vdd} 332n {vdd} 332.1n 0 334n 0
-+ 334.1n {vdd} 338n {vdd} 338.1n 0 356n 0 356.1n {vdd} 358n {vdd}
-+ 358.1n 0 362n 0 362.1n {vdd} 364n {vdd} 364.1n 0 368n 0
-+ 368.1n {vdd} 370n {vdd} 370.1n 0 374n 0 374.1n {vdd} 376n {vdd}
-+ 376.1n 0 392n 0 392.1n {vdd} 394n {vdd} 394.1n 0 398n 0
-+ 398.1n {vdd} 400n {vdd} 400.1n 0 404n 0 404.1n {vdd} 406n {vdd}
-+ 406.1n 0 410n 0 410.1n {vdd} 412n {vdd} 412.1n 0 428n 0
-+ 428.1n {vdd} 430n {vdd} 430.1n 0 434n 0 434.1n {vdd} 436n {vdd}
-+ 436.1n 0 440n 0 440.1n {vdd} 442n {vdd} 442.1n 0 446n 0
-+ 446.1n {vdd} 448n {vdd} 448.1n 0 450n 0 450.1n {vdd} 452n {vdd}
-+ 452.1n 0 456n 0 456.1n {vdd} 458n {vdd} 458.1n 0 462n 0
-+ 462.1n {vdd} 466n {vdd} 466.1n 0 468n 0 468.1n {vdd} 472n {vdd}
-+ 472.1n 0 474n 0 474.1n {vdd} 478n {vdd} 478.1n 0 480n 0
-+ 480.1n {vdd} 484n {vdd} 484.1n 0 486n 0 486.1n {vdd} 488n {vdd}
-+ 488.1n 0 492n 0 492.1n {vdd} 494n {vdd} 494.1n 0 498n 0
-+ 498.1n {vdd} 502n {vdd} 502.1n 0 504n 0 504.1n {vdd} 508n {vdd}
-+ 508.1n 0 510n 0 510.1n {vdd} 514n {vdd} 514.1n 0 516n 0
-+ 516.1n {vdd} 520n {vdd} 520.1n 0 522n 0 522.1n {vdd} 524n {vdd}
-+ 524.1n 0 528n 0 528.1n {vdd} 530n {vdd} 530.1n 0 534n 0
-+ 534.1n {vdd} 538n {vdd} 538.1n 0 540n 0 540.1n {vdd} 544n {vdd}
-+ 544.1n 0 546n 0 546.1n {vdd} 550n {vdd} 550.1n 0 552n 0
-+ 552.1n {vdd} 556n {vdd} 556.1n 0 558n 0 558.1n {vdd} 560n {vdd}
-+ 560.1n 0 564n 0 564.1n {vdd} 566n {vdd} 566.1n 0 570n 0
-+ 570.1n {vdd} 574n {vdd} 574.1n 0 576n 0 576.1n {vdd} 580n {vdd}
-+ 580.1n 0 582n 0 582.1n {vdd} 586n {vdd} 586.1n 0 588n 0
-+ 588.1n {vdd} 592n {vdd} 592.1n 0 604n 0 604.1n {vdd} 606n {vdd}
-+ 606.1n 0 610n 0 610.1n {vdd} 612n {vdd} 612.1n 0 616n 0
-+ 616.1n {vdd} 618n {vdd} 618.1n 0 622n 0 622.1n {vdd} 624n {vdd}
-+ 624.1n 0 634n 0 634.1n {vdd} 636n {vdd} 636.1n 0 640n 0
-+ 640.1n {vdd} 642n {vdd} 642.1n 0 646n 0 646.1n {vdd} 648n {vdd}
-+ 648.1n 0 652n 0 652.1n {vdd} 654n {vdd} 654.1n 0 656n 0
-+ 656.1n {vdd} 658n {vdd} 658.1n 0 662n 0 662.1n {vdd} 666n {vdd}
-+ 666.1n 0 668n 0 668.1n {vdd} 672n {vdd} 672.1n 0 674n 0
-+ 674.1n {vdd} 678n {vdd} 678.1n 0 680n 0 680.1n {vdd} 684n {vdd}
-+ 684.1n 0 686n 0 686.1n {vdd} 688n {vdd} 688.1n 0 692n 0
-+ 692.1n {vdd} 696n {vdd} 696.1n 0 698n 0 698.1n {vdd} 702n {vdd}
-+ 702.1n 0 704n 0 704.1n {vdd} 708n {vdd} 708.1n 0 710n 0
-+ 710.1n {vdd} 714n {vdd} 714.1n 0 716n 0 716.1n {vdd} 718n {vdd}
-+ 718.1n 0 722n 0 722.1n {vdd} 726n {vdd} 726.1n 0 728n 0
-+ 728.1n {vdd} 732n {vdd} 732.1n 0 734n 0 734.1n {vdd} 738n {vdd}
-+ 738.1n 0 740n 0 740.1n {vdd} 744n {vdd} 744.1n 0 746n 0
-+ 746.1n {vdd} 748n {vdd} 748.1n 0 752n 0 752.1n {vdd} 756n {vdd}
-+ 756.1n 0 758n 0 758.1n {vdd} 762n {vdd} 762.1n 0 764n 0
-+ 764.1n {vdd} 768n {vdd} 768.1n 0 770n 0 770.1n {vdd} 774n {vdd}
-+ 774.1n 0 780n 0 780.1n {vdd} 782n {vdd} 782.1n 0 786n 0
-+ 786.1n {vdd} 788n {vdd} 788.1n 0 792n 0 792.1n {vdd} 794n {vdd}
-+ 794.1n 0 798n 0 798.1n {vdd} 800n {vdd} 800.1n 0 802n 0
-+ 802.1n {vdd} 806n {vdd} 806.1n 0 808n 0 808.1n {vdd} 812n {vdd}
-+ 812.1n 0 814n 0 814.1n {vdd} 818n {vdd} 818.1n 0 820n 0
-+ 820.1n {vdd} 824n {vdd} 824.1n 0 826n 0 826.1n {vdd} 830n {vdd}
-+ 830.1n 0 832n 0 832.1n {vdd} 836n {vdd} 836.1n 0 838n 0
-+ 838.1n {vdd} 842n {vdd} 842.1n 0 844n 0 844.1n {vdd} 848n {vdd}
-+ 848.1n 0 850n 0 850.1n {vdd} 854n {vdd} 854.1n 0 856n 0
-+ 856.1n {vdd} 860n {vdd} 860.1n 0 862n 0 862.1n {vdd} 866n {vdd}
-+ 866.1n 0 868n 0 868.1n {vdd} 872n {vdd} 872.1n 0 874n 0
-+ 874.1n {vdd} 878n {vdd} 878.1n 0 880n 0 880.1n {vdd} 884n {vdd}
-+ 884.1n 0 886n 0 886.1n {vdd} 890n {vdd} 890.1n 0 892n 0
-+ 892.1n {vdd} 1024n {vdd} 1024.1n 0)
+vsource_a source_a 0 pwl(0p 0 24000p 0 24100p {vdd} 26000p {vdd} 26100p 0 30000p 0
++ 30100p {vdd} 32000p {vdd} 32100p 0 36000p 0 36100p {vdd} 38000p {vdd}
++ 38100p 0 42000p 0 42100p {vdd} 44000p {vdd} 44100p 0 66000p 0
++ 66100p {vdd} 68000p {vdd} 68100p 0 72000p 0 72100p {vdd} 74000p {vdd}
++ 74100p 0 78000p 0 78100p {vdd} 80000p {vdd} 80100p 0 84000p 0
++ 84100p {vdd} 86000p {vdd} 86100p 0 108000p 0 108100p {vdd} 110000p {vdd}
++ 110100p 0 114000p 0 114100p {vdd} 116000p {vdd} 116100p 0 120000p 0
++ 120100p {vdd} 122000p {vdd} 122100p 0 126000p 0 126100p {vdd} 128000p {vdd}
++ 128100p 0 150000p 0 150100p {vdd} 152000p {vdd} 152100p 0 156000p 0
++ 156100p {vdd} 158000p {vdd} 158100p 0 162000p 0 162100p {vdd} 164000p {vdd}
++ 164100p 0 168000p 0 168100p {vdd} 170000p {vdd} 170100p 0 172000p 0
++ 172100p {vdd} 174000p {vdd} 174100p 0 178000p 0 178100p {vdd} 180000p {vdd}
++ 180100p 0 184000p 0 184100p {vdd} 186000p {vdd} 186100p 0 190000p 0
++ 190100p {vdd} 194000p {vdd} 194100p 0 196000p 0 196100p {vdd} 200000p {vdd}
++ 200100p 0 202000p 0 202100p {vdd} 206000p {vdd} 206100p 0 208000p 0
++ 208100p {vdd} 212000p {vdd} 212100p 0 214000p 0 214100p {vdd} 216000p {vdd}
++ 216100p 0 220000p 0 220100p {vdd} 222000p {vdd} 222100p 0 226000p 0
++ 226100p {vdd} 228000p {vdd} 228100p 0 232000p 0 232100p {vdd} 236000p {vdd}
++ 236100p 0 238000p 0 238100p {vdd} 242000p {vdd} 242100p 0 244000p 0
++ 244100p {vdd} 248000p {vdd} 248100p 0 250000p 0 250100p {vdd} 254000p {vdd}
++ 254100p 0 256000p 0 256100p {vdd} 258000p {vdd} 258100p 0 262000p 0
++ 262100p {vdd} 264000p {vdd} 264100p 0 268000p 0 268100p {vdd} 270000p {vdd}
++ 270100p 0 274000p 0 274100p {vdd} 278000p {vdd} 278100p 0 280000p 0
++ 280100p {vdd} 284000p {vdd} 284100p 0 286000p 0 286100p {vdd} 290000p {vdd}
++ 290100p 0 292000p 0 292100p {vdd} 296000p {vdd} 296100p 0 298000p 0
++ 298100p {vdd} 300000p {vdd} 300100p 0 304000p 0 304100p {vdd} 306000p {vdd}
++ 306100p 0 310000p 0 310100p {vdd} 312000p {vdd} 312100p 0 316000p 0
++ 316100p {vdd} 320000p {vdd} 320100p 0 322000p 0 322100p {vdd} 326000p {vdd}
++ 326100p 0 328000p 0 328100p {vdd} 332000p {vdd} 332100p 0 334000p 0
++ 334100p {vdd} 338000p {vdd} 338100p 0 356000p 0 356100p {vdd} 358000p {vdd}
++ 358100p 0 362000p 0 362100p {vdd} 364000p {vdd} 364100p 0 368000p 0
++ 368100p {vdd} 370000p {vdd} 370100p 0 374000p 0 374100p {vdd} 376000p {vdd}
++ 376100p 0 392000p 0 392100p {vdd} 394000p {vdd} 394100p 0 398000p 0
++ 398100p {vdd} 400000p {vdd} 400100p 0 404000p 0 404100p {vdd} 406000p {vdd}
++ 406100p 0 410000p 0 410100p {vdd} 412000p {vdd} 412100p 0 428000p 0
++ 428100p {vdd} 430000p {vdd} 430100p 0 434000p 0 434100p {vdd} 436000p {vdd}
++ 436100p 0 440000p 0 440100p {vdd} 442000p {vdd} 442100p 0 446000p 0
++ 446100p {vdd} 448000p {vdd} 448100p 0 450000p 0 450100p {vdd} 452000p {vdd}
++ 452100p 0 456000p 0 456100p {vdd} 458000p {vdd} 458100p 0 462000p 0
++ 462100p {vdd} 466000p {vdd} 466100p 0 468000p 0 468100p {vdd} 472000p {vdd}
++ 472100p 0 474000p 0 474100p {vdd} 478000p {vdd} 478100p 0 480000p 0
++ 480100p {vdd} 484000p {vdd} 484100p 0 486000p 0 486100p {vdd} 488000p {vdd}
++ 488100p 0 492000p 0 492100p {vdd} 494000p {vdd} 494100p 0 498000p 0
++ 498100p {vdd} 502000p {vdd} 502100p 0 504000p 0 504100p {vdd} 508000p {vdd}
++ 508100p 0 510000p 0 510100p {vdd} 514000p {vdd} 514100p 0 516000p 0
++ 516100p {vdd} 520000p {vdd} 520100p 0 522000p 0 522100p {vdd} 524000p {vdd}
++ 524100p 0 528000p 0 528100p {vdd} 530000p {vdd} 530100p 0 534000p 0
++ 534100p {vdd} 538000p {vdd} 538100p 0 540000p 0 540100p {vdd} 544000p {vdd}
++ 544100p 0 546000p 0 546100p {vdd} 550000p {vdd} 550100p 0 552000p 0
++ 552100p {vdd} 556000p {vdd} 556100p 0 558000p 0 558100p {vdd} 560000p {vdd}
++ 560100p 0 564000p 0 564100p {vdd} 566000p {vdd} 566100p 0 570000p 0
++ 570100p {vdd} 574000p {vdd} 574100p 0 576000p 0 576100p {vdd} 580000p {vdd}
++ 580100p 0 582000p 0 582100p {vdd} 586000p {vdd} 586100p 0 588000p 0
++ 588100p {vdd} 592000p {vdd} 592100p 0 604000p 0 604100p {vdd} 606000p {vdd}
++ 606100p 0 610000p 0 610100p {vdd} 612000p {vdd} 612100p 0 616000p 0
++ 616100p {vdd} 618000p {vdd} 618100p 0 622000p 0 622100p {vdd} 624000p {vdd}
++ 624100p 0 634000p 0 634100p {vdd} 636000p {vdd} 636100p 0 640000p 0
++ 640100p {vdd} 642000p {vdd} 642100p 0 646000p 0 646100p {vdd} 648000p {vdd}
++ 648100p 0 652000p 0 652100p {vdd} 654000p {vdd} 654100p 0 656000p 0
++ 656100p {vdd} 658000p {vdd} 658100p 0 662000p 0 662100p {vdd} 666000p {vdd}
++ 666100p 0 668000p 0 668100p {vdd} 672000p {vdd} 672100p 0 674000p 0
++ 674100p {vdd} 678000p {vdd} 678100p 0 680000p 0 680100p {vdd} 684000p {vdd}
++ 684100p 0 686000p 0 686100p {vdd} 688000p {vdd} 688100p 0 692000p 0
++ 692100p {vdd} 696000p {vdd} 696100p 0 698000p 0 698100p {vdd} 702000p {vdd}
++ 702100p 0 704000p 0 704100p {vdd} 708000p {vdd} 708100p 0 710000p 0
++ 710100p {vdd} 714000p {vdd} 714100p 0 716000p 0 716100p {vdd} 718000p {vdd}
++ 718100p 0 722000p 0 722100p {vdd} 726000p {vdd} 726100p 0 728000p 0
++ 728100p {vdd} 732000p {vdd} 732100p 0 734000p 0 734100p {vdd} 738000p {vdd}
++ 738100p 0 740000p 0 740100p {vdd} 744000p {vdd} 744100p 0 746000p 0
++ 746100p {vdd} 748000p {vdd} 748100p 0 752000p 0 752100p {vdd} 756000p {vdd}
++ 756100p 0 758000p 0 758100p {vdd} 762000p {vdd} 762100p 0 764000p 0
++ 764100p {vdd} 768000p {vdd} 768100p 0 770000p 0 770100p {vdd} 774000p {vdd}
++ 774100p 0 780000p 0 780100p {vdd} 782000p {vdd} 782100p 0 786000p 0
++ 786100p {vdd} 788000p {vdd} 788100p 0 792000p 0 792100p {vdd} 794000p {vdd}
++ 794100p 0 798000p 0 798100p {vdd} 800000p {vdd} 800100p 0 802000p 0
++ 802100p {vdd} 806000p {vdd} 806100p 0 808000p 0 808100p {vdd} 812000p {vdd}
++ 812100p 0 814000p 0 814100p {vdd} 818000p {vdd} 818100p 0 820000p 0
++ 820100p {vdd} 824000p {vdd} 824100p 0 826000p 0 826100p {vdd} 830000p {vdd}
++ 830100p 0 832000p 0 832100p {vdd} 836000p {vdd} 836100p 0 838000p 0
++ 838100p {vdd} 842000p {vdd} 842100p 0 844000p 0 844100p {vdd} 848000p {vdd}
++ 848100p 0 850000p 0 850100p {vdd} 854000p {vdd} 854100p 0 856000p 0
++ 856100p {vdd} 860000p {vdd} 860100p 0 862000p 0 862100p {vdd} 866000p {vdd}
++ 866100p 0 868000p 0 868100p {vdd} 872000p {vdd} 872100p 0 874000p 0
++ 874100p {vdd} 878000p {vdd} 878100p 0 880000p 0 880100p {vdd} 884000p {vdd}
++ 884100p 0 886000p 0 886100p {vdd} 890000p {vdd} 890100p 0 892000p 0
++ 892100p {vdd} 1024000p {vdd} 1024100p 0)
 xdrive1_a source_a middle_a vbench 0 ember_inv_1
 xdrive2_a middle_a a vdut 0 ember_inv_1
 xrefer1_a source_a refmiddle_a vbench 0 ember_inv_1
@@ -107,92 +107,92 @@ xrefer2_a refmiddle_a ref_a vbench 0 ember_inv_1
 xrefload_a ref_a refload_a vbench 0 ember_inv_1
 
 * B: driver and reference driver
-vsource_b source_b 0 pwl(0n 0 12n 0 12.1n {vdd} 14n {vdd} 14.1n 0 18n 0
-+ 18.1n {vdd} 20n {vdd} 20.1n 0 36n 0 36.1n {vdd} 38n {vdd}
-+ 38.1n 0 42n 0 42.1n {vdd} 44n {vdd} 44.1n 0 54n 0
-+ 54.1n {vdd} 56n {vdd} 56.1n 0 60n 0 60.1n {vdd} 62n {vdd}
-+ 62.1n 0 78n 0 78.1n {vdd} 80n {vdd} 80.1n 0 84n 0
-+ 84.1n {vdd} 86n {vdd} 86.1n 0 88n 0 88.1n {vdd} 90n {vdd}
-+ 90.1n 0 94n 0 94.1n {vdd} 98n {vdd} 98.1n 0 100n 0
-+ 100.1n {vdd} 104n {vdd} 104.1n 0 106n 0 106.1n {vdd} 108n {vdd}
-+ 108.1n 0 112n 0 112.1n {vdd} 114n {vdd} 114.1n 0 118n 0
-+ 118.1n {vdd} 122n {vdd} 122.1n 0 124n 0 124.1n {vdd} 128n {vdd}
-+ 128.1n 0 130n 0 130.1n {vdd} 132n {vdd} 132.1n 0 136n 0
-+ 136.1n {vdd} 140n {vdd} 140.1n 0 142n 0 142.1n {vdd} 146n {vdd}
-+ 146.1n 0 148n 0 148.1n {vdd} 150n {vdd} 150.1n 0 154n 0
-+ 154.1n {vdd} 156n {vdd} 156.1n 0 160n 0 160.1n {vdd} 164n {vdd}
-+ 164.1n 0 166n 0 166.1n {vdd} 170n {vdd} 170.1n 0 180n 0
-+ 180.1n {vdd} 182n {vdd} 182.1n 0 186n 0 186.1n {vdd} 188n {vdd}
-+ 188.1n 0 204n 0 204.1n {vdd} 206n {vdd} 206.1n 0 210n 0
-+ 210.1n {vdd} 212n {vdd} 212.1n 0 222n 0 222.1n {vdd} 224n {vdd}
-+ 224.1n 0 228n 0 228.1n {vdd} 230n {vdd} 230.1n 0 246n 0
-+ 246.1n {vdd} 248n {vdd} 248.1n 0 252n 0 252.1n {vdd} 254n {vdd}
-+ 254.1n 0 256n 0 256.1n {vdd} 258n {vdd} 258.1n 0 262n 0
-+ 262.1n {vdd} 266n {vdd} 266.1n 0 268n 0 268.1n {vdd} 272n {vdd}
-+ 272.1n 0 274n 0 274.1n {vdd} 276n {vdd} 276.1n 0 280n 0
-+ 280.1n {vdd} 282n {vdd} 282.1n 0 286n 0 286.1n {vdd} 290n {vdd}
-+ 290.1n 0 292n 0 292.1n {vdd} 296n {vdd} 296.1n 0 298n 0
-+ 298.1n {vdd} 300n {vdd} 300.1n 0 304n 0 304.1n {vdd} 308n {vdd}
-+ 308.1n 0 310n 0 310.1n {vdd} 314n {vdd} 314.1n 0 316n 0
-+ 316.1n {vdd} 318n {vdd} 318.1n 0 322n 0 322.1n {vdd} 324n {vdd}
-+ 324.1n 0 328n 0 328.1n {vdd} 332n {vdd} 332.1n 0 334n 0
-+ 334.1n {vdd} 338n {vdd} 338.1n 0 344n 0 344.1n {vdd} 346n {vdd}
-+ 346.1n 0 350n 0 350.1n {vdd} 352n {vdd} 352.1n 0 368n 0
-+ 368.1n {vdd} 370n {vdd} 370.1n 0 374n 0 374.1n {vdd} 376n {vdd}
-+ 376.1n 0 378n 0 378.1n {vdd} 382n {vdd} 382.1n 0 384n 0
-+ 384.1n {vdd} 388n {vdd} 388.1n 0 390n 0 390.1n {vdd} 392n {vdd}
-+ 392.1n 0 396n 0 396.1n {vdd} 398n {vdd} 398.1n 0 402n 0
-+ 402.1n {vdd} 406n {vdd} 406.1n 0 408n 0 408.1n {vdd} 412n {vdd}
-+ 412.1n 0 414n 0 414.1n {vdd} 418n {vdd} 418.1n 0 420n 0
-+ 420.1n {vdd} 424n {vdd} 424.1n 0 426n 0 426.1n {vdd} 428n {vdd}
-+ 428.1n 0 432n 0 432.1n {vdd} 434n {vdd} 434.1n 0 438n 0
-+ 438.1n {vdd} 442n {vdd} 442.1n 0 444n 0 444.1n {vdd} 448n {vdd}
-+ 448.1n 0 452n 0 452.1n {vdd} 454n {vdd} 454.1n 0 458n 0
-+ 458.1n {vdd} 460n {vdd} 460.1n 0 476n 0 476.1n {vdd} 478n {vdd}
-+ 478.1n 0 482n 0 482.1n {vdd} 484n {vdd} 484.1n 0 488n 0
-+ 488.1n {vdd} 490n {vdd} 490.1n 0 494n 0 494.1n {vdd} 496n {vdd}
-+ 496.1n 0 512n 0 512.1n {vdd} 514n {vdd} 514.1n 0 518n 0
-+ 518.1n {vdd} 520n {vdd} 520.1n 0 522n 0 522.1n {vdd} 526n {vdd}
-+ 526.1n 0 528n 0 528.1n {vdd} 532n {vdd} 532.1n 0 534n 0
-+ 534.1n {vdd} 536n {vdd} 536.1n 0 540n 0 540.1n {vdd} 542n {vdd}
-+ 542.1n 0 546n 0 546.1n {vdd} 550n {vdd} 550.1n 0 552n 0
-+ 552.1n {vdd} 556n {vdd} 556.1n 0 558n 0 558.1n {vdd} 562n {vdd}
-+ 562.1n 0 564n 0 564.1n {vdd} 568n {vdd} 568.1n 0 570n 0
-+ 570.1n {vdd} 572n {vdd} 572.1n 0 576n 0 576.1n {vdd} 578n {vdd}
-+ 578.1n 0 582n 0 582.1n {vdd} 586n {vdd} 586.1n 0 588n 0
-+ 588.1n {vdd} 604n {vdd} 604.1n 0 606n 0 606.1n {vdd} 610n {vdd}
-+ 610.1n 0 612n 0 612.1n {vdd} 634n {vdd} 634.1n 0 636n 0
-+ 636.1n {vdd} 640n {vdd} 640.1n 0 642n 0 642.1n {vdd} 656n {vdd}
-+ 656.1n 0 658n 0 658.1n {vdd} 662n {vdd} 662.1n 0 666n 0
-+ 666.1n {vdd} 668n {vdd} 668.1n 0 672n 0 672.1n {vdd} 674n {vdd}
-+ 674.1n 0 676n 0 676.1n {vdd} 680n {vdd} 680.1n 0 682n 0
-+ 682.1n {vdd} 686n {vdd} 686.1n 0 688n 0 688.1n {vdd} 692n {vdd}
-+ 692.1n 0 696n 0 696.1n {vdd} 698n {vdd} 698.1n 0 702n 0
-+ 702.1n {vdd} 704n {vdd} 704.1n 0 706n 0 706.1n {vdd} 710n {vdd}
-+ 710.1n 0 712n 0 712.1n {vdd} 724n {vdd} 724.1n 0 726n 0
-+ 726.1n {vdd} 730n {vdd} 730.1n 0 732n 0 732.1n {vdd} 754n {vdd}
-+ 754.1n 0 756n 0 756.1n {vdd} 760n {vdd} 760.1n 0 762n 0
-+ 762.1n {vdd} 780n {vdd} 780.1n 0 782n 0 782.1n {vdd} 786n {vdd}
-+ 786.1n 0 788n 0 788.1n {vdd} 802n {vdd} 802.1n 0 806n 0
-+ 806.1n {vdd} 808n {vdd} 808.1n 0 812n 0 812.1n {vdd} 814n {vdd}
-+ 814.1n 0 816n 0 816.1n {vdd} 820n {vdd} 820.1n 0 822n 0
-+ 822.1n {vdd} 826n {vdd} 826.1n 0 830n 0 830.1n {vdd} 832n {vdd}
-+ 832.1n 0 836n 0 836.1n {vdd} 838n {vdd} 838.1n 0 840n 0
-+ 840.1n {vdd} 844n {vdd} 844.1n 0 846n 0 846.1n {vdd} 852n {vdd}
-+ 852.1n 0 854n 0 854.1n {vdd} 858n {vdd} 858.1n 0 860n 0
-+ 860.1n {vdd} 876n {vdd} 876.1n 0 878n 0 878.1n {vdd} 882n {vdd}
-+ 882.1n 0 884n 0 884.1n {vdd} 896n {vdd} 896.1n 0 908n 0
-+ 908.1n {vdd} 910n {vdd} 910.1n 0 914n 0 914.1n {vdd} 916n {vdd}
-+ 916.1n 0 926n 0 926.1n {vdd} 928n {vdd} 928.1n 0 932n 0
-+ 932.1n {vdd} 934n {vdd} 934.1n 0 936n 0 936.1n {vdd} 938n {vdd}
-+ 938.1n 0 942n 0 942.1n {vdd} 946n {vdd} 946.1n 0 948n 0
-+ 948.1n {vdd} 952n {vdd} 952.1n 0 954n 0 954.1n {vdd} 956n {vdd}
-+ 956.1n 0 960n 0 960.1n {vdd} 964n {vdd} 964.1n 0 966n 0
-+ 966.1n {vdd} 970n {vdd} 970.1n 0 976n 0 976.1n {vdd} 978n {vdd}
-+ 978.1n 0 982n 0 982.1n {vdd} 984n {vdd} 984.1n 0 986n 0
-+ 986.1n {vdd} 990n {vdd} 990.1n 0 992n 0 992.1n {vdd} 996n {vdd}
-+ 996.1n 0 998n 0 998.1n {vdd} 1002n {vdd} 1002.1n 0 1004n 0
-+ 1004.1n {vdd} 1024n {vdd} 1024.1n 0)
+vsource_b source_b 0 pwl(0p 0 12000.001p 0 12100.001p {vdd} 14000.001p {vdd} 14100.001p 0 18000.001p 0
++ 18100.001p {vdd} 20000.001p {vdd} 20100.001p 0 36000.001p 0 36100.001p {vdd} 38000.001p {vdd}
++ 38100.001p 0 42000.001p 0 42100.001p {vdd} 44000.001p {vdd} 44100.001p 0 54000.001p 0
++ 54100.001p {vdd} 56000.001p {vdd} 56100.001p 0 60000.001p 0 60100.001p {vdd} 62000.001p {vdd}
++ 62100.001p 0 78000.001p 0 78100.001p {vdd} 80000.001p {vdd} 80100.001p 0 84000.001p 0
++ 84100.001p {vdd} 86000.001p {vdd} 86100.001p 0 88000.001p 0 88100.001p {vdd} 90000.001p {vdd}
++ 90100.001p 0 94000.001p 0 94100.001p {vdd} 98000.001p {vdd} 98100.001p 0 100000.001p 0
++ 100100.001p {vdd} 104000.001p {vdd} 104100.001p 0 106000.001p 0 106100.001p {vdd} 108000.001p {vdd}
++ 108100.001p 0 112000.001p 0 112100.001p {vdd} 114000.001p {vdd} 114100.001p 0 118000.001p 0
++ 118100.001p {vdd} 122000.001p {vdd} 122100.001p 0 124000.001p 0 124100.001p {vdd} 128000.001p {vdd}
++ 128100.001p 0 130000.001p 0 130100.001p {vdd} 132000.001p {vdd} 132100.001p 0 136000.001p 0
++ 136100.001p {vdd} 140000.001p {vdd} 140100.001p 0 142000.001p 0 142100.001p {vdd} 146000.001p {vdd}
++ 146100.001p 0 148000.001p 0 148100.001p {vdd} 150000.001p {vdd} 150100.001p 0 154000.001p 0
++ 154100.001p {vdd} 156000.001p {vdd} 156100.001p 0 160000.001p 0 160100.001p {vdd} 164000.001p {vdd}
++ 164100.001p 0 166000.001p 0 166100.001p {vdd} 170000.001p {vdd} 170100.001p 0 180000.001p 0
++ 180100.001p {vdd} 182000.001p {vdd} 182100.001p 0 186000.001p 0 186100.001p {vdd} 188000.001p {vdd}
++ 188100.001p 0 204000.001p 0 204100.001p {vdd} 206000.001p {vdd} 206100.001p 0 210000.001p 0
++ 210100.001p {vdd} 212000.001p {vdd} 212100.001p 0 222000.001p 0 222100.001p {vdd} 224000.001p {vdd}
++ 224100.001p 0 228000.001p 0 228100.001p {vdd} 230000.001p {vdd} 230100.001p 0 246000.001p 0
++ 246100.001p {vdd} 248000.001p {vdd} 248100.001p 0 252000.001p 0 252100.001p {vdd} 254000.001p {vdd}
++ 254100.001p 0 256000.001p 0 256100.001p {vdd} 258000.001p {vdd} 258100.001p 0 262000.001p 0
++ 262100.001p {vdd} 266000.001p {vdd} 266100.001p 0 268000.001p 0 268100.001p {vdd} 272000.001p {vdd}
++ 272100.001p 0 274000.001p 0 274100.001p {vdd} 276000.001p {vdd} 276100.001p 0 280000.001p 0
++ 280100.001p {vdd} 282000.001p {vdd} 282100.001p 0 286000.001p 0 286100.001p {vdd} 290000.001p {vdd}
++ 290100.001p 0 292000.001p 0 292100.001p {vdd} 296000.001p {vdd} 296100.001p 0 298000.001p 0
++ 298100.001p {vdd} 300000.001p {vdd} 300100.001p 0 304000.001p 0 304100.001p {vdd} 308000.001p {vdd}
++ 308100.001p 0 310000.001p 0 310100.001p {vdd} 314000.001p {vdd} 314100.001p 0 316000.001p 0
++ 316100.001p {vdd} 318000.001p {vdd} 318100.001p 0 322000.001p 0 322100.001p {vdd} 324000.001p {vdd}
++ 324100.001p 0 328000.001p 0 328100.001p {vdd} 332000.001p {vdd} 332100.001p 0 334000.001p 0
++ 334100.001p {vdd} 338000.001p {vdd} 338100.001p 0 344000.001p 0 344100.001p {vdd} 346000.001p {vdd}
++ 346100.001p 0 350000.001p 0 350100.001p {vdd} 352000.001p {vdd} 352100.001p 0 368000.001p 0
++ 368100.001p {vdd} 370000.001p {vdd} 370100.001p 0 374000.001p 0 374100.001p {vdd} 376000.001p {vdd}
++ 376100.001p 0 378000.001p 0 378100.001p {vdd} 382000.001p {vdd} 382100.001p 0 384000.001p 0
++ 384100.001p {vdd} 388000.001p {vdd} 388100.001p 0 390000.001p 0 390100.001p {vdd} 392000.001p {vdd}
++ 392100.001p 0 396000.001p 0 396100.001p {vdd} 398000.001p {vdd} 398100.001p 0 402000.001p 0
++ 402100.001p {vdd} 406000.001p {vdd} 406100.001p 0 408000.001p 0 408100.001p {vdd} 412000.001p {vdd}
++ 412100.001p 0 414000.001p 0 414100.001p {vdd} 418000.001p {vdd} 418100.001p 0 420000.001p 0
++ 420100.001p {vdd} 424000.001p {vdd} 424100.001p 0 426000.001p 0 426100.001p {vdd} 428000.001p {vdd}
++ 428100.001p 0 432000.001p 0 432100.001p {vdd} 434000.001p {vdd} 434100.001p 0 438000.001p 0
++ 438100.001p {vdd} 442000.001p {vdd} 442100.001p 0 444000.001p 0 444100.001p {vdd} 448000.001p {vdd}
++ 448100.001p 0 452000.001p 0 452100.001p {vdd} 454000.001p {vdd} 454100.001p 0 458000.001p 0
++ 458100.001p {vdd} 460000.001p {vdd} 460100.001p 0 476000.001p 0 476100.001p {vdd} 478000.001p {vdd}
++ 478100.001p 0 482000.001p 0 482100.001p {vdd} 484000.001p {vdd} 484100.001p 0 488000.001p 0
++ 488100.001p {vdd} 490000.001p {vdd} 490100.001p 0 494000.001p 0 494100.001p {vdd} 496000.001p {vdd}
++ 496100.001p 0 512000.001p 0 512100.001p {vdd} 514000.001p {vdd} 514100.001p 0 518000.001p 0
++ 518100.001p {vdd} 520000.001p {vdd} 520100.001p 0 522000.001p 0 522100.001p {vdd} 526000.001p {vdd}
++ 526100.001p 0 528000.001p 0 528100.001p {vdd} 532000.001p {vdd} 532100.001p 0 534000.001p 0
++ 534100.001p {vdd} 536000.001p {vdd} 536100.001p 0 540000.001p 0 540100.001p {vdd} 542000.001p {vdd}
++ 542100.001p 0 546000.001p 0 546100.001p {vdd} 550000.001p {vdd} 550100.001p 0 552000.001p 0
++ 552100.001p {vdd} 556000.001p {vdd} 556100.001p 0 558000.001p 0 558100.001p {vdd} 562000.001p {vdd}
++ 562100.001p 0 564000.001p 0 564100.001p {vdd} 568000.001p {vdd} 568100.001p 0 570000.001p 0
++ 570100.001p {vdd} 572000.001p {vdd} 572100.001p 0 576000.001p 0 576100.001p {vdd} 578000.001p {vdd}
++ 578100.001p 0 582000.001p 0 582100.001p {vdd} 586000.001p {vdd} 586100.001p 0 588000.001p 0
++ 588100.001p {vdd} 604000.001p {vdd} 604100.001p 0 606000.001p 0 606100.001p {vdd} 610000.001p {vdd}
++ 610100.001p 0 612000.001p 0 612100.001p {vdd} 634000.001p {vdd} 634100.001p 0 636000.001p 0
++ 636100.001p {vdd} 640000.001p {vdd} 640100.001p 0 642000.001p 0 642100.001p {vdd} 656000.001p {vdd}
++ 656100.001p 0 658000.001p 0 658100.001p {vdd} 662000.001p {vdd} 662100.001p 0 666000.001p 0
++ 666100.001p {vdd} 668000.001p {vdd} 668100.001p 0 672000.001p 0 672100.001p {vdd} 674000.001p {vdd}
++ 674100.001p 0 676000.001p 0 676100.001p {vdd} 680000.001p {vdd} 680100.001p 0 682000.001p 0
++ 682100.001p {vdd} 686000.001p {vdd} 686100.001p 0 688000.001p 0 688100.001p {vdd} 692000.001p {vdd}
++ 692100.001p 0 696000.001p 0 696100.001p {vdd} 698000.001p {vdd} 698100.001p 0 702000.001p 0
++ 702100.001p {vdd} 704000.001p {vdd} 704100.001p 0 706000.001p 0 706100.001p {vdd} 710000.001p {vdd}
++ 710100.001p 0 712000.001p 0 712100.001p {vdd} 724000.001p {vdd} 724100.001p 0 726000.001p 0
++ 726100.001p {vdd} 730000.001p {vdd} 730100.001p 0 732000.001p 0 732100.001p {vdd} 754000.001p {vdd}
++ 754100.001p 0 756000.001p 0 756100.001p {vdd} 760000.001p {vdd} 760100.001p 0 762000.001p 0
++ 762100.001p {vdd} 780000.001p {vdd} 780100.001p 0 782000.001p 0 782100.001p {vdd} 786000.001p {vdd}
++ 786100.001p 0 788000.001p 0 788100.001p {vdd} 802000.001p {vdd} 802100.001p 0 806000.001p 0
++ 806100.001p {vdd} 808000.001p {vdd} 808100.001p 0 812000.001p 0 812100.001p {vdd} 814000.001p {vdd}
++ 814100.001p 0 816000.001p 0 816100.001p {vdd} 820000.001p {vdd} 820100.001p 0 822000.001p 0
++ 822100.001p {vdd} 826000.001p {vdd} 826100.001p 0 830000.001p 0 830100.001p {vdd} 832000.001p {vdd}
++ 832100.001p 0 836000.001p 0 836100.001p {vdd} 838000.001p {vdd} 838100.001p 0 840000.001p 0
++ 840100.001p {vdd} 844000.001p {vdd} 844100.001p 0 846000.001p 0 846100.001p {vdd} 852000.001p {vdd}
++ 852100.001p 0 854000.001p 0 854100.001p {vdd} 858000.001p {vdd} 858100.001p 0 860000.001p 0
++ 860100.001p {vdd} 876000.001p {vdd} 876100.001p 0 878000.001p 0 878100.001p {vdd} 882000.001p {vdd}
++ 882100.001p 0 884000.001p 0 884100.001p {vdd} 896000.001p {vdd} 896100.001p 0 908000.001p 0
++ 908100.001p {vdd} 910000.001p {vdd} 910100.001p 0 914000.001p 0 914100.001p {vdd} 916000.001p {vdd}
++ 916100.001p 0 926000.001p 0 926100.001p {vdd} 928000.001p {vdd} 928100.001p 0 932000.001p 0
++ 932100.001p {vdd} 934000.001p {vdd} 934100.001p 0 936000.001p 0 936100.001p {vdd} 938000.001p {vdd}
++ 938100.001p 0 942000.001p 0 942100.001p {vdd} 946000.001p {vdd} 946100.001p 0 948000.001p 0
++ 948100.001p {vdd} 952000.001p {vdd} 952100.001p 0 954000.001p 0 954100.001p {vdd} 956000.001p {vdd}
++ 956100.001p 0 960000.001p 0 960100.001p {vdd} 964000.001p {vdd} 964100.001p 0 966000.001p 0
++ 966100.001p {vdd} 970000.001p {vdd} 970100.001p 0 976000.001p 0 976100.001p {vdd} 978000.001p {vdd}
++ 978100.001p 0 982000.001p 0 982100.001p {vdd} 984000.001p {vdd} 984100.001p 0 986000.001p 0
++ 986100.001p {vdd} 990000.001p {vdd} 990100.001p 0 992000.001p 0 992100.001p {vdd} 996000.001p {vdd}
++ 996100.001p 0 998000.001p 0 998100.001p {vdd} 1002000.001p {vdd} 1002100.001p 0 1004000.001p 0
++ 1004100.001p {vdd} 1024000.001p {vdd} 1024100.001p 0)
 xdrive1_b source_b middle_b vbench 0 ember_inv_1
 xdrive2_b middle_b b vdut 0 ember_inv_1
 xrefer1_b source_b refmiddle_b vbench 0 ember_inv_1
@@ -200,92 +200,92 @@ xrefer2_b refmiddle_b ref_b vbench 0 ember_inv_1
 xrefload_b ref_b refload_b vbench 0 ember_inv_1
 
 * CI: driver and reference driver
-vsource_ci source_ci 0 pwl(0n 0 6n 0 6.1n {vdd} 8n {vdd} 8.1n 0 18n 0
-+ 18.1n {vdd} 20n {vdd} 20.1n 0 30n 0 30.1n {vdd} 32n {vdd}
-+ 32.1n 0 42n 0 42.1n {vdd} 44n {vdd} 44.1n 0 46n 0
-+ 46.1n {vdd} 50n {vdd} 50.1n 0 52n 0 52.1n {vdd} 54n {vdd}
-+ 54.1n 0 58n 0 58.1n {vdd} 62n {vdd} 62.1n 0 64n 0
-+ 64.1n {vdd} 66n {vdd} 66.1n 0 70n 0 70.1n {vdd} 74n {vdd}
-+ 74.1n 0 76n 0 76.1n {vdd} 78n {vdd} 78.1n 0 82n 0
-+ 82.1n {vdd} 86n {vdd} 86.1n 0 90n 0 90.1n {vdd} 92n {vdd}
-+ 92.1n 0 102n 0 102.1n {vdd} 104n {vdd} 104.1n 0 114n 0
-+ 114.1n {vdd} 116n {vdd} 116.1n 0 126n 0 126.1n {vdd} 128n {vdd}
-+ 128.1n 0 130n 0 130.1n {vdd} 134n {vdd} 134.1n 0 136n 0
-+ 136.1n {vdd} 138n {vdd} 138.1n 0 142n 0 142.1n {vdd} 146n {vdd}
-+ 146.1n 0 148n 0 148.1n {vdd} 150n {vdd} 150.1n 0 154n 0
-+ 154.1n {vdd} 158n {vdd} 158.1n 0 160n 0 160.1n {vdd} 162n {vdd}
-+ 162.1n 0 166n 0 166.1n {vdd} 170n {vdd} 170.1n 0 174n 0
-+ 174.1n {vdd} 176n {vdd} 176.1n 0 186n 0 186.1n {vdd} 188n {vdd}
-+ 188.1n 0 198n 0 198.1n {vdd} 200n {vdd} 200.1n 0 210n 0
-+ 210.1n {vdd} 212n {vdd} 212.1n 0 214n 0 214.1n {vdd} 218n {vdd}
-+ 218.1n 0 220n 0 220.1n {vdd} 222n {vdd} 222.1n 0 226n 0
-+ 226.1n {vdd} 230n {vdd} 230.1n 0 232n 0 232.1n {vdd} 234n {vdd}
-+ 234.1n 0 238n 0 238.1n {vdd} 242n {vdd} 242.1n 0 244n 0
-+ 244.1n {vdd} 246n {vdd} 246.1n 0 250n 0 250.1n {vdd} 254n {vdd}
-+ 254.1n 0 258n 0 258.1n {vdd} 260n {vdd} 260.1n 0 270n 0
-+ 270.1n {vdd} 272n {vdd} 272.1n 0 282n 0 282.1n {vdd} 284n {vdd}
-+ 284.1n 0 294n 0 294.1n {vdd} 296n {vdd} 296.1n 0 298n 0
-+ 298.1n {vdd} 302n {vdd} 302.1n 0 304n 0 304.1n {vdd} 306n {vdd}
-+ 306.1n 0 310n 0 310.1n {vdd} 314n {vdd} 314.1n 0 316n 0
-+ 316.1n {vdd} 318n {vdd} 318.1n 0 322n 0 322.1n {vdd} 326n {vdd}
-+ 326.1n 0 328n 0 328.1n {vdd} 330n {vdd} 330.1n 0 334n 0
-+ 334.1n {vdd} 344n {vdd} 344.1n 0 346n 0 346.1n {vdd} 356n {vdd}
-+ 356.1n 0 358n 0 358.1n {vdd} 368n {vdd} 368.1n 0 370n 0
-+ 370.1n {vdd} 378n {vdd} 378.1n 0 382n 0 382.1n {vdd} 384n {vdd}
-+ 384.1n 0 386n 0 386.1n {vdd} 390n {vdd} 390.1n 0 394n 0
-+ 394.1n {vdd} 396n {vdd} 396.1n 0 398n 0 398.1n {vdd} 402n {vdd}
-+ 402.1n 0 406n 0 406.1n {vdd} 408n {vdd} 408.1n 0 410n 0
-+ 410.1n {vdd} 416n {vdd} 416.1n 0 418n 0 418.1n {vdd} 428n {vdd}
-+ 428.1n 0 430n 0 430.1n {vdd} 440n {vdd} 440.1n 0 442n 0
-+ 442.1n {vdd} 450n {vdd} 450.1n 0 454n 0 454.1n {vdd} 456n {vdd}
-+ 456.1n 0 458n 0 458.1n {vdd} 462n {vdd} 462.1n 0 466n 0
-+ 466.1n {vdd} 468n {vdd} 468.1n 0 470n 0 470.1n {vdd} 474n {vdd}
-+ 474.1n 0 478n 0 478.1n {vdd} 480n {vdd} 480.1n 0 482n 0
-+ 482.1n {vdd} 488n {vdd} 488.1n 0 490n 0 490.1n {vdd} 500n {vdd}
-+ 500.1n 0 502n 0 502.1n {vdd} 512n {vdd} 512.1n 0 514n 0
-+ 514.1n {vdd} 522n {vdd} 522.1n 0 526n 0 526.1n {vdd} 528n {vdd}
-+ 528.1n 0 530n 0 530.1n {vdd} 534n {vdd} 534.1n 0 538n 0
-+ 538.1n {vdd} 540n {vdd} 540.1n 0 542n 0 542.1n {vdd} 546n {vdd}
-+ 546.1n 0 550n 0 550.1n {vdd} 552n {vdd} 552.1n 0 554n 0
-+ 554.1n {vdd} 560n {vdd} 560.1n 0 562n 0 562.1n {vdd} 572n {vdd}
-+ 572.1n 0 574n 0 574.1n {vdd} 584n {vdd} 584.1n 0 586n 0
-+ 586.1n {vdd} 592n {vdd} 592.1n 0 598n 0 598.1n {vdd} 600n {vdd}
-+ 600.1n 0 610n 0 610.1n {vdd} 612n {vdd} 612.1n 0 622n 0
-+ 622.1n {vdd} 624n {vdd} 624.1n 0 626n 0 626.1n {vdd} 630n {vdd}
-+ 630.1n 0 632n 0 632.1n {vdd} 634n {vdd} 634.1n 0 638n 0
-+ 638.1n {vdd} 642n {vdd} 642.1n 0 644n 0 644.1n {vdd} 646n {vdd}
-+ 646.1n 0 650n 0 650.1n {vdd} 654n {vdd} 654.1n 0 658n 0
-+ 658.1n {vdd} 660n {vdd} 660.1n 0 670n 0 670.1n {vdd} 672n {vdd}
-+ 672.1n 0 682n 0 682.1n {vdd} 684n {vdd} 684.1n 0 686n 0
-+ 686.1n {vdd} 690n {vdd} 690.1n 0 692n 0 692.1n {vdd} 694n {vdd}
-+ 694.1n 0 698n 0 698.1n {vdd} 702n {vdd} 702.1n 0 704n 0
-+ 704.1n {vdd} 706n {vdd} 706.1n 0 710n 0 710.1n {vdd} 714n {vdd}
-+ 714.1n 0 718n 0 718.1n {vdd} 720n {vdd} 720.1n 0 730n 0
-+ 730.1n {vdd} 732n {vdd} 732.1n 0 742n 0 742.1n {vdd} 744n {vdd}
-+ 744.1n 0 746n 0 746.1n {vdd} 750n {vdd} 750.1n 0 752n 0
-+ 752.1n {vdd} 754n {vdd} 754.1n 0 758n 0 758.1n {vdd} 762n {vdd}
-+ 762.1n 0 764n 0 764.1n {vdd} 766n {vdd} 766.1n 0 770n 0
-+ 770.1n {vdd} 780n {vdd} 780.1n 0 782n 0 782.1n {vdd} 792n {vdd}
-+ 792.1n 0 794n 0 794.1n {vdd} 802n {vdd} 802.1n 0 806n 0
-+ 806.1n {vdd} 808n {vdd} 808.1n 0 810n 0 810.1n {vdd} 814n {vdd}
-+ 814.1n 0 818n 0 818.1n {vdd} 820n {vdd} 820.1n 0 822n 0
-+ 822.1n {vdd} 828n {vdd} 828.1n 0 830n 0 830.1n {vdd} 840n {vdd}
-+ 840.1n 0 842n 0 842.1n {vdd} 850n {vdd} 850.1n 0 854n 0
-+ 854.1n {vdd} 856n {vdd} 856.1n 0 858n 0 858.1n {vdd} 862n {vdd}
-+ 862.1n 0 866n 0 866.1n {vdd} 868n {vdd} 868.1n 0 870n 0
-+ 870.1n {vdd} 876n {vdd} 876.1n 0 878n 0 878.1n {vdd} 888n {vdd}
-+ 888.1n 0 890n 0 890.1n {vdd} 896n {vdd} 896.1n 0 902n 0
-+ 902.1n {vdd} 904n {vdd} 904.1n 0 914n 0 914.1n {vdd} 916n {vdd}
-+ 916.1n 0 918n 0 918.1n {vdd} 922n {vdd} 922.1n 0 924n 0
-+ 924.1n {vdd} 926n {vdd} 926.1n 0 930n 0 930.1n {vdd} 934n {vdd}
-+ 934.1n 0 938n 0 938.1n {vdd} 940n {vdd} 940.1n 0 950n 0
-+ 950.1n {vdd} 952n {vdd} 952.1n 0 954n 0 954.1n {vdd} 958n {vdd}
-+ 958.1n 0 960n 0 960.1n {vdd} 962n {vdd} 962.1n 0 966n 0
-+ 966.1n {vdd} 976n {vdd} 976.1n 0 978n 0 978.1n {vdd} 986n {vdd}
-+ 986.1n 0 990n 0 990.1n {vdd} 992n {vdd} 992.1n 0 994n 0
-+ 994.1n {vdd} 1000n {vdd} 1000.1n 0 1002n 0 1002.1n {vdd} 1008n {vdd}
-+ 1008.1n 0 1014n 0 1014.1n {vdd} 1016n {vdd} 1016.1n 0 1018n 0
-+ 1018.1n {vdd} 1024n {vdd} 1024.1n 0)
+vsource_ci source_ci 0 pwl(0p 0 6000.002p 0 6100.002p {vdd} 8000.002p {vdd} 8100.002p 0 18000.002p 0
++ 18100.002p {vdd} 20000.002p {vdd} 20100.002p 0 30000.002p 0 30100.002p {vdd} 32000.002p {vdd}
++ 32100.002p 0 42000.002p 0 42100.002p {vdd} 44000.002p {vdd} 44100.002p 0 46000.002p 0
++ 46100.002p {vdd} 50000.002p {vdd} 50100.002p 0 52000.002p 0 52100.002p {vdd} 54000.002p {vdd}
++ 54100.002p 0 58000.002p 0 58100.002p {vdd} 62000.002p {vdd} 62100.002p 0 64000.002p 0
++ 64100.002p {vdd} 66000.002p {vdd} 66100.002p 0 70000.002p 0 70100.002p {vdd} 74000.002p {vdd}
++ 74100.002p 0 76000.002p 0 76100.002p {vdd} 78000.002p {vdd} 78100.002p 0 82000.002p 0
++ 82100.002p {vdd} 86000.002p {vdd} 86100.002p 0 90000.002p 0 90100.002p {vdd} 92000.002p {vdd}
++ 92100.002p 0 102000.002p 0 102100.002p {vdd} 104000.002p {vdd} 104100.002p 0 114000.002p 0
++ 114100.002p {vdd} 116000.002p {vdd} 116100.002p 0 126000.002p 0 126100.002p {vdd} 128000.002p {vdd}
++ 128100.002p 0 130000.002p 0 130100.002p {vdd} 134000.002p {vdd} 134100.002p 0 136000.002p 0
++ 136100.002p {vdd} 138000.002p {vdd} 138100.002p 0 142000.002p 0 142100.002p {vdd} 146000.002p {vdd}
++ 146100.002p 0 148000.002p 0 148100.002p {vdd} 150000.002p {vdd} 150100.002p 0 154000.002p 0
++ 154100.002p {vdd} 158000.002p {vdd} 158100.002p 0 160000.002p 0 160100.002p {vdd} 162000.002p {vdd}
++ 162100.002p 0 166000.002p 0 166100.002p {vdd} 170000.002p {vdd} 170100.002p 0 174000.002p 0
++ 174100.002p {vdd} 176000.002p {vdd} 176100.002p 0 186000.002p 0 186100.002p {vdd} 188000.002p {vdd}
++ 188100.002p 0 198000.002p 0 198100.002p {vdd} 200000.002p {vdd} 200100.002p 0 210000.002p 0
++ 210100.002p {vdd} 212000.002p {vdd} 212100.002p 0 214000.002p 0 214100.002p {vdd} 218000.002p {vdd}
++ 218100.002p 0 220000.002p 0 220100.002p {vdd} 222000.002p {vdd} 222100.002p 0 226000.002p 0
++ 226100.002p {vdd} 230000.002p {vdd} 230100.002p 0 232000.002p 0 232100.002p {vdd} 234000.002p {vdd}
++ 234100.002p 0 238000.002p 0 238100.002p {vdd} 242000.002p {vdd} 242100.002p 0 244000.002p 0
++ 244100.002p {vdd} 246000.002p {vdd} 246100.002p 0 250000.002p 0 250100.002p {vdd} 254000.002p {vdd}
++ 254100.002p 0 258000.002p 0 258100.002p {vdd} 260000.002p {vdd} 260100.002p 0 270000.002p 0
++ 270100.002p {vdd} 272000.002p {vdd} 272100.002p 0 282000.002p 0 282100.002p {vdd} 284000.002p {vdd}
++ 284100.002p 0 294000.002p 0 294100.002p {vdd} 296000.002p {vdd} 296100.002p 0 298000.002p 0
++ 298100.002p {vdd} 302000.002p {vdd} 302100.002p 0 304000.002p 0 304100.002p {vdd} 306000.002p {vdd}
++ 306100.002p 0 310000.002p 0 310100.002p {vdd} 314000.002p {vdd} 314100.002p 0 316000.002p 0
++ 316100.002p {vdd} 318000.002p {vdd} 318100.002p 0 322000.002p 0 322100.002p {vdd} 326000.002p {vdd}
++ 326100.002p 0 328000.002p 0 328100.002p {vdd} 330000.002p {vdd} 330100.002p 0 334000.002p 0
++ 334100.002p {vdd} 344000.002p {vdd} 344100.002p 0 346000.002p 0 346100.002p {vdd} 356000.002p {vdd}
++ 356100.002p 0 358000.002p 0 358100.002p {vdd} 368000.002p {vdd} 368100.002p 0 370000.002p 0
++ 370100.002p {vdd} 378000.002p {vdd} 378100.002p 0 382000.002p 0 382100.002p {vdd} 384000.002p {vdd}
++ 384100.002p 0 386000.002p 0 386100.002p {vdd} 390000.002p {vdd} 390100.002p 0 394000.002p 0
++ 394100.002p {vdd} 396000.002p {vdd} 396100.002p 0 398000.002p 0 398100.002p {vdd} 402000.002p {vdd}
++ 402100.002p 0 406000.002p 0 406100.002p {vdd} 408000.002p {vdd} 408100.002p 0 410000.002p 0
++ 410100.002p {vdd} 416000.002p {vdd} 416100.002p 0 418000.002p 0 418100.002p {vdd} 428000.002p {vdd}
++ 428100.002p 0 430000.002p 0 430100.002p {vdd} 440000.002p {vdd} 440100.002p 0 442000.002p 0
++ 442100.002p {vdd} 450000.002p {vdd} 450100.002p 0 454000.002p 0 454100.002p {vdd} 456000.002p {vdd}
++ 456100.002p 0 458000.002p 0 458100.002p {vdd} 462000.002p {vdd} 462100.002p 0 466000.002p 0
++ 466100.002p {vdd} 468000.002p {vdd} 468100.002p 0 470000.002p 0 470100.002p {vdd} 474000.002p {vdd}
++ 474100.002p 0 478000.002p 0 478100.002p {vdd} 480000.002p {vdd} 480100.002p 0 482000.002p 0
++ 482100.002p {vdd} 488000.002p {vdd} 488100.002p 0 490000.002p 0 490100.002p {vdd} 500000.002p {vdd}
++ 500100.002p 0 502000.002p 0 502100.002p {vdd} 512000.002p {vdd} 512100.002p 0 514000.002p 0
++ 514100.002p {vdd} 522000.002p {vdd} 522100.002p 0 526000.002p 0 526100.002p {vdd} 528000.002p {vdd}
++ 528100.002p 0 530000.002p 0 530100.002p {vdd} 534000.002p {vdd} 534100.002p 0 538000.002p 0
++ 538100.002p {vdd} 540000.002p {vdd} 540100.002p 0 542000.002p 0 542100.002p {vdd} 546000.002p {vdd}
++ 546100.002p 0 550000.002p 0 550100.002p {vdd} 552000.002p {vdd} 552100.002p 0 554000.002p 0
++ 554100.002p {vdd} 560000.002p {vdd} 560100.002p 0 562000.002p 0 562100.002p {vdd} 572000.002p {vdd}
++ 572100.002p 0 574000.002p 0 574100.002p {vdd} 584000.002p {vdd} 584100.002p 0 586000.002p 0
++ 586100.002p {vdd} 592000.002p {vdd} 592100.002p 0 598000.002p 0 598100.002p {vdd} 600000.002p {vdd}
++ 600100.002p 0 610000.002p 0 610100.002p {vdd} 612000.002p {vdd} 612100.002p 0 622000.002p 0
++ 622100.002p {vdd} 624000.002p {vdd} 624100.002p 0 626000.002p 0 626100.002p {vdd} 630000.002p {vdd}
++ 630100.002p 0 632000.002p 0 632100.002p {vdd} 634000.002p {vdd} 634100.002p 0 638000.002p 0
++ 638100.002p {vdd} 642000.002p {vdd} 642100.002p 0 644000.002p 0 644100.002p {vdd} 646000.002p {vdd}
++ 646100.002p 0 650000.002p 0 650100.002p {vdd} 654000.002p {vdd} 654100.002p 0 658000.002p 0
++ 658100.002p {vdd} 660000.002p {vdd} 660100.002p 0 670000.002p 0 670100.002p {vdd} 672000.002p {vdd}
++ 672100.002p 0 682000.002p 0 682100.002p {vdd} 684000.002p {vdd} 684100.002p 0 686000.002p 0
++ 686100.002p {vdd} 690000.002p {vdd} 690100.002p 0 692000.002p 0 692100.002p {vdd} 694000.002p {vdd}
++ 694100.002p 0 698000.002p 0 698100.002p {vdd} 702000.002p {vdd} 702100.002p 0 704000.002p 0
++ 704100.002p {vdd} 706000.002p {vdd} 706100.002p 0 710000.002p 0 710100.002p {vdd} 714000.002p {vdd}
++ 714100.002p 0 718000.002p 0 718100.002p {vdd} 720000.002p {vdd} 720100.002p 0 730000.002p 0
++ 730100.002p {vdd} 732000.002p {vdd} 732100.002p 0 742000.002p 0 742100.002p {vdd} 744000.002p {vdd}
++ 744100.002p 0 746000.002p 0 746100.002p {vdd} 750000.002p {vdd} 750100.002p 0 752000.002p 0
++ 752100.002p {vdd} 754000.002p {vdd} 754100.002p 0 758000.002p 0 758100.002p {vdd} 762000.002p {vdd}
++ 762100.002p 0 764000.002p 0 764100.002p {vdd} 766000.002p {vdd} 766100.002p 0 770000.002p 0
++ 770100.002p {vdd} 780000.002p {vdd} 780100.002p 0 782000.002p 0 782100.002p {vdd} 792000.002p {vdd}
++ 792100.002p 0 794000.002p 0 794100.002p {vdd} 802000.002p {vdd} 802100.002p 0 806000.002p 0
++ 806100.002p {vdd} 808000.002p {vdd} 808100.002p 0 810000.002p 0 810100.002p {vdd} 814000.002p {vdd}
++ 814100.002p 0 818000.002p 0 818100.002p {vdd} 820000.002p {vdd} 820100.002p 0 822000.002p 0
++ 822100.002p {vdd} 828000.002p {vdd} 828100.002p 0 830000.002p 0 830100.002p {vdd} 840000.002p {vdd}
++ 840100.002p 0 842000.002p 0 842100.002p {vdd} 850000.002p {vdd} 850100.002p 0 854000.002p 0
++ 854100.002p {vdd} 856000.002p {vdd} 856100.002p 0 858000.002p 0 858100.002p {vdd} 862000.002p {vdd}
++ 862100.002p 0 866000.002p 0 866100.002p {vdd} 868000.002p {vdd} 868100.002p 0 870000.002p 0
++ 870100.002p {vdd} 876000.002p {vdd} 876100.002p 0 878000.002p 0 878100.002p {vdd} 888000.002p {vdd}
++ 888100.002p 0 890000.002p 0 890100.002p {vdd} 896000.002p {vdd} 896100.002p 0 902000.002p 0
++ 902100.002p {vdd} 904000.002p {vdd} 904100.002p 0 914000.002p 0 914100.002p {vdd} 916000.002p {vdd}
++ 916100.002p 0 918000.002p 0 918100.002p {vdd} 922000.002p {vdd} 922100.002p 0 924000.002p 0
++ 924100.002p {vdd} 926000.002p {vdd} 926100.002p 0 930000.002p 0 930100.002p {vdd} 934000.002p {vdd}
++ 934100.002p 0 938000.002p 0 938100.002p {vdd} 940000.002p {vdd} 940100.002p 0 950000.002p 0
++ 950100.002p {vdd} 952000.002p {vdd} 952100.002p 0 954000.002p 0 954100.002p {vdd} 958000.002p {vdd}
++ 958100.002p 0 960000.002p 0 960100.002p {vdd} 962000.002p {vdd} 962100.002p 0 966000.002p 0
++ 966100.002p {vdd} 976000.002p {vdd} 976100.002p 0 978000.002p 0 978100.002p {vdd} 986000.002p {vdd}
++ 986100.002p 0 990000.002p 0 990100.002p {vdd} 992000.002p {vdd} 992100.002p 0 994000.002p 0
++ 994100.002p {vdd} 1000000.002p {vdd} 1000100.002p 0 1002000.002p 0 1002100.002p {vdd} 1008000.002p {vdd}
++ 1008100.002p 0 1014000.002p 0 1014100.002p {vdd} 1016000.002p {vdd} 1016100.002p 0 1018000.002p 0
++ 1018100.002p {vdd} 1024000.002p {vdd} 1024100.002p 0)
 xdrive1_ci source_ci middle_ci vbench 0 ember_inv_1
 xdrive2_ci middle_ci ci vdut 0 ember_inv_1
 xrefer1_ci source_ci refmiddle_ci vbench 0 ember_inv_1

@@ -14,17 +14,17 @@ xcarry3 co xn1 cin_n n1 vdd vss sg13g2_o21ai_1
 .ends
 
 * A: driver and reference driver
-vsource_a source_a 0 pwl(0n 0 16n 0 16.1n {vdd} 18n {vdd} 18.1n 0 20n 0
-+ 20.1n {vdd} 22n {vdd} 22.1n 0 24n 0 24.1n {vdd} 26n {vdd}
-+ 26.1n 0 28n 0 28.1n {vdd} 30n {vdd} 30.1n 0 42n 0
-+ 42.1n {vdd} 44n {vdd} 44.1n 0 46n 0 46.1n {vdd} 48n {vdd}
-+ 48.1n 0 50n 0 50.1n {vdd} 52n {vdd} 52.1n 0 54n 0
-+ 54.1n {vdd} 56n {vdd} 56.1n 0 64n 0 64.1n {vdd} 66n {vdd}
-+ 66.1n 0 68n 0 68.1n {vdd} 70n {vdd} 70.1n 0 72n 0
-+ 72.1n {vdd} 74n {vdd} 74.1n 0 76n 0 76.1n {vdd} 78n {vdd}
-+ 78.1n 0 82n 0 82.1n {vdd} 84n {vdd} 84.1n 0 86n 0
-+ 86.1n {vdd} 88n {vdd} 88.1n 0 90n 0 90.1n {vdd} 92n {vdd}
-+ 92.1n 0 94n 0 94.1n {vdd} 128n {vdd} 128.1n 0)
+vsource_a source_a 0 pwl(0p 0 16000p 0 16100p {vdd} 18000p {vdd} 18100p 0 20000p 0
++ 20100p {vdd} 22000p {vdd} 22100p 0 24000p 0 24100p {vdd} 26000p {vdd}
++ 26100p 0 28000p 0 28100p {vdd} 30000p {vdd} 30100p 0 42000p 0
++ 42100p {vdd} 44000p {vdd} 44100p 0 46000p 0 46100p {vdd} 48000p {vdd}
++ 48100p 0 50000p 0 50100p {vdd} 52000p {vdd} 52100p 0 54000p 0
++ 54100p {vdd} 56000p {vdd} 56100p 0 64000p 0 64100p {vdd} 66000p {vdd}
++ 66100p 0 68000p 0 68100p {vdd} 70000p {vdd} 70100p 0 72000p 0
++ 72100p {vdd} 74000p {vdd} 74100p 0 76000p 0 76100p {vdd} 78000p {vdd}
++ 78100p 0 82000p 0 82100p {vdd} 84000p {vdd} 84100p 0 86000p 0
++ 86100p {vdd} 88000p {vdd} 88100p 0 90000p 0 90100p {vdd} 92000p {vdd}
++ 92100p 0 94000p 0 94100p {vdd} 128000p {vdd} 128100p 0)
 xdrive1_a source_a middle_a vbench 0 ember_inv_1
 xdrive2_a middle_a a vdut 0 ember_inv_1
 xrefer1_a source_a refmiddle_a vbench 0 ember_inv_1
@@ -32,17 +32,17 @@ xrefer2_a refmiddle_a ref_a vbench 0 ember_inv_1
 xrefload_a ref_a refload_a vbench 0 ember_inv_1
 
 * B: driver and reference driver
-vsource_b source_b 0 pwl(0n 0 8n 0 8.1n {vdd} 10n {vdd} 10.1n 0 12n 0
-+ 12.1n {vdd} 14n {vdd} 14.1n 0 24n 0 24.1n {vdd} 26n {vdd}
-+ 26.1n 0 28n 0 28.1n {vdd} 30n {vdd} 30.1n 0 34n 0
-+ 34.1n {vdd} 36n {vdd} 36.1n 0 38n 0 38.1n {vdd} 40n {vdd}
-+ 40.1n 0 50n 0 50.1n {vdd} 52n {vdd} 52.1n 0 54n 0
-+ 54.1n {vdd} 64n {vdd} 64.1n 0 66n 0 66.1n {vdd} 68n {vdd}
-+ 68.1n 0 70n 0 70.1n {vdd} 82n {vdd} 82.1n 0 84n 0
-+ 84.1n {vdd} 86n {vdd} 86.1n 0 88n 0 88.1n {vdd} 96n {vdd}
-+ 96.1n 0 104n 0 104.1n {vdd} 106n {vdd} 106.1n 0 108n 0
-+ 108.1n {vdd} 110n {vdd} 110.1n 0 114n 0 114.1n {vdd} 116n {vdd}
-+ 116.1n 0 118n 0 118.1n {vdd} 128n {vdd} 128.1n 0)
+vsource_b source_b 0 pwl(0p 0 8000.001p 0 8100.001p {vdd} 10000.001p {vdd} 10100.001p 0 12000.001p 0
++ 12100.001p {vdd} 14000.001p {vdd} 14100.001p 0 24000.001p 0 24100.001p {vdd} 26000.001p {vdd}
++ 26100.001p 0 28000.001p 0 28100.001p {vdd} 30000.001p {vdd} 30100.001p 0 34000.001p 0
++ 34100.001p {vdd} 36000.001p {vdd} 36100.001p 0 38000.001p 0 38100.001p {vdd} 40000.001p {vdd}
++ 40100.001p 0 50000.001p 0 50100.001p {vdd} 52000.001p {vdd} 52100.001p 0 54000.001p 0
++ 54100.001p {vdd} 64000.001p {vdd} 64100.001p 0 66000.001p 0 66100.001p {vdd} 68000.001p {vdd}
++ 68100.001p 0 70000.001p 0 70100.001p {vdd} 82000.001p {vdd} 82100.001p 0 84000.001p 0
++ 84100.001p {vdd} 86000.001p {vdd} 86100.001p 0 88000.001p 0 88100.001p {vdd} 96000.001p {vdd}
++ 96100.001p 0 104000.001p 0 104100.001p {vdd} 106000.001p {vdd} 106100.001p 0 108000.001p 0
++ 108100.001p {vdd} 110000.001p {vdd} 110100.001p 0 114000.001p 0 114100.001p {vdd} 116000.001p {vdd}
++ 116100.001p 0 118000.001p 0 118100.001p {vdd} 128000.001p {vdd} 128100.001p 0)
 xdrive1_b source_b middle_b vbench 0 ember_inv_1
 xdrive2_b middle_b b vdut 0 ember_inv_1
 xrefer1_b source_b refmiddle_b vbench 0 ember_inv_1
@@ -50,17 +50,17 @@ xrefer2_b refmiddle_b ref_b vbench 0 ember_inv_1
 xrefload_b ref_b refload_b vbench 0 ember_inv_1
 
 * CI: driver and reference driver
-vsource_ci source_ci 0 pwl(0n 0 4n 0 4.1n {vdd} 6n {vdd} 6.1n 0 12n 0
-+ 12.1n {vdd} 14n {vdd} 14.1n 0 20n 0 20.1n {vdd} 22n {vdd}
-+ 22.1n 0 28n 0 28.1n {vdd} 34n {vdd} 34.1n 0 36n 0
-+ 36.1n {vdd} 42n {vdd} 42.1n 0 44n 0 44.1n {vdd} 50n {vdd}
-+ 50.1n 0 52n 0 52.1n {vdd} 56n {vdd} 56.1n 0 60n 0
-+ 60.1n {vdd} 62n {vdd} 62.1n 0 68n 0 68.1n {vdd} 70n {vdd}
-+ 70.1n 0 76n 0 76.1n {vdd} 82n {vdd} 82.1n 0 84n 0
-+ 84.1n {vdd} 90n {vdd} 90.1n 0 92n 0 92.1n {vdd} 96n {vdd}
-+ 96.1n 0 100n 0 100.1n {vdd} 102n {vdd} 102.1n 0 108n 0
-+ 108.1n {vdd} 114n {vdd} 114.1n 0 116n 0 116.1n {vdd} 120n {vdd}
-+ 120.1n 0 124n 0 124.1n {vdd} 128n {vdd} 128.1n 0)
+vsource_ci source_ci 0 pwl(0p 0 4000.002p 0 4100.002p {vdd} 6000.002p {vdd} 6100.002p 0 12000.002p 0
++ 12100.002p {vdd} 14000.002p {vdd} 14100.002p 0 20000.002p 0 20100.002p {vdd} 22000.002p {vdd}
++ 22100.002p 0 28000.002p 0 28100.002p {vdd} 34000.002p {vdd} 34100.002p 0 36000.002p 0
++ 36100.002p {vdd} 42000.002p {vdd} 42100.002p 0 44000.002p 0 44100.002p {vdd} 50000.002p {vdd}
++ 50100.002p 0 52000.002p 0 52100.002p {vdd} 56000.002p {vdd} 56100.002p 0 60000.002p 0
++ 60100.002p {vdd} 62000.002p {vdd} 62100.002p 0 68000.002p 0 68100.002p {vdd} 70000.002p {vdd}
++ 70100.002p 0 76000.002p 0 76100.002p {vdd} 82000.002p {vdd} 82100.002p 0 84000.002p 0
++ 84100.002p {vdd} 90000.002p {vdd} 90100.002p 0 92000.002p 0 92100.002p {vdd} 96000.002p {vdd}
++ 96100.002p 0 100000.002p 0 100100.002p {vdd} 102000.002p {vdd} 102100.002p 0 108000.002p 0
++ 108100.002p {vdd} 114000.002p {vdd} 114100.002p 0 116000.002p 0 116100.002p {vdd} 120000.002p {vdd}
++ 120100.002p 0 124000.002p 0 124100.002p {vdd} 128000.002p {vdd} 128100.002p 0)
 xdrive1_ci source_ci middle_ci vbench 0 ember_inv_1
 xdrive2_ci middle_ci ci vdut 0 ember_inv_1
 xrefer1_ci source_ci refmiddle_ci vbench 0 ember_inv_1

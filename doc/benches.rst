@@ -23,7 +23,15 @@ Drivers and loads
 The adder benches follow the test circuit of *Performance Analysis of
 Low-Power 1-Bit CMOS Full Adder Cells* (Shams, Darwish and Bayoumi, Section
 IV-A-3). Each input is driven from a piecewise-linear source through two
-cascaded ember_inv_1. A module output inside ember_fadb_1 is loaded with three
+cascaded ember_inv_1. Each source ramps in 0.1 ns at the start of a step, B
+1 fs after A and CI 1 fs after B (``SKEW`` in ``ember/benches/decks.py``), and
+its times are written in whole femtoseconds. With the edges of two sources
+at one instant, ngspice 45 stopped every order-4 run of ``make history`` at
+1.994 us with "Timestep too small" on a source's branch current; with the
+skew the same deck cut at 2.01 us ran through (a run made while fixing it,
+not kept). Every delay is timed from a reference driver fed by the same
+skewed source, so the skew does not enter it, and a test fails when two sources of a pattern deck
+share an instant. A module output inside ember_fadb_1 is loaded with three
 gates and one source/drain, and a cell output with the D input of an
 ember_latp_1 and 2 fF of wiring. The latch is the extracted cell, with GATE
 held low and Q on a net of its own, so it stays closed, as it is while a

@@ -548,3 +548,66 @@ def test_a_deck_that_saves_more_or_late_is_caught():
         problem = saving_problem(changed)
         print(f"{name}: {problem}")
         assert problem is not None
+
+
+# edges of the input sources
+
+def shared_edges(text):
+    """Instants at which two or more pwl sources put a point, from the
+    deck text; a time it cannot read fails."""
+    owners, current = {}, None
+    for line in text.splitlines():
+        if line.startswith("vsource_"):
+            current, line = line.split()[0], line.split("pwl(", 1)[1]
+        elif not line.startswith("+") or current is None:
+            current = None
+            continue
+        words = line.lstrip("+ ").rstrip(")").split()
+        for time in words[::2]:
+            if not time.endswith("p"):
+                raise ValueError(f"{current}: the time '{time}' is not in ps")
+            instant = round(float(time[:-1]) * 1000)
+            if instant:
+                owners.setdefault(instant, set()).add(current)
+    return sorted(instant for instant, sources in owners.items() if len(sources) > 1)
+
+
+def test_no_two_input_sources_share_an_edge():
+    every = {name: decks.text(deck) for name, deck in decks.decks().items() if deck.bench}
+    every.update({f"{name}, two-state": decks.text(decks.two_state(name))
+                  for name in decks.TWO_STATE})
+    for name, text in every.items():
+        shared = shared_edges(text)
+        print(f"{name}: {len(shared)} shared instants")
+        assert shared == []
+
+
+def test_a_shared_edge_or_an_unread_time_is_caught():
+    lines = ["vsource_a source_a 0 pwl(0p 0 2000p 0 2100p {vdd}",
+             "+ 4000p {vdd} 4100p 0)",
+             "vsource_b source_b 0 pwl(0p 0 2000.001p 0 2100.001p {vdd})"]
+    assert shared_edges("\n".join(lines)) == []
+    # one femtosecond earlier on B meets A's first edge
+    assert shared_edges("\n".join(lines).replace("2000.001p", "2000p")) == [2000000]
+    # a shared instant on a continuation line
+    assert shared_edges("\n".join(lines).replace("2100.001p", "4100p")) == [4100000]
+    with pytest.raises(ValueError):
+        shared_edges("\n".join(lines).replace("2000.001p", "2.000001n"))
+
+
+@pytest.mark.parametrize("time, text", [(0.0, "0p"), (24.1e-9, "24100p"), (1e-15, "0.001p"),
+                                        (8198.1e-9 + 2e-15, "8198100.002p")])
+def test_source_times_keep_their_femtoseconds(time, text):
+    assert decks.femtoseconds(time) == text
+
+
+def test_each_input_is_one_skew_behind_the_one_before():
+    text = decks.text(DECK)
+    first = {line.split()[0]: line.split("pwl(", 1)[1].split()[2]
+             for line in text.splitlines() if line.startswith("vsource_")}
+    print(first)
+    edges = [float(first[f"vsource_{pin}"][:-1]) * 1e-12 for pin in ("a", "b", "ci")]
+    # each input's first edge lies on a step boundary plus its index times the skew
+    for index, edge in enumerate(edges):
+        offset = edge - round(edge / DECK.step) * DECK.step
+        assert abs(offset - index * decks.SKEW) < 1e-18

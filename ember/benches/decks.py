@@ -20,6 +20,12 @@ MAX_STEP = 5e-12
 CHAIN_STEP = 10e-12
 LEVEL_STEP = 20e-12
 
+# s between the edges of one input and those of the next. With the edges of
+# two sources at one instant, ngspice 45 stopped the order-4 runs of make
+# history at 1.994 us with "Timestep too small"; delays are timed from each
+# input's own reference driver, so the skew does not enter them.
+SKEW = 1e-15
+
 # the kit adder that Yosys and ABC make from s = a ^ b ^ ci on sg13g2_stdcell
 KIT_ADDER = "kit_adder"
 KIT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_xnor2_1", "sg13g2_o21ai_1")
@@ -65,17 +71,24 @@ class Deck:
         return len(self.bench.walk) * self.step
 
 
-def pwl(levels, step):
-    """Source of one input at a level per step, each change ramped at the
-    step's start, in units of the parameter vdd."""
+def pwl(levels, step, skew=0.0):
+    """Source of one input at a level per step, each change ramped from the
+    step's start plus skew, in units of the parameter vdd. Times are written
+    in whole femtoseconds."""
     points = [(0.0, levels[0])]
     for number, (old, new) in enumerate(zip(levels, levels[1:]), start=1):
         if old != new:
-            start = number * step
+            start = number * step + skew
             points += [(start, old), (start + RAMP, new)]
-    words = [f"{time * 1e9:g}n {'{vdd}' if level else '0'}" for time, level in points]
+    words = [f"{femtoseconds(time)} {'{vdd}' if level else '0'}" for time, level in points]
     rows = [" ".join(words[index:index + 6]) for index in range(0, len(words), 6)]
     return "pwl(" + "\n+ ".join(rows) + ")"
+
+
+def femtoseconds(time):
+    """A time in picoseconds with the femtoseconds, and no trailing zeros."""
+    text = f"{round(time * 1e15) / 1000:.3f}".rstrip("0").rstrip(".")
+    return f"{text}p"
 
 
 def levels(bench, text):
@@ -84,8 +97,11 @@ def levels(bench, text):
 
 
 def source(pin, bench, step):
+    """The source of one input, its edges SKEW later than those of the input
+    before it."""
     node = net(pin)
-    return f"vsource_{node} source_{node} 0 {pwl(levels(bench, bench.driven[pin]), step)}"
+    skew = list(bench.driven).index(pin) * SKEW
+    return f"vsource_{node} source_{node} 0 {pwl(levels(bench, bench.driven[pin]), step, skew)}"
 
 
 def driver(node, into, supply="vdut"):

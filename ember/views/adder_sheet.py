@@ -108,6 +108,16 @@ def _earlier_table(earlier, found, names, bench):
     return lines
 
 
+def _bench_rows(found, bench, corner, table, count):
+    """The first rows of a table of `make benches`, such as the history or
+    the gap table of an adder bench."""
+    try:
+        return found[bench][corner][table][:count]
+    except (KeyError, TypeError) as error:
+        raise CharError(f"the bench results lack the {table} table of {bench} at "
+                        f"{corner}") from error
+
+
 def _gap_section(cell, found, names, bench, two_state, kit_two_state):
     """The gap as a bound over one and two states of history, beside the
     gap seen within one occurrence, and the transitions that set it."""
@@ -147,12 +157,7 @@ def _gap_section(cell, found, names, bench, two_state, kit_two_state):
               "| Corner | Transition (A B CI) | Bound (ps) | Later output (ps), step, after | "
               "Other output (ps), step, after | Seen (ps) |", "|---|---|---|---|---|---|"]
     for name in names:
-        try:
-            rows = found[bench][name]["gaps"][:GAP_ROWS]
-        except (KeyError, TypeError) as error:
-            raise CharError(f"the bench results lack the gap table of {bench} at "
-                            f"{name}") from error
-        for row in rows:
+        for row in _bench_rows(found, bench, name, "gaps", GAP_ROWS):
             seen = "" if row["seen_ps"] is None else f"{row['seen_ps']:.1f}"
             lines.append(f"| {name} | {row['before']} to {row['after']} | "
                          f"{row['bound_ps']:.1f} | {row['late']} {row['late_ps']:.1f}, "
@@ -233,12 +238,7 @@ def text(cell, libraries, found, command):
               "| Corner | Transition (A B CI) | Output | Smallest (ps), after | "
               "Largest (ps), after | Spread (ps) |", "|---|---|---|---|---|---|"]
     for name in names:
-        try:
-            rows = found[bench][name]["history"][:SPREADS]
-        except (KeyError, TypeError) as error:
-            raise CharError(f"the bench results lack the history table of {bench} at "
-                            f"{name}") from error
-        for row in rows:
+        for row in _bench_rows(found, bench, name, "history", SPREADS):
             lines.append(f"| {name} | {row['before']} to {row['after']} | {row['output']} | "
                          f"{row['least_ps']:.1f}, {row['least_history']} | "
                          f"{row['most_ps']:.1f}, {row['most_history']} | "
