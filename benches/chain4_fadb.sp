@@ -98,6 +98,7 @@ cwire_co4 co4 0 2f
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 save v(ref_a) v(ref_b) v(ref_ci) v(s4) i(vdut)
 tran 10p 195n 0 10p
 wrdata wave.txt v(ref_a) v(ref_b) v(ref_ci) v(s4) i(vdut)

@@ -63,6 +63,7 @@ cwire_co co 0 2f
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 save i(vpin_a) i(vpin_b) i(vpin_ci) i(vcell) v(a) v(b) v(ci) v(xdut.h) v(xdut.hb) v(xdut.coi)
 tran 5p 325n 0 5p
 wrdata wave.txt i(vpin_a) i(vpin_b) i(vpin_ci) i(vcell) v(a) v(b) v(ci) v(xdut.h) v(xdut.hb) v(xdut.coi)

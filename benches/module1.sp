@@ -69,6 +69,7 @@ cwire_co co 0 2f
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 save v(ref_a) v(ref_b) v(ref_ci) v(s) v(co) v(xdut.h) v(xdut.hb) i(vdut)
 tran 20p 325n 0 20p
 wrdata wave.txt v(ref_a) v(ref_b) v(ref_ci) v(s) v(co) v(xdut.h) v(xdut.hb) i(vdut)

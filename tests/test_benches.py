@@ -611,3 +611,38 @@ def test_each_input_is_one_skew_behind_the_one_before():
     for index, edge in enumerate(edges):
         offset = edge - round(edge / DECK.step) * DECK.step
         assert abs(offset - index * decks.SKEW) < 1e-18
+
+
+def digits_problem(text, stop):
+    """What keeps a deck's waveform file from telling apart two time points
+    a tenth of the skew apart at its stop time, or None. ngspice writes
+    numdgt digits after the point of each number."""
+    found = [line.split("=")[1] for line in text.splitlines() if line.startswith("set numdgt=")]
+    if len(found) != 1:
+        return f"{len(found)} numdgt lines"
+    resolution = stop * 10.0 ** -int(found[0])
+    if resolution >= decks.SKEW / 10:
+        return f"{resolution:.1e} s at {stop * 1e9:g} ns, not below {decks.SKEW / 10:.0e} s"
+    return None
+
+
+def test_wave_times_resolve_the_skew_to_the_end_of_each_run():
+    every = {name: deck for name, deck in decks.decks().items() if deck.bench}
+    every.update({f"{name}, two-state": decks.two_state(name) for name in decks.TWO_STATE})
+    for name, deck in every.items():
+        problem = digits_problem(decks.text(deck), deck.stop)
+        print(f"{name}: {problem or 'resolves the skew'}")
+        assert problem is None
+
+
+def test_too_few_wave_digits_are_caught():
+    deck = decks.two_state("fa64_kit")
+    text = decks.text(deck)
+    # 8.2 us at 10^-11 is 8.2e-17 s, inside a tenth of a femtosecond; at
+    # 10^-10 it is 8.2e-16 s, past it
+    assert digits_problem(text.replace("set numdgt=12", "set numdgt=11"), deck.stop) is None
+    for changed in (text.replace("set numdgt=12", "set numdgt=10"),
+                    text.replace("set numdgt=12\n", "")):
+        problem = digits_problem(changed, deck.stop)
+        print(problem)
+        assert problem is not None

@@ -25,6 +25,8 @@ LEVEL_STEP = 20e-12
 # history at 1.994 us with "Timestep too small"; delays are timed from each
 # input's own reference driver, so the skew does not enter them.
 SKEW = 1e-15
+# significant digits of each number in a pattern run's waveform file
+WAVE_DIGITS = 13
 
 # the kit adder that Yosys and ABC make from s = a ^ b ^ ci on sg13g2_stdcell
 KIT_ADDER = "kit_adder"
@@ -153,9 +155,12 @@ def pattern_body(bench, step, subckt, nodes, extra=()):
 
 def transient(bench, columns, step, max_step):
     """Control lines of a pattern run. Only the written vectors are saved,
-    because a long sequence with every node kept runs out of memory."""
+    because a long sequence with every node kept runs out of memory. The
+    times are written to 13 digits, because the edges of two inputs lie
+    SKEW apart, and at 9 digits two time points after 1 us could print
+    alike."""
     stop = len(bench.walk) * step
-    return ["set wr_singlescale", "set wr_vecnames",
+    return ["set wr_singlescale", "set wr_vecnames", f"set numdgt={WAVE_DIGITS - 1}",
             f"save {' '.join(columns)}",
             f"tran {max_step * 1e12:g}p {stop * 1e9:g}n 0 {max_step * 1e12:g}p",
             f"wrdata {WAVE} {' '.join(columns)}",
