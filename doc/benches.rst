@@ -26,14 +26,20 @@ IV-A-3). Each input is driven from a piecewise-linear source through two
 cascaded ember_inv_1. Each source ramps in 0.1 ns at the start of a step, B
 1 fs after A and CI 1 fs after B (``SKEW`` in ``ember/benches/decks.py``), and
 its times are written in whole femtoseconds. With the edges of two sources
-at one instant, ngspice 45 stopped every order-4 run of ``make history`` at
-1.994 us with "Timestep too small" on a source's branch current; with the
-skew the same deck cut at 2.01 us ran through (a run made while fixing it,
-not kept). Every delay is timed from a reference driver fed by the same
-skewed source, so the skew does not enter it, and a test fails when two sources of a pattern deck
-share an instant. A module output inside ember_fadb_1 is loaded with three
-gates and one source/drain, and a cell output with the D input of an
-ember_latp_1 and 2 fF of wiring. The latch is the extracted cell, with GATE
+at one instant, ngspice 45 stopped all four order-4 runs of ``make
+history`` with "Timestep too small" on a source's branch current, the kit
+adder's at tt at 1.994 us; with the skew the same deck cut at 2.01 us ran
+through (runs made while fixing it, not kept). Every delay is timed from a reference driver fed by the same
+skewed source, so the skew does not enter it. The pattern runs write their
+waveform files to 13 significant digits (``set numdgt=12``), so that two
+time points a tenth of the skew apart stay apart up to the end of an order-4
+run; at the default 9 digits module1's file held two equal times. Tests fail
+when two sources of a pattern deck share an instant and when a deck's digits
+cannot resolve a tenth of the skew at its stop time.
+
+A module output inside ember_fadb_1 is loaded with three gates and one
+source/drain, and a cell output with the D input of an ember_latp_1 and 2 fF
+of wiring. The latch is the extracted cell, with GATE
 held low and Q on a net of its own, so it stays closed, as it is while a
 result settles in the array. It is fed from the bench supply rather than the
 supply whose power is measured, so that power_uw holds only the cell and its
@@ -317,8 +323,54 @@ fails the command, and its report is not written.
 Where the two-state bound of a library adder exceeds the gap_ps of ``make
 benches``, a row ``library:history:CELL`` of ``signoff/pending`` says by how
 much at each corner, and the datasheet judges the gap rows by the two-state
-bound as well. ``make history`` takes about an hour on 8 cores and runs
-outside ``make``, ``make check`` and CI.
+bound as well. ``make history`` runs outside ``make``, ``make check`` and CI.
+
+The committed reports come from ``make history`` of commit 0367179, which
+took 1,811 s on 8 cores with the four runs side by side (1,661 to 1,810 s
+and 257 to 258 MB of peak memory each, against 91 to 92 MB for one order-3
+run in ``make benches`` of the same commit). Against that ``make benches``
+run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ps)
+     - ember_fadb_1, tt
+     - ember_fadb_1, ss
+     - kit adder, tt
+     - kit adder, ss
+   * - gap_ps, one-state bound (``make benches``)
+     - 223.5
+     - 354.7
+     - 117.2
+     - 192.8
+   * - gap_ps, two-state bound (``make history``)
+     - 223.6
+     - 354.9
+     - 117.4
+     - 193.3
+   * - gap_seen_ps, order 3 / order 4
+     - 223.5 / 223.6
+     - 353.9 / 353.9
+     - 117.2 / 117.4
+     - 192.8 / 193.2
+   * - jitter_ps, order 3 / order 4
+     - 354.5 / 354.5
+     - 708.9 / 709.0
+     - 151.5 / 151.5
+     - 243.7 / 243.8
+   * - history_ps, order 3 / order 4
+     - 213.9 / 214.2
+     - 483.7 / 485.0
+     - 20.0 / 20.7
+     - 41.7 / 51.9
+
+Over two-state histories the bound of ember_fadb_1 grows by 0.1 ps at tt and
+0.2 ps at ss, so its order-3 sequence already holds the histories that set
+its gap, and both its gap rows are missed by either figure. The largest
+occurrence at tt is 110 to 010 after 111 and 000 (step 1331), with S at
+435.8 ps and CO at 212.1 ps in the same occurrence. The kit adder's largest
+history spread grows most, by 10 ps at ss, but its gap by only 0.4 ps.
 
 The walk of the other benches starts and ends with every input low and takes
 each of the 64 transitions, self-loops included, exactly once. module1 keeps

@@ -786,3 +786,153 @@ that closed the loop on extracted netlists, not from a review.
        every candidate on the whole sequence. The two stopped attempts are
        described under Restoring stage on the Sizing page; the committed
        ``reports/sizing_stage.csv`` comes from whole runs only.
+
+Findings of the review after the re-sized adder
+-----------------------------------------------
+
+The re-sized ember_fadb_1 (commit ea17331) was simulated again on signoff's
+extracted netlist with a deck of the reviewers' own, in a de Bruijn sequence
+of order 3 and in a random 1,000-step sequence; the latch was simulated with
+its output on an adder input, and the module imports were drawn as a graph.
+Those runs were made outside this project. One reviewer then read the fixes
+of DR-36 to DR-38 and the change of csa4 to ORFS synthesis against the plan
+and the budgets (DR-39 to DR-44).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-36
+     - high
+     - The gap paired S and CO within one occurrence, and both depend on
+       states two and more steps back, which an order-3 sequence pairs by
+       the accident of its order. At tt the reviewers' deck gave 167.1 ps in
+       another order of the words and 225.6 ps in a random 1,000-step
+       sequence, and the project's run 223.5 ps because its order happened
+       to hold the history of the 225.6 ps step (110 to 010 after 000, with
+       110 before that).
+     - ``gap_ps`` of the adder benches is the one-state bound: for each
+       transition, the larger of the largest S less the smallest CO and the
+       largest CO less the smallest S over its occurrences, and the largest
+       over the transitions. The gap seen in one occurrence is reported
+       beside it as ``gap_seen_ps``, and a gap table names the occurrences
+       that set each bound. ``make history`` runs each adder bench over the
+       de Bruijn sequence of order 4 (every two-state history, 4,099 states)
+       outside CI and commits a short report per bench and corner, which
+       names the digests of the extracted netlists and of the deck.
+     - ``tests/test_gap_bound.py``: S and CO peaking in different
+       occurrences (bound above the seen gap) and in the same one (equal),
+       in both orders, a transition where only one output counts, a tie,
+       and a missing output column, which fails. ``tests/test_pattern.py``:
+       the order-4 sequence holds every word once and a missing or repeated
+       word is refused. ``tests/test_history.py``: a report of another
+       netlist or deck fails, and the committed reports are checked against
+       the build. ``tests/test_bench_runs.py`` runs the occurrence that sets
+       the two-state bound again as a short run of its own history.
+       ``make history`` of 0367179 (the reports ``reports/history_*``, 1,811 s
+       on 8 cores) gave ember_fadb_1 a two-state bound of 223.6 / 354.9 ps
+       (tt / ss) against the one-state bound of 223.5 / 354.7 ps in ``make
+       benches`` of the same commit, and the kit adder netlist 117.4 / 193.3
+       ps against 117.2 / 192.8 ps. The largest occurrence of ember_fadb_1 at
+       tt is 110 to 010 after 111 and 000 (step 1331: S 435.8 ps, CO 212.1
+       ps, in one occurrence). The reviewers' deck gave 226.1 ps there with
+       its own drivers; this project's deck was not changed to match it. The
+       excess stands in the pending row ``library:history:ember_fadb_1``;
+       both gap rows are missed by either figure, so no row that the
+       sign-off figure passes is lost.
+   * - DR-37
+     - medium
+     - In the slice a latch drives an adder input, whose load differs with
+       the edge (A of ember_fadb_1: 16.6 fF rising, 9.4 fF falling at tt).
+       Into that load ember_latp_1's clock-to-Q mismatch was 4.3 / 5.8 ps
+       (tt / ss) against the 3 ps row.
+     - The latch benches add the slice's load, an adder input in each side
+       state, at tt and ss, and the latches' output stages are balanced for
+       it.
+     - Not built: the latch benches still drive the nominal load only. The
+       row ``library:review:DR-37`` of ``signoff/pending`` holds it, with
+       DR-41 and DR-42.
+   * - DR-38
+     - low
+     - The cell modules imported the sizing code and the sizing bench the
+       cell, the layout room imported the cell registry, and the three
+       datasheet writers imported each other; the mirror adder would repeat
+       the first circle.
+     - A cell's sizing plan lives with the sizing code
+       (``ember/sizing/plans/``) and imports the cell; the layout room
+       imports no cell (the placement entry is ``ember/place.py`` and the
+       gdsfactory components are in ``ember/views``); the datasheet writers
+       share ``ember/views/sheet.py``, which imports none of them.
+     - ``tests/test_imports.py`` reads every import in ``ember/`` and fails
+       on a circle; it found 11 at ea17331 and finds none now, and it
+       catches a planted circle, a chain through three modules and a file
+       that does not parse (``tests/cases/imports_*``).
+       ``tests/test_sizing_plans.py`` checks that each plan is found by its
+       cell's name and that a cell module imports no sizing code.
+   * - DR-39
+     - high
+     - An ADDER_MAP_FILE cannot choose the adder by bit, because extract_fa
+       makes each ``$fa`` one bit wide under a generated name.
+     - csa4 instantiates its adders per bit in its RTL; the overlay's map is
+       tested on a behavioural row; ``make blocks`` checks the adder of each
+       bit.
+     - Not built: csa4 and ``make blocks`` do not exist yet
+       (``library:block:csa4``).
+   * - DR-40
+     - high
+     - csa4_kit from the same RTL fails: Yosys infers no clock gate, and an
+       RTL that instantiates ember_icg_1 stops the kit run.
+     - One behavioural datapath with a wrapper per platform; the clock gate
+       is ORFS's ``OPENROAD_CLKGATE``, mapped to ember_icg_1 or
+       sg13g2_lgcp_1.
+     - Not built: csa4 and ember_icg_1 do not exist yet
+       (``library:block:csa4``, ``library:cell:ember_icg_1``).
+   * - DR-41
+     - medium
+     - extract_fa, not the plan, decides which pin each latch drives and
+       whether an inverter stands between them, and the latch bench of DR-37
+       loads only A.
+     - The per-bit instances fix the pins; ``make blocks`` lists the driver
+       of each adder pin; the latch benches drive the adder pin with the
+       largest rise-to-fall difference of input capacitance.
+     - Not built (``library:block:csa4``, ``library:review:DR-37``).
+   * - DR-42
+     - medium
+     - Equal rise and fall resistance cannot flatten a load that differs by
+       edge: about 5 ps per kohm into fadb's A, moving with B, CI and corner.
+     - The latches are sized against the nominal point and the adder-input
+       bench together, at tt and ss.
+     - Not built (``library:review:DR-37``).
+   * - DR-43
+     - medium
+     - The budget rows added up to 53 minutes against the 40-minute CI row,
+       and a 1,000-step random sequence in CI would add an unsplittable run
+       of 10 to 14 CPU-minutes to each adder and corner.
+     - The rows are re-cut from the measured CI; the order-4 runs stay
+       outside CI.
+     - ``make history`` runs outside ``make``, ``make check`` and CI.
+       @CI@
+   * - DR-44
+     - high
+     - With every node saved, a 4,099-state run of the matched mirror probe
+       held 3.2 to 4.0 GB 40 % of the way through, and with eight side by
+       side on a 23 GB machine the kernel killed two runs without an error
+       line in the log.
+     - The fa64 decks save only the vectors that they measure, and ``make
+       history`` starts no more runs at once than memory holds, by a count
+       derived from one run's measured peak; a run that dies is an error.
+     - ``tests/test_benches.py`` fails when a pattern deck saves more than
+       the vectors it writes, or saves after ``tran``, and checks the
+       committed fa64_fadb deck and both order-4 decks. ``tests/test_history.py``
+       checks the count of runs side by side just inside and just past the
+       memory, the estimate from a missing or zero peak, and that a run the
+       kernel kills (a process ended by a signal) is an error.
+       In ``make benches`` of 0367179 one order-3 run of fa64_fadb or fa64_kit
+       peaked at 91 to 92 MB, and in ``make history`` of the same commit one
+       order-4 run at 257 to 258 MB, four side by side (the command had
+       expected at most 732 MB each and had room for more).

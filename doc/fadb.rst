@@ -122,8 +122,10 @@ Re-sized on extracted netlists
 
 The figures are from ``make benches``: the re-laid cell at the widths of the
 schematic loop at commit f78b95d, and the re-sized cell in the run of the
-change that added ``ember/cells/fadb_widths.py``. The kit adder netlist runs
-in the same bench (fa64_kit) and did not change.
+change that added ``ember/cells/fadb_widths.py``, except the two bound rows,
+which name their runs; the ``make benches`` run of 0367179 gave the re-sized
+column's seen gap and jitter to within 0.1 ps. The
+kit adder netlist runs in the same bench (fa64_kit) and did not change.
 
 .. list-table::
    :header-rows: 1
@@ -133,10 +135,18 @@ in the same bench (fa64_kit) and did not change.
      - Re-laid
      - Re-sized
      - Kit adder netlist
-   * - fa64 gap (ps)
+   * - fa64 gap seen within one occurrence (ps)
      - 218.7 / 350.3
      - 223.5 / 353.8
      - 117.2 / 192.8
+   * - fa64 gap, one-state bound (ps), ``make benches`` of 0367179
+     - not run
+     - 223.5 / 354.7
+     - 117.2 / 192.8
+   * - fa64 gap, two-state bound (ps), ``make history`` of 0367179
+     - not run
+     - 223.6 / 354.9
+     - 117.4 / 193.3
    * - fa64 jitter (ps)
      - 353.4 / 714.2
      - 354.5 / 708.9

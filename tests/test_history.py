@@ -1,12 +1,13 @@
 """Two-state history runs: memory, reports and their digests"""
 
 import json
+import os
 from pathlib import Path
 
 import pytest
 
 from ember.benches import BenchError, decks, figures, history
-from ember.char import corners
+from ember.char import CharError, corners, spice
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -139,3 +140,53 @@ def test_a_two_state_bound_over_the_signoff_gap_stands_on_the_pending_list():
                 assert f"{excess:.1f} ps at {corner}" in rows[0]
         else:
             assert not rows
+
+
+# runs that die
+
+def fake_ngspice(folder, script, monkeypatch):
+    """An ngspice on PATH that runs the shell script instead."""
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text(f"#!/bin/sh\n{script}\n")
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+
+
+def test_a_run_that_the_kernel_kills_is_an_error(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path / "bin", "echo starting; kill -KILL $$", monkeypatch)
+    with pytest.raises(CharError, match="killed by signal 9") as error:
+        spice.run_measured(tmp_path / "run", "* deck\n")
+    print(error.value)
+
+
+def test_a_run_that_stops_without_its_marker_is_an_error(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path / "bin", "echo 'No. of Data Rows : 3'", monkeypatch)
+    log, usage = spice.run_measured(tmp_path / "run", "* deck\n")
+    assert usage.peak_mb > 0
+    with pytest.raises(CharError, match="stopped before") as error:
+        spice.check_log(log, ["pattern done"])
+    print(error.value)
+
+
+def test_one_run_that_dies_fails_the_command_and_writes_no_report(tmp_path, monkeypatch):
+    results = tmp_path / "figures.json"
+    results.write_text(json.dumps({bench: {corner: {"peak_mb": 50.0} for corner in CORNERS}
+                                   for bench in decks.TWO_STATE}))
+    monkeypatch.setattr(history, "available_mb", lambda: 8000.0)
+
+    def run_one(bench, corner, out):
+        if (bench, corner.name) == ("fa64_kit", CORNERS[-1]):
+            raise BenchError(f"{bench} at {corner.name}: ngspice was killed by signal 9")
+        return sample_report()
+
+    monkeypatch.setattr(history, "run_one", run_one)
+    reports = tmp_path / "reports"
+    reports.mkdir()
+    with pytest.raises(BenchError, match="killed by signal 9") as error:
+        history.run_all(tmp_path / "build", reports, results_path=results)
+    print(error.value)
+    written = sorted(path.name for path in reports.iterdir())
+    print(written)
+    assert f"history_fa64_kit_{CORNERS[-1]}.csv" not in written
+    assert len(written) == len(decks.TWO_STATE) * len(CORNERS) - 1
