@@ -52,11 +52,34 @@ Some internal nodes of the cell float, so the delay of a transition depends on t
 | Figure | ember_fadb_1, tt | ember_fadb_1, ss | kit adder, tt | kit adder, ss |
 |---|---|---|---|---|
 | Largest S delay (ps) | 465.9 | 894.7 | 222.3 | 358.1 |
-| Largest CO delay (ps) | 388.9 | 646.5 | 193.6 | 306.7 |
-| Largest S-to-CO gap within one transition (ps) | 223.5 | 353.8 | 117.2 | 192.8 |
+| Largest CO delay (ps) | 388.9 | 646.5 | 193.7 | 306.6 |
+| S-to-CO gap, one-state bound (ps) | 223.5 | 354.7 | 117.2 | 192.8 |
+| Largest S-to-CO gap seen within one occurrence (ps) | 223.5 | 353.8 | 117.1 | 192.7 |
 | Jitter, larger spread of one output (ps) | 354.5 | 708.9 | 151.5 | 243.7 |
-| Largest spread of one transition over its histories (ps) | 213.9 | 483.7 | 19.8 | 42.0 |
+| Largest spread of one transition over its histories (ps) | 213.9 | 483.7 | 20.0 | 41.7 |
 | Mean power, cell and last driver stages (uW) | 13.5 | 10.8 | 16.3 | 13.1 |
+
+### Gap over the histories
+
+The gap that the specification rows judge is the one-state bound. For each transition it is the later output's largest delay less the other output's smallest, over every occurrence in the sequence, and the bound is the largest of these over the transitions. It covers every pairing of S and CO that one state of history can give, so it is never below the gap seen within one occurrence. Both outputs also depend on the state two steps back, so `make history` runs the same bench over a sequence of 4099 states in which every run of four states appears once, and takes the same bound there.
+
+| Figure | ember_fadb_1, tt | ember_fadb_1, ss | kit adder, tt | kit adder, ss | Run |
+|---|---|---|---|---|---|
+| One-state bound (ps) | 223.5 | 354.7 | 117.2 | 192.8 | `make benches` of this build |
+| Largest gap seen within one occurrence (ps) | 223.5 | 353.8 | 117.1 | 192.7 | `make benches` of this build |
+| Two-state bound (ps) | 223.6 | 354.9 | 117.4 | 193.3 | `make history`, commit 0367179 |
+| Largest gap seen within one occurrence, two-state sequence (ps) | 223.6 | 353.9 | 117.3 | 193.2 | `make history`, commit 0367179 |
+
+The transitions of ember_fadb_1 with the largest one-state bound, 3 at each corner. Each names the step of the sequence and the state before it for the occurrence of the later output's largest delay and for that of the other output's smallest:
+
+| Corner | Transition (A B CI) | Bound (ps) | Later output (ps), step, after | Other output (ps), step, after | Seen (ps) |
+|---|---|---|---|---|---|
+| tt | 110 to 010 | 223.5 | S 435.7, 132, 000 | CO 212.2, 132, 000 | 223.5 |
+| tt | 100 to 110 | 143.9 | S 460.4, 454, 100 | CO 316.6, 474, 110 | 143.5 |
+| tt | 010 to 110 | 142.9 | S 465.9, 202, 001 | CO 323.0, 358, 111 | 142.9 |
+| ss | 100 to 110 | 354.7 | S 887.1, 454, 100 | CO 532.3, 474, 110 | 353.8 |
+| ss | 010 to 110 | 353.1 | S 894.7, 202, 001 | CO 541.6, 370, 110 | 353.1 |
+| ss | 110 to 010 | 346.3 | S 719.4, 132, 000 | CO 373.1, 132, 000 | 346.3 |
 
 The same figures before the re-size, from the `make benches` run of commit f78b95d, on the re-laid layout at the widths of the schematic sizing loop, beside those of this build (re-sized by the sizing loop on extracted netlists):
 
@@ -64,7 +87,7 @@ The same figures before the re-size, from the `make benches` run of commit f78b9
 |---|---|---|---|---|
 | Largest S delay (ps) | 469.8 | 465.9 | 908.1 | 894.7 |
 | Largest CO delay (ps) | 376.3 | 388.9 | 625.2 | 646.5 |
-| Largest S-to-CO gap within one transition (ps) | 218.7 | 223.5 | 350.3 | 353.8 |
+| Largest S-to-CO gap seen within one occurrence (ps) | 218.7 | 223.5 | 350.3 | 353.8 |
 | Jitter, larger spread of one output (ps) | 353.4 | 354.5 | 714.2 | 708.9 |
 | Largest spread of one transition over its histories (ps) | 202.7 | 213.9 | 464.1 | 483.7 |
 | Mean power, cell and last driver stages (uW) | 13.1 | 13.5 | 10.5 | 10.8 |
@@ -75,7 +98,8 @@ The same figures over a pattern that takes each transition once, in one order, s
 |---|---|---|---|---|
 | Largest S delay (ps) | 465.9 | 894.6 | 220.2 | 354.6 |
 | Largest CO delay (ps) | 388.7 | 646.0 | 191.5 | 302.9 |
-| Largest S-to-CO gap within one transition (ps) | 143.5 | 353.8 | 115.8 | 190.6 |
+| S-to-CO gap, one-state bound (ps) | 143.5 | 353.8 | 115.8 | 190.6 |
+| Largest S-to-CO gap seen within one occurrence (ps) | 143.5 | 353.8 | 115.8 | 190.6 |
 | Jitter, larger spread of one output (ps) | 354.4 | 708.2 | 149.3 | 240.1 |
 | Mean power, cell and last driver stages (uW) | 13.3 | 10.7 | 16.4 | 13.1 |
 
@@ -118,7 +142,7 @@ A and CI reach source and drain terminals of the core, so a driver can send curr
 | 0 1 1 | 0.000, 100.0, 0.0 | 0.001, 100.0, 0.0 |
 | 1 0 0 | 0.004, 100.0, 0.0 | 0.006, 100.0, 0.0 |
 | 1 0 1 | 0.004, 100.0, 0.0 | 0.005, 100.0, 0.0 |
-| 1 1 0 | 0.319, 0.0, 65.9 | 0.237, 0.0, 63.8 |
+| 1 1 0 | 0.318, 0.0, 65.9 | 0.237, 0.0, 63.8 |
 | 1 1 1 | 0.002, 0.0, 67.0 | 0.002, 0.0, 65.4 |
 
 ## Specification
@@ -126,10 +150,13 @@ A and CI reach source and drain terminals of the core, so a driver can send curr
 | Row | Figure | Corner | Limit | Measured | |
 |---|---|---|---|---|---|
 | fadb_gap_tt | fa64_fadb.gap_ps | tt | at most 60 ps | 223.5 | missed |
-| fadb_gap_ss | fa64_fadb.gap_ps | ss | at most 95 ps | 353.8 | missed |
+| fadb_gap_tt, two-state bound | fa64_fadb.gap_ps of `make history` | tt | at most 60 ps | 223.6 | missed |
+| fadb_gap_ss | fa64_fadb.gap_ps | ss | at most 95 ps | 354.7 | missed |
+| fadb_gap_ss, two-state bound | fa64_fadb.gap_ps of `make history` | ss | at most 95 ps | 354.9 | missed |
 | fadb_jitter_tt | fa64_fadb.jitter_ps | tt | at most 75 ps | 354.5 | missed |
 | fadb_jitter_ss | fa64_fadb.jitter_ps | ss | at most 115 ps | 708.9 | missed |
 | fadb_gap_stretch | fa64_fadb.gap_ps | tt | at most 30 ps | 223.5 | stretch, missed |
+| fadb_gap_stretch, two-state bound | fa64_fadb.gap_ps of `make history` | tt | at most 30 ps | 223.6 | stretch, missed |
 | fadb_jitter_stretch | fa64_fadb.jitter_ps | tt | at most 37 ps | 354.5 | stretch, missed |
 | xor4t_low_level | module1.h_low_pct | tt | at most 10 % of VDD | 35.2 | stretch, missed |
 | xor4t_low_level | module1.h_low_pct | ss | at most 10 % of VDD | 36.9 | stretch, missed |
