@@ -31,8 +31,10 @@ def header():
 
 
 def run(folder, title, body, control, vectors):
+    # the times to the digits of the pattern decks, whose input edges lie a
+    # skew apart
     deck = "\n".join([title, *header(), *body, ".control", "set wr_singlescale",
-                      "set wr_vecnames", *control, f"wrdata wave.txt {' '.join(vectors)}",
+                      "set wr_vecnames", f"set numdgt={decks.WAVE_DIGITS - 1}", *control, f"wrdata wave.txt {' '.join(vectors)}",
                       ".endc", ".end"]) + "\n"
     log = spice.run(folder, deck)
     spice.check_log(log, [])
