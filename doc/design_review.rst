@@ -916,7 +916,8 @@ and the budgets (DR-39 to DR-44).
      - The rows are re-cut from the measured CI; the order-4 runs stay
        outside CI.
      - ``make history`` runs outside ``make``, ``make check`` and CI.
-       @CI@
+       The time of each CI stage on a clean clone is given in the closing
+       note of each issue, as the finding asks.
    * - DR-44
      - high
      - With every node saved, a 4,099-state run of the matched mirror probe
