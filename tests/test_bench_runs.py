@@ -34,8 +34,8 @@ def run(folder, title, body, control, vectors):
     # the times to the digits of the pattern decks, whose input edges lie a
     # skew apart
     deck = "\n".join([title, *header(), *body, ".control", "set wr_singlescale",
-                      "set wr_vecnames", f"set numdgt={decks.WAVE_DIGITS - 1}", *control, f"wrdata wave.txt {' '.join(vectors)}",
-                      ".endc", ".end"]) + "\n"
+                      "set wr_vecnames", f"set numdgt={decks.WAVE_DIGITS - 1}", *control,
+                      f"wrdata wave.txt {' '.join(vectors)}", ".endc", ".end"]) + "\n"
     log = spice.run(folder, deck)
     spice.check_log(log, [])
     return read_wrdata(folder / "wave.txt", vectors)

@@ -22,8 +22,9 @@ LEVEL_STEP = 20e-12
 
 # s between the edges of one input and those of the next. With the edges of
 # two sources at one instant, ngspice 45 stopped the order-4 runs of make
-# history at 1.994 us with "Timestep too small"; delays are timed from each
-# input's own reference driver, so the skew does not enter them.
+# history with "Timestep too small" (the kit adder's at tt at 1.994 us);
+# every delay is timed from a reference driver fed by the same skewed
+# source, so the skew does not enter it.
 SKEW = 1e-15
 # significant digits of each number in a pattern run's waveform file
 WAVE_DIGITS = 13
@@ -156,8 +157,8 @@ def pattern_body(bench, step, subckt, nodes, extra=()):
 def transient(bench, columns, step, max_step):
     """Control lines of a pattern run. Only the written vectors are saved,
     because a long sequence with every node kept runs out of memory. The
-    times are written to 13 digits, because the edges of two inputs lie
-    SKEW apart, and at 9 digits two time points after 1 us could print
+    times are written to WAVE_DIGITS digits, because the edges of two inputs
+    lie SKEW apart, and at ngspice's 9 two time points after 1 us can print
     alike."""
     stop = len(bench.walk) * step
     return ["set wr_singlescale", "set wr_vecnames", f"set numdgt={WAVE_DIGITS - 1}",
