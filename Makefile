@@ -23,7 +23,7 @@ CONFIGS = signoff/central.toml signoff/ember.toml signoff/kitref.toml
 timed = @start=$$(date +%s); $(1); status=$$?; \
 	echo "== $(2): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
-.PHONY: all venv place views extract wiring lib kitref grid benches history datasheets pictures update-views test agreement signoff check clean size study
+.PHONY: all venv place views extract wiring lib kitref grid benches adders history datasheets pictures update-views test agreement signoff check clean size study
 
 all: datasheets
 
@@ -45,7 +45,7 @@ STAGES = build/stages
 # the search for short nets of the cells drawn from device groups, into
 # the order module beside each cell's source; views draws that order and
 # never searches, so the search runs only when asked for
-PLACED = ember_fadb_1
+PLACED = ember_fadb_1 ember_famir_1 ember_famir_plain
 place: $(STAMP)
 	@echo "== place"
 	$(call timed,$(PYTHON) -m ember.place $(PLACED),place)
@@ -59,6 +59,8 @@ $(STAGES)/views: $(STAMP) $(SOURCES)
 
 KIT_ADDER_CELLS = sg13g2_inv_1 sg13g2_nand2_1 sg13g2_xnor2_1 sg13g2_o21ai_1
 KIT_LATCH = sg13g2_dlhq_1
+# drawn for the adder comparison only, into build/reference by make views
+REFERENCE_CELLS = ember_famir_plain
 
 # the netlists that Liberty is characterised on, and that sign-off simulates,
 # and the kit cells that the benches compare with: those of the kit adder
@@ -67,7 +69,9 @@ extract: $(STAGES)/extract
 $(STAGES)/extract: $(STAGES)/views signoff/ember.toml signoff/library.toml
 	@echo "== extract"
 	$(call timed,signoff extract signoff/ember.toml && \
-	  signoff extract signoff/ember.toml $(KIT_ADDER_CELLS) $(KIT_LATCH) --to build/kitadder,extract)
+	  signoff extract signoff/ember.toml $(KIT_ADDER_CELLS) $(KIT_LATCH) --to build/kitadder && \
+	  signoff extract signoff/candidate.toml $(REFERENCE_CELLS) -D run=build/reference \
+	    -D cell=$(REFERENCE_CELLS) --to build/reference/extracted --out build/reference/extract,extract)
 	@touch $@
 
 # wiring and junction capacitance and gate count of each net, from the
@@ -108,6 +112,14 @@ $(STAGES)/benches: $(STAGES)/extract
 	$(call timed,$(PYTHON) -m ember.benches --out build,benches)
 	@touch $@
 
+# the tables of the Adder comparison page, from the runs of make benches.
+# They name the commit of each run, so all, check and CI never rewrite them;
+# run it after a change of an adder and commit the tables.
+adders: $(STAGES)/benches
+	@echo "== adders"
+	$(call timed,$(PYTHON) -m ember.views.adders --results build/benches/figures.json \
+	  --out doc/adders_figures.rst,adders)
+
 # every adder bench over every two-state history, one whole run per bench
 # and corner, into reports/history_*.csv; it takes about an hour on 8 cores,
 # so it runs only when asked for, never from all, check or CI
@@ -126,14 +138,17 @@ pictures: $(STAGES)/views
 	@echo "== pictures"
 	$(call timed,$(PYTHON) -m ember.views.pictures --out build,pictures)
 
-# the sizing loops of ember_fadb_1 on the extracted layout of each candidate,
-# into reports/ and ember/cells/fadb_widths.py; SIZE=--schematic sizes on the
+# the sizing loops of a cell on the extracted layout of each candidate, into
+# reports/ and the cell's widths file; SIZE=--schematic sizes on the
 # schematic instead. It takes hours, so it runs only when asked for, never
 # from all, check or CI, and it resumes from build/sizing/cache after a stop.
+# The mirror adder takes two runs: SIZE_CELL=ember_famir_plain (the paper's
+# loop), then SIZE_CELL=ember_famir_1 (the carry inverters).
 SIZE ?=
+SIZE_CELL ?= ember_fadb_1
 size: $(STAMP)
-	@echo "== size"
-	$(call timed,$(PYTHON) -m ember.sizing --out build --reports reports $(SIZE),size)
+	@echo "== size $(SIZE_CELL)"
+	$(call timed,$(PYTHON) -m ember.sizing --cell $(SIZE_CELL) --out build --reports reports $(SIZE),size)
 
 update-views: all
 	mkdir -p cdl lef verilog lib datasheets

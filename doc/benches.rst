@@ -8,10 +8,11 @@ so a figure means the same in both places. The limits are the specification's
 and are held in the locked files ``signoff/central.limits.toml`` and
 ``signoff/ember.limits.toml``. They are not repeated here.
 
-The adder benches module1, fa64_fadb and chain4_fadb and the latch bench
-latch_latp run in both sign-off configurations. fa64_kit runs the kit adder
-netlist through the fa64 sequence in ``make benches`` only, because signoff
-runs only the benches that a specification row reads. So do fa64_fadb_walk
+The adder benches module1, fa64_fadb, fa64_famir and chain4_fadb and the
+latch bench latch_latp run in both sign-off configurations. fa64_kit and
+fa64_famir_plain run the kit adder netlist and the paper's 28-transistor
+mirror adder through the fa64 sequence in ``make benches`` only, because
+signoff runs only the benches that a specification row reads. So do fa64_fadb_walk
 and fa64_kit_walk, which run both adders through the older pattern that takes
 each transition once, for comparison in the datasheet. The other benches are not built yet, and
 each stands in ``signoff/pending`` as ``library:bench:NAME`` until it runs.
@@ -107,9 +108,15 @@ Figures
        architecture, section Sizing)
      - none
    * - ``fa64_famir.sum_max_ps``, ``co_max_ps``, ``gap_ps``, ``gap_seen_ps``,
-       ``jitter_ps``, ``power_uw``
+       ``jitter_ps``, ``history_ps``, ``power_uw``
      - As for fa64_fadb, on ember_famir_1
      - famir_gap_tt, famir_gap_ss, famir_jitter_tt, famir_jitter_ss
+   * - ``fa64_famir_plain``, the same figures
+     - As for fa64_fadb, on ember_famir_plain, the paper's 28-transistor
+       mirror adder with one inverter on each output and the sizes of
+       ember_famir_1. It is not a library cell, and ``make extract`` extracts
+       it into ``build/reference/extracted/``.
+     - none
    * - ``fa64_kit.sum_max_ps``, ``co_max_ps``, ``gap_ps``, ``gap_seen_ps``,
        ``jitter_ps``, ``history_ps``, ``power_uw``
      - As for fa64_fadb, on the kit adder netlist (sg13g2_inv_1,
@@ -180,11 +187,15 @@ step.
 
 ``make benches`` runs the same decks with the characteriser's own model
 lines, at every corner, on the netlists that ``signoff extract`` wrote into
-``build/extracted/``, and on the kit cells of the kit adder netlist and
-sg13g2_dlhq_1, which ``make extract`` writes into ``build/kitadder/``. It
-writes every figure, the delays of every step and the history table of each
-fa64 bench to ``build/benches/figures.json``, from which ``make datasheets``
-writes the adder datasheets. Each fa64 run also leaves its history table as
+``build/extracted/``, on the kit cells of the kit adder netlist and
+sg13g2_dlhq_1, which ``make extract`` writes into ``build/kitadder/``, and on
+ember_famir_plain. It writes every figure, the delays of every step, the
+history table of each fa64 bench and the occurrences that set its largest
+delays, gap and jitter to ``build/benches/figures.json``, each run with the
+commit it ran on. ``make datasheets`` writes the adder datasheets from it,
+and ``make adders`` writes the tables of the Adder comparison page. The
+whole sequences start first, so that the short runs fill the cores while
+the last of them finish. Each fa64 run also leaves its history table as
 ``history.csv`` and its gap table as ``gaps.csv`` in its run folder, under
 ``build/benches/`` for ``make benches`` and beside the waveform in signoff's
 runs. A pattern deck saves only the vectors that it writes (a ``save`` line
@@ -202,7 +213,7 @@ from ``make benches`` to agree with the value in each sign-off report within
      - Step
      - Largest time step
      - Pattern
-   * - fa64_fadb, fa64_kit
+   * - fa64_fadb, fa64_famir, fa64_famir_plain, fa64_kit
      - 2 ns
      - 5 ps
      - the history-complete sequence of A, B and CI, 514 states (see
@@ -251,16 +262,19 @@ a second copy of its driver, two ember_inv_1 fed by the same source, which
 drives the A input of one ember_inv_1 and nothing else. The delay of a
 transition runs from the 50 % crossing at the reference driver's output of the
 last input to switch, to the last 50 % crossing of the cell output. fa64_fadb,
-fa64_famir, chain4_fadb and the kit adder measured beside them all use this
-reference, so that their figures can be compared.
+fa64_famir, fa64_famir_plain, chain4_fadb and the kit adder measured beside
+them all use this reference, so that their figures can be compared.
 
 History
 -------
 
-H, HB and COI of ember_fadb_1 float in some input states, so the delay of a
-transition depends on the states before it. A pattern that takes each
-transition once measures one sample of each. fa64_fadb and fa64_kit
-therefore drive a de Bruijn sequence of order 3 over the eight input states,
+H, HB and COI of ember_fadb_1 float in some input states, and the middle
+nodes of the mirror adders' series stacks keep their charge from one state to
+the next, so the delay of a transition depends on the states before it. A
+pattern that takes each
+transition once measures one sample of each. fa64_fadb, fa64_famir,
+fa64_famir_plain and fa64_kit therefore drive a de Bruijn sequence of order 3
+over the eight input states,
 written by ``ember/sizing/pattern.py``. Every run of three consecutive states
 (a word) appears in it exactly once, so each of the 56 transitions that
 change an input follows each of the eight states once. The 512 words take
@@ -301,8 +315,8 @@ occurrences that set the bound, and the largest gap seen in one occurrence.
 ``make history`` runs the same benches over a de Bruijn sequence of order 4,
 in which every run of four states appears once (4,096 words in 4,099
 states), so that every transition follows every pair of states. It runs
-every bench of ``TWO_STATE`` in ``ember/benches/decks.py`` (fa64_fadb and
-fa64_kit, and each later adder bench) at every corner, one whole run each,
+every bench of ``TWO_STATE`` in ``ember/benches/decks.py`` (fa64_fadb,
+fa64_famir and fa64_kit) at every corner, one whole run each,
 side by side, and writes ``reports/history_BENCH_CORNER.csv``. The bound
 that it takes there is the two-state bound. Each report names the extracted
 netlists and the deck it ran on by their SHA-256 digests, with the commit,
@@ -371,6 +385,11 @@ its gap, and both its gap rows are missed by either figure. The largest
 occurrence at tt is 110 to 010 after 111 and 000 (step 1331), with S at
 435.8 ps and CO at 212.1 ps in the same occurrence. The kit adder's largest
 history spread grows most, by 10 ps at ss, but its gap by only 0.4 ps.
+
+There is no report of fa64_famir yet. ember_famir_1 still has its first
+widths, so ``make history`` must run it once the sizing has set them. Until
+then the test of the committed reports fails for fa64_famir at both corners,
+and the datasheet of ember_famir_1 says that it gives no two-state bound.
 
 The walk of the other benches starts and ends with every input low and takes
 each of the 64 transitions, self-loops included, exactly once. module1 keeps

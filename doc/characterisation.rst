@@ -52,8 +52,10 @@ the output has settled. Each window ends 0.4 ns plus the ramp plus 25 ns per pF
 of load after its edge, and the output must then lie within 2 % of its rail or
 the run stops. A cell that settles slowly sets a longer base than 0.4 ns in its
 source (``SETTLE_NS``). ember_fadb_1 takes 1.5 ns, because H and HB settle
-slowly at their weak levels. The largest time step is a hundredth of the ramp, within 0.5 ps
-and 5 ps.
+slowly at their weak levels. ember_famir_1 takes 3.0 ns, because its output
+inverters of 0.31 um settle into 75 fF at ss with a time constant of 0.68 ns
+and need 2.1 ns on top of the 25 ns per pF. The largest time step is a
+hundredth of the ramp, within 0.5 ps and 5 ps.
 
 A second process per cell and corner takes the DC operating point of every
 input state for leakage. Every process runs in its own folder under

@@ -532,6 +532,117 @@ floating nets of the core and is what the jitter rows measure; the stage
 step moved it by less than 0.1 ps. The rows are judged by fa64_fadb (see the
 ember_fadb_1 page).
 
+Mirror adder
+------------
+
+The mirror adder is sized in two runs, because the paper's loop runs on the
+paper's cell. ``make size SIZE_CELL=ember_famir_plain`` runs the loop
+``famir`` on ember_famir_plain, the 28-transistor cell with one inverter on
+each output, with every device from the smallest width
+(``ember/sizing/plans/famir_plain.py``). It writes
+``reports/sizing_famir.csv`` and ``reports/sizing_end_famir.csv``. ``make
+size SIZE_CELL=ember_famir_1`` then runs the stage step ``famir_stage`` on
+ember_famir_1 (``ember/sizing/plans/famir.py``), which sizes the three
+carry inverters MI3 to MI8 with the gates and the S inverter held where the
+loop left them. It writes ``reports/sizing_famir_stage.csv`` and
+``reports/sizing_end_famir_stage.csv``. Both runs write
+``ember/cells/famir_widths.py``, which both mirror cells read. The first run
+keeps the carry inverters of the file as they are (``held`` in the plan),
+so the file always holds every device of ember_famir_1.
+
+The bench of both runs is ``famir_plain_cell`` or ``famir_cell``: A, B and
+CI over the order-3 sequence, with S and CO loaded as in ``fadb_cell``. The
+limits are those of the table above, with the row widths of
+``ember/cells/mirror.py`` (0.70 um nMOS, 0.90 um pMOS), so no device is
+drawn as fingers.
+
+The stage step of the mirror judges the gap and the jitter rows together.
+Its objective is the largest of the gap and the jitter at each corner, each
+divided by its row's limit (famir_gap_tt, famir_gap_ss, famir_jitter_tt and
+famir_jitter_ss of ``signoff/central.limits.toml``). The first two
+inverters start from the schematic probe of the library architecture
+(0.31/0.45 um, the probe's 0.30 um held at the smallest width), and the last
+from the CO inverter that the loop gave the plain cell.
+
+The loop on the plain cell ran on the extracted netlists of signoff 1.6c
+with Magic 8.3.629 and ngspice-45, at tt, on the 8-core machine shared with
+other runs. It took 3,976 s of wall time and 8,492 CPU-s of tools, and
+stored 128 ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Loop
+     - Start, whole run
+     - End, whole run
+     - End, walk
+   * - famir, 14 iterations
+     - 433.5 ps, 10.479 uW, 4.5422 fJ
+     - 345.5 ps, 10.729 uW, 3.7070 fJ
+     - 345.5 ps, 10.822 uW, 3.7392 fJ (113 states)
+
+Every worst path ran from S back through the sum gate into the carry gate,
+so the loop widened the carry devices of the path that discharges or
+charges COB and the S inverter's pMOS. It widened MC9 four times (to
+0.71 um), MI2 twice (0.51 um) and MC1, MC4, MC6, MC7 (twice), MS8 and MS14
+once each. It stopped at iteration 13, when no device of the worst path, S
+from 011 to 001 after 000, lowered the product. The placement search after
+each kept step found the present order again. The end check ran the final
+point again within 0.001 % of the trajectory, and none of the 36
+neighbours lowered the product. The carry inverter MI7 and MI8 stayed at
+0.31 um, since CO never set the largest delay.
+
+The stage step ran next, on the same machine. It took 968 s and 4,689
+CPU-s of tools, and 24 of its runs came from the cache of a first attempt
+that took the largest of the four figures over their limits as its
+objective. That attempt was stopped after about 23 minutes, because the
+jitter at ss (333.3 ps, 2.9 times its row) set the objective and the carry
+inverters barely moved it (2.8979, 2.8905 and 2.8903 in its first three
+iterations). With the sum of the four, the step narrowed MI6 from 0.45 to
+0.35 um and stopped after two iterations. Its end check ran the final point
+again within 0.001 % of the trajectory, and none of the seven neighbours
+lowered the objective (the others are below the smallest width).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - famir_stage, 2 iterations, whole runs
+     - Start, tt
+     - End, tt
+     - Start, ss
+     - End, ss
+   * - Gap
+     - 83.8 ps
+     - 76.0 ps
+     - 142.3 ps
+     - 128.9 ps
+   * - Jitter
+     - 205.1 ps
+     - 205.1 ps
+     - 333.3 ps
+     - 333.3 ps
+   * - Largest S and CO delay
+     - 364.4, 335.5 ps
+     - 364.4, 342.9 ps
+     - 598.9, 556.8 ps
+     - 598.9, 569.6 ps
+   * - Power
+     - 11.660 uW
+     - 11.626 uW
+     - 9.379 uW
+     - 9.352 uW
+   * - Objective, both corners (sum of the four ratios)
+     - 8.5275
+     - 8.2567
+     - 8.5275
+     - 8.2567
+
+These are figures of the sizing bench. The rows are judged by fa64_famir,
+which loads S and CO with the extracted ember_latp_1 (see the ember_famir_1
+page and the Adder comparison page).
+
 Latch
 -----
 

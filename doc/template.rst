@@ -152,7 +152,7 @@ Edge array
 Sign-off's drc places each cell between taps and its abutment check pairs
 cells side by side, so neither sees a side that faces nothing or a cell of
 the row above. The edge arrays hold those cases, ``ember_edge`` for the
-inverter and the adder and ``ember_edge_latch`` for the latch. Both sign-off
+inverter and both adders and ``ember_edge_latch`` for the latch. Both sign-off
 configurations list each array as a cell of its own, so that drc and lvs
 judge it. Each row cell has eight rows in an array:
 

@@ -18,7 +18,7 @@ def place(name):
     if not hasattr(cell, "placement_spec"):
         raise placement.PlacementError(f"{name} has no device groups to place")
     spec = cell.placement_spec()
-    found = placement.search(spec)
+    found = placement.search(spec, start=getattr(cell, "START", None))
     path = placement.order_path(cell)
     placement.write(spec, found, path)
     best = found.best

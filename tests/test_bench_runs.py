@@ -321,11 +321,12 @@ def short_run(folder, deck, number):
     LEAD + 2 states that end with its transition."""
     states = deck.bench.walk[number - 1 - LEAD:number + 1]
     bench = replace(deck.bench, sequence=tuple(states))
-    body = decks.pattern_body(bench, deck.step, decks.fadb.NAME, "a b ci s co vdut 0")
+    subckt = decks.ADDERS[deck.name][0]
+    body = decks.pattern_body(bench, deck.step, subckt, "a b ci s co vdut 0")
     short = decks.Deck(f"{deck.name}_short", f"steps {number - LEAD} to {number} of "
                        f"{deck.name}", bench, deck.step, deck.cells, body,
                        decks.transient(bench, decks.columns(bench), deck.step, decks.MAX_STEP),
-                       deck.kit)
+                       deck.kit, reference=deck.reference)
     spice.check_log(spice.run(folder, own_deck(short, TYPICAL)), [DONE])
     table = figures.table(figures.wave_of(folder / WAVE, short), short, TYPICAL.vdd)
     return next(step for step in table.steps if step.number == LEAD + 1).delays
@@ -344,3 +345,37 @@ def test_the_two_state_bound_against_short_runs_of_its_occurrences(tmp_path):
     assert late == pytest.approx(float(top["late_ps"]), abs=SHORT_RUN_PS)
     assert early == pytest.approx(float(top["early_ps"]), abs=SHORT_RUN_PS)
     assert late - early == pytest.approx(float(top["bound_ps"]), abs=2 * SHORT_RUN_PS)
+
+
+def test_the_slowest_mirror_sum_against_a_short_run_of_its_transition(tmp_path):
+    # the occurrence that sets fa64_famir's largest S delay, run again from
+    # the operating point LEAD states before it
+    deck = decks.decks()["fa64_famir"]
+    run = results()["fa64_famir"]["tt"]
+    slowest = run["worst"]["sum_max"]
+    number = slowest["step"]
+    pattern = next(step for step in run["steps"] if step["number"] == number)
+    own = short_run(tmp_path, deck, number)
+    for output in ("S", "CO"):
+        found, expected = own[output], pattern["delays_s"][output]
+
+        # an output that does not cross in the sequence must not cross here
+        if expected is None:
+            print(f"step {number}: {output} does not cross in the sequence; short run "
+                  f"{'none' if found is None else f'{found * 1e12:.2f} ps'}")
+            assert found is None
+            continue
+        print(f"step {number}, {slowest['before']} to {slowest['after']} after "
+              f"{slowest['history']}: {output} {found * 1e12:.2f} ps short, "
+              f"{expected * 1e12:.2f} ps in the sequence")
+        assert found == pytest.approx(expected, abs=SHORT_RUN_PS * 1e-12)
+
+    # the reverse transition moves S the other way; the check must tell the
+    # two edges apart and catch a factor of two
+    reverse = [step["delays_s"]["S"] for step in run["steps"]
+               if (step["before"], step["after"]) == (pattern["after"], pattern["before"])
+               and step["delays_s"]["S"] is not None]
+    closest = min(abs(delay - own["S"]) for delay in reverse)
+    print(f"the other edge of S comes closest at {closest * 1e12:.1f} ps")
+    assert closest > 2 * SHORT_RUN_PS * 1e-12
+    assert own["S"] / 2 > 2 * SHORT_RUN_PS * 1e-12

@@ -122,7 +122,8 @@ def test_decks_load_no_models_and_feed_cells_from_vdd():
 def test_adder_outputs_drive_a_closed_latch_off_the_measured_supply():
     assert decks.latp.PORTS == ["D", "GATE", "Q", "VDD", "VSS"]
     # S and CO, or every sum and the last carry of the chain
-    expected = {"module1": 2, "fa64_fadb": 2, "fa64_kit": 2, "chain4_fadb": 5, "cross_fadb": 2}
+    expected = {"module1": 2, "fa64_fadb": 2, "fa64_famir": 2, "fa64_famir_plain": 2,
+                "fa64_kit": 2, "chain4_fadb": 5, "cross_fadb": 2}
     for name, count in expected.items():
         deck = decks.decks()[name]
         latches = [line.split() for line in deck.body if line.startswith("xload_")]
@@ -132,6 +133,30 @@ def test_adder_outputs_drive_a_closed_latch_off_the_measured_supply():
         for words in latches:
             assert words[2:] == ["0", f"latch_q_{words[1]}", "vbench", "0", decks.latp.NAME]
             assert f"cwire_{words[1]} {words[1]} 0 2f" in deck.body
+
+
+def test_the_mirror_benches_take_their_adders_from_the_right_folders(tmp_path, monkeypatch):
+    every = decks.decks()
+    famir, plain = every["fa64_famir"], every["fa64_famir_plain"]
+    assert "ember_famir_1" in famir.cells and famir.reference == ()
+    assert "ember_famir_plain" not in plain.cells and plain.reference == ("ember_famir_plain",)
+    for deck in (famir, plain):
+        assert deck.order == DECK.order and deck.bench.walk == DECK.bench.walk
+        assert [line for line in deck.body if not line.startswith("xdut ")] == \
+            [line for line in DECK.body if not line.startswith("xdut ")]
+
+    # the reference adder comes from its own folder, and its absence fails
+    from ember.benches import runs as runner
+    monkeypatch.chdir(tmp_path)
+    for path in ("build/extracted/ember_inv_1.spice", "build/extracted/ember_latp_1.spice"):
+        (tmp_path / path).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / path).write_text("* netlist\n")
+    with pytest.raises(BenchError, match="reference/extracted/ember_famir_plain.spice"):
+        runner.netlists(plain)
+    (tmp_path / runner.REFERENCE_EXTRACTED).mkdir(parents=True)
+    (tmp_path / runner.REFERENCE_EXTRACTED / "ember_famir_plain.spice").write_text("* netlist\n")
+    print([str(path) for path in runner.netlists(plain)])
+    assert runner.REFERENCE_EXTRACTED / "ember_famir_plain.spice" in runner.netlists(plain)
 
 
 def test_the_chain_sum_follows_the_ripple():
@@ -646,3 +671,36 @@ def test_too_few_wave_digits_are_caught():
         problem = digits_problem(changed, deck.stop)
         print(problem)
         assert problem is not None
+
+
+# the runner
+
+def test_the_whole_sequences_start_first_and_each_run_names_its_commit(tmp_path, monkeypatch):
+    from ember.benches import __main__ as runner
+    started = []
+
+    def run_one(deck, corner, out):
+        started.append(deck.name)
+        return {"figures": {}}
+
+    monkeypatch.setattr(runner, "run_one", run_one)
+    monkeypatch.setattr(runner, "workers", lambda: 1)
+    (tmp_path / "benches").mkdir()
+    names = ["module1", "fa64_famir", "latch_latp", "fa64_kit"]
+    found = runner.run_all(tmp_path, names, ["tt"])
+    print(started)
+    assert started == ["fa64_famir", "fa64_kit", "module1", "latch_latp"]
+    assert list(found) == names
+    written = json.loads((tmp_path / "benches" / runner.RESULTS).read_text())
+    for name in names:
+        run = written[name]["tt"]["run"]
+        assert run["command"] == "make benches" and len(run["commit"].split("-")[0]) == 7
+
+
+def test_a_run_outside_a_checkout_cannot_name_its_commit(tmp_path, monkeypatch):
+    from ember.benches import runs as runner
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
+    with pytest.raises(BenchError, match="cannot name the commit") as error:
+        runner.commit()
+    print(error.value)

@@ -89,8 +89,9 @@ def test_edge_puts_every_row_cell_at_both_row_ends_in_both_flips():
 
 
 # the two-row cases: rows 6 and 7 of ember_edge for the inverter, 14 and 15
-# for the adder, and rows 6 and 7 of ember_edge_latch for the latch
-PAIRS = [("ember_edge", 6), ("ember_edge", 14), ("ember_edge_latch", 6)]
+# for ember_fadb_1, 22 and 23 for ember_famir_1, and rows 6 and 7 of
+# ember_edge_latch for the latch
+PAIRS = [("ember_edge", 6), ("ember_edge", 14), ("ember_edge", 22), ("ember_edge_latch", 6)]
 
 
 def two_row_spans(pair):

@@ -82,14 +82,15 @@ def test_lef_reader_finds_a_pin_on_another_layer(tmp_path):
 def test_every_cell_has_a_component_named_as_the_cell():
     from ember.views import components
 
-    assert sorted(components.FACTORIES) == sorted(cell.NAME for cell in cells.ALL + cells.PARTS)
-    for cell in cells.ALL + cells.PARTS:
+    every = cells.ALL + cells.PARTS + cells.REFERENCES
+    assert sorted(components.FACTORIES) == sorted(cell.NAME for cell in every)
+    for cell in every:
         component = ember.component(cell.NAME)
         print(f"{cell.NAME}: {len(component.ports)} ports")
         assert component.name == cell.NAME
         assert ember.component(cell.NAME) is not None
         # a part such as the adder core carries no pins of its own
-        wanted = sorted(cell.PORTS) if cell in cells.ALL else []
+        wanted = [] if cell in cells.PARTS else sorted(cell.PORTS)
         assert sorted(port.name for port in component.ports) == wanted
 
 

@@ -15,7 +15,7 @@ REPORTS = ROOT / "reports"
 RESULTS = ROOT / "build" / "benches" / "figures.json"
 CORNERS = [corner.name for corner in corners.load(ROOT / "signoff" / "central.limits.toml")]
 # the library cell of each two-state bench, None for the kit adder
-CELLS = {"fa64_fadb": "ember_fadb_1", "fa64_kit": None}
+CELLS = {"fa64_fadb": "ember_fadb_1", "fa64_famir": "ember_famir_1", "fa64_kit": None}
 
 
 @pytest.fixture(autouse=True)

@@ -1,4 +1,4 @@
-"""ember_fadb_1 against the kit adder in Icarus"""
+"""The full adders against the kit adder in Icarus"""
 
 import re
 import shutil
@@ -16,7 +16,7 @@ from ember.views import verilog
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
-MODEL = ROOT / "verilog" / "ember_fadb_1.v"
+ADDERS = ("ember_fadb_1", "ember_famir_1")
 REFERENCE = CASES / "kit_adder.v"
 KIT_MODELS = "libs.ref/sg13g2_stdcell/verilog"
 KIT_FILES = ("sg13g2_udp.v", "sg13g2_stdcell.v")
@@ -24,24 +24,24 @@ SETTLE_NS = 5
 TRANSITIONS = 64
 
 MISMATCH = re.compile(r"mismatch step (?P<step>\d+) ABC (?P<before>[01]{3}) to (?P<after>[01]{3}) "
-                      r"fadb S=(?P<s_fadb>[01xz]) CO=(?P<co_fadb>[01xz]) "
+                      r"cell S=(?P<s_cell>[01xz]) CO=(?P<co_cell>[01xz]) "
                       r"kit S=(?P<s_kit>[01xz]) CO=(?P<co_kit>[01xz])$")
 RESULT = re.compile(r"result transitions (\d+) mismatches (\d+)$")
 
 
-def bench_text(states):
+def bench_text(states, cell):
     loads = "\n".join(f"    states[{index}] = 3'b{''.join(map(str, state))};"
                       for index, state in enumerate(states))
     last = len(states) - 1
     return f"""`timescale 1ns/1ps
-module fadb_vs_kit;
+module adder_vs_kit;
   reg A, B, CI;
-  wire s_fadb, co_fadb, s_kit, co_kit;
+  wire s_cell, co_cell, s_kit, co_kit;
   wire [1:0] total = A + B + CI;
   reg [2:0] states [0:{last}];
   integer step, mismatches;
 
-  ember_fadb_1 fadb (.A(A), .B(B), .CI(CI), .S(s_fadb), .CO(co_fadb));
+  {cell} adder (.A(A), .B(B), .CI(CI), .S(s_cell), .CO(co_cell));
   kit_adder kit (.A(A), .B(B), .CI(CI), .S(s_kit), .CO(co_kit));
 
   initial begin
@@ -52,11 +52,11 @@ module fadb_vs_kit;
     for (step = 1; step <= {last}; step = step + 1) begin
       {{A, B, CI}} = states[step];
       #{SETTLE_NS};
-      if (^{{s_fadb, co_fadb, s_kit, co_kit}} === 1'bx || s_fadb !== s_kit || co_fadb !== co_kit
+      if (^{{s_cell, co_cell, s_kit, co_kit}} === 1'bx || s_cell !== s_kit || co_cell !== co_kit
           || {{co_kit, s_kit}} !== total) begin
         mismatches = mismatches + 1;
-        $display("mismatch step %0d ABC %b to %b fadb S=%b CO=%b kit S=%b CO=%b", step,
-                 states[step - 1], states[step], s_fadb, co_fadb, s_kit, co_kit);
+        $display("mismatch step %0d ABC %b to %b cell S=%b CO=%b kit S=%b CO=%b", step,
+                 states[step - 1], states[step], s_cell, co_cell, s_kit, co_kit);
       end
     end
     $display("result transitions %0d mismatches %0d", step - 1, mismatches);
@@ -65,7 +65,7 @@ endmodule
 """
 
 
-def run_against_kit(verilog_path):
+def run_against_kit(verilog_path, cell="ember_fadb_1"):
     """Mismatches of a full-adder model against the kit adder over the 64-transition pattern."""
     verilog_path = Path(verilog_path)
     if not verilog_path.is_file():
@@ -84,14 +84,14 @@ def run_against_kit(verilog_path):
     assert len(states) == TRANSITIONS + 1 and len(steps) == TRANSITIONS
 
     with tempfile.TemporaryDirectory(prefix="icarus_") as folder:
-        bench = Path(folder) / "fadb_vs_kit.v"
-        bench.write_text(bench_text(states))
-        simulation = Path(folder) / "fadb_vs_kit.vvp"
+        bench = Path(folder) / "adder_vs_kit.v"
+        bench.write_text(bench_text(states, cell))
+        simulation = Path(folder) / "adder_vs_kit.vvp"
 
         # compile with specify delays, which Icarus otherwise drops
         # The kit models need no defines. Their only `ifdef is DISPLAY_HOLD, which adds
         # a pull mode to the sg13g2_sighold bus keeper and is left unset.
-        command = ["iverilog", "-g2012", "-gspecify", "-s", "fadb_vs_kit", "-o", str(simulation),
+        command = ["iverilog", "-g2012", "-gspecify", "-s", "adder_vs_kit", "-o", str(simulation),
                    str(bench), str(verilog_path), str(REFERENCE), *map(str, models)]
         print(" ".join(command))
         compiled = subprocess.run(command, capture_output=True, text=True, timeout=120)
@@ -155,10 +155,15 @@ def test_pattern_takes_every_step_once():
     assert set(steps) == {(first, second) for first in every for second in every}
 
 
-def test_committed_model_matches_kit_adder():
-    if not MODEL.is_file():
-        pytest.fail(f"{MODEL.relative_to(ROOT)} is missing; the characteriser (make lib) writes it")
-    mismatches = run_against_kit(MODEL)
+@pytest.mark.parametrize("cell", ADDERS)
+def test_committed_model_matches_kit_adder(cell):
+    model = ROOT / "verilog" / f"{cell}.v"
+    if not model.is_file():
+        pytest.fail(f"{model.relative_to(ROOT)} is missing; the characteriser (make lib) writes it")
+    text = model.read_text()
+    assert f"module {cell} (A, B, CI, S, CO);" in text
+    assert "specify" in text, f"{model.relative_to(ROOT)} has no path delays"
+    mismatches = run_against_kit(model, cell)
     assert not mismatches
 
 
@@ -178,7 +183,7 @@ def test_wrong_carry_is_found(tmp_path):
     # CO = A & B is wrong only in 011 and 101, and each state ends eight steps
     mismatches = run_against_kit(path)
     assert len(mismatches) == 16
-    assert all(found["s_fadb"] == found["s_kit"] for found in mismatches)
+    assert all(found["s_cell"] == found["s_kit"] for found in mismatches)
     assert {found["after"] for found in mismatches} == {"011", "101"}
 
 

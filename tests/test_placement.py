@@ -162,6 +162,25 @@ def test_the_adder_keeps_its_core_side_by_side():
         placement.evaluate(spec, split)
 
 
+def test_an_order_that_the_cell_refuses_is_refused_with_its_reason():
+    # refuse every order that puts the inverter's X node first
+    spec = toy()
+    spec.refuse = lambda slots: "X first" if slots[0].bottom == "X" else None
+    with pytest.raises(PlacementError, match="^toy: X first$"):
+        placement.evaluate(spec, [("inv", False, False), ("first", False, False),
+                                  ("second", False, False)])
+    assert placement.evaluate(spec, BEST).nmos == "VSS N1 X N2 W N3 Y"
+
+
+def test_the_search_passes_over_refused_orders():
+    spec = toy()
+    spec.refuse = lambda slots: "the best order" if slots[0].bottom == "VSS" else None
+    found = placement.search(spec, start=BEST, evaluations=500)
+    print(f"kept {found.best.order}, {found.best.nmos}")
+    assert found.best.order != BEST
+    assert found.best.nmos.split()[0] != "VSS"
+
+
 def test_an_order_must_name_every_group_once():
     with pytest.raises(PlacementError, match="the order names"):
         placement.evaluate(toy(), [("inv", False, False), ("first", False, False)])

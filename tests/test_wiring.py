@@ -176,7 +176,8 @@ def test_device_multiplier_past_one_fails(tmp_path):
 # command
 
 def test_default_cells_are_the_logic_and_latch_cells():
-    assert wiring.library_cells() == ["ember_inv_1", "ember_fadb_1", "ember_latp_1"]
+    assert wiring.library_cells() == ["ember_inv_1", "ember_fadb_1", "ember_famir_1",
+                                      "ember_latp_1"]
 
 
 def test_command_writes_the_inverter_report(tmp_path):

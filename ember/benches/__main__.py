@@ -38,6 +38,7 @@ def run_one(deck, corner, out):
     if deck.name in figures.HISTORY_BENCHES:
         result["history"] = figures.history_rows(table)
         result["gaps"] = figures.gap_rows(table)
+        result["worst"] = figures.worst_cases(table)
         figures.write_history(folder / figures.HISTORY, result["history"])
         figures.write_gaps(folder / figures.GAPS, result["gaps"])
     return result
@@ -47,12 +48,17 @@ def run_all(out, names=None, corner_names=None):
     every = decks.decks()
     chosen = [every[name] for name in (names or every)]
     corners = corner_list.load(names=corner_names)
+    run = {"commit": runs.commit(), "command": "make benches"}
     started = time.monotonic()
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
     jobs = [(deck, corner) for deck in chosen for corner in corners]
+
+    # start the whole sequences first, so that the short runs fill the
+    # workers while the last of them finish
+    queue = sorted(range(len(jobs)), key=lambda index: jobs[index][0].order is None)
     with ThreadPoolExecutor(max_workers=workers()) as pool:
-        futures = [pool.submit(run_one, deck, corner, out) for deck, corner in jobs]
-        outcomes = [future.result() for future in futures]
+        futures = {index: pool.submit(run_one, *jobs[index], out) for index in queue}
+        outcomes = [futures[index].result() for index in range(len(jobs))]
     cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (cpu_after.ru_utime - cpu_before.ru_utime) + (cpu_after.ru_stime - cpu_before.ru_stime)
 
@@ -67,6 +73,7 @@ def run_all(out, names=None, corner_names=None):
     for deck in chosen:
         results[deck.name] = {}
     for (deck, corner), outcome in zip(jobs, outcomes):
+        outcome["run"] = run
         results.setdefault(deck.name, {})[corner.name] = outcome
         for figure, value in outcome.get("figures", {}).items():
             print(f"benches: {deck.name} at {corner.name}: {figure} = {value:.2f}")

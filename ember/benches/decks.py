@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field, replace
 
-from ember.cells import fadb, inv, latp
+from ember.cells import fadb, famir, famir_plain, inv, latp
 from ember.char import grid, logic
 from ember.char.measure import SLEW_HIGH, SLEW_LOW
 from ember.char.spice import net
@@ -62,6 +62,7 @@ class Deck:
     length: float = None     # s, run time of a deck without a pattern
     windows: dict = None     # (start, end) in s of the pulses that a latch deck measures
     order: int = None        # states in a word of the pattern's de Bruijn sequence, if it has one
+    reference: tuple = ()    # cells drawn for comparison only, which the deck instantiates
 
     def __post_init__(self):
         if self.columns is None:
@@ -175,6 +176,10 @@ def columns(bench):
     return found + ["i(vdut)"]
 
 
+# adders drawn for comparison only, extracted apart from the library
+REFERENCE_ADDERS = (famir_plain.NAME,)
+
+
 def fa64(name, subckt, title, kit=(), history=True, order=pattern.ORDER):
     """An adder through the history-complete sequence of order states a
     word, or through the walk that takes each transition once."""
@@ -184,19 +189,24 @@ def fa64(name, subckt, title, kit=(), history=True, order=pattern.ORDER):
         bench = replace(bench, sequence=tuple(pattern.de_bruijn(len(INPUTS), order)))
     extra = ["", *KIT_ADDER_LINES] if subckt == KIT_ADDER else []
     body = pattern_body(bench, step, subckt, "a b ci s co vdut 0", extra)
-    cells = [inv.NAME, latp.NAME] if subckt == KIT_ADDER else [inv.NAME, subckt, latp.NAME]
+    apart = subckt in (KIT_ADDER, *REFERENCE_ADDERS)
+    cells = [inv.NAME, latp.NAME] if apart else [inv.NAME, subckt, latp.NAME]
+    reference = (subckt,) if subckt in REFERENCE_ADDERS else ()
     return Deck(name, title, bench, step, cells, body,
                 transient(bench, columns(bench), step, MAX_STEP), kit,
-                order=order if history else None)
+                order=order if history else None, reference=reference)
 
 
 # adder benches by name: the adder, the kit cells it needs and what it runs
 ADDERS = {
     "fa64_fadb": (fadb.NAME, (), "ember_fadb_1"),
+    "fa64_famir": (famir.NAME, (), "ember_famir_1"),
+    "fa64_famir_plain": (famir_plain.NAME, (), "the 28-transistor mirror adder "
+                         "ember_famir_plain"),
     "fa64_kit": (KIT_ADDER, KIT_CELLS, "the kit adder netlist"),
 }
 # the adder benches that `make history` runs over every two-state history
-TWO_STATE = ("fa64_fadb", "fa64_kit")
+TWO_STATE = ("fa64_fadb", "fa64_famir", "fa64_kit")
 TWO_STATE_ORDER = 4
 
 
@@ -350,6 +360,10 @@ def decks():
     found = [module1(),
              fa64("fa64_fadb", fadb.NAME, "ember_fadb_1 over every input transition after "
                   "every input state"),
+             fa64("fa64_famir", famir.NAME, "ember_famir_1 over every input transition after "
+                  "every input state"),
+             fa64("fa64_famir_plain", famir_plain.NAME, "the 28-transistor mirror adder "
+                  "ember_famir_plain over every input transition after every input state"),
              fa64("fa64_kit", KIT_ADDER, "the kit adder netlist over every input transition "
                   "after every input state", KIT_CELLS),
              fa64("fa64_fadb_walk", fadb.NAME, "ember_fadb_1 over the 64 input-to-input "

@@ -62,7 +62,8 @@ def past_text(step, depth=1):
 
 
 # benches whose output lists each transition's history spread and gap, and their files
-HISTORY_BENCHES = ("fa64_fadb", "fa64_kit", "fa64_fadb_walk", "fa64_kit_walk")
+HISTORY_BENCHES = ("fa64_fadb", "fa64_famir", "fa64_famir_plain", "fa64_kit", "fa64_fadb_walk",
+                   "fa64_kit_walk")
 HISTORY = "history.csv"
 HISTORY_COLUMNS = ["before", "after", "output", "occurrences", "least_ps", "least_history",
                    "most_ps", "most_history", "spread_ps"]
@@ -106,6 +107,57 @@ def gap_rows(found, depth=1):
                      "seen_step": None if seen is None else seen.number,
                      "seen_history": "" if seen is None else past_text(seen, depth)})
     return rows
+
+
+def occurrence(step, output):
+    """One occurrence of a transition and the delay of one output in it."""
+    return {"step": step.number, "before": state_text(step.before),
+            "after": state_text(step.after), "history": state_text(step.history),
+            "output": output, "ps": step.delays[output] * 1e12}
+
+
+def extreme(found, output, largest):
+    """The occurrence of an output's largest or smallest delay over every
+    transition; the earlier step wins a tie."""
+    chosen = None
+    for step in found.steps:
+        delay = step.delays.get(output)
+        if delay is None:
+            continue
+        if chosen is None or (delay > chosen.delays[output] if largest
+                              else delay < chosen.delays[output]):
+            chosen = step
+    if chosen is None:
+        raise BenchError(f"{output} counts in no transition")
+    return chosen
+
+
+def worst_cases(found, first="S", second="CO"):
+    """The occurrences that set the largest delays, the gap bound and the
+    jitter of a two-output table. The jitter names the output with the
+    larger spread, the first output on a tie, and its slowest and fastest
+    occurrences."""
+    try:
+        bound = timing.gaps(found, first, second)
+    except CharError as error:
+        raise BenchError(str(error)) from error
+    if not bound:
+        raise BenchError(f"{first} and {second} never both count in one transition")
+    top = bound[0]
+    spreads = []
+    for output in (first, second):
+        slowest, fastest = extreme(found, output, True), extreme(found, output, False)
+        spreads.append((slowest.delays[output] - fastest.delays[output], output, slowest,
+                        fastest))
+    size, output, slowest, fastest = max(spreads, key=lambda spread: spread[0])
+    return {"sum_max": occurrence(spreads[0][2], first),
+            "co_max": occurrence(spreads[1][2], second),
+            "gap": {"before": state_text(top.before), "after": state_text(top.after),
+                    "ps": top.size * 1e12, "late": occurrence(top.most, top.late),
+                    "early": occurrence(top.least, top.early)},
+            "jitter": {"output": output, "ps": size * 1e12,
+                       "slowest": occurrence(slowest, output),
+                       "fastest": occurrence(fastest, output)}}
 
 
 def csv_text(rows, columns):
@@ -260,6 +312,7 @@ def latch(wave, deck, vdd):
     return found, None
 
 
-MEASURES = {"fa64_fadb": fa64, "fa64_kit": fa64, "fa64_fadb_walk": fa64, "fa64_kit_walk": fa64,
-            "chain4_fadb": chain, "module1": module1,
+MEASURES = {"fa64_fadb": fa64, "fa64_famir": fa64, "fa64_famir_plain": fa64, "fa64_kit": fa64,
+            "fa64_fadb_walk": fa64, "fa64_kit_walk": fa64, "chain4_fadb": chain,
+            "module1": module1,
             "cross_fadb": cross, "latch_latp": latch}

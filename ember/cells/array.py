@@ -5,11 +5,11 @@ import re
 import klayout.db as db
 
 from ember import template as t
-from ember.cells import fadb, inv, latp, tap
+from ember.cells import fadb, famir, inv, latp, tap
 from ember.layout import primitives as p
 from ember.netlist import parse
 
-MEMBERS = {inv.NAME: inv, tap.NAME: tap, fadb.NAME: fadb, latp.NAME: latp}
+MEMBERS = {inv.NAME: inv, tap.NAME: tap, fadb.NAME: fadb, famir.NAME: famir, latp.NAME: latp}
 
 # Each row is a list of (cell, mirrored about its own y axis), and a gap of
 # n empty sites is (None, n). Rows alternate between the north and the
@@ -63,12 +63,14 @@ def placements(rows, widths):
 
 def nets(cell, index):
     """Nets of an instance: inverter k has its own A<k> and Y<k>; the
-    adders share their inputs FA_A, FA_B and FA_CI, joined above the
-    array, and adder k has its own FA<k>_S and FA<k>_CO. The latches
-    likewise share LP_D and LP_GATE, and latch k has its own LP<k>_Q."""
+    instances of ember_fadb_1 share their inputs FA_A, FA_B and FA_CI,
+    joined above the array, and adder k has its own FA<k>_S and FA<k>_CO.
+    The mirror adders likewise share FM_A, FM_B and FM_CI and have their
+    own FM<k>_S and FM<k>_CO, and the latches share LP_D and LP_GATE and
+    have their own LP<k>_Q."""
     if cell == "ember_inv_1":
         return [f"A{index}", f"Y{index}", "VDD", "VSS"]
-    shared = {fadb.NAME: ("FA", fadb), latp.NAME: ("LP", latp)}
+    shared = {fadb.NAME: ("FA", fadb), famir.NAME: ("FM", famir), latp.NAME: ("LP", latp)}
     if cell in shared:
         prefix, member = shared[cell]
         return [port if port in ("VDD", "VSS") else

@@ -11,12 +11,12 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ember.cells import fadb, fadb_core, latp, tap
+from ember.cells import fadb, fadb_core, famir, famir_plain, latp, tap
 from ember.views import cdl, gds, lef
 
 LIMITS = "signoff/central.limits.toml"
 # drawn cells whose device lines can change, and the modules that hold them
-DRAWN = {latp.NAME: latp, fadb.NAME: fadb}
+DRAWN = {latp.NAME: latp, fadb.NAME: fadb, famir.NAME: famir, famir_plain.NAME: famir_plain}
 
 
 class ChangeError(ValueError):
@@ -53,9 +53,9 @@ def netlist(cell, lines=None, widths=None, order=None):
         words = line.split()
         if len(words) != 5 or words[0] != name:
             raise ChangeError(f"{name}: {line!r} is not 'name drain gate source kind'")
-    if cell is latp:
-        saved = (latp.DEVICES, latp.WIDTHS, latp.NETLIST)
-        known = _names(latp.DEVICES)
+    if cell is not fadb:
+        saved = (cell.DEVICES, cell.WIDTHS, cell.NETLIST)
+        known = _names(cell.DEVICES)
     else:
         saved = (dict(fadb_core.MODULES), dict(fadb_core.WIDTHS), fadb_core.NETLIST,
                  fadb.STAGE, dict(fadb.STAGE_WIDTHS), fadb.NETLIST)
@@ -68,10 +68,10 @@ def netlist(cell, lines=None, widths=None, order=None):
     try:
         if order is not None:
             cell.ORDER = [tuple(entry) for entry in order]
-        if cell is latp:
-            latp.DEVICES = _replace(latp.DEVICES, lines)
-            latp.WIDTHS = {**latp.WIDTHS, **widths}
-            latp.NETLIST = latp.netlist()
+        if cell is not fadb:
+            cell.DEVICES = _replace(cell.DEVICES, lines)
+            cell.WIDTHS = {**cell.WIDTHS, **widths}
+            cell.NETLIST = cell.netlist()
         else:
             fadb_core.MODULES = {module: _replace(text, lines)
                                  for module, text in fadb_core.MODULES.items()}
@@ -87,8 +87,8 @@ def netlist(cell, lines=None, widths=None, order=None):
     finally:
         if order is not None:
             cell.ORDER = kept_order
-        if cell is latp:
-            latp.DEVICES, latp.WIDTHS, latp.NETLIST = saved
+        if cell is not fadb:
+            cell.DEVICES, cell.WIDTHS, cell.NETLIST = saved
         else:
             (fadb_core.MODULES, fadb_core.WIDTHS, fadb_core.NETLIST, fadb.STAGE,
              fadb.STAGE_WIDTHS, fadb.NETLIST) = saved
@@ -163,7 +163,7 @@ def one_terminal_changes(cell):
     net of the cell or to a new net, as (device, terminal, old net, new line)."""
     with netlist(cell):
         devices = (fadb_core.NETLIST.devices + fadb.NETLIST.devices if cell is fadb
-                   else latp.NETLIST.devices)
+                   else cell.NETLIST.devices)
     nets = sorted({net for device in devices
                    for net in (device.drain, device.gate, device.source)} | {NEW_NET})
     found = []

@@ -1,4 +1,4 @@
-"""ember_edge, the row-end array of the inverter and the adder"""
+"""ember_edge, the row-end array of the inverter and the adders"""
 
 from ember import template as t
 from ember.cells import array
@@ -31,6 +31,17 @@ KIND = "array"
 # left), adders are offset by one site both ways (0/1 and 35/34), and an
 # adder stands over gaps of one site (30, 33, 34, 62), two (94-96, a tap)
 # and three (28-31 and 63-66, a tap and one open site).
+#
+# Rows 16 to 21 do the same for ember_famir_1, and rows 22 and 23 hold the
+# cases between rows for the mirror adder:
+#   lower  famir 0-32, tap 32-34, gap 34, inv 35-38, gap 38, famir 39-71,
+#          tap 71-73, gap 73, famir 74-106, tap 106-108, inv 108-111
+#   upper  gap 0, famir 1-33, tap 33-35, tap 35-37, gap 37, famir 38-70,
+#          gap 70, inv 71-74, gap 74, tap 75-77, famir 77-109
+# Cells meet only at a corner at x = 38 (lower left) and x = 74 (upper
+# left), adders are offset by one site both ways (0/1 and 39/38), and an
+# adder stands over gaps of one site (34, 37, 38, 70), two (106-108, a tap)
+# and three (32-35 and 71-74, a tap and one open site).
 ROWS = array.row_ends("ember_inv_1") + [
     [("ember_inv_1", False), ("ember_tap", False), (None, 1), ("ember_inv_1", True),
      ("ember_inv_1", False), ("ember_tap", False), ("ember_inv_1", True), ("ember_tap", False),
@@ -38,7 +49,8 @@ ROWS = array.row_ends("ember_inv_1") + [
     [(None, 1), ("ember_tap", False), ("ember_inv_1", True), ("ember_tap", False),
      ("ember_tap", False), ("ember_inv_1", False), ("ember_inv_1", True), ("ember_tap", False),
      ("ember_inv_1", False), (None, 1), ("ember_inv_1", True)],
-] + array.row_ends("ember_fadb_1") + array.between_rows("ember_fadb_1")
+] + array.row_ends("ember_fadb_1") + array.between_rows("ember_fadb_1") \
+    + array.row_ends("ember_famir_1") + array.between_rows("ember_famir_1")
 
 NETLIST, WIDTHS = array.netlist(NAME, ROWS)
 PORTS = NETLIST.ports

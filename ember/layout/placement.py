@@ -125,6 +125,7 @@ class Spec:
     width: float              # the cell's width in um, a hard bound
     row_end: float            # Activ keeps this far inside each side
     together: tuple = ()      # parts whose groups stay side by side
+    refuse: object = None     # slots to the reason the cell cannot draw them, or None
 
 
 @dataclass
@@ -223,6 +224,9 @@ def evaluate(spec, order):
     if need > spec.width + 1e-9:
         raise PlacementError(f"{spec.cell}: the rows need {need:.3f} um, the cell is "
                              f"{spec.width:.3f} um wide")
+    said = spec.refuse(slots) if spec.refuse else None
+    if said:
+        raise PlacementError(f"{spec.cell}: {said}")
     spans = spans_of(slots, spec.devices)
     return Result(list(order), objective(spans, spec.weak, spec.inputs), nmos, pmos, need,
                   spans, slots, owners)

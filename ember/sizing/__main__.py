@@ -139,16 +139,17 @@ def size_all(found, out, reports, schematic=False, reorder=True):
                               items, end)
 
     stage = found.stage
-    sizes, order, states = loop.stage_step(found, stage, runner, both, sizes, order,
-                                           folder / stage.name)
-    stage_summary(stage, both, states)
-    end = loop.end_stage(found, stage, fresh, both, sizes, order, states[-1][1],
-                         folder / "end" / stage.name)
-    print(end_text(end))
-    ends.append(end)
-    loop.write_stage_report(reports / f"{prefix}{stage.name}.csv", found, stage, both, states,
-                            end)
-    loop.write_end_report(reports / f"{prefix}end.csv", found, ends)
+    if stage is not None:
+        sizes, order, states = loop.stage_step(found, stage, runner, both, sizes, order,
+                                               folder / stage.name)
+        stage_summary(stage, both, states)
+        end = loop.end_stage(found, stage, fresh, both, sizes, order, states[-1][1],
+                             folder / "end" / stage.name)
+        print(end_text(end))
+        ends.append(end)
+        loop.write_stage_report(reports / f"{prefix}{stage.name}.csv", found, stage, both,
+                                states, end)
+    loop.write_end_report(reports / f"{prefix}end{found.suffix}.csv", found, ends)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"size: {time.monotonic() - started:.0f} s, {cache.runs} ngspice runs stored "
@@ -161,8 +162,9 @@ def size_all(found, out, reports, schematic=False, reorder=True):
                           + "; ".join(problems))
     if schematic:
         return sizes
-    notes = [f"the loop on extracted netlists: {', '.join(part.name for part in found.loops)} "
-             f"and {stage.name} (reports/{prefix}*.csv), {runner.label(sizes, order)}"]
+    parts = [part.name for part in found.loops] + ([stage.name] if stage else [])
+    notes = [f"the loop on extracted netlists of {found.cell.NAME}: {', '.join(parts)} "
+             f"(reports/{prefix}*.csv), {runner.label(sizes, order)}"]
     found.widths_file.write_text(plan.widths_text(found, sizes, f"{runs.COMMAND}", notes))
     print(f"size: wrote {found.widths_file}")
     kept = tuple(tuple(entry) for entry in getattr(found.cell, "ORDER", ()))

@@ -279,14 +279,36 @@ class StageState:
     netlist: str = ""
 
 
+# how the stage joins its figures, each over its limit, into one objective
+COMBINE = {"largest": max, "sum": sum}
+
+
+def stage_limits(stage, limits=LIMITS):
+    """(gap, jitter) limits in s by corner name; jitter is None for a stage
+    that judges the gap alone."""
+    gaps = gap_limits(stage.rows, limits)
+    jitters = gap_limits(stage.jitter_rows, limits) if stage.jitter_rows else {}
+    if stage.jitter_rows and set(jitters) != set(gaps):
+        raise SizingError(f"the jitter rows {', '.join(stage.jitter_rows)} are not at the "
+                          f"corners of the gap rows")
+    return {name: (gap, jitters.get(name)) for name, gap in gaps.items()}
+
+
 def _stage_state(stage, sizes, tables, limits):
     refused = [result for result in tables.values() if not simulated(result)]
     if refused:
         return refused[0]
     figures = {name: timing.figures(table, stage.first, stage.second)
                for name, table in tables.items()}
-    objective = max(figures[name].gap / limits[name] for name in tables)
-    return StageState(dict(sizes), tables, figures, objective)
+    ratios = []
+    for name in tables:
+        gap, jitter = limits[name]
+        ratios.append(figures[name].gap / gap)
+        if jitter is not None:
+            ratios.append(figures[name].jitter / jitter)
+    if stage.combine not in COMBINE:
+        raise SizingError(f"{stage.name}: no way to combine figures named {stage.combine!r}")
+    return StageState(dict(sizes), tables, figures, COMBINE[stage.combine](ratios))
 
 
 def stage_candidates(plan, stage, sizes):
@@ -329,8 +351,10 @@ def stage_point(runner, stage, bench, corners, sizes, order, base, limits):
 
 def stage_step(plan, stage, runner, corners, start, order, folder, limit=STAGE_ITERATIONS,
                say=print):
-    """Size the output stage towards the gap rows at every corner: keep the
-    one-step change that lowers the larger of the gaps over their limits most.
+    """Size the output stage towards the gap rows at every corner, and the
+    jitter rows where the stage names them: keep the one-step change that
+    lowers the objective most, the largest or the sum of the figures over
+    their limits (stage.combine).
 
     The present widths and every candidate are judged, at each corner, on
     the whole history-complete sequence. On the extracted cell a walk that
@@ -339,7 +363,7 @@ def stage_step(plan, stage, runner, corners, start, order, folder, limit=STAGE_I
     delay or of the largest gap, because the floating nets remember more
     than one state."""
     folder = Path(folder)
-    limits = gap_limits(stage.rows)
+    limits = stage_limits(stage)
     missing = [corner.name for corner in corners if corner.name not in limits]
     if missing:
         raise SizingError(f"no gap row for corner {', '.join(missing)}")
@@ -481,7 +505,7 @@ def end_stage(plan, stage, runner, corners, sizes, order, last, folder):
     """The final point of the stage step run again, with its one-step
     neighbours, on whole runs."""
     folder = Path(folder)
-    limits = gap_limits(stage.rows)
+    limits = stage_limits(stage)
     bench = runner.bench(stage.bench)
     state, walked = stage_point(runner, stage, bench, corners, sizes, order, folder, limits)
     moves = one_step(plan, stage.sized, sizes)

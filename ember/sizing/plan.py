@@ -29,6 +29,8 @@ class Stage:
     rows: tuple          # names of the gap rows, one for each corner
     first: str           # output whose delay less the second's is the gap
     second: str
+    jitter_rows: tuple = ()   # jitter rows, one for each corner, judged beside the gap rows
+    combine: str = "largest"  # of the figures over their limits: 'largest' or 'sum'
 
 
 @dataclass
@@ -42,10 +44,12 @@ class Plan:
     step: float          # um
     largest: dict        # device: widest that the generator draws, um
     loops: list
-    stage: Stage
+    stage: Stage | None  # None for a cell whose loops are all it has
     widths_file: Path    # generated file of the final widths, which the cell source reads
     groups: dict         # name of a dictionary in the widths file: its devices
     schematic_widths: dict = field(default_factory=dict)   # the widths the sources hold
+    held: dict = field(default_factory=dict)   # widths of the file that the plan keeps as they are
+    suffix: str = ""     # of the end check's report, reports/sizing_endSUFFIX.csv
 
     def kind(self, name):
         for entry in self.devices:
@@ -59,10 +63,13 @@ class Plan:
         if len(set(names)) != len(names):
             raise SizingError(f"{self.cell.NAME}: a device is listed twice")
         grouped = [name for group in self.groups.values() for name in group]
-        if sorted(grouped) != sorted(names):
+        if sorted(grouped) != sorted(names + list(self.held)):
             raise SizingError(f"{self.cell.NAME}: the widths file's groups hold "
-                              f"{', '.join(sorted(grouped))}, not every device")
-        for part in [*self.loops, self.stage]:
+                              f"{', '.join(sorted(grouped))}, not every device and held width")
+        if set(self.held) & set(names):
+            raise SizingError(f"{self.cell.NAME}: a held width is of a device that the plan "
+                              f"sizes")
+        for part in [*self.loops, *([self.stage] if self.stage else [])]:
             unknown = sorted(set(part.sized) - set(names))
             if unknown:
                 raise SizingError(f"{part.name} sizes {', '.join(unknown)}, which "
@@ -81,6 +88,7 @@ def widths_text(plan, sizes, command, notes):
     lines = [HEADER.format(command=command),
              f'"""Widths of {plan.cell.NAME} in um, from the sizing loop"""', ""]
     lines += [f"# {note}" for note in notes]
+    sizes = {**plan.held, **sizes}
     for group, names in plan.groups.items():
         lines += ["", f"{group} = {{"]
         row = []

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from ember import cells, tech
+from ember.cells import changed
 from ember.views import cdl, gds, lef
 
 COMMITTED = ("cdl", "lef")
@@ -29,6 +30,11 @@ def main(argv=None):
         (folders["cdl"] / f"{cell.NAME}.cdl").write_text(cdl.text(cell))
         if cell.ROW:
             (folders["lef"] / f"{cell.NAME}.lef").write_text(lef.text(cell, canvas))
+
+    # reference cells beside the tap, in the form that signoff/candidate.toml reads
+    for cell in cells.REFERENCES:
+        print(f"views: {cell.NAME}, into {out / 'reference'}")
+        changed.draw(cell, out / "reference", config=False)
     return 0
 
 

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from ember import template as t
 from ember.benches import decks, history
+from ember.cells import fadb, famir
 from ember.char import CharError, liberty
 from ember.char.grid import NOMINAL
 from ember.views.sheet import figure, function_and_pins, kit_area, specification
@@ -17,6 +18,35 @@ PATTERN_FIGURES = [("sum_max_ps", "Largest S delay", "ps"),
                    ("jitter_ps", "Jitter, larger spread of one output", "ps"),
                    ("history_ps", "Largest spread of one transition over its histories", "ps"),
                    ("power_uw", "Mean power, cell and last driver stages", "uW")]
+
+
+@dataclass
+class Page:
+    """What one adder's page holds beyond the figures that every adder has."""
+    departure: str           # sentence on the one departure from the paper's cell
+    memory: str              # sentence on why delays depend on the states before
+    walk: str = None         # bench of the same adder over the walk, if it runs
+    swing: bool = False      # module1 and chain4_fadb rows
+    cross: str = None        # bench of the current between the input drivers, if it runs
+    benches: tuple = ()      # further benches whose specification rows the page judges
+
+
+PAGES = {
+    fadb.NAME: Page("The restoring stage, two inverters on each core output, is the one "
+                    "departure from cell DB of the paper.",
+                    "Some internal nodes of the cell float, so the delay of a transition "
+                    "depends on the states before it.",
+                    walk="fa64_fadb_walk", swing=True, cross="cross_fadb",
+                    benches=("module1", "chain4_fadb")),
+    famir.NAME: Page("CO leaves the carry gate through three inverters, where the paper's "
+                     "28-transistor mirror adder has one, so that it lands with S, which the "
+                     "sum gate makes only after the carry gate has switched. The two extra "
+                     "inverters are the one departure from the paper's cell.",
+                     "The middle nodes of the series stacks keep their charge from one state "
+                     "to the next, so the delay of a transition depends on the states before "
+                     "it."),
+}
+
 # history spreads and gap bounds that the datasheet lists, largest first
 SPREADS = 5
 GAP_ROWS = 3
@@ -118,9 +148,25 @@ def _bench_rows(found, bench, corner, table, count):
                         f"{corner}") from error
 
 
+def two_state_reports(bench, names, folder=REPORTS):
+    """The reports of make history by corner, or None where it has not run
+    the bench at any corner; a report at only some corners, or one that
+    cannot be read, fails."""
+    paths = {name: history.report_path(folder, bench, name) for name in names}
+    present = [name for name, path in paths.items() if path.exists()]
+    if not present:
+        return None
+    if len(present) != len(paths):
+        lacking = [str(path) for name, path in paths.items() if name not in present]
+        raise CharError(f"make history reports of {bench} stand at {', '.join(present)} but "
+                        f"not at {', '.join(lacking)}")
+    return {name: history.read_report(path) for name, path in paths.items()}
+
+
 def _gap_section(cell, found, names, bench, two_state, kit_two_state):
     """The gap as a bound over one and two states of history, beside the
-    gap seen within one occurrence, and the transitions that set it."""
+    gap seen within one occurrence, and the transitions that set it.
+    two_state is None where make history has not run the cell's bench."""
     lines = ["### Gap over the histories", "",
              "The gap that the specification rows judge is the one-state bound. For each "
              "transition it is the later output's largest delay less the other output's "
@@ -143,10 +189,11 @@ def _gap_section(cell, found, names, bench, two_state, kit_two_state):
     for key, label in (("gap_ps", "Two-state bound (ps)"),
                        ("gap_seen_ps", "Largest gap seen within one occurrence, two-state "
                                        "sequence (ps)")):
-        values = [f"{two_state[name].figures[key]:.1f}" for name in names]
+        values = [f"{two_state[name].figures[key]:.1f}" if two_state else "not run"
+                  for name in names]
         values += [f"{kit_two_state[name].figures[key]:.1f}" for name in names]
         runs = sorted({report.run.split(",")[0] for report in
-                       [*two_state.values(), *kit_two_state.values()]})
+                       [*(two_state or {}).values(), *kit_two_state.values()]})
         lines.append(f"| {label} | " + " | ".join(values) + f" | `make history`, "
                      f"{' and '.join(runs)} |")
 
@@ -167,23 +214,72 @@ def _gap_section(cell, found, names, bench, two_state, kit_two_state):
     return lines
 
 
+def _swing_section(found, names, earlier):
+    """Weak levels inside ember_fadb_1 and the sum at the end of a ripple chain."""
+    lines = ["## Swing", ""]
+    if earlier:
+        lines += [f"The columns before the re-size come from {earlier.run}.", ""]
+    heads = names + ([f"{name}, before the re-size" for name in names] if earlier else [])
+    lines += ["| Figure | " + " | ".join(heads) + " |", "|---|" + "---|" * len(heads)]
+    for bench_name, key, label in [
+            ("module1", "h_low_pct", "Highest settled H with A and B low (% of VDD)"),
+            ("module1", "hb_high_pct", "Lowest settled HB with A and B high (% of VDD)"),
+            ("chain4_fadb", "s4_high_pct", "Lowest high of the fourth sum of a chain "
+                                           "(% of VDD)"),
+            ("chain4_fadb", "s4_low_pct", "Highest low of the fourth sum of a chain "
+                                          "(% of VDD)"),
+            ("chain4_fadb", "chain_ps", "Largest delay to the fourth sum of a chain (ps)")]:
+        values = [f"{figure(found, bench_name, name, key):.1f}" for name in names]
+        if earlier:
+            values += [f"{earlier.value(bench_name, name, key):.1f}" for name in names]
+        lines.append(f"| {label} | " + " | ".join(values) + " |")
+    return lines
+
+
+def _cross_section(found, names, bench):
+    """Current from one input driver to another through the cell, per input state."""
+    lines = ["## Current between the input drivers", "",
+             "A and CI reach source and drain terminals of the core, so a driver can send "
+             "current through the cell into another driver. This current does not pass "
+             "through the cell's VDD, so Liberty leakage leaves it out. The table gives its "
+             "mean over the last nanosecond of a 5 ns hold of each input state, for the way "
+             "into the state that gives the most, and H and HB at the end of the hold. They "
+             "decay from "
+             "their weak levels over hundreds of nanoseconds, so the current falls with them.",
+             "",
+             "| A B CI | " + " | ".join(f"{name}: between drivers (uA), H and HB (% of VDD)"
+                                        for name in names) + " |",
+             "|---|" + "---|" * len(names)]
+    try:
+        states = {name: found[bench][name]["states"] for name in names}
+    except KeyError as error:
+        raise CharError(f"the bench results lack {bench} at {error}") from error
+    for number, entry in enumerate(states[names[0]]):
+        values = [f"{states[name][number]['cross_ua']:.3f}, {states[name][number]['h_pct']:.1f}, "
+                  f"{states[name][number]['hb_pct']:.1f}" for name in names]
+        lines.append(f"| {' '.join(entry['state'])} | " + " | ".join(values) + " |")
+    return lines
+
+
 def _slowest(library, cell, pin, output, table):
     return liberty.nominal(library, cell, pin, output, table, *NOMINAL) * 1000
 
 
 def text(cell, libraries, found, command):
+    if cell.NAME not in PAGES:
+        raise CharError(f"no datasheet plan for the adder {cell.NAME}")
+    page = PAGES[cell.NAME]
     names = list(libraries)
     inputs = [port for port in cell.PORTS if cell.DIRECTIONS[port] == "input"]
     outputs = [port for port in cell.PORTS if cell.DIRECTIONS[port] == "output"]
-    own_benches = [f"fa64_{cell.NAME.split('_')[1]}", "module1", "chain4_fadb"]
+    own_benches = [f"fa64_{cell.NAME.split('_')[1]}", *page.benches]
     earlier = before_resize().get(cell.NAME)
     lines = [f"<!-- Written by `{command}` from the Liberty of `make lib` and the runs of "
              "`make benches`; do not edit. -->", "",
              f"# {cell.NAME}", "",
              f"{cell.TITLE}. It replaces the kit adder netlist that Yosys and ABC make on "
              "sg13g2_stdcell (sg13g2_inv_1, sg13g2_nand2_1, two sg13g2_xnor2_1 and "
-             "sg13g2_o21ai_1). The restoring stage, two inverters on each core output, is the "
-             "one departure from cell DB of the paper.", "",
+             f"sg13g2_o21ai_1). {page.departure}", "",
              *function_and_pins(cell, libraries)]
 
     area = cell.WIDTH * t.ROW_HEIGHT
@@ -213,14 +309,12 @@ def text(cell, libraries, found, command):
               "the 50 % crossing of a reference copy of the last input's driver to the last "
               "50 % crossing of the output, so pulses count. The kit adder netlist runs "
               "through the same bench.", "",
-              "Some internal nodes of the cell float, so the delay of a transition depends "
-              "on the states before it. The inputs therefore run through a sequence of "
+              f"{page.memory} The inputs therefore run through a sequence of "
               f"{len(decks.decks()[bench].bench.walk)} states in which every run of three "
               "states appears once, so that every transition follows every state, and each "
               "figure is taken over every occurrence.", "",
               *_figure_table(cell, found, names, bench, "fa64_kit")]
-    two_state = {name: history.read_report(history.report_path(REPORTS, bench, name))
-                 for name in names}
+    two_state = two_state_reports(bench, names)
     kit_two_state = {name: history.read_report(history.report_path(REPORTS, "fa64_kit", name))
                      for name in names}
     lines += ["", *_gap_section(cell, found, names, bench, two_state, kit_two_state)]
@@ -229,10 +323,12 @@ def text(cell, libraries, found, command):
                   f"{earlier.run}, beside those of this build (re-sized by the "
                   "sizing loop on extracted netlists):", "",
                   *_earlier_table(earlier, found, names, bench)]
-    lines += ["", "The same figures over a pattern that takes each transition once, in one "
-              "order, show how much of them only the full history reveals.", "",
-              *_figure_table(cell, found, names, f"{bench}_walk", "fa64_kit_walk", history=False),
-              "", f"The largest history spreads of {cell.NAME}, {SPREADS} at each corner, each "
+    if page.walk:
+        lines += ["", "The same figures over a pattern that takes each transition once, in "
+                  "one order, show how much of them only the full history reveals.", "",
+                  *_figure_table(cell, found, names, page.walk, "fa64_kit_walk",
+                                 history=False)]
+    lines += ["", f"The largest history spreads of {cell.NAME}, {SPREADS} at each corner, each "
               "with the state "
               "before the transition that gives its smallest and its largest delay:", "",
               "| Corner | Transition (A B CI) | Output | Smallest (ps), after | "
@@ -244,46 +340,16 @@ def text(cell, libraries, found, command):
                          f"{row['most_ps']:.1f}, {row['most_history']} | "
                          f"{row['spread_ps']:.1f} |")
 
-    lines += ["", "## Swing", ""]
-    if earlier:
-        lines += [f"The columns before the re-size come from {earlier.run}.", ""]
-    heads = names + ([f"{name}, before the re-size" for name in names] if earlier else [])
-    lines += ["| Figure | " + " | ".join(heads) + " |", "|---|" + "---|" * len(heads)]
-    for bench_name, key, label in [
-            ("module1", "h_low_pct", "Highest settled H with A and B low (% of VDD)"),
-            ("module1", "hb_high_pct", "Lowest settled HB with A and B high (% of VDD)"),
-            ("chain4_fadb", "s4_high_pct", "Lowest high of the fourth sum of a chain "
-                                           "(% of VDD)"),
-            ("chain4_fadb", "s4_low_pct", "Highest low of the fourth sum of a chain "
-                                          "(% of VDD)"),
-            ("chain4_fadb", "chain_ps", "Largest delay to the fourth sum of a chain (ps)")]:
-        values = [f"{figure(found, bench_name, name, key):.1f}" for name in names]
-        if earlier:
-            values += [f"{earlier.value(bench_name, name, key):.1f}" for name in names]
-        lines.append(f"| {label} | " + " | ".join(values) + " |")
-
-    lines += ["", "## Current between the input drivers", "",
-              "A and CI reach source and drain terminals of the core, so a driver can send "
-              "current through the cell into another driver. This current does not pass "
-              "through the cell's VDD, so Liberty leakage leaves it out. The table gives its "
-              "mean over the last nanosecond of a 5 ns hold of each input state, for the way "
-              "into the state that gives the most, and H and HB at the end of the hold. They "
-              "decay from "
-              "their weak levels over hundreds of nanoseconds, so the current falls with them.",
-              "",
-              "| A B CI | " + " | ".join(f"{name}: between drivers (uA), H and HB (% of VDD)"
-                                         for name in names) + " |",
-              "|---|" + "---|" * len(names)]
-    try:
-        states = {name: found["cross_fadb"][name]["states"] for name in names}
-    except KeyError as error:
-        raise CharError(f"the bench results lack cross_fadb at {error}") from error
-    for number, entry in enumerate(states[names[0]]):
-        values = [f"{states[name][number]['cross_ua']:.3f}, {states[name][number]['h_pct']:.1f}, "
-                  f"{states[name][number]['hb_pct']:.1f}" for name in names]
-        lines.append(f"| {' '.join(entry['state'])} | " + " | ".join(values) + " |")
+    if page.swing:
+        lines += ["", *_swing_section(found, names, earlier)]
+    if page.cross:
+        lines += ["", *_cross_section(found, names, page.cross)]
 
     lines += ["", *specification(cell, own_benches, found, names, area, two_state)]
+    if two_state is None:
+        lines += ["", f"`make history` has not run {bench} on this cell yet, so this page "
+                  "gives no two-state bound, and the gap rows above are judged by the "
+                  "one-state bound alone."]
     lines += ["", "## Source of the figures", "",
               "The pin capacitances and the delays from Liberty come from the files that "
               "`make lib` writes. Every other figure comes from `make benches`, which runs the "

@@ -50,6 +50,18 @@ def ember_fadb_1() -> gf.Component:
 
 
 @gf.cell
+def ember_famir_1() -> gf.Component:
+    """Full adder, mirror adder with the carry output matched to the sum."""
+    return _draw("ember_famir_1")
+
+
+@gf.cell
+def ember_famir_plain() -> gf.Component:
+    """The 28-transistor mirror adder, drawn for comparison."""
+    return _draw("ember_famir_plain")
+
+
+@gf.cell
 def ember_latp_1() -> gf.Component:
     """Positive latch, clocked-inverter input."""
     return _draw("ember_latp_1")
@@ -57,7 +69,7 @@ def ember_latp_1() -> gf.Component:
 
 @gf.cell
 def ember_edge() -> gf.Component:
-    """Row-end and two-row array of the inverter and the adder."""
+    """Row-end and two-row array of the inverter and both adders."""
     return _draw("ember_edge")
 
 
@@ -68,8 +80,9 @@ def ember_edge_latch() -> gf.Component:
 
 
 FACTORIES = {factory.__name__: factory for factory in (ember_inv_1, ember_tap, ember_fadb_core,
-                                                       ember_fadb_1, ember_latp_1, ember_edge,
-                                                       ember_edge_latch)}
+                                                       ember_fadb_1, ember_famir_1,
+                                                       ember_famir_plain, ember_latp_1,
+                                                       ember_edge, ember_edge_latch)}
 
 
 def component(name):

@@ -11,13 +11,14 @@ RESULTS = ROOT / "build" / "benches" / "figures.json"
 LIMITS = [ROOT / "signoff" / "central.limits.toml", ROOT / "signoff" / "ember.limits.toml"]
 
 
+@pytest.mark.parametrize("bench", ["fa64_fadb", "fa64_famir"])
 @pytest.mark.parametrize("config", ["central", "ember"])
-def test_fa64_jitter_agrees_with_signoff(config):
+def test_fa64_jitter_agrees_with_signoff(config, bench):
     report = ROOT / "build" / "signoff" / config / "report.json"
-    theirs = agree.signoff_figures(report, "fa64_fadb.jitter_ps", LIMITS)
-    own = agree.own_figures(RESULTS, "fa64_fadb", "jitter_ps")
+    theirs = agree.signoff_figures(report, f"{bench}.jitter_ps", LIMITS)
+    own = agree.own_figures(RESULTS, bench, "jitter_ps")
     for corner, value in sorted(theirs.items()):
         limit = agree.tolerance(own[corner], value)
-        print(f"{config}, {corner}: make benches {own[corner]:.2f} ps, signoff {value:.2f} ps, "
-              f"within {limit:.2f} ps")
+        print(f"{config}, {bench} at {corner}: make benches {own[corner]:.2f} ps, signoff "
+              f"{value:.2f} ps, within {limit:.2f} ps")
         assert agree.agrees(own[corner], value)

@@ -28,15 +28,17 @@ Run `make` from the repository root. On a fresh checkout it first sets up its ow
 
 `make` then writes every view into `build/` and leaves the committed views alone. It draws the cells, extracts them with `signoff extract`, characterises them in ngspice at the tt and ss corners (`make lib`), characterises the nearest kit cells (sg13g2_inv_1, sg13g2_buf_1, sg13g2_mux2_1 and sg13g2_dlhq_1) with the same code at both corners (`make kitref`), runs the latch bench at the slew and load where each latch's Liberty gives its largest clock-to-Q mismatch (`make grid`), runs the adder and latch benches on the extracted netlists (`make benches`), and writes the datasheets (`make datasheets`). Each stage prints its wall time, and characterisation also prints its run count and CPU time. A stage runs again only when its inputs change, and `make clean` starts over. The Characterisation page under `doc/` gives the tables and their definitions.
 
-`make size` runs the sizing loop of ember_fadb_1 on the extracted layout of every candidate: each candidate is drawn into a folder of its own, checked in signoff's drc, extracted with `signoff extract` through `signoff/candidate.toml` and checked for its widths before it is simulated. It writes its trajectories to `reports/sizing_*.csv` and the final widths to `ember/cells/fadb_widths.py`, which the cell sources read, and fails without writing widths if its end check finds a better neighbour. The run that wrote the reports took 2493 s on 8 cores, with 89 of its runs from the cache of two earlier attempts that were stopped. In all, the two loops with their end checks took about 33 minutes, and the restoring-stage step with its end check about 33 more. It resumes from its cache in `build/sizing/cache/` after a stop. `make size SIZE=--schematic` runs the paper's loop on schematics instead. Neither `make`, `make check` nor CI runs it. The Sizing page under `doc/` describes it.
+`make size` runs the sizing loop of ember_fadb_1 (or of the cell named by `SIZE_CELL`) on the extracted layout of every candidate: each candidate is drawn into a folder of its own, checked in signoff's drc, extracted with `signoff extract` through `signoff/candidate.toml` and checked for its widths before it is simulated. It writes its trajectories to `reports/sizing_*.csv` and the final widths to `ember/cells/fadb_widths.py`, which the cell sources read, and fails without writing widths if its end check finds a better neighbour. The run that wrote the reports took 2493 s on 8 cores, with 89 of its runs from the cache of two earlier attempts that were stopped. In all, the two loops with their end checks took about 33 minutes, and the restoring-stage step with its end check about 33 more. It resumes from its cache in `build/sizing/cache/` after a stop. `make size SIZE=--schematic` runs the paper's loop on schematics instead. The mirror adder takes two runs: `make size SIZE_CELL=ember_famir_plain` runs the paper's loop on the 28-transistor mirror adder and `make size SIZE_CELL=ember_famir_1` then sizes the three carry inverters of ember_famir_1. Both write `ember/cells/famir_widths.py`. On 8 cores, shared with other runs, the loop took 3,976 s and the stage step 968 s, with 24 of its runs from the cache of a first attempt that judged the largest of its figures and was stopped after about 23 minutes. Neither `make`, `make check` nor CI runs it. The Sizing page under `doc/` describes it.
 
 `.venv/bin/python -m ember.benches.latch_sizing` draws, extracts and measures the sizings of ember_latp_1 that the Sizing page lists and writes them to `reports/sizing_latp.csv`. It needs the extracted sg13g2_dlhq_1 that `make` writes, and neither `make`, `make check` nor CI runs it.
 
 `.venv/bin/python -m ember.cells.changed` draws every change of one drain, gate or source of ember_latp_1 and ember_fadb_1, runs signoff's drc and lvs on each change that the generators draw, and writes the counts and the drawn changes to `reports/changed_netlists.csv`. It took about three minutes on four workers, and neither `make`, `make check` nor CI runs it. The section Changed netlists of the Row template page under `doc/` describes what the generators refuse.
 
-`make place` runs the placement search for short nets of ember_fadb_1 (`python -m ember.place ember_fadb_1`, which takes the cell from the library and the search from `ember/layout/placement.py`) and writes its order of device groups to `ember/cells/fadb_order.py`, which the cell then draws. It takes about a minute, and neither `make`, `make check` nor CI runs it, so a rebuild always draws the committed order. The section Device groups and the placement search of the Row template page under `doc/` describes it.
+`make place` runs the placement search for short nets of ember_fadb_1, ember_famir_1 and ember_famir_plain (`python -m ember.place CELL`, which takes the cell from the library and the search from `ember/layout/placement.py`) and writes each cell's order of device groups to `ember/cells/CELL_order.py` (for example `fadb_order.py`), which the cell then draws. It takes about a minute, and neither `make`, `make check` nor CI runs it, so a rebuild always draws the committed order. The section Device groups and the placement search of the Row template page under `doc/` describes it.
 
-`make history` runs the adder benches fa64_fadb and fa64_kit over a sequence of 4,099 states in which every run of four input states appears once, so that every transition follows every pair of states, at tt and ss. Each run goes whole in one ngspice process, and as many run side by side as the available memory holds by the peak of the same bench in `make benches`. It writes `reports/history_BENCH_CORNER.csv`, which names the digests of the extracted netlists and the deck it ran on, and a test fails when those differ from the build's, so you must run it again after you change an adder or its bench. The run that wrote the committed reports took 1,811 s on 8 cores, four runs side by side, each peaking at about 258 MB, and neither `make`, `make check` nor CI runs it. The section The gap over the histories of the Benches and figures page under `doc/` describes it.
+`make history` runs the adder benches fa64_fadb, fa64_famir and fa64_kit over a sequence of 4,099 states in which every run of four input states appears once, so that every transition follows every pair of states, at tt and ss. Each run goes whole in one ngspice process, and as many run side by side as the available memory holds by the peak of the same bench in `make benches`. It writes `reports/history_BENCH_CORNER.csv`, which names the digests of the extracted netlists and the deck it ran on, and a test fails when those differ from the build's, so you must run it again after you change an adder or its bench. The run that wrote the committed reports of fa64_fadb and fa64_kit took 1,811 s on 8 cores, four runs side by side, each peaking at about 258 MB. fa64_famir has no report yet, so its test fails until `make history` runs on the sized cell. Neither `make`, `make check` nor CI runs it. The section The gap over the histories of the Benches and figures page under `doc/` describes it.
+
+`make adders` writes the tables of the Adder comparison page under `doc/` (`doc/adders_figures.rst`) from the results of `make benches`, with the commit of the run that made each column. It takes about a second, and neither `make`, `make check` nor CI runs it, so you must run it and commit the tables after you change an adder. A test fails when the committed tables differ from the figures of the build.
 
 `make wiring` reads the extracted netlist of each logic and latch cell and writes `reports/wiring_CELL.csv`, with the wiring capacitance, the zero-bias junction capacitance and the gate count of each net. It runs in about a second after the extraction, and neither `make`, `make check` nor CI runs it. The page Wiring and junction load under `doc/` gives the formula and its check against ngspice.
 
@@ -70,5 +72,5 @@ CI runs `bash .ci/run` from the repository root. The script installs any missing
 | `datasheets/` | committed datasheets, one per characterised cell |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests with their inputs, fixtures and planted faults |
-| `doc/` | design documents: the cell template, ember_fadb_1, ember_latp_1, sizing, benches, characterisation, wiring and junction load, and the design review |
+| `doc/` | design documents: the cell template, ember_fadb_1, ember_famir_1, ember_latp_1, the adder comparison, sizing, benches, characterisation, wiring and junction load, and the design review |
 | `build/` | everything built, such as GDS, extracted netlists and sign-off reports, never committed |
