@@ -391,13 +391,19 @@ their figures are the review's, not this project's runs.
      - The plain 28-transistor mirror adder, resized, had a gap of 84 to
        100 ps at tt against the 60 ps row, because its sum waits for the
        inverted carry while CO leaves after one inverter.
-     - ember_famir_1 takes CO through three inverters; the plain cell is
-       measured beside it as the paper's reference.
-     - ember_famir_1 and fa64_famir are not built yet. Pending rows:
-       ``library:cell:ember_famir_1``, ``library:bench:fa64_famir``, and
-       ``central:spec:famir_gap_tt``, ``central:spec:famir_gap_ss``,
-       ``central:spec:famir_jitter_tt`` and ``central:spec:famir_jitter_ss``
-       with their ``ember`` twins.
+     - ember_famir_1 takes CO through three inverters (MI3 to MI8), sized
+       by the stage step of ``make size SIZE_CELL=ember_famir_1`` against
+       the gap and jitter rows. The paper's cell is drawn beside it as
+       ember_famir_plain, with the same sizes and one inverter on each
+       output, and measured by fa64_famir_plain.
+     - fa64_famir at tt and ss in both sign-off configurations. In
+       ``make benches`` of 0aba456 the three inverters took the gap of the
+       paper's cell from 129.6 to 75.8 ps at tt and from 217.7 to 128.0 ps
+       at ss, still over both rows, and the jitter stayed at 203.9 and
+       331.3 ps (207.9 and 347.8 ps for the paper's cell). The four famir
+       rows stand on the pending list with these figures.
+       The four figures and the plain cell's stand on the Adder comparison
+       page.
 
 Findings of probes after the first adder
 ----------------------------------------
@@ -492,7 +498,15 @@ sizing loop on extracted netlists) was made by reading.
        generator's message and not simulated, and one that fails signoff's
        drc as ``no draw`` (``tests/test_sizing_extracted.py`` draws MM1 past
        its row). Every device up to its largest width fits the 28 sites,
-       so the sizing run recorded no ``no fit``.
+       so the sizing run recorded no ``no fit``. ember_famir_1 does not fit 28 sites:
+       at the generator's fixed 0.39 um pitch from a gate to its node, its
+       32 devices need 32 sites (15.21 um of rows in 15.36 um), and the
+       area goal stands on the pending list with 51.61 um2. The plain
+       28-transistor cell fits 28 sites. The mirror's loop and stage step
+       kept every device within its row (the widest is MC9, 0.71 um of
+       0.90 um), so no device is drawn as fingers, and the probe's 1.2 and
+       1.8 um carry devices were not drawn. Neither sizing run recorded a
+       ``no fit``.
    * - DR-25
      - high
      - A placement search run afresh for every candidate, or run again in CI
@@ -937,3 +951,67 @@ and the budgets (DR-39 to DR-44).
        peaked at 91 to 92 MB, and in ``make history`` of the same commit one
        order-4 run at 257 to 258 MB, four side by side (the command had
        expected at most 732 MB each and had room for more).
+
+Findings while drawing the mirror adder
+---------------------------------------
+
+These rows come from drawing, checking and sizing ember_famir_1 in this
+project's own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 30 26 26
+
+   * - Item
+     - Severity
+     - Finding
+     - Fix
+     - Covered by
+   * - M-1
+     - high
+     - The first drawing of ember_famir_1 failed signoff's drc (M1.b and
+       M1.e). An output pin sits on its node column and reaches the nearest
+       Metal2 track on Metal1, and where that track lay towards the next
+       column the Metal1 came within 0.13 um of the column's metal. The
+       placement search knew nothing of it.
+     - The search takes a refusal from the cell (``refuse`` of the
+       placement spec). The mirror refuses an order whose output pin would
+       reach towards a gate column, or more than 0.145 um towards a node
+       across a diffusion break. ember_fadb_1 draws its pins the same way
+       and passes drc in its present order, but its search does not call
+       the check.
+     - ``tests/test_mirror.py`` (cases just inside and just past the limit,
+       on both sides, and at the cell ends) and ``tests/test_placement.py``;
+       signoff's drc on ember_famir_1 and ember_edge.
+   * - M-2
+     - medium
+     - Few orders of the mirror's groups route. A, B and CI run across most
+       of the cell, and the inner nodes of a parallel group take two more
+       tracks where it stands, so the channel's six Metal2 heights are full.
+       The search from random starts found no order that routes in 32 sites.
+     - The cell gives the search its start order (``START``), which shares
+       the SB column of the two sum groups and brings COB from the carry
+       side only.
+     - ``tests/test_mirror.py`` draws the start order with every pin.
+   * - M-3
+     - high
+     - The paper's loop sizes for the power-delay product, and on the plain
+       mirror it stopped with small devices. The cell is slower and has more
+       jitter than the kit adder netlist (in ``make benches`` of 0aba456 a
+       largest sum delay of 360.7 against 222.3 ps and a jitter of 203.9
+       against 151.5 ps at tt). A stage objective that took the largest of
+       the four figures over their limits was set by the jitter at ss,
+       which the carry inverters barely move: in the first attempt it went
+       from 2.8979 to 2.8903 over three iterations, and the attempt was
+       stopped.
+     - The mirror's stage step adds the four figures over their limits, so
+       that a lower gap counts while the jitter stays. Whether widening the
+       carry gate pays was not tried (``library:sizing:famir_carry_gate``).
+     - ``tests/test_famir_sizing.py``; ``reports/sizing_famir_stage.csv``.
+   * - M-4
+     - low
+     - ``make lib`` failed at ss with every mirror device at 0.31 um: S did
+       not settle within 2 % of the rail into 75 fF in the 1.5 ns window.
+     - ember_famir_1 takes a 3 ns window.
+     - ``make lib`` at tt and ss; signoff's liberty and arcs checks.
+

@@ -229,7 +229,12 @@ sorts first is kept, so an order and its mirror image, which tie, always give
 the same choice. The search is a steepest descent from random starts, with
 seed 1 and a limit of 20,000 looks at an order (a look at an order seen
 before counts too). Each move mirrors one group's rows, swaps two groups or
-moves one group. ``tests/test_placement.py`` works the objective of a small
+moves one group. A cell can also refuse an order that its drawing cannot
+take: the mirror adders refuse one in which an output pin's Metal1, on its
+way to the nearest Metal2 track, would come too close to the next column.
+A cell can give the search its first start (``START`` in
+``ember/cells/famir.py``), which the random starts then follow.
+``tests/test_placement.py`` works the objective of a small
 case by hand, and holds a tie, a better order found second and the fit at 28
 and 29 sites.
 

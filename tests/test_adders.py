@@ -8,24 +8,13 @@ import pytest
 from ember.benches import BenchError, figures, history
 from ember.cells import famir
 from ember.char import CharError
-from ember.sizing import timing
 from ember.views import adder_sheet, adders
+from test_gap_bound import gap_table as table
 
 ROOT = Path(__file__).parent.parent
 RESULTS = ROOT / "build" / "benches" / "figures.json"
-INPUTS = ["A", "B", "CI"]
 UP, DOWN = ((0, 0, 0), (0, 0, 1)), ((0, 0, 1), (0, 0, 0))
 BENCHES = ("fa64_fadb", "fa64_famir", "fa64_famir_plain", "fa64_kit")
-
-
-def table(rows):
-    """A Table from (transition, history, S in ps or None, CO in ps or None)."""
-    steps = []
-    for number, (transition, history, sum_delay, carry_delay) in enumerate(rows, start=1):
-        delays = {"S": None if sum_delay is None else sum_delay * 1e-12,
-                  "CO": None if carry_delay is None else carry_delay * 1e-12}
-        steps.append(timing.Step(number, *transition, 0.0, delays, set(), history))
-    return timing.Table(INPUTS, ["S", "CO"], steps, 1e-6)
 
 
 # worst cases

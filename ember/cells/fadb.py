@@ -207,11 +207,8 @@ def draw(canvas, subcells):
             track = tracks[-1]
         else:
             track = min(tracks, key=lambda track: abs(track - x))
-        bottom = measured[(index, 0)][0]
-        top = measured[(index, 1)][1]
-        half = p.via1_landing(track, 0)[2] - track
-        p.pin(canvas, net, (p.snap(min(x - channel.STUB / 2, track - half)), bottom,
-                            p.snap(max(x + channel.STUB / 2, track + half)), top))
+        p.pin(canvas, net, channel.node_pin_box(x, track, measured[(index, 0)][0],
+                                                measured[(index, 1)][1]))
 
     # probe labels on the core nets
     for net in LABELS:

@@ -198,11 +198,8 @@ def draw(cell, canvas):
         index = plan.pins[net]
         x = slots[index].x
         track = output_track(cell, x)
-        bottom = measured[(index, 0)][0]
-        top = measured[(index, 1)][1]
-        half = p.via1_landing(track, 0)[2] - track
-        p.pin(canvas, net, (p.snap(min(x - channel.STUB / 2, track - half)), bottom,
-                            p.snap(max(x + channel.STUB / 2, track + half)), top))
+        p.pin(canvas, net, channel.node_pin_box(x, track, measured[(index, 0)][0],
+                                                measured[(index, 1)][1]))
 
     # inputs over the poly contacts of their gate columns
     for net in INPUTS:

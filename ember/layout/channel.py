@@ -602,6 +602,14 @@ def draw_tracks(canvas, spans, assignment, tracks):
         canvas.metal2.setdefault(net_of(track), []).append(box)
 
 
+def node_pin_box(x, track, bottom, top):
+    """Metal1 of an output pin on a node column at x, from bottom to top,
+    reaching out to the Via1 landing of the Metal2 track at x = track."""
+    half = p.via1_landing(track, 0)[2] - track
+    return (p.snap(min(x - STUB / 2, track - half)), bottom,
+            p.snap(max(x + STUB / 2, track + half)), top)
+
+
 def gate_pin_box(x, track=None):
     """Metal1 of an input pin on a gate column: a Via1 landing wide, over
     every Metal1 track crossing that a Via1 may take between the rails, so

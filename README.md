@@ -36,7 +36,7 @@ Run `make` from the repository root. On a fresh checkout it first sets up its ow
 
 `make place` runs the placement search for short nets of ember_fadb_1, ember_famir_1 and ember_famir_plain (`python -m ember.place CELL`, which takes the cell from the library and the search from `ember/layout/placement.py`) and writes each cell's order of device groups to `ember/cells/CELL_order.py` (for example `fadb_order.py`), which the cell then draws. It takes about a minute, and neither `make`, `make check` nor CI runs it, so a rebuild always draws the committed order. The section Device groups and the placement search of the Row template page under `doc/` describes it.
 
-`make history` runs the adder benches fa64_fadb, fa64_famir and fa64_kit over a sequence of 4,099 states in which every run of four input states appears once, so that every transition follows every pair of states, at tt and ss. Each run goes whole in one ngspice process, and as many run side by side as the available memory holds by the peak of the same bench in `make benches`. It writes `reports/history_BENCH_CORNER.csv`, which names the digests of the extracted netlists and the deck it ran on, and a test fails when those differ from the build's, so you must run it again after you change an adder or its bench. The run that wrote the committed reports of fa64_fadb and fa64_kit took 1,811 s on 8 cores, four runs side by side, each peaking at about 258 MB. fa64_famir has no report yet, so its test fails until `make history` runs on the sized cell. Neither `make`, `make check` nor CI runs it. The section The gap over the histories of the Benches and figures page under `doc/` describes it.
+`make history` runs the adder benches fa64_fadb, fa64_famir and fa64_kit over a sequence of 4,099 states in which every run of four input states appears once, so that every transition follows every pair of states, at tt and ss. Each run goes whole in one ngspice process, and as many run side by side as the available memory holds by the peak of the same bench in `make benches`. It writes `reports/history_BENCH_CORNER.csv`, which names the digests of the extracted netlists and the deck it ran on, and a test fails when those differ from the build's, so you must run it again after you change an adder or its bench. The run that wrote the committed reports of fa64_fadb and fa64_kit took 1,811 s on 8 cores, four runs side by side, each peaking at about 258 MB. The reports of fa64_famir come from the recipe of `make history` for that bench alone (`.venv/bin/python -m ember.benches.history --out build --reports reports --only fa64_famir`), two runs side by side, which took 2,141 s, each peaking at 259 MB. Neither `make`, `make check` nor CI runs it. The section The gap over the histories of the Benches and figures page under `doc/` describes it.
 
 `make adders` writes the tables of the Adder comparison page under `doc/` (`doc/adders_figures.rst`) from the results of `make benches`, with the commit of the run that made each column. It takes about a second, and neither `make`, `make check` nor CI runs it, so you must run it and commit the tables after you change an adder. A test fails when the committed tables differ from the figures of the build.
 

@@ -67,8 +67,8 @@ The gap that the specification rows judge is the one-state bound. For each trans
 |---|---|---|---|---|---|
 | One-state bound (ps) | 75.8 | 128.0 | 117.2 | 192.8 | `make benches` of this build |
 | Largest gap seen within one occurrence (ps) | 75.8 | 128.0 | 117.1 | 192.7 | `make benches` of this build |
-| Two-state bound (ps) | not run | not run | 117.4 | 193.3 | `make history`, commit 0367179 |
-| Largest gap seen within one occurrence, two-state sequence (ps) | not run | not run | 117.3 | 193.2 | `make history`, commit 0367179 |
+| Two-state bound (ps) | 75.8 | 128.6 | 117.4 | 193.3 | `make history`, commit 0367179 and commit 0aba456-dirty |
+| Largest gap seen within one occurrence, two-state sequence (ps) | 75.8 | 128.0 | 117.3 | 193.2 | `make history`, commit 0367179 and commit 0aba456-dirty |
 
 The transitions of ember_famir_1 with the largest one-state bound, 3 at each corner. Each names the step of the sequence and the state before it for the occurrence of the later output's largest delay and for that of the other output's smallest:
 
@@ -101,12 +101,12 @@ The largest history spreads of ember_famir_1, 5 at each corner, each with the st
 | Row | Figure | Corner | Limit | Measured | |
 |---|---|---|---|---|---|
 | famir_gap_tt | fa64_famir.gap_ps | tt | at most 60 ps | 75.8 | missed |
+| famir_gap_tt, two-state bound | fa64_famir.gap_ps of `make history` | tt | at most 60 ps | 75.8 | missed |
 | famir_gap_ss | fa64_famir.gap_ps | ss | at most 95 ps | 128.0 | missed |
+| famir_gap_ss, two-state bound | fa64_famir.gap_ps of `make history` | ss | at most 95 ps | 128.6 | missed |
 | famir_jitter_tt | fa64_famir.jitter_ps | tt | at most 75 ps | 203.9 | missed |
 | famir_jitter_ss | fa64_famir.jitter_ps | ss | at most 115 ps | 331.3 | missed |
 | goal | ember_famir_1.area_um2 | all | at most 45.16 | 51.61 | missed |
-
-`make history` has not run fa64_famir on this cell yet, so this page gives no two-state bound, and the gap rows above are judged by the one-state bound alone.
 
 ## Source of the figures
 
