@@ -78,10 +78,10 @@ Figures at tt
      - 100 to 110, S 343.2 ps after 111 (step 468) against 000 to 111, S 135.3 ps after 010 (step 155)
      - 111 to 101, S 222.3 ps after 000 (step 162) against 010 to 101, S 70.8 ps after 101 (step 352)
    * - Run
-     - ``make benches`` of commit 0aba456 with uncommitted changes
-     - ``make benches`` of commit 0aba456 with uncommitted changes
-     - ``make benches`` of commit 0aba456 with uncommitted changes
-     - ``make benches`` of commit 0aba456 with uncommitted changes
+     - ``make benches`` of commit cdf1a9d
+     - ``make benches`` of commit cdf1a9d
+     - ``make benches`` of commit cdf1a9d
+     - ``make benches`` of commit cdf1a9d
 
 Figures at ss
 ~~~~~~~~~~~~~
@@ -161,7 +161,7 @@ Figures at ss
      - 100 to 110, S 572.1 ps after 111 (step 468) against 000 to 111, S 224.3 ps after 010 (step 155)
      - 111 to 101, S 358.1 ps after 000 (step 162) against 010 to 101, S 114.4 ps after 101 (step 352)
    * - Run
-     - ``make benches`` of commit 0aba456 with uncommitted changes
-     - ``make benches`` of commit 0aba456 with uncommitted changes
-     - ``make benches`` of commit 0aba456 with uncommitted changes
-     - ``make benches`` of commit 0aba456 with uncommitted changes
+     - ``make benches`` of commit cdf1a9d
+     - ``make benches`` of commit cdf1a9d
+     - ``make benches`` of commit cdf1a9d
+     - ``make benches`` of commit cdf1a9d
