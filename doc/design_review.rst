@@ -1006,7 +1006,8 @@ project's own runs.
        stopped.
      - The mirror's stage step adds the four figures over their limits, so
        that a lower gap counts while the jitter stays. Whether widening the
-       carry gate pays was not tried (``library:sizing:famir_carry_gate``).
+       carry gate pays was not tried; the four famir rows that it would aim
+       at stand on the pending list.
      - ``tests/test_famir_sizing.py``; ``reports/sizing_famir_stage.csv``.
    * - M-4
      - low
