@@ -23,7 +23,7 @@ CONFIGS = signoff/central.toml signoff/ember.toml signoff/kitref.toml
 timed = @start=$$(date +%s); $(1); status=$$?; \
 	echo "== $(2): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
-.PHONY: all venv place views extract wiring lib kitref grid benches adders history datasheets pictures update-views test agreement signoff check clean size study
+.PHONY: all venv place views extract wiring lib bound kitref grid benches adders history datasheets pictures update-views test agreement signoff check clean size study
 
 all: datasheets
 
@@ -87,6 +87,14 @@ $(STAGES)/lib: $(STAGES)/extract
 	$(call timed,$(PYTHON) -m ember.char --out build,lib)
 	@touch $@
 
+# ember_fadb_1 on slow silicon at the slow supply and the typical temperature,
+# each arc against the default arc of the slow Liberty, into build/bound/
+bound: $(STAGES)/bound
+$(STAGES)/bound: $(STAGES)/lib
+	@echo "== bound"
+	$(call timed,$(PYTHON) -m ember.char.bound --out build,bound)
+	@touch $@
+
 # the nearest kit cells, characterised by the same code on their extracted layouts
 kitref: $(STAGES)/kitref
 $(STAGES)/kitref: $(STAMP) $(SOURCES) signoff/kitref.toml
@@ -128,7 +136,8 @@ history: $(STAGES)/benches
 	$(call timed,$(PYTHON) -m ember.benches.history --out build --reports reports,history)
 
 datasheets: $(STAGES)/datasheets
-$(STAGES)/datasheets: $(STAGES)/lib $(STAGES)/kitref $(STAGES)/grid $(STAGES)/benches
+$(STAGES)/datasheets: $(STAGES)/lib $(STAGES)/bound $(STAGES)/kitref $(STAGES)/grid \
+  $(STAGES)/benches
 	@echo "== datasheets"
 	$(call timed,$(PYTHON) -m ember.views.datasheet --out build,datasheets)
 	@touch $@
