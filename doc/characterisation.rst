@@ -233,6 +233,26 @@ The reference check judges delays and slews only. It reports how far the
 constraints lie from the kit's, whose pass criterion is not published, and
 does not judge them.
 
+Slow silicon at room temperature
+--------------------------------
+
+A block is timed at tt and ss only, so the two libraries must bound each cell
+over the conditions between them. ``make bound`` runs ``python -m
+ember.char.bound``, which characterises ember_fadb_1 on ss silicon at the ss
+supply (1.08 V) and the tt temperature (25 C) with the same decks, at the
+nominal point only, each arc starting from a settled state. Each window lasts
+8 ns, because the slowest sum takes 1.8 ns there, and an output that has not
+settled within it stops the run. The delay of every side state is compared
+with the ss default arc of the same pins and output edge and may exceed it by
+5 % or 2 ps, whichever is larger. The rows go to
+``build/bound/ember_fadb_1.csv``, and ``tests/test_bound.py`` judges them and
+compares one arc with a deck of its own. The other cells are not run through
+this comparison.
+
+The ss Liberty does not bound ember_fadb_1 on slow silicon below 125 C: at
+1.08 V and 25 C, A to S rising with B low and CI high takes 1793.3 ps against
+850.6 ps (``make bound`` on the cells of commit bd5b075).
+
 Checks of the figures
 ---------------------
 

@@ -1016,3 +1016,21 @@ project's own runs.
      - ember_famir_1 takes a 3 ns window.
      - ``make lib`` at tt and ss; signoff's liberty and arcs checks.
 
+Findings on slow silicon at room temperature
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 30 26 26
+
+   * - Item
+     - Severity
+     - Finding
+     - Fix
+     - Covered by
+   * - T-1
+     - high
+     - At ss, 1.08 V and 25 C, ember_fadb_1's sum takes 1793.3 ps against
+       the ss Liberty's 850.6 ps, as H and HB rest nearer mid-rail.
+     - Three sizing attempts reached +82.4 % at best; pending.
+     - ``tests/test_bound.py``; ``library:bound:ember_fadb_1``.

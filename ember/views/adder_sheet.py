@@ -7,7 +7,7 @@ from pathlib import Path
 from ember import template as t
 from ember.benches import decks, history
 from ember.cells import fadb, famir
-from ember.char import CharError, liberty
+from ember.char import CharError, bound, liberty
 from ember.char.grid import NOMINAL
 from ember.views.sheet import figure, function_and_pins, kit_area, specification
 
@@ -265,7 +265,26 @@ def _slowest(library, cell, pin, output, table):
     return liberty.nominal(library, cell, pin, output, table, *NOMINAL) * 1000
 
 
-def text(cell, libraries, found, command):
+def _bound_sentence(cell, rows):
+    """One sentence on the slow Liberty as a bound at the typical temperature."""
+    at, slow = bound.condition()
+    margin = f"{bound.SHARE * 100:g} % or {bound.FLOOR_PS:g} ps"
+    over = [row for row in rows if row.over]
+    if not over:
+        return (f"On slow silicon at {at.vdd:g} V and {at.temp:g} C, every arc of {cell.NAME} "
+                f"lies within {margin} of the {slow.name} default arc (`make bound` of this "
+                "build).")
+    top = bound.worst(rows)
+    return (f"The {slow.name} Liberty does not bound {cell.NAME} on slow silicon below "
+            f"{slow.temp:g} C: at {at.vdd:g} V and {at.temp:g} C, {top.label} takes "
+            f"{top.delay:.1f} ps against {top.liberty:.1f} ps, and {len(over)} of its "
+            f"{len(rows)} arcs exceed the {slow.name} default arc by more than {margin} "
+            "(`make bound` of this build).")
+
+
+def text(cell, libraries, found, command, bounded=None):
+    """The adder's page; bounded holds the rows of make bound, or None for a
+    cell that it does not run."""
     if cell.NAME not in PAGES:
         raise CharError(f"no datasheet plan for the adder {cell.NAME}")
     page = PAGES[cell.NAME]
@@ -274,8 +293,10 @@ def text(cell, libraries, found, command):
     outputs = [port for port in cell.PORTS if cell.DIRECTIONS[port] == "output"]
     own_benches = [f"fa64_{cell.NAME.split('_')[1]}", *page.benches]
     earlier = before_resize().get(cell.NAME)
-    lines = [f"<!-- Written by `{command}` from the Liberty of `make lib` and the runs of "
-             "`make benches`; do not edit. -->", "",
+    runs = "the runs of `make benches`" if bounded is None else \
+        "the runs of `make bound` and `make benches`"
+    lines = [f"<!-- Written by `{command}` from the Liberty of `make lib` and {runs}; "
+             "do not edit. -->", "",
              f"# {cell.NAME}", "",
              f"{cell.TITLE}. It replaces the kit adder netlist that Yosys and ABC make on "
              "sg13g2_stdcell (sg13g2_inv_1, sg13g2_nand2_1, two sg13g2_xnor2_1 and "
@@ -301,6 +322,8 @@ def text(cell, libraries, found, command):
                       f"{_slowest(libraries[name], cell.NAME, pin, output, 'cell_fall'):.1f}"
                       for name in names]
             lines.append(f"| {pin} to {output} | " + " | ".join(values) + " |")
+    if bounded is not None:
+        lines += ["", _bound_sentence(cell, bounded)]
 
     bench = own_benches[0]
     lines += ["", "## Delays in context", "",
@@ -350,10 +373,12 @@ def text(cell, libraries, found, command):
         lines += ["", f"`make history` has not run {bench} on this cell yet, so this page "
                   "gives no two-state bound, and the gap rows above are judged by the "
                   "one-state bound alone."]
+    compared = "" if bounded is None else \
+        ", and the comparison on slow silicon at room temperature from `make bound`"
     lines += ["", "## Source of the figures", "",
               "The pin capacitances and the delays from Liberty come from the files that "
-              "`make lib` writes. Every other figure comes from `make benches`, which runs the "
-              "committed decks in `benches/` in ngspice on the netlists of `signoff extract`, "
-              "both for this cell and for the five kit cells. signoff's spec check runs the same "
-              "decks again.", ""]
+              f"`make lib` writes{compared}. Every other figure comes from `make benches`, "
+              "which runs the committed decks in `benches/` in ngspice on the netlists of "
+              "`signoff extract`, both for this cell and for the five kit cells. signoff's spec "
+              "check runs the same decks again.", ""]
     return "\n".join(lines)

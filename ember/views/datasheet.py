@@ -7,7 +7,7 @@ from pathlib import Path
 
 from ember import cells
 from ember.benches import grid
-from ember.char import CharError, corners, liberty
+from ember.char import CharError, bound, corners, liberty
 from ember.views import adder_sheet, latch_sheet, logic_sheet, sheet
 
 COMMAND = "python -m ember.views.datasheet"
@@ -27,7 +27,9 @@ def page(cell, out, libraries, found, twins):
         return logic_sheet.text(cell, libraries, twins[corner], corner, COMMAND)
     # the adders compare with the kit adder netlist through their benches
     if kind == "logic":
-        return adder_sheet.text(cell, libraries, found, COMMAND)
+        bounded = bound.read(bound.report_path(out, cell.NAME)) \
+            if cell.NAME in bound.CELLS else None
+        return adder_sheet.text(cell, libraries, found, COMMAND, bounded)
     return None
 
 

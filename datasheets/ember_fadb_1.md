@@ -1,4 +1,4 @@
-<!-- Written by `python -m ember.views.datasheet` from the Liberty of `make lib` and the runs of `make benches`; do not edit. -->
+<!-- Written by `python -m ember.views.datasheet` from the Liberty of `make lib` and the runs of `make bound` and `make benches`; do not edit. -->
 
 # ember_fadb_1
 
@@ -42,6 +42,8 @@ The default arc of each pin is the slowest of its side states, at an input slew 
 | B to CO | 298.3 / 381.2 | 486.7 / 615.2 |
 | CI to S | 241.4 / 195.0 | 379.5 / 303.8 |
 | CI to CO | 154.9 / 180.8 | 236.8 / 276.6 |
+
+The ss Liberty does not bound ember_fadb_1 on slow silicon below 125 C: at 1.08 V and 25 C, A to S rising with B low and CI high takes 1793.3 ps against 850.6 ps, and 7 of its 36 arcs exceed the ss default arc by more than 5 % or 2 ps (`make bound` of this build).
 
 ## Delays in context
 
@@ -170,4 +172,4 @@ A and CI reach source and drain terminals of the core, so a driver can send curr
 
 ## Source of the figures
 
-The pin capacitances and the delays from Liberty come from the files that `make lib` writes. Every other figure comes from `make benches`, which runs the committed decks in `benches/` in ngspice on the netlists of `signoff extract`, both for this cell and for the five kit cells. signoff's spec check runs the same decks again.
+The pin capacitances and the delays from Liberty come from the files that `make lib` writes, and the comparison on slow silicon at room temperature from `make bound`. Every other figure comes from `make benches`, which runs the committed decks in `benches/` in ngspice on the netlists of `signoff extract`, both for this cell and for the five kit cells. signoff's spec check runs the same decks again.
