@@ -272,3 +272,21 @@ def test_the_pending_row_gives_the_worst_figure(fadb_rows):
         assert row is not None and said in row
     else:
         assert row is None, f"{KEY} stands on the pending list, but no arc is over"
+
+
+# the datasheet's sentence
+
+def test_the_datasheet_names_the_worst_arc_of_a_miss_and_says_when_none_misses():
+    from ember.cells import fadb
+    from ember.views import adder_sheet
+
+    rows = [bound.Row("A", "S", "!B&CI", "rise", 1793.3, 850.6),
+            bound.Row("CI", "CO", "A&!B", "fall", 280.5, 276.6)]
+    missed = adder_sheet._bound_sentence(fadb, rows)
+    held = adder_sheet._bound_sentence(fadb, rows[1:])
+    print(missed)
+    print(held)
+    assert "does not bound ember_fadb_1 on slow silicon below 125 C" in missed
+    assert "A to S rising with B low and CI high takes 1793.3 ps against 850.6 ps" in missed
+    assert "1 of its 2 arcs" in missed
+    assert "does not bound" not in held and "every arc of ember_fadb_1 lies within" in held
