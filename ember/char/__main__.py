@@ -6,29 +6,12 @@ import time
 import tomllib
 from pathlib import Path
 
-from ember import cells, template as t
-from ember.char import CharError, corners, grid, liberty, run
+from ember import cells
+from ember.char import CharError, corners, liberty, run
 from ember.views import verilog
 
 COMMAND = "python -m ember.char"
-EXTRACTED = Path("build/extracted")
 KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-
-
-def library_targets():
-    found = []
-    for cell in cells.ROW_CELLS:
-        area = cell.WIDTH * t.ROW_HEIGHT
-        netlist = EXTRACTED / f"{cell.NAME}.spice"
-        if cell.KIND == "tap":
-            found.append(run.target(cell.NAME, [], {}, area, netlist, physical=True))
-        else:
-            inputs = [port for port in cell.PORTS if cell.DIRECTIONS[port] == "input"]
-            storage = cell.LATCH if cell.KIND == "latch" else None
-            found.append(run.target(cell.NAME, inputs, cell.FUNCTION, area, netlist,
-                                    settle=getattr(cell, "SETTLE_NS", grid.SETTLE_BASE),
-                                    storage=storage))
-    return found
 
 
 def kit_targets(names):
@@ -53,13 +36,13 @@ def kit_targets(names):
                        "enable": group.attributes.get("enable", ""),
                        "data_in": group.attributes.get("data_in", "")}
         found.append(run.target(name, inputs, functions, float(cell.attributes["area"]),
-                                EXTRACTED / f"{name}.spice", storage=storage))
+                                run.EXTRACTED / f"{name}.spice", storage=storage))
     return found
 
 
 def write_library(out):
     every = corners.load()
-    library = run.characterise(library_targets(), every, out)
+    library = run.characterise(run.library_targets(), every, out)
     folder = Path(out) / "lib"
     folder.mkdir(parents=True, exist_ok=True)
     comment = f"Written by `{COMMAND}` from the cells of ember/cells; do not edit."

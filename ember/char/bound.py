@@ -8,12 +8,10 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from ember import cells, template as t
 from ember.char import CharError, corners, grid, liberty, run
 
 COMMAND = "python -m ember.char.bound"
 CELLS = ("ember_fadb_1",)
-EXTRACTED = Path("build/extracted")
 DELAYS = {"cell_rise": "rise", "cell_fall": "fall"}
 EDGES = {"rise": "rising", "fall": "falling"}
 
@@ -109,11 +107,7 @@ def worst(rows):
     equal ones."""
     if not rows:
         raise CharError("no row to pick the worst from")
-    found = rows[0]
-    for row in rows[1:]:
-        if row.excess > found.excess:
-            found = row
-    return found
+    return max(rows, key=lambda row: row.excess)
 
 
 def text(name, rows, said):
@@ -171,18 +165,15 @@ def measure(names, out, limits=corners.LIMITS):
     at, slow = condition(limits)
     path = Path(out) / "lib" / Path(slow.liberty).name
     library = liberty.read(path)
-    known = {cell.NAME: cell for cell in cells.ROW_CELLS}
+    known = {target.name: target for target in run.library_targets()}
     unknown = sorted(set(names) - set(known))
     if unknown:
         raise CharError(f"no library cell {', '.join(unknown)}")
-    targets = []
-    for name in names:
-        cell = known[name]
-        if cell.KIND != "logic":
-            raise CharError(f"{name}: only logic cells are compared, not a {cell.KIND} cell")
-        inputs = [port for port in cell.PORTS if cell.DIRECTIONS[port] == "input"]
-        targets.append(run.target(name, inputs, cell.FUNCTION, cell.WIDTH * t.ROW_HEIGHT,
-                                  EXTRACTED / f"{name}.spice", settle=SETTLE_NS))
+    targets = [known[name] for name in names]
+    for target in targets:
+        if target.latch or target.physical:
+            raise CharError(f"{target.name}: only logic cells are compared")
+        target.settle = SETTLE_NS
     measured = run.characterise(targets, [at], Path(out) / "bound", slews=(grid.NOMINAL[0],),
                                 loads=(grid.NOMINAL[1],))
     found = {}

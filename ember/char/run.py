@@ -9,10 +9,14 @@ from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
+from ember import cells, template as t
 from ember.char import CharError, grid, liberty, logic, measure, sequential, spice
 from ember.netlist import SUPPLIES
 
 _STATE = re.compile(r"^state (\d+) = (\S+)$")
+
+# the netlists of signoff extract, which Liberty is characterised on
+EXTRACTED = Path("build/extracted")
 
 
 @dataclass
@@ -68,6 +72,23 @@ def target(name, inputs, functions, area, netlist, physical=False, settle=grid.S
                         f"not {', '.join(inputs)}")
     return Target(name, ports, list(inputs), dict(functions), area, Path(netlist), physical,
                   settle, found)
+
+
+def library_targets():
+    """A target for every row cell of the library, on its extracted netlist."""
+    found = []
+    for cell in cells.ROW_CELLS:
+        area = cell.WIDTH * t.ROW_HEIGHT
+        netlist = EXTRACTED / f"{cell.NAME}.spice"
+        if cell.KIND == "tap":
+            found.append(target(cell.NAME, [], {}, area, netlist, physical=True))
+        else:
+            inputs = [port for port in cell.PORTS if cell.DIRECTIONS[port] == "input"]
+            storage = cell.LATCH if cell.KIND == "latch" else None
+            found.append(target(cell.NAME, inputs, cell.FUNCTION, area, netlist,
+                                settle=getattr(cell, "SETTLE_NS", grid.SETTLE_BASE),
+                                storage=storage))
+    return found
 
 
 @dataclass
