@@ -5,10 +5,15 @@ The Liberty files of ember-carry come from the project's own ngspice runs on
 the netlists that ``signoff extract`` writes into ``build/extracted/``, never
 on the schematics. ``make lib`` extracts the cells and runs
 ``python -m ember.char``, which writes one library for each corner of the
-locked limits file ``signoff/central.limits.toml`` into ``build/lib/`` and then
-writes the Verilog views with their path delays. ``make update-views`` copies
+locked limits file ``signoff/central.limits.toml`` (tt at 1.20 V and 25 C, ss
+at 1.08 V and 125 C) into ``build/lib/`` and then writes the Verilog views
+with their path delays. ``make update-views`` copies
 them into ``lib/`` and ``verilog/``, and signoff's rebuilt check holds the
 committed copies to the built ones.
+
+The library is characterised and verified at 25 C and 125 C only. On slow
+silicon at -40 C the sum of ember_fadb_1 fails to settle within a 4 ns clock
+cycle.
 
 The characteriser handles combinational cells and latches. The Liberty of the
 clock gate is not built yet and stands on the pending list as
@@ -48,9 +53,13 @@ Each arc of each cell at each corner is one ngspice process, which sweeps all
 25 points with ``alterparam`` and ``reset``, so that the models are loaded once
 per arc. The input is a straight ramp from rail to rail, which lasts the slew
 divided by 0.6, as in signoff's own runs. The pin rises at 50 ps and falls once
-the output has settled. Each window ends 0.4 ns plus the ramp plus 25 ns per pF
-of load after its edge, and the output must then lie within 2 % of its rail or
-the run stops. A cell that settles slowly sets a longer base than 0.4 ns in its
+the output has settled. Each arc starts from a settled state. After other
+input histories a delay can be longer, by up to the largest history spread
+under Delays in context on each adder's datasheet, and a timer using this
+Liberty does not see that.
+
+Each window ends 0.4 ns plus the ramp plus 25 ns per pF of load after its
+edge, and the output must then lie within 2 % of its rail or the run stops. A cell that settles slowly sets a longer base than 0.4 ns in its
 source (``SETTLE_NS``). ember_fadb_1 takes 1.5 ns, because H and HB settle
 slowly at their weak levels. ember_famir_1 takes 3.0 ns, because its output
 inverters of 0.31 um settle into 75 fF at ss with a time constant of 0.68 ns
@@ -370,32 +379,11 @@ also close to the stored value. The sum grows to 119 ps for rising D at slow
 GATE edges, where the kit's criterion appears to be stricter than this one.
 
 The constraints of ember_latp_1 at the middle point of their tables (both
-slews 0.2 ns), which the Verilog view holds, are:
+slews 0.2 ns), which the Verilog view holds, are on its datasheet, which is
+written from the Liberty.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 50 25 25
-
-   * - Constraint
-     - tt (ps)
-     - ss (ps)
-   * - Setup of rising D to falling GATE
-     - -27.2
-     - -25.2
-   * - Setup of falling D to falling GATE
-     - 87.5
-     - 138.3
-   * - Hold of rising D after falling GATE
-     - 48.9
-     - 56.4
-   * - Hold of falling D after falling GATE
-     - -65.3
-     - -96.9
-   * - Minimum width of GATE high
-     - 214.0
-     - 292.3
-
-Setup and hold of one edge add up to about 22 ps, which is the time in which a
-hold-side data edge still moves Q by more than 10 % of the supply. The input
-nMOS of the clocked inverter turns off only when the second clock inverter
-has fallen, so a rising D shortly after GATE falls still reaches X.
+At tt, setup and hold of one edge add up to about 22 ps in the committed
+Liberty, which is the time in which a hold-side data edge still moves Q by
+more than 10 % of the supply. The input nMOS of the clocked inverter turns off
+only when the second clock inverter has fallen, so a rising D shortly after
+GATE falls still reaches X.

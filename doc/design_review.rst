@@ -870,7 +870,9 @@ and the budgets (DR-39 to DR-44).
        it.
      - Not built: the latch benches still drive the nominal load only. The
        row ``library:review:DR-37`` of ``signoff/pending`` holds it, with
-       DR-41 and DR-42.
+       DR-41 and DR-42, and says that the built latch misses the row there:
+       a probe of this project on the build of 3f8e5c0 gave 4.3 / 5.9 ps,
+       worst with B and CI low.
    * - DR-38
      - low
      - The cell modules imported the sizing code and the sizing bench the
@@ -1034,3 +1036,22 @@ Findings on slow silicon at room temperature
        the ss Liberty's 850.6 ps, as H and HB rest nearer mid-rail.
      - Three sizing attempts reached +82.4 % at best; pending.
      - ``tests/test_bound.py``; ``library:bound:ember_fadb_1``.
+
+Findings on the documents
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 30 26 26
+
+   * - Item
+     - Severity
+     - Finding
+     - Fix
+     - Covered by
+   * - P-1
+     - medium
+     - Pages omitted settled-start arcs, the -40 C sum failure, H and HB
+       past the rails and the latch miss at ss and 25 C.
+     - Sentences added; stale latch constraints dropped.
+     - ``tests/test_sheet_notes.py``; ``library:review:DR-37``.

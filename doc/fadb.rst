@@ -63,8 +63,12 @@ Note that H only falls to a weak low through the XOR's pMOS when A and B are
 both low, and HB only rises to a weak high through the XNOR's nMOS when both
 are high. The core's outputs therefore stop short of the rails in some
 states, and the restoring stage is what lets the characteriser and signoff
-measure slews between 20 % and 80 %. The nets H, HB, SI and COI carry labels in
-the top cell, so that benches can probe them after extraction.
+measure slews between 20 % and 80 %. When A and B switch together, their
+coupling drives H below VSS and HB above VDD, at peak by about a junction
+drop, so the drain junctions on these nets are forward-biased and the devices
+gated by H and HB see more than the 1.6 V SOA values of the kit's model
+cards. The nets H, HB, SI and COI carry labels in the top cell, so that
+benches can probe them after extraction.
 
 Sizes
 -----

@@ -370,9 +370,11 @@ pattern's gives the pattern's S delay to 0.1 ps in every case.
      - 405.8 / 685.5 ps
 
 When A and B fall together (from 110 or 111), the coupling of both inputs
-drives H below ground, to -32 % of the supply at tt, and H then stays there
+drives H below ground, and after the step H holds -32 % of the supply at tt,
 because the pMOS pair is off. When they rise together, HB is driven above the
-supply, to 127 to 132 %. The next step must first bring the node back. For
+supply and holds 127 to 132 % after the step. The peaks during the step lie
+further out (Circuit on the ember_fadb_1 page). The next step must first
+bring the node back. For
 the step from 000 to 100, S is slowest after 111 and fastest after 100, with
 109 ps between them at tt and 193 ps at ss. At tt the slowest of these runs
 (482.5 ps) is 4.2 ps slower than the slowest step of the 64-transition

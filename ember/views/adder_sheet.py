@@ -47,6 +47,17 @@ PAGES = {
                      "it."),
 }
 
+# what the Liberty arcs leave out; the spreads are listed under Delays in context
+SETTLED_START = ("Each arc starts from a settled state. After other input histories a delay "
+                 "can be longer, by up to the largest history spread under Delays in "
+                 "context, and a timer using this Liberty does not see that.")
+
+# H and HB during a step, which the Swing table of settled levels does not show
+PAST_THE_RAILS = ("When A and B switch together, their coupling drives H below VSS and HB "
+                  "above VDD, at peak by about a junction drop, so the drain junctions on "
+                  "these nets are forward-biased and the devices gated by H and HB see more "
+                  "than the 1.6 V SOA values of the kit's model cards.")
+
 # history spreads and gap bounds that the datasheet lists, largest first
 SPREADS = 5
 GAP_ROWS = 3
@@ -233,7 +244,7 @@ def _swing_section(found, names, earlier):
         if earlier:
             values += [f"{earlier.value(bench_name, name, key):.1f}" for name in names]
         lines.append(f"| {label} | " + " | ".join(values) + " |")
-    return lines
+    return lines + ["", PAST_THE_RAILS]
 
 
 def _cross_section(found, names, bench):
@@ -322,6 +333,7 @@ def text(cell, libraries, found, command, bounded=None):
                       f"{_slowest(libraries[name], cell.NAME, pin, output, 'cell_fall'):.1f}"
                       for name in names]
             lines.append(f"| {pin} to {output} | " + " | ".join(values) + " |")
+    lines += ["", SETTLED_START]
     if bounded is not None:
         lines += ["", _bound_sentence(cell, bounded)]
 

@@ -15,6 +15,13 @@ CONSTRAINTS = [("D", "setup_falling", "rise_constraint", "Setup of rising D to f
                ("D", "hold_falling", "fall_constraint", "Hold of falling D after falling GATE"),
                ("GATE", "min_pulse_width", "rise_constraint", "Minimum width of GATE high")]
 
+# what the clock-to-Q balance of a latch does between the two corners, where
+# it has been run on slow silicon at the typical temperature
+BETWEEN_CORNERS = {
+    "ember_latp_1": "The balance holds at these two corners; on slow silicon at 1.08 V and "
+                    "25 C the mismatch is above the 3 ps target.",
+}
+
 
 def middle(library, cell, pin, timing_type, table):
     """A constraint table's value at the middle of its grid, in ns, with the
@@ -110,6 +117,8 @@ def text(cell, libraries, found, command, twins, result):
         values = [f"{figure(found, bench, name, key):.1f}" for name in names]
         values += [f"{figure(found, bench, name, 'kit_' + key):.1f}" for name in names]
         lines.append(f"| {label} | " + " | ".join(values) + " |")
+    if cell.NAME in BETWEEN_CORNERS:
+        lines += ["", BETWEEN_CORNERS[cell.NAME]]
 
     lines += ["", "## Rise and fall mismatch over the Liberty grid", "",
               "The mismatch in the bench above is taken at the nominal point only. If you size "

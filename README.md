@@ -28,6 +28,8 @@ Run `make` from the repository root. On a fresh checkout it first sets up its ow
 
 `make` then writes every view into `build/` and leaves the committed views alone. It draws the cells, extracts them with `signoff extract`, characterises them in ngspice at the tt and ss corners (`make lib`), runs ember_fadb_1 on slow silicon at 1.08 V and 25 C against the ss Liberty (`make bound`), characterises the nearest kit cells (sg13g2_inv_1, sg13g2_buf_1, sg13g2_mux2_1 and sg13g2_dlhq_1) with the same code at both corners (`make kitref`), runs the latch bench at the slew and load where each latch's Liberty gives its largest clock-to-Q mismatch (`make grid`), runs the adder and latch benches on the extracted netlists (`make benches`), and writes the datasheets (`make datasheets`). Each stage prints its wall time, and characterisation also prints its run count and CPU time. A stage runs again only when its inputs change, and `make clean` starts over. The Characterisation page under `doc/` gives the tables and their definitions.
 
+The library is characterised and verified at 25 C and 125 C only. On slow silicon at -40 C the sum of ember_fadb_1 fails to settle within a 4 ns clock cycle.
+
 `make size` runs the sizing loop of ember_fadb_1 (or of the cell named by `SIZE_CELL`) on the extracted layout of every candidate: each candidate is drawn into a folder of its own, checked in signoff's drc, extracted with `signoff extract` through `signoff/candidate.toml` and checked for its widths before it is simulated. It writes its trajectories to `reports/sizing_*.csv` and the final widths to `ember/cells/fadb_widths.py`, which the cell sources read, and fails without writing widths if its end check finds a better neighbour. The run that wrote the reports took 2493 s on 8 cores, with 89 of its runs from the cache of two earlier attempts that were stopped. In all, the two loops with their end checks took about 33 minutes, and the restoring-stage step with its end check about 33 more. It resumes from its cache in `build/sizing/cache/` after a stop. `make size SIZE=--schematic` runs the paper's loop on schematics instead. The mirror adder takes two runs: `make size SIZE_CELL=ember_famir_plain` runs the paper's loop on the 28-transistor mirror adder and `make size SIZE_CELL=ember_famir_1` then sizes the three carry inverters of ember_famir_1. Both write `ember/cells/famir_widths.py`. On 8 cores, shared with other runs, the loop took 3,976 s and the stage step 968 s, with 24 of its runs from the cache of a first attempt that judged the largest of its figures and was stopped after about 23 minutes. Neither `make`, `make check` nor CI runs it. The Sizing page under `doc/` describes it.
 
 `.venv/bin/python -m ember.benches.latch_sizing` draws, extracts and measures the sizings of ember_latp_1 that the Sizing page lists and writes them to `reports/sizing_latp.csv`. It needs the extracted sg13g2_dlhq_1 that `make` writes, and neither `make`, `make check` nor CI runs it.

@@ -43,6 +43,8 @@ The default arc of each pin is the slowest of its side states, at an input slew 
 | CI to S | 241.4 / 195.0 | 379.5 / 303.8 |
 | CI to CO | 154.9 / 180.8 | 236.8 / 276.6 |
 
+Each arc starts from a settled state. After other input histories a delay can be longer, by up to the largest history spread under Delays in context, and a timer using this Liberty does not see that.
+
 The ss Liberty does not bound ember_fadb_1 on slow silicon below 125 C: at 1.08 V and 25 C, A to S rising with B low and CI high takes 1793.3 ps against 850.6 ps, and 7 of its 36 arcs exceed the ss default arc by more than 5 % or 2 ps (`make bound` of this build).
 
 ## Delays in context
@@ -131,6 +133,8 @@ The columns before the re-size come from the `make benches` run of commit f78b95
 | Lowest high of the fourth sum of a chain (% of VDD) | 100.0 | 100.0 | 100.0 | 100.0 |
 | Highest low of the fourth sum of a chain (% of VDD) | 0.0 | 0.0 | 0.0 | 0.0 |
 | Largest delay to the fourth sum of a chain (ps) | 929.7 | 1554.3 | 931.4 | 1553.4 |
+
+When A and B switch together, their coupling drives H below VSS and HB above VDD, at peak by about a junction drop, so the drain junctions on these nets are forward-biased and the devices gated by H and HB see more than the 1.6 V SOA values of the kit's model cards.
 
 ## Current between the input drivers
 

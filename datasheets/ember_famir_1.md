@@ -43,6 +43,8 @@ The default arc of each pin is the slowest of its side states, at an input slew 
 | CI to S | 353.3 / 343.0 | 562.7 / 555.7 |
 | CI to CO | 283.2 / 338.8 | 452.4 / 541.8 |
 
+Each arc starts from a settled state. After other input histories a delay can be longer, by up to the largest history spread under Delays in context, and a timer using this Liberty does not see that.
+
 ## Delays in context
 
 Each input is driven through two ember_inv_1, and each output drives the D input of an ember_latp_1, held closed, and 2 fF of wiring. A delay runs from the 50 % crossing of a reference copy of the last input's driver to the last 50 % crossing of the output, so pulses count. The kit adder netlist runs through the same bench.

@@ -48,6 +48,8 @@ Both latches run in one bench on the netlists of `signoff extract`. GATE is an i
 | GATE to Q, Q falling | 210.4 | 320.2 | 217.2 | 330.3 |
 | Magnitude of rise minus fall | 0.8 | 0.3 | 12.4 | 21.1 |
 
+The balance holds at these two corners; on slow silicon at 1.08 V and 25 C the mismatch is above the 3 ps target.
+
 ## Rise and fall mismatch over the Liberty grid
 
 The mismatch in the bench above is taken at the nominal point only. If you size a pipeline whose latches drive heavier loads, use the figures below instead. At each corner, the table gives the point of the Liberty grid (GATE slews of 40 to 800 ps and loads of 1 to 75 fF on Q) where cell_rise minus cell_fall of GATE to Q has its largest magnitude. On a tie, the point with the smaller slew, and then the smaller load, is given. The sg13g2_dlhq_1 rows come from the kit twin, which is characterised by the same code on the kit's extracted layout.
